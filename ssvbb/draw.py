@@ -1,0 +1,425 @@
+"""Layout generator: a cell's stick and schematic, drawn on the row template with klayout.db."""
+
+import os
+import sys
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from . import stick as sticks
+from .template import nm
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.pin": (8, 2),
+    "Metal1.label": (8, 25), "pSD": (14, 0), "NWell": (31, 0), "prBoundary": (189, 4),
+}
+# shapes of the device PCells that the row's own bands and pins replace
+PCELL_DROPPED = [(31, 0), (14, 0), (8, 2), (5, 2), (40, 0)]
+
+CONT, CONT_ACTIV, CONT_POLY = 160, 70, 70
+WIRE, SPACE = 160, 180
+POLY, ENDCAP, POLY_SPACE, POLY_ACTIV = 130, 180, 180, 70
+STRIP = 160
+PSD_ENCLOSURE = 180
+CONT_POLY_TO_ACTIV = 140
+SIDE_ACTIV, SIDE_METAL = 105, 90
+RAIL_STUB = 260
+TIE_WIDTH = 440
+# PCell geometry: Activ from 0 to 810 nm, gate from 340 to 470 nm, contacts centred 150 and 660 nm
+PCELL_GATE, PCELL_LEFT, PCELL_RIGHT, PCELL_LENGTH = 405, 150, 660, 810
+
+
+class DrawError(ValueError):
+    pass
+
+
+def kit_path():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise DrawError("PDK_ROOT is not set")
+    python = os.path.join(root, "ihp-sg13g2", "libs.tech", "klayout", "python")
+    if not os.path.isdir(python):
+        raise DrawError(f"no SG13G2 PCell library under {python}")
+    return [python, os.path.join(python, "pycell4klayout-api", "source", "python")]
+
+
+_LIBRARY = []
+
+
+def pcell_library():
+    if not _LIBRARY:
+        for path in reversed(kit_path()):
+            if path not in sys.path:
+                sys.path.insert(0, path)
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+        library = db.Library.library_by_name("SG13_dev")
+        if library is None:
+            raise DrawError("the SG13_dev PCell library did not register")
+        _LIBRARY.append(library)
+    return _LIBRARY[0]
+
+
+@dataclass
+class Column:
+    """A diffusion contact column of one row."""
+
+    row: str
+    x: int
+    net: str
+    bottom: int
+    top: int
+
+
+@dataclass
+class Drawn:
+    layout: db.Layout
+    cell: db.Cell
+    width: int
+    height: int
+    pins: dict = field(default_factory=dict)
+    nets: dict = field(default_factory=dict)
+
+
+class Canvas:
+    def __init__(self, layout, cell):
+        self.layout, self.cell = layout, cell
+        self.metal = {}
+
+    def layer(self, name):
+        return self.layout.layer(*LAYERS[name])
+
+    def box(self, name, left, bottom, right, top, net=None):
+        box = db.Box(min(left, right), min(bottom, top), max(left, right), max(bottom, top))
+        self.cell.shapes(self.layer(name)).insert(box)
+        if name == "Metal1" and net is not None:
+            self.metal.setdefault(net, db.Region()).insert(box)
+        return box
+
+    def contact(self, x, y):
+        half = CONT // 2
+        self.box("Cont", x - half, y - half, x + half, y + half)
+
+
+def _sites(width, site):
+    return -(-width // site) * site
+
+
+def _device_params(device):
+    return {"w": f"{device.w:g}u", "l": f"{device.l:g}u", "ng": "1"}
+
+
+def draw(circuit, stick, template, layout=None):
+    """Draw the cell into layout (a new one by default) and return Drawn."""
+    rows = sticks.rows(circuit, stick)
+    layout = layout or db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    cell = layout.create_cell(circuit.name)
+    canvas = Canvas(layout, cell)
+    pitch, height = nm(template["devices.column_pitch"]), nm(template.height)
+    site = nm(template["row.site_width"])
+
+    slots = max(len(rows["pmos"]), len(rows["nmos"]))
+    content = (slots - 1) * pitch + PCELL_LENGTH if slots else 0
+    width = max(_sites(content + 2 * SIDE_ACTIV, site), stick.sites * site, site)
+    x0 = (width - content) // 2 // 5 * 5
+
+    for device in circuit.devices:
+        fold = template[f"devices.{device.kind}_fold_above"]
+        if device.w > fold + 1e-9:
+            raise DrawError(f"{circuit.name}: {device.name} is {device.w} um wide, above the {fold} um fold width; give it fingers")
+
+    columns, gates = _place_devices(canvas, rows, template, x0, pitch)
+    _wells(canvas, template, width)
+    _rails(canvas, template, width)
+    _rail_columns(canvas, template, columns)
+    pins = {}
+    _track_gates(canvas, template, stick, gates, columns, width, pins)
+    _diffusion_nets(canvas, template, circuit, stick, columns, pins)
+    _gate_nets(canvas, template, stick, gates, columns, width, pins)
+    for tie in stick.ties:
+        _tie(canvas, template, tie, width, x0, pitch, slots)
+    _boundary(canvas, width, height)
+    _check_metal(canvas, circuit)
+    for net in stick.labels:
+        _label(canvas, net, canvas.metal.get(net), circuit)
+    for port in circuit.ports:
+        shapes = pins.get(port) or canvas.metal.get(port)
+        if shapes is None:
+            raise DrawError(f"{circuit.name}: port {port} has no Metal1 to carry its pin")
+        pins[port] = shapes
+        canvas.cell.shapes(canvas.layer("Metal1.pin")).insert(shapes)
+        _label(canvas, port, shapes, circuit)
+    return Drawn(layout, cell, width, height, pins, canvas.metal)
+
+
+def _place_devices(canvas, rows, template, x0, pitch):
+    library = pcell_library()
+    columns, gates = [], []
+    band = {"pmos": template["bands.pmos"], "nmos": template["bands.nmos"]}
+    for row, slots in rows.items():
+        for index, slot in enumerate(slots):
+            if slot.device is None:
+                continue
+            device = slot.device
+            width = nm(device.w)
+            bottom = nm(band[row][1]) - width if row == "pmos" else nm(band[row][0])
+            origin = x0 + index * pitch
+            variant = canvas.layout.create_cell(device.kind, "SG13_dev", _device_params(device))
+            if variant is None:
+                raise DrawError(f"the SG13_dev {device.kind} PCell could not be made")
+            instance = canvas.cell.insert(db.CellInstArray(variant.cell_index(), db.Trans(origin, bottom)))
+            instance.flatten()
+            columns.append(Column(row, origin + PCELL_LEFT, slot.left, bottom, bottom + width))
+            columns.append(Column(row, origin + PCELL_RIGHT, slot.right, bottom, bottom + width))
+            gates.append((row, device, origin + PCELL_GATE, bottom, bottom + width))
+    for layer in PCELL_DROPPED:
+        canvas.cell.shapes(canvas.layout.layer(*layer)).clear()
+    merged = {}
+    for column in columns:
+        key = (column.row, column.x)
+        if key in merged and merged[key].net != column.net:
+            raise DrawError(f"diffusion at {column.x} nm in the {column.row} row joins {merged[key].net} and {column.net}")
+        if key in merged:
+            merged[key].bottom = min(merged[key].bottom, column.bottom)
+            merged[key].top = max(merged[key].top, column.top)
+        else:
+            merged[key] = column
+    return list(merged.values()), gates
+
+
+def _wells(canvas, template, width):
+    canvas.box("NWell", 0, nm(template["bands.row_nwell_bottom"]), width, nm(template["wells.nwell_top"]))
+    low, high = template["wells.psd"]
+    canvas.box("pSD", 0, nm(low), width, nm(high))
+
+
+def _rails(canvas, template, width):
+    half = nm(template["rails.width"]) // 2
+    height = nm(template.height)
+    canvas.box("Metal1", 0, -half, width, half, "VSS")
+    canvas.box("Metal1", 0, height - half, width, height + half, "VDD")
+
+
+def _zone(template, row):
+    low, high = template.contact_zone("top" if row == "pmos" else "bottom")
+    return nm(low), nm(high)
+
+
+def _zone_contact(canvas, template, row, x, net, activ=CONT + 2 * CONT_ACTIV):
+    """Contact in the zone beside the rail, with Metal1 up or down to the rail."""
+    low, high = _zone(template, row)
+    half_rail = nm(template["rails.width"]) // 2
+    height = nm(template.height)
+    canvas.box("Activ", x - activ // 2, low, x + activ // 2, high)
+    if row == "pmos":
+        y = low + CONT_ACTIV + CONT // 2
+        canvas.contact(x, y)
+        canvas.box("Metal1", x - CONT // 2 - 50, y - CONT // 2, x + CONT // 2 + 50, height - half_rail, net)
+    else:
+        y = high - CONT_ACTIV - CONT // 2
+        canvas.contact(x, y)
+        canvas.box("Metal1", x - CONT // 2 - 50, half_rail, x + CONT // 2 + 50, y + CONT // 2, net)
+    return low, high
+
+
+def _rail_columns(canvas, template, columns):
+    """Rail-side diffusion runs under the sleep track to a contact beside the rail."""
+    rails = {"pmos": "VDD", "nmos": "VSS"}
+    for column in columns:
+        if column.net != rails[column.row]:
+            continue
+        low, high = _zone_contact(canvas, template, column.row, column.x, column.net)
+        if column.row == "pmos":
+            canvas.box("Activ", column.x - STRIP // 2, column.top, column.x + STRIP // 2, high)
+            reach = CONT // 2 + CONT_ACTIV + PSD_ENCLOSURE
+            canvas.box("pSD", column.x - reach, nm(template["wells.psd"][1]) - 10, column.x + reach, high + PSD_ENCLOSURE)
+        else:
+            canvas.box("Activ", column.x - STRIP // 2, low, column.x + STRIP // 2, column.bottom)
+        # the PCell's own stub over this contact is too small for M1.d once nothing else joins it
+        canvas.box("Metal1", column.x - RAIL_STUB // 2, column.bottom, column.x + RAIL_STUB // 2, column.top)
+        column.railed = True
+
+
+def _strip_sides(columns, row, x, pitch=None):
+    near = [c.x for c in columns if c.row == row and getattr(c, "railed", False) and abs(c.x - x) < 400]
+    return [c - x for c in near]
+
+
+def _track_gates(canvas, template, stick, gates, columns, width, pins):
+    end = nm(template["tracks.pin_end"])
+    for net, side in stick.tracks.items():
+        row = sticks.TRACK_SIDES[side]
+        y = nm(template.s_y if side == "top" else template.sb_y)
+        track = canvas.box("Metal1", end, y - WIRE // 2, width - end, y + WIRE // 2, net)
+        pins[net] = db.Region(track)
+        for gate_row, device, x, bottom, top in gates:
+            if device.g != net:
+                continue
+            if gate_row != row:
+                raise DrawError(f"{device.name} has its gate on {net}, whose track is on the other side")
+            sides = _strip_sides(columns, row, x)
+            if any(offset < 0 for offset in sides) and any(offset > 0 for offset in sides):
+                raise DrawError(f"{device.name}: rail diffusion on both sides leaves no room for its {net} contact")
+            shift = 0
+            if sides:
+                shift = 115 if sides[0] < 0 else -115
+            edge = top + ENDCAP if row == "pmos" else bottom - ENDCAP
+            canvas.box("GatPoly", x - POLY // 2, edge, x + POLY // 2, y)
+            pad = CONT // 2 + CONT_POLY
+            canvas.box("GatPoly", x + shift - pad, y - pad, x + shift + pad, y + pad)
+            canvas.contact(x + shift, y)
+
+
+def _channels(template, columns, circuit):
+    """Metal1 plan for diffusion nets: (vertical wires, channels per row side)."""
+    return None
+
+
+def _diffusion_nets(canvas, template, circuit, stick, columns, pins):
+    rails = {"pmos": "VDD", "nmos": "VSS"}
+    nets = {}
+    for column in columns:
+        if column.net == rails[column.row]:
+            continue
+        nets.setdefault(column.net, {"pmos": [], "nmos": []})[column.row].append(column)
+    p_edge = min((c.bottom for c in columns if c.row == "pmos"), default=0)
+    n_edge = max((c.top for c in columns if c.row == "nmos"), default=0)
+    level = {"pmos": 0, "nmos": 0}
+    for net, sides in sorted(nets.items()):
+        both = sides["pmos"] and sides["nmos"]
+        aligned = sorted({c.x for c in sides["pmos"]} & {c.x for c in sides["nmos"]})
+        for row in ("pmos", "nmos"):
+            found = sides[row]
+            if not found:
+                continue
+            for column in found:
+                canvas.box("Metal1", column.x - WIRE // 2, column.bottom, column.x + WIRE // 2, column.top, net)
+            needs_channel = len(found) > 1 or (both and not aligned)
+            if not needs_channel:
+                continue
+            step = level[row] * (WIRE + SPACE)
+            if row == "pmos":
+                top = p_edge - SPACE - step
+                bottom = top - WIRE
+                for column in found:
+                    canvas.box("Metal1", column.x - WIRE // 2, bottom, column.x + WIRE // 2, column.bottom, net)
+            else:
+                bottom = n_edge + SPACE + step
+                top = bottom + WIRE
+                for column in found:
+                    canvas.box("Metal1", column.x - WIRE // 2, column.top, column.x + WIRE // 2, top, net)
+            xs = [c.x for c in found] + ([aligned[0]] if aligned else [])
+            canvas.box("Metal1", min(xs) - WIRE // 2, bottom, max(xs) + WIRE // 2, top, net)
+            level[row] += 1
+        if both:
+            if not aligned:
+                raise DrawError(f"{circuit.name}: {net} has no PMOS and NMOS column in line; reorder the stick")
+            x = aligned[0]
+            low = max(c.top for c in sides["nmos"] if c.x == x)
+            high = min(c.bottom for c in sides["pmos"] if c.x == x)
+            canvas.box("Metal1", x - WIRE // 2, low, x + WIRE // 2, high, net)
+
+
+def _free_spots(template, width, low, high):
+    pitch, vertical = nm(template["tracks.pitch"]), nm(template["tracks.vertical_pitch"])
+    offset = nm(template["tracks.vertical_offset"])
+    ys = [y for y in range(0, nm(template.height), pitch) if low <= y <= high]
+    xs = list(range(offset, width, vertical))
+    return xs, ys
+
+
+def _gate_nets(canvas, template, stick, gates, columns, width, pins):
+    """Poly for gates on ordinary nets, joined in the middle of the row, with a Metal1 pin over a track crossing."""
+    by_net = {}
+    for row, device, x, bottom, top in gates:
+        if device.g in stick.tracks:
+            continue
+        by_net.setdefault(device.g, []).append((row, device, x, bottom, top))
+    if not by_net:
+        return
+    p_low = min(g[3] for g in gates if g[0] == "pmos") - ENDCAP
+    n_high = max(g[4] for g in gates if g[0] == "nmos") + ENDCAP
+    middle = (p_low + n_high) // 2
+    occupied = db.Region()
+    for region in canvas.metal.values():
+        occupied += region
+    for net, found in sorted(by_net.items()):
+        xs = sorted({g[2] for g in found})
+        for x in xs:
+            rows_here = {g[0] for g in found if g[2] == x}
+            low = n_high if "nmos" in rows_here else middle
+            high = p_low if "pmos" in rows_here else middle
+            canvas.box("GatPoly", x - POLY // 2, min(low, middle), x + POLY // 2, max(high, middle))
+        spot = _pin_spot(template, width, occupied, xs, n_high + 2 * SPACE, p_low - 2 * SPACE, middle)
+        if spot is None:
+            raise DrawError(f"no free track crossing for the pin of {net}")
+        px, py = spot
+        left, right = min(xs + [px]), max(xs + [px])
+        canvas.box("GatPoly", left - POLY // 2, py - POLY // 2, right + POLY // 2, py + POLY // 2)
+        pad = CONT // 2 + CONT_POLY
+        canvas.box("GatPoly", px - pad, py - pad, px + pad, py + pad)
+        canvas.contact(px, py)
+        shape = canvas.box("Metal1", px - WIRE // 2, py - 320, px + WIRE // 2, py + 320, net)
+        occupied.insert(shape)
+        pins[net] = db.Region(shape)
+
+
+def _pin_spot(template, width, occupied, xs, low, high, middle):
+    candidates = []
+    track_xs, track_ys = _free_spots(template, width, low, high)
+    centre = sum(xs) / len(xs)
+    for x in track_xs:
+        for y in track_ys:
+            box = db.Box(x - WIRE // 2 - SPACE, y - 320 - SPACE, x + WIRE // 2 + SPACE, y + 320 + SPACE)
+            if x - WIRE // 2 < SIDE_METAL or x + WIRE // 2 > width - SIDE_METAL:
+                continue
+            if occupied.interacting(db.Region(box)).is_empty():
+                candidates.append((abs(x - centre) + abs(y - middle), x, y))
+    if not candidates:
+        return None
+    _, x, y = min(candidates)
+    return x, y
+
+
+def _tie(canvas, template, tie, width, x0, pitch, slots):
+    rails = {"nwell": "pmos", "substrate": "nmos"}
+    if tie.well not in rails:
+        raise DrawError(f"ties on the {tie.well} are not drawn by this generator yet")
+    row = rails[tie.well]
+    x = width // 2 if slots == 0 else x0 + tie.column * pitch + PCELL_LEFT
+    x = x // 5 * 5
+    # a lone contact's Activ is below Act.d, so the tie is drawn wider than its contact
+    low, high = _zone_contact(canvas, template, row, x, tie.net, TIE_WIDTH)
+    if tie.well == "substrate":
+        canvas.box("pSD", 0, low - 30, width, high + 30)
+
+
+def _boundary(canvas, width, height):
+    canvas.box("prBoundary", 0, 0, width, height)
+
+
+def _check_metal(canvas, circuit):
+    nets = sorted(canvas.metal)
+    merged = {net: canvas.metal[net].merged() for net in nets}
+    for index, net in enumerate(nets):
+        for other in nets[index + 1:]:
+            if not merged[net].separation_check(merged[other], SPACE).is_empty() or merged[net].interacting(merged[other]).count():
+                raise DrawError(f"{circuit.name}: Metal1 of {net} and {other} come closer than M1.b")
+
+
+def _label(canvas, net, region, circuit):
+    if region is None or region.is_empty():
+        raise DrawError(f"{circuit.name}: {net} has no Metal1 to label")
+    pieces = region.merged().decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids)
+    box = max((piece.bbox() for piece in pieces.each()), key=lambda box: (box.area(), -box.bottom, -box.left))
+    point = box.center()
+    canvas.cell.shapes(canvas.layer("Metal1.label")).insert(db.Text(net, point.x, point.y))
+
+
+def write_gds(drawn, path):
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.write_context_info = False
+    drawn.cell.write(str(path), options)

@@ -1,0 +1,51 @@
+# SSVBB cells for IHP SG13G2
+
+This library contains state-retaining sleepy-stack cells with variable body biasing (SSVBB) for the IHP SG13G2 process. The cells are intended for link self-test logic (PRBS generator, serialiser and deserialiser) that is idle for long periods and must wake with its state intact.
+
+## Setup and use
+
+Two commands are used from the repository root.
+
+| Command | Action |
+| --- | --- |
+| `make` | Builds the library and runs sign-off. |
+| `make test` | Runs the tests, the build and sign-off in the same way as CI. |
+
+Both commands do their own set-up on a fresh machine. The hdl21 environment is created in `build/venv-hdl21` on first use and reinstalled when `requirements-hdl21.txt` changes. The tests need pytest in the Python on the PATH, which is installed with `python3 -m pip install pytest`. CI runs `.ci/run`, which installs pytest and any missing Debian tools before it calls `make test`.
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/ssvbb.toml` means the library is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list `signoff/pending`, and no release is made while that list holds a row. The make targets print the pending list before sign-off. They fail on `SIGNOFF FAIL` and pass on `SIGNOFF OPEN`.
+
+## Tools the project needs
+
+| Tool | Use | Where it is found |
+| --- | --- | --- |
+| `signoff` | The project's sign-off command | On the PATH |
+| KLayout Python module (`klayout`) | Layout generation in `ssvbb.build` | Importable by `python3` |
+| Magic and Netgen | Extraction and LVS, run by `signoff` | On the PATH |
+| ngspice | Circuit simulation | On the PATH |
+| hdl21 and ihp-hdl21 | Netlist export | `build/venv-hdl21`, pinned in `requirements-hdl21.txt` |
+| IHP SG13G2 PDK | Device models and rules | `$PDK_ROOT/ihp-sg13g2` |
+
+## Layout of the repository
+
+| Path | Contents |
+| --- | --- |
+| `rules/template.toml` | The row template |
+| `cells/` | One Python file per cell, holding its schematic and stick diagram |
+| `ssvbb/` | Generators |
+| `netlists/`, `lef/` | Committed generated views |
+| `signoff/` | Sign-off configuration, locked limits and the pending list |
+| `tests/` | pytest tests, with `cases/`, `fixtures/` and `faults/` |
+| `doc/` | Reference pages for the template and the design review |
+
+Sign-off compares the committed netlists and LEF views with the rebuilt ones. After a cell is changed, `make views` must be run and its output committed.
+
+## Locked limits
+
+The limits of the specification are kept in `signoff/ssvbb.limits.toml`. This file is a copy of the locked file and is never edited here. It is refreshed by running the following command from the repository root.
+
+```
+rsync -rl --exclude pending ../shared/lock/ .
+```
+
+The local `signoff/pending` is excluded from the copy and is kept.
