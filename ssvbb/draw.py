@@ -141,6 +141,9 @@ def draw(circuit, stick, template, layout=None):
     for tie in stick.ties:
         _tie(canvas, template, tie, width, x0, pitch, slots)
     _boundary(canvas, width, height)
+    for port in circuit.ports:
+        if port not in pins and port not in ("VDD", "VSS") and port in canvas.metal:
+            _reach_track(canvas, template, port, width, circuit)
     _check_metal(canvas, circuit)
     for net in stick.labels:
         _label(canvas, net, canvas.metal.get(net), circuit)
@@ -381,6 +384,34 @@ def _pin_spot(template, width, occupied, xs, low, high, middle):
         return None
     _, x, y = min(candidates)
     return x, y
+
+
+def _reach_track(canvas, template, net, width, circuit):
+    """A stub from a diffusion net's wire to the nearest track crossing, so that the router sees an on-grid pin."""
+    own = canvas.metal[net].merged()
+    others = db.Region()
+    for name, region in canvas.metal.items():
+        if name != net:
+            others += region
+    xs, ys = _free_spots(template, width, 0, nm(template.height))
+    best = None
+    for piece in own.each():
+        box = piece.bbox()
+        for y in ys:
+            if not box.bottom + WIRE // 2 <= y <= box.top - WIRE // 2:
+                continue
+            for x in xs:
+                if x - WIRE // 2 < SIDE_METAL or x + WIRE // 2 > width - SIDE_METAL:
+                    continue
+                stub = db.Box(min(x, box.center().x) - WIRE // 2, y - WIRE // 2, max(x, box.center().x) + WIRE // 2, y + WIRE // 2)
+                if not others.interacting(db.Region(stub.enlarged(SPACE - 1, SPACE - 1))).is_empty():
+                    continue
+                cost = (abs(x - box.center().x), abs(y - nm(template.height) // 2))
+                if best is None or cost < best[0]:
+                    best = (cost, stub)
+    if best is None:
+        raise DrawError(f"{circuit.name}: no free track crossing next to {net}")
+    canvas.box("Metal1", best[1].left, best[1].bottom, best[1].right, best[1].top, net)
 
 
 def _tie(canvas, template, tie, width, x0, pitch, slots):

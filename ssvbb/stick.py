@@ -77,6 +77,7 @@ def rows(circuit, stick):
 
 def validate(circuit: Circuit, stick: Stick):
     nets = set(circuit.nets)
+    # a schematic device that the stick leaves out is simply not drawn, so that lvs reports it
     placed = [name for row in ("pmos", "nmos") for name in getattr(stick, row) if name != BREAK]
     for row in ("pmos", "nmos"):
         names = getattr(stick, row)
@@ -92,10 +93,6 @@ def validate(circuit: Circuit, stick: Stick):
                 raise StickError(f"{circuit.name}: {name} is {device.kind} but stands in the {row} row")
     if len(placed) != len(set(placed)):
         raise StickError(f"{circuit.name}: a device stands twice in the stick")
-    if missing := [d.name for d in circuit.devices if d.name not in placed]:
-        raise StickError(f"{circuit.name}: the stick places no column for {', '.join(missing)}")
-    if len(stick.pmos) != len(stick.nmos) and stick.pmos and stick.nmos:
-        raise StickError(f"{circuit.name}: the rows have {len(stick.pmos)} and {len(stick.nmos)} columns; pad with breaks")
     for net, side in stick.tracks.items():
         if net not in nets:
             raise StickError(f"{circuit.name}: track net {net} is no net of the schematic")

@@ -1,0 +1,77 @@
+# SSK_INV_X1, written by ssvbb.build; do not edit
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO SSK_INV_X1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN SSK_INV_X1 0 0 ;
+  SIZE 2.4 BY 7.56 ;
+  SYMMETRY X Y ;
+  SITE ssvbb_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.12 3.46 1.28 4.1 ;
+    END
+  END A
+  PIN S
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.09 6.64 2.31 6.8 ;
+    END
+  END S
+  PIN SB
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.09 0.76 2.31 0.92 ;
+    END
+  END SB
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.885 1.1 2.045 6.46 ;
+        RECT 2.045 3.7 2.24 3.86 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.815 6.995 1.075 7.41 ;
+        RECT 0 7.41 2.4 7.71 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.15 2.4 0.15 ;
+        RECT 0.815 0.15 1.075 0.565 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.355 1.1 0.515 1.65 ;
+      RECT 0.815 1.1 1.075 1.47 ;
+      RECT 1.375 1.1 1.535 1.81 ;
+      RECT 0.355 1.65 1.375 1.81 ;
+      RECT 0.355 5.56 1.375 5.72 ;
+      RECT 1.375 5.56 1.535 6.46 ;
+      RECT 0.355 5.72 0.515 6.46 ;
+      RECT 0.815 5.9 1.075 6.46 ;
+  END
+END SSK_INV_X1
+END LIBRARY

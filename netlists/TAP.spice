@@ -1,0 +1,3 @@
+* TAP, written by ssvbb.netlist; do not edit
+.subckt TAP VDD VSS
+.ends TAP
