@@ -9,12 +9,12 @@ echo "step $(1): $$(( $$(date +%s) - start )) s"; \
 exit $$status
 endef
 
-.PHONY: all venv build views signoff pytest test clean
+.PHONY: all venv build views rowcheck signoff pytest test clean
 
 # build before sign-off, also under -j
 .NOTPARALLEL: all
 
-all: build signoff
+all: build rowcheck signoff
 
 # hdl21 export environment
 venv: $(VENV)/.installed
@@ -34,6 +34,10 @@ views: build
 	cp build/netlists/*.spice netlists/
 	cp build/lef/*.lef lef/
 
+# body ties of an abutted row, through the kit's LVS deck
+rowcheck:
+	$(PYTHON) -m ssvbb.rowcheck cells.ssk_inv_x1
+
 signoff:
 	@echo "pending list (signoff/pending):"
 	@cat signoff/pending
@@ -46,6 +50,7 @@ test:
 	@echo "nproc: $$(nproc)"
 	@+$(call timed,pytest)
 	@+$(call timed,build)
+	@+$(call timed,rowcheck)
 	@+$(call timed,signoff)
 
 # keep the venv, it is slow to rebuild

@@ -24,6 +24,8 @@ PSD_ENCLOSURE = 180
 CONT_POLY_TO_ACTIV = 140
 SIDE_ACTIV, SIDE_METAL = 105, 90
 RAIL_STUB = 260
+PSD_REACH = CONT // 2 + CONT_ACTIV + PSD_ENCLOSURE
+PSD_SPACE, PSD_SPACE_ACTIV = 310, 180
 TIE_WIDTH = 440
 # PCell geometry: Activ from 0 to 810 nm, gate from 340 to 470 nm, contacts centred 150 and 660 nm
 PCELL_GATE, PCELL_LEFT, PCELL_RIGHT, PCELL_LENGTH = 405, 150, 660, 810
@@ -122,8 +124,9 @@ def draw(circuit, stick, template, layout=None):
 
     slots = max(len(rows["pmos"]), len(rows["nmos"]))
     content = (slots - 1) * pitch + PCELL_LENGTH if slots else 0
-    width = max(_sites(content + 2 * SIDE_ACTIV, site), stick.sites * site, site)
-    x0 = (width - content) // 2 // 5 * 5
+    left, right = _margins(rows)
+    width = max(_sites(content + left + right, site), stick.sites * site, site)
+    x0 = (left + (width - content - left - right) // 2) // 5 * 5
 
     for device in circuit.devices:
         fold = template[f"devices.{device.kind}_fold_above"]
@@ -155,6 +158,20 @@ def draw(circuit, stick, template, layout=None):
         canvas.cell.shapes(canvas.layer("Metal1.pin")).insert(shapes)
         _label(canvas, port, shapes, circuit)
     return Drawn(layout, cell, width, height, pins, canvas.metal)
+
+
+def _margins(rows):
+    """Room from each cell side to the content, wider where rail diffusion stands at the end of a row."""
+    # rail pSD patches keep half of pSD.b from the side, and rail Activ in the PWell keeps pSD.d from a TAP's pSD
+    need = {"pmos": PSD_REACH - PCELL_LEFT + PSD_SPACE // 2, "nmos": CONT // 2 + CONT_ACTIV - PCELL_LEFT + PSD_SPACE_ACTIV}
+    rails = {"pmos": "VDD", "nmos": "VSS"}
+    left = right = SIDE_ACTIV
+    for row, slots in rows.items():
+        if slots and slots[0].device is not None and slots[0].left == rails[row]:
+            left = max(left, need[row])
+        if slots and slots[-1].device is not None and slots[-1].right == rails[row]:
+            right = max(right, need[row])
+    return left, right
 
 
 def _place_devices(canvas, rows, template, x0, pitch):
@@ -236,8 +253,7 @@ def _rail_columns(canvas, template, columns):
         low, high = _zone_contact(canvas, template, column.row, column.x, column.net)
         if column.row == "pmos":
             canvas.box("Activ", column.x - STRIP // 2, column.top, column.x + STRIP // 2, high)
-            reach = CONT // 2 + CONT_ACTIV + PSD_ENCLOSURE
-            canvas.box("pSD", column.x - reach, nm(template["wells.psd"][1]) - 10, column.x + reach, high + PSD_ENCLOSURE)
+            canvas.box("pSD", column.x - PSD_REACH, nm(template["wells.psd"][1]) - 10, column.x + PSD_REACH, high + PSD_ENCLOSURE)
         else:
             canvas.box("Activ", column.x - STRIP // 2, low, column.x + STRIP // 2, column.bottom)
         # the PCell's own stub over this contact is too small for M1.d once nothing else joins it

@@ -1,0 +1,91 @@
+Design review
+=============
+
+This table records the findings of the design review of the architecture (R1 to R11), one of the template (T1) and two from a second review of the SSVBB architecture (C1 and C2). Each row gives the failing case, the fix in the design or the reason there is none, and the check that will catch a regression. Checks named in the last column belong to ``signoff run signoff/ssvbb.toml`` unless stated otherwise. Parts that are not built yet are given by their row key in ``signoff/pending``.
+
+Figures in the failing cases of R4 to R8 come from one-off schematic-level ngspice runs with the kit's PSP models, made for the design review of the architecture. None of them is from an extracted cell.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 32 23
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - high
+     - Sleep pins drawn edge to edge join S and SB of abutted cells that hang on different buffer branches. Routing then reports shorts and the routed LVS merges the nets.
+     - S and SB pins end 0.09 um (half of M1.b) inside each cell side, and the router makes every join.
+     - abutment and lef checks of TAP and SSK_INV_X1. Routed part pending ``ssvbb:routed``.
+   * - R2
+     - high
+     - ``signoff validate`` rejects an analog configuration with only the typical and slow corners, because it needs a typical corner and two process extremes. Every CI run would end in SIGNOFF ERROR.
+     - The study configuration declares the fast corner as well, and its rows name ``corners = [typ, slow]`` with the reason.
+     - pending ``plan:study:config``
+   * - R3
+     - high
+     - The kit's ``ntap1`` draws nBuLay around the tie. A pocket tie then needs NBL.d (2.20 um) to the row NWell across a 1.80 um gap, as well as NBL.e and NBL.c, so a VBB cell fails DRC alone and in abutment.
+     - Ties are drawn by the generator from Activ, Cont, Metal1 and NWell or pSD. PCells are used only for ``nmos`` and ``pmos``.
+     - drc of TAP. Pocket part pending ``plan:cell:VBB_INV_X1``.
+   * - R4
+     - high
+     - With the output-stage NMOS sleep gate of the flip-flop on S instead of SB, the state is still held. Sleep leakage moves by 3.9 pA at tt (26 pA at ss) and the falling clock-to-Q by about 7%, which no limit with normal margin catches.
+     - The retention bench checks the state of every sleep device through the labelled stack nodes. A bypassed node lies within 5 mV of its rail in active mode, and the node of every off network rises above 5 mV in sleep.
+     - pending ``plan:fault:s_for_sb_gate`` and ``plan:bench:retention``
+   * - R5
+     - high
+     - After SB falls the stack node is kicked to about -46 mV and the stack current takes about 200 us to settle (28 pA at 1 us, 2.78 pA settled). A leakage read within 1 us of sleep exceeds the active figure of a good cell. A ``gmin`` check cannot fail, because the PSP models ignore ``gmin``.
+     - Leakage is taken from ``.op`` with the stored state set by ``.nodeset``, and compared once with the end of a 200 us transient at tt. There is no ``gmin`` check.
+     - pending ``plan:bench:study``
+   * - R6
+     - medium
+     - In sleep with A = 1 the SSK inverter draws 10.9 pA from VDD while A delivers 15.5 pA of gate tunnelling current (41% of the total). VDD current alone undercounts static power and skews one input state against the other.
+     - Static power is the sum of V times I over every source (VDD, A, S, SB), and the gate share is reported beside it.
+     - pending ``plan:bench:study``
+   * - R7
+     - medium
+     - A clock made as CLK AND SB captures D whenever SB rises, so there is no setup or hold boundary to characterise. A wake with CLK high gives an extra capture that STA does not see.
+     - The flip-flop latches SB while CLK is low, which makes SB a synchronous enable with setup and hold to the rising CLK.
+     - pending ``plan:cell:SSK_DFFR_X1`` (logic and arcs) and ``plan:bench:retention`` (wake with CLK high)
+   * - R8
+     - medium
+     - At ss and 125 C the drain current of a 0.56 um PMOS falls from 214 pA at 0 V to 102 pA at 0.6 V and turns up at 0.65 V. The source current changes sign near 0.48 V through junction leakage, so a sweep to 0.6 V read at the source fails the monotonic row.
+     - The sweep reads drain current from 0 to 0.5 V in 0.05 V steps.
+     - pending ``plan:bench:vsb_sweep``
+   * - R9
+     - medium
+     - Cross-checks that rerun a deck with another time step or ``gmin`` compare the deck with itself. They miss a swapped input state or a factor of 2.
+     - ``sg13g2_inv_1`` runs through the study benches and is compared with the kit's Liberty for leakage in each input state and one delay point at each corner.
+     - pending ``plan:bench:study``
+   * - R10
+     - high
+     - Ten flip-flop constraint tables per corner on a 4 x 4 grid, with about ten bisection steps each, need about 1,700 runs (57 CPU minutes a corner). On 2 cores that gives 65 minutes of CI against the 60 minute limit.
+     - Constraint tables are 3 x 3 with bisection seeded from the neighbouring point, the time step is 10 ps, and budgets are in CPU minutes. Every step prints its wall time and ``nproc`` in the CI log.
+     - ``make test`` prints ``nproc`` and each step's time. Table size and seeding pending ``plan:characteriser``.
+   * - R11
+     - medium
+     - A platform that replaces only the cells keeps the ihp-sg13g2 ``make_tracks.tcl`` (Metal2 tracks at 0.42 um), ``pdn.tcl`` (0.44 um rails) and ``tapcell.tcl`` (no taps). Pins on the 0.48 um grid then block two tracks, and the block fails latch-up spacing.
+     - The block flow writes all three files from the rule file.
+     - pending ``ssvbb:routed``
+   * - T1
+     - medium
+     - The row is 7.56 um high where the SSVBB architecture expected 6.30 um. The S and SB tracks are the second Metal1 tracks from each rail, and the rail-side diffusion of sleep cells must pass under them to a contact zone beside the rail.
+     - None. The height is derived by the template loader and documented in the Row template reference (section Height).
+     - template loader tests (``tests/test_template.py``)
+   * - C1
+     - high
+     - Liberty times only SB against CLK. S and SB reach each cell through separate buffer branches, so S can rise before a capturing edge while SB still enables it. The D and clock-to-Q tables (taken at S = 0) then no longer hold, and a wrong bit can be retained with no timing report.
+     - Not built yet. SSK_DFFR_X1 gets setup and hold of S to the rising CLK, sized so that the active-mode tables stay valid through a capture, and the block's timing run times both S and SB. The constraint tables grow from 10 to 14 per corner, which the characterisation budget of R10 must absorb.
+     - pending ``plan:review:C1``
+   * - C2
+     - high
+     - The block's ``sleep`` input drives the INV_X1 and BUF_X4 tree directly. When it changes near a rising CLK, flip-flops on early and late branches stop on different edges, and the PRBS register holds a mix of two states.
+     - Not built yet. Two SSK_DFFR_X1 held active (S = 0, SB = 1) synchronise ``sleep`` to CLK ahead of the tree, and the tree is timed from the second. The block description states how many clock edges must pass after ``sleep`` changes before CLK may stop.
+     - pending ``plan:review:C2``
+
+The design review of the architecture also estimated the template height at about 6.06 um. T1 replaces that estimate.

@@ -1,0 +1,268 @@
+Row template
+============
+
+Every SSVBB cell is drawn on one row template. Its values live in ``rules/template.toml`` and are read through the loader in ``ssvbb/template.py``, which every generator uses. No generator keeps its own copy of a value. Rule names on this page are those of the SG13G2 layout rules.
+
+Row
+---
+
+The row is 7.56 um high, which is 18 Metal1 pitches and twice the 3.78 um row of the kit's own cells. VSS runs along the bottom edge and VDD along the top, and rows are flipped about their rails in the usual way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Value
+   * - Height
+     - 7.56 um (18 x 0.42 um)
+   * - Site
+     - ``ssvbb_site``, 0.48 um wide (one Metal2 pitch), symmetry Y
+   * - Rails
+     - Metal1, 0.30 um wide, centred on y = 0 (VSS) and y = 7.56 um (VDD)
+   * - Metal1 tracks
+     - horizontal, at y = k x 0.42 um (k = 0 to 18)
+   * - Metal2 tracks
+     - vertical, at x = 0.24 + n x 0.48 um
+   * - Signal pins
+     - Metal1, on crossings of Metal1 and Metal2 tracks
+   * - SB track
+     - track 2, y = 0.84 um
+   * - S track
+     - track 16, y = 6.72 um
+   * - Sleep pin ends
+     - 0.09 um inside each cell side
+   * - Gate length
+     - 0.13 um
+   * - Device column pitch
+     - 0.51 um
+   * - Folding
+     - PMOS wider than 0.80 um and NMOS wider than 0.50 um are split into fingers
+
+The rails are kept at 0.30 um because M1.e (0.22 um) applies only to lines wider than 0.30 um. At this width the first track keeps 0.19 um from the rail edge, which meets M1.b (0.18 um).
+
+Bands
+-----
+
+Devices, wells and implants sit in horizontal bands at fixed heights, so abutted cells and flipped rows merge them without notches. All values are in um from the VSS rail centre.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Band
+     - Bottom
+     - Top
+     - Layer
+   * - VSS contact zone
+     - 0.335
+     - 0.635
+     - Activ
+   * - NMOS
+     - 1.10
+     - 1.60
+     - Activ
+   * - Substrate guard ring
+     - 1.93
+     - 2.13
+     - Activ, pSD
+   * - NWell pocket
+     - 2.37
+     - 3.55
+     - NWell
+   * - Row NWell
+     - 5.35
+     - 7.87
+     - NWell
+   * - PMOS implant
+     - 5.36
+     - 6.76
+     - pSD
+   * - PMOS
+     - 5.66
+     - 6.46
+     - Activ
+   * - VDD contact zone
+     - 6.925
+     - 7.225
+     - Activ
+
+The row NWell spans the full width of every cell and runs 0.31 um past the VDD rail, so it merges across abutted cells and with the row flipped about VDD. The pSD band encloses the PMOS gates by pSD.i (0.30 um) and stays inside the row NWell.
+
+Pockets are placed only in the pocket band and stay at least 0.90 um from each cell side, so the pockets of two abutted cells are NW.b1 (1.80 um) apart. Each pocket has its own tie to the stack node XP, and the guard ring band below it holds the substrate ring.
+
+Height
+------
+
+``required_height()`` in the loader derives the least height from the band stack, starting at the SB track and ending at the VDD rail. The half wire is M1.a / 2 = 0.08 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 36 15 15
+
+   * - Step
+     - Rule
+     - Adds (um)
+     - y (um)
+   * - SB track
+     - track 2 of 0.42 um
+     - 0.84
+     - 0.84
+   * - NMOS band bottom
+     - half wire and M1.b
+     - 0.26
+     - 1.10
+   * - NMOS band top
+     - NMOS fold width
+     - 0.50
+     - 1.60
+   * - Guard ring bottom
+     - pSD.j (0.30) and pSD.c1 (0.03)
+     - 0.33
+     - 1.93
+   * - Guard ring top
+     - ring width, at least Act.a
+     - 0.20
+     - 2.13
+   * - Pocket bottom
+     - NW.f to the guard ring
+     - 0.24
+     - 2.37
+   * - Pocket top
+     - 0.56 um pocket PMOS and 2 x NW.c
+     - 1.18
+     - 3.55
+   * - Row NWell bottom
+     - NW.b1 between pocket and row NWell
+     - 1.80
+     - 5.35
+   * - PMOS band bottom
+     - NW.c
+     - 0.31
+     - 5.66
+   * - PMOS band top
+     - PMOS fold width
+     - 0.80
+     - 6.46
+   * - S track
+     - M1.b and half wire
+     - 0.26
+     - 6.72
+   * - VDD rail
+     - S track mirrors SB, two pitches from the rail
+     - 0.84
+     - 7.56
+
+NW.d (0.31 um from the NMOS band) would place the pocket at 1.91 um, so NW.f from the guard ring sets the pocket bottom. The sum is 7.56 um, which is exactly 18 pitches, so no rounding is needed. The next lower multiple of 0.42 um (7.14 um) does not hold the bands.
+
+The SSVBB architecture expected about 6.30 um. The difference comes from the sleep tracks. S and SB are the second Metal1 tracks from each rail, and the rail-side diffusion of every sleep cell must pass under them to reach its rail. The stack therefore carries two track pitches at each end, together with the track clearance of the device bands.
+
+Sleep tracks and contact zones
+------------------------------
+
+Sleep cells draw S and SB as full-width Metal1 pins along tracks 16 and 2. Each pin ends 0.09 um (half of M1.b) inside each cell side, so the pins of two abutted cells are 0.18 um apart and stay separate nets. Abutted cells often hang on different branches of the S and SB buffer tree, and only the router joins them. Cells without sleep pins leave both tracks empty.
+
+Because the pins are full width, no Metal1 crosses a sleep track inside a cell. The gates of the sleep devices run in poly to their track and are contacted there. The rail-side diffusion (the sources on VDD and VSS) continues in Activ under the track to a contact zone between the track and the rail, where a contact and a short Metal1 stub join it to the rail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Item
+     - VSS side
+     - VDD side
+   * - Contact zone Activ
+     - 0.335 to 0.635 um
+     - 6.925 to 7.225 um
+   * - Distance from rail centre
+     - 0.335 um
+     - 0.335 um
+   * - Zone height
+     - 0.30 um (Cnt.a and 2 x Cnt.c)
+     - 0.30 um
+   * - Diffusion type
+     - N+ (sources), P+ (substrate ties)
+     - P+ (sources), N+ (NWell ties)
+
+The zone starts 0.335 um from the rail centre because of pSD.b. P+ Activ in the VDD zone takes 0.18 um of pSD (pSD.c), so its pSD stops 0.155 um from the rail centre, and the pSD of the row flipped about that rail is 0.31 um away. This distance also keeps the Activ of mirrored rows apart. The VSS side uses the same distance. The P+ source diffusion that runs up to the VDD zone carries its own pSD from the pSD band over the zone, so the implant edge leaves the band at these columns.
+
+The Metal1 stub over a zone contact takes its M1.c1 endcaps (0.05 um) to the left and right and none towards the sleep track. An endcap towards the track would leave 0.145 um to the track edge, which breaks M1.b. Without it the gap is 0.195 um.
+
+Tracks 1 and 17 lie over the contact zones, so they are blocked wherever a cell has a zone stub.
+
+Ties and taps
+-------------
+
+Ties are drawn by the generator from Activ, Cont, Metal1 and NWell or pSD, in the contact zones. The kit's ``ntap1`` and ``ptap1`` PCells are not used, because ``ntap1`` carries nBuLay (NBL.c to NBL.f) and both have a 0.78 um minimum.
+
+Cells are tapless. TAP is two sites (0.96 um) wide and ties the row NWell to VDD in the VDD zone and the substrate to VSS in the VSS zone. LU.a and LU.b require every device to lie within 20 um of a tie of its own well, so TAP cells are placed at most 38 um apart. A device at a row end must also lie within 20 um of a TAP.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Tie
+     - Activ
+     - Rule
+   * - NWell tie (TAP, VDD)
+     - N+ in the row NWell
+     - NW.e 0.24 um
+   * - Substrate tie (TAP, VSS)
+     - P+ in pSD
+     - pSD.c1 0.03 um
+   * - Pocket tie (VBB cells, XP)
+     - N+ in the pocket
+     - NW.e 0.24 um
+   * - Guard ring (VBB cells, VSS)
+     - P+ in pSD
+     - NW.f 0.24 um to the pocket
+
+Loader checks
+-------------
+
+``load()`` stops with ``TemplateError`` when the rule file is missing or is not TOML, when a section or key is missing or unknown, when a value has the wrong type or is negative, and when a range is empty or reversed. It also rejects values that break the kit's rules or the relations of the template.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Relation
+     - Rule
+   * - Every value on the 5 nm grid
+     - manufacturing grid
+   * - Height a multiple of 0.42 um and above 3.78 um
+     - Metal1 pitch, kit row height
+   * - Height at least ``required_height()`` and the least such multiple
+     - band stack
+   * - Site width a multiple of the Metal2 pitch
+     - Metal2 pitch
+   * - Sleep tracks inside the row, S mirroring SB
+     - template
+   * - Sleep pin ends at least half of M1.b
+     - M1.b
+   * - Rail width from 0.16 um to 0.30 um
+     - M1.a, M1.e
+   * - Contact zone far enough from the rail centre
+     - pSD.b, pSD.c
+   * - Contact zone holds a contact
+     - Cnt.a, Cnt.c
+   * - Zone Metal1 clear of the sleep tracks
+     - M1.b
+   * - NMOS band clear of the SB track, at least the fold width
+     - M1.b
+   * - Guard ring clear of the NMOS gates, at least Act.a wide
+     - pSD.j, pSD.c1, Act.a
+   * - Pocket band clear of guard ring and NMOS band
+     - NW.f, NW.d
+   * - Pocket band holds its PMOS
+     - NW.a, NW.c
+   * - Pocket band at least 1.80 um from the row NWell
+     - NW.b1
+   * - PMOS band inside the row NWell, at least the fold width, clear of the S track
+     - NW.c, M1.b
+   * - pSD band encloses the PMOS gates and stays inside the row NWell
+     - pSD.i
+   * - Row NWell encloses the NWell tie
+     - NW.e
+   * - TAP pitch at most twice the latch-up distance
+     - LU.a, LU.b

@@ -1,0 +1,3 @@
+[row
+height = 7.56
+site = ssvbb_site

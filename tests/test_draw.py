@@ -1,0 +1,173 @@
+from dataclasses import replace
+
+import klayout.db as db
+import pytest
+
+from cells import ssk_inv_x1, tap
+from ssvbb import draw
+from ssvbb.circuit import Circuit, Mos
+from ssvbb.draw import DrawError
+from ssvbb.stick import Stick
+
+DIRECTIONS = {"A": "input", "Y": "output", "VDD": "power", "VSS": "ground"}
+
+
+def shapes(drawn, name):
+    return db.Region(drawn.cell.begin_shapes_rec(drawn.layout.layer(*draw.LAYERS[name])))
+
+
+def labels(drawn):
+    layer = drawn.layout.layer(*draw.LAYERS["Metal1.label"])
+    return {shape.text.string: shape.text.trans.disp for shape in drawn.cell.shapes(layer).each() if shape.is_text()}
+
+
+def covers(region, point):
+    return any(polygon.inside(point) for polygon in region.merged().each())
+
+
+def inverter(nmos=0.37, pmos=0.56):
+    circuit = Circuit("INV", ("A", "Y", "VDD", "VSS"), (
+        Mos("MP", "pmos", d="Y", g="A", s="VDD", b="VDD", w=pmos),
+        Mos("MN", "nmos", d="Y", g="A", s="VSS", b="VSS", w=nmos),
+    ), DIRECTIONS)
+    return circuit, Stick(pmos=("MP",), nmos=("MN",))
+
+
+@pytest.fixture(scope="module")
+def drawn_tap(rules):
+    return draw.draw(tap.CIRCUIT, tap.STICK, rules)
+
+
+# outline
+
+def test_sizes(drawn_tap, drawn_inverter):
+    assert (drawn_tap.width, drawn_tap.height) == (960, 7560)
+    assert (drawn_inverter.width, drawn_inverter.height) == (2400, 7560)
+
+
+@pytest.mark.parametrize("sites, width", [(0, 480), (1, 480), (3, 1440)])
+def test_tap_width_from_sites(rules, sites, width):
+    assert draw.draw(tap.CIRCUIT, replace(tap.STICK, sites=sites), rules).width == width
+
+
+@pytest.mark.parametrize("sites, width", [(4, 2400), (5, 2400), (6, 2880)])
+def test_inverter_width_from_sites(rules, sites, width):
+    drawn = draw.draw(ssk_inv_x1.CIRCUIT, replace(ssk_inv_x1.STICK, sites=sites), rules)
+
+    assert drawn.width == width
+
+
+@pytest.mark.parametrize("which", ["drawn_tap", "drawn_inverter"])
+def test_boundary(request, which):
+    drawn = request.getfixturevalue(which)
+
+    assert shapes(drawn, "prBoundary").bbox() == db.Box(0, 0, drawn.width, drawn.height)
+
+
+# pins and labels
+
+@pytest.mark.parametrize("port", ssk_inv_x1.CIRCUIT.ports)
+def test_port_pin_and_label(drawn_inverter, port):
+    own = drawn_inverter.nets[port]
+    point = labels(drawn_inverter)[port]
+
+    assert not (shapes(drawn_inverter, "Metal1.pin") & drawn_inverter.pins[port]).is_empty()
+    assert (drawn_inverter.pins[port] - own).is_empty()
+    assert covers(own, point)
+    for net, metal in drawn_inverter.nets.items():
+        if net != port:
+            assert not covers(metal, point), net
+
+
+def test_internal_labels(drawn_inverter):
+    found = labels(drawn_inverter)
+
+    for net in ssk_inv_x1.STICK.labels:
+        assert covers(drawn_inverter.nets[net], found[net])
+
+
+def test_tap_labels(drawn_tap):
+    found = labels(drawn_tap)
+
+    assert set(found) == {"VDD", "VSS"}
+    assert found["VDD"].y == 7560 and found["VSS"].y == 0
+
+
+def test_pins_on_metal(drawn_inverter):
+    metal = shapes(drawn_inverter, "Metal1")
+
+    assert (shapes(drawn_inverter, "Metal1.pin") - metal).is_empty()
+
+
+@pytest.mark.parametrize("net, y", [("S", 6720), ("SB", 840)])
+def test_sleep_tracks(drawn_inverter, net, y):
+    track = drawn_inverter.pins[net].bbox()
+
+    assert track.center().y == y
+    assert track.height() == draw.WIRE
+    assert (track.left, track.right) == (90, drawn_inverter.width - 90)
+
+
+def test_metal_spacing(drawn_inverter):
+    merged = {net: region.merged() for net, region in drawn_inverter.nets.items()}
+    nets = sorted(merged)
+
+    for index, net in enumerate(nets):
+        for other in nets[index + 1:]:
+            assert merged[net].separation_check(merged[other], draw.SPACE).is_empty(), (net, other)
+
+
+# diffusion near the rails
+
+@pytest.mark.parametrize("which", ["drawn_tap", "drawn_inverter"])
+def test_activ_clear_of_rails(request, which):
+    drawn = request.getfixturevalue(which)
+    activ = shapes(drawn, "Activ")
+    reach = 335
+
+    assert not activ.is_empty()
+    for centre in (0, drawn.height):
+        band = db.Region(db.Box(-1000, centre - reach, drawn.width + 1000, centre + reach))
+        assert (activ & band).is_empty(), centre
+    assert (activ.bbox().bottom, drawn.height - activ.bbox().top) == (reach, reach)
+
+
+# device widths
+
+@pytest.mark.parametrize("nmos, pmos", [(0.55, 0.56), (0.505, 0.56), (0.37, 0.805)])
+def test_wider_than_fold(rules, nmos, pmos):
+    circuit, stick = inverter(nmos, pmos)
+
+    with pytest.raises(DrawError, match="above the .* um fold width"):
+        draw.draw(circuit, stick, rules)
+
+
+def test_at_fold_width(rules):
+    circuit, stick = inverter(0.50, 0.80)
+
+    assert draw.draw(circuit, stick, rules).height == 7560
+
+
+def test_left_out_device(rules):
+    drawn = draw.draw(ssk_inv_x1.CIRCUIT, replace(ssk_inv_x1.STICK, nmos=("MN1", "MNS")), rules)
+    gates = shapes(drawn, "GatPoly") & shapes(drawn, "Activ")
+
+    assert gates.count() == 5
+
+
+# kit
+
+def test_pdk_root_unset(rules, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    monkeypatch.setattr(draw, "_LIBRARY", [])
+
+    with pytest.raises(DrawError, match="PDK_ROOT is not set"):
+        draw.draw(*inverter(), rules)
+
+
+def test_pdk_root_without_kit(rules, monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setattr(draw, "_LIBRARY", [])
+
+    with pytest.raises(DrawError, match="no SG13G2 PCell library"):
+        draw.draw(*inverter(), rules)
