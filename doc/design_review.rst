@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table records the findings of the design review of the architecture (R1 to R11), one of the template (T1) and two from a second review of the SSVBB architecture (C1 and C2). Each row gives the failing case, the fix in the design or the reason there is none, and the check that will catch a regression. Checks named in the last column belong to ``signoff run signoff/ssvbb.toml`` unless stated otherwise. Parts that are not built yet are given by their row key in ``signoff/pending``.
+This table records the findings of the design review of the architecture (R1 to R11), two of the template and its checks (T1 and T2) and two from a second review of the SSVBB architecture (C1 and C2). Each row gives the failing case, the fix in the design or the reason there is none, and the check that will catch a regression. Checks named in the last column belong to ``signoff run signoff/ssvbb.toml`` unless stated otherwise. Parts that are not built yet are given by their row key in ``signoff/pending``.
 
 Figures in the failing cases of R4 to R8 come from one-off schematic-level ngspice runs with the kit's PSP models, made for the design review of the architecture. None of them is from an extracted cell.
 
@@ -21,7 +21,7 @@ Findings
      - high
      - Sleep pins drawn edge to edge join S and SB of abutted cells that hang on different buffer branches. Routing then reports shorts and the routed LVS merges the nets.
      - S and SB pins end 0.09 um (half of M1.b) inside each cell side, and the router makes every join.
-     - abutment and lef checks of TAP and SSK_INV_X1. Routed part pending ``ssvbb:routed``.
+     - abutment and lef checks of TAP and SSK_INV_X1, and the pin ends in ``tests/test_lef.py`` and ``tests/test_draw.py``. Routed part pending ``ssvbb:routed``.
    * - R2
      - high
      - ``signoff validate`` rejects an analog configuration with only the typical and slow corners, because it needs a typical corner and two process extremes. Every CI run would end in SIGNOFF ERROR.
@@ -77,6 +77,11 @@ Findings
      - The row is 7.56 um high where the SSVBB architecture expected 6.30 um. The S and SB tracks are the second Metal1 tracks from each rail, and the rail-side diffusion of sleep cells must pass under them to a contact zone beside the rail.
      - None. The height is derived by the template loader and documented in the Row template reference (section Height).
      - template loader tests (``tests/test_template.py``)
+   * - T2
+     - medium
+     - Sign-off takes the bodies of a tapless cell as tied by the row's taps and does not judge the ties of TAP in its own cell, so a TAP whose tie misses its well passes every cell check until a routed block exists.
+     - ``ssvbb.rowcheck`` places TAP, the cell, the cell mirrored and TAP in one row and compares it with the kit's KLayout LVS deck against a flat schematic whose bodies are all on their rails.
+     - ``make rowcheck`` in ``make test``, and ``tests/test_rowcheck.py``, where a TAP without its NWell tie and one without its substrate tie both fail
    * - C1
      - high
      - Liberty times only SB against CLK. S and SB reach each cell through separate buffer branches, so S can rise before a capturing edge while SB still enables it. The D and clock-to-Q tables (taken at S = 0) then no longer hold, and a wrong bit can be retained with no timing report.

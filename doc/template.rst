@@ -37,7 +37,7 @@ The row is 7.56 um high, which is 18 Metal1 pitches and twice the 3.78 um row of
    * - Device column pitch
      - 0.51 um
    * - Folding
-     - PMOS wider than 0.80 um and NMOS wider than 0.50 um are split into fingers
+     - PMOS wider than 0.80 um and NMOS wider than 0.50 um must be split into fingers in the schematic, and the generator refuses a wider device
 
 The rails are kept at 0.30 um because M1.e (0.22 um) applies only to lines wider than 0.30 um. At this width the first track keeps 0.19 um from the rail edge, which meets M1.b (0.18 um).
 

@@ -87,6 +87,7 @@ class Canvas:
     def __init__(self, layout, cell):
         self.layout, self.cell = layout, cell
         self.metal = {}
+        self.poly = {}
 
     def layer(self, name):
         return self.layout.layer(*LAYERS[name])
@@ -96,6 +97,8 @@ class Canvas:
         self.cell.shapes(self.layer(name)).insert(box)
         if name == "Metal1" and net is not None:
             self.metal.setdefault(net, db.Region()).insert(box)
+        if name == "GatPoly" and net is not None:
+            self.poly.setdefault(net, db.Region()).insert(box)
         return box
 
     def contact(self, x, y):
@@ -193,7 +196,9 @@ def _place_devices(canvas, rows, template, x0, pitch):
             instance.flatten()
             columns.append(Column(row, origin + PCELL_LEFT, slot.left, bottom, bottom + width))
             columns.append(Column(row, origin + PCELL_RIGHT, slot.right, bottom, bottom + width))
-            gates.append((row, device, origin + PCELL_GATE, bottom, bottom + width))
+            gate = origin + PCELL_GATE
+            gates.append((row, device, gate, bottom, bottom + width))
+            canvas.poly.setdefault(device.g, db.Region()).insert(db.Box(gate - POLY // 2, bottom - ENDCAP, gate + POLY // 2, bottom + width + ENDCAP))
     for layer in PCELL_DROPPED:
         canvas.cell.shapes(canvas.layout.layer(*layer)).clear()
     merged = {}
@@ -285,9 +290,9 @@ def _track_gates(canvas, template, stick, gates, columns, width, pins):
             if sides:
                 shift = 115 if sides[0] < 0 else -115
             edge = top + ENDCAP if row == "pmos" else bottom - ENDCAP
-            canvas.box("GatPoly", x - POLY // 2, edge, x + POLY // 2, y)
+            canvas.box("GatPoly", x - POLY // 2, edge, x + POLY // 2, y, net)
             pad = CONT // 2 + CONT_POLY
-            canvas.box("GatPoly", x + shift - pad, y - pad, x + shift + pad, y + pad)
+            canvas.box("GatPoly", x + shift - pad, y - pad, x + shift + pad, y + pad, net)
             canvas.contact(x + shift, y)
 
 
@@ -370,15 +375,15 @@ def _gate_nets(canvas, template, stick, gates, columns, width, pins):
             rows_here = {g[0] for g in found if g[2] == x}
             low = n_high if "nmos" in rows_here else middle
             high = p_low if "pmos" in rows_here else middle
-            canvas.box("GatPoly", x - POLY // 2, min(low, middle), x + POLY // 2, max(high, middle))
+            canvas.box("GatPoly", x - POLY // 2, min(low, middle), x + POLY // 2, max(high, middle), net)
         spot = _pin_spot(template, width, occupied, xs, n_high + 2 * SPACE, p_low - 2 * SPACE, middle)
         if spot is None:
             raise DrawError(f"no free track crossing for the pin of {net}")
         px, py = spot
         left, right = min(xs + [px]), max(xs + [px])
-        canvas.box("GatPoly", left - POLY // 2, py - POLY // 2, right + POLY // 2, py + POLY // 2)
+        canvas.box("GatPoly", left - POLY // 2, py - POLY // 2, right + POLY // 2, py + POLY // 2, net)
         pad = CONT // 2 + CONT_POLY
-        canvas.box("GatPoly", px - pad, py - pad, px + pad, py + pad)
+        canvas.box("GatPoly", px - pad, py - pad, px + pad, py + pad, net)
         canvas.contact(px, py)
         shape = canvas.box("Metal1", px - WIRE // 2, py - 320, px + WIRE // 2, py + 320, net)
         occupied.insert(shape)
@@ -448,12 +453,14 @@ def _boundary(canvas, width, height):
 
 
 def _check_metal(canvas, circuit):
-    nets = sorted(canvas.metal)
-    merged = {net: canvas.metal[net].merged() for net in nets}
-    for index, net in enumerate(nets):
-        for other in nets[index + 1:]:
-            if not merged[net].separation_check(merged[other], SPACE).is_empty() or merged[net].interacting(merged[other]).count():
-                raise DrawError(f"{circuit.name}: Metal1 of {net} and {other} come closer than M1.b")
+    """Wires of different nets must keep their spacing, so that a stick the router cannot serve stops here."""
+    for layer, shapes, space in (("Metal1", canvas.metal, SPACE), ("GatPoly", canvas.poly, POLY_SPACE)):
+        nets = sorted(shapes)
+        merged = {net: shapes[net].merged() for net in nets}
+        for index, net in enumerate(nets):
+            for other in nets[index + 1:]:
+                if not merged[net].separation_check(merged[other], space).is_empty() or merged[net].interacting(merged[other]).count():
+                    raise DrawError(f"{circuit.name}: {layer} of {net} and {other} come closer than {space} nm")
 
 
 def _label(canvas, net, region, circuit):

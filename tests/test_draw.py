@@ -155,6 +155,33 @@ def test_left_out_device(rules):
     assert gates.count() == 5
 
 
+
+# wiring conflicts
+
+def crossed_gates():
+    """A gate net B between two columns of A, so that the A poly bar would cross B's poly."""
+    devices = (
+        Mos("P1", "pmos", "VDD", "A", "Y", "VDD", 0.56), Mos("P2", "pmos", "Y", "B", "VDD", "VDD", 0.56),
+        Mos("P3", "pmos", "VDD", "A", "Y", "VDD", 0.56), Mos("N1", "nmos", "Y", "A", "X", "VSS", 0.37),
+        Mos("N2", "nmos", "X", "B", "VSS", "VSS", 0.37), Mos("N3", "nmos", "VSS", "A", "Z", "VSS", 0.37),
+    )
+    directions = {"A": "input", "B": "input", "Y": "output", "VDD": "power", "VSS": "ground"}
+    circuit = Circuit("CROSSED", ("A", "B", "Y", "VDD", "VSS"), devices, directions)
+    return circuit, Stick(pmos=("P1", "P2", "P3"), nmos=("N1", "N2", "N3"))
+
+
+def test_crossed_gate_poly_stops(rules):
+    with pytest.raises(DrawError, match="GatPoly of A and B"):
+        draw.draw(*crossed_gates(), rules)
+
+
+def test_unaligned_output_stops(rules):
+    circuit, stick = crossed_gates()
+    swapped = replace(circuit, devices=tuple(replace(d, d=d.s, s=d.d) if d.name == "P1" else d for d in circuit.devices))
+
+    with pytest.raises(DrawError, match="no PMOS and NMOS column in line"):
+        draw.draw(swapped, stick, rules)
+
 # kit
 
 def test_pdk_root_unset(rules, monkeypatch):

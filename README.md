@@ -8,7 +8,7 @@ Two commands are used from the repository root.
 
 | Command | Action |
 | --- | --- |
-| `make` | Builds the library and runs sign-off. |
+| `make` | Builds the library, checks the body ties of an abutted row and runs sign-off. |
 | `make test` | Runs the tests, the build and sign-off in the same way as CI. |
 
 Both commands do their own set-up on a fresh machine. The hdl21 environment is created in `build/venv-hdl21` on first use and reinstalled when `requirements-hdl21.txt` changes. The tests need pytest in the Python on the PATH, which is installed with `python3 -m pip install pytest`. CI runs `.ci/run`, which installs pytest and any missing Debian tools before it calls `make test`.
