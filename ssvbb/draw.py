@@ -71,6 +71,7 @@ class Column:
     net: str
     bottom: int
     top: int
+    railed: bool = False
 
 
 @dataclass
@@ -266,8 +267,8 @@ def _rail_columns(canvas, template, columns):
         column.railed = True
 
 
-def _strip_sides(columns, row, x, pitch=None):
-    near = [c.x for c in columns if c.row == row and getattr(c, "railed", False) and abs(c.x - x) < 400]
+def _strip_sides(columns, row, x):
+    near = [c.x for c in columns if c.row == row and c.railed and abs(c.x - x) < 400]
     return [c - x for c in near]
 
 
@@ -294,11 +295,6 @@ def _track_gates(canvas, template, stick, gates, columns, width, pins):
             pad = CONT // 2 + CONT_POLY
             canvas.box("GatPoly", x + shift - pad, y - pad, x + shift + pad, y + pad, net)
             canvas.contact(x + shift, y)
-
-
-def _channels(template, columns, circuit):
-    """Metal1 plan for diffusion nets: (vertical wires, channels per row side)."""
-    return None
 
 
 def _diffusion_nets(canvas, template, circuit, stick, columns, pins):

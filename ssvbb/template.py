@@ -183,7 +183,7 @@ def violations(t):
     psd = t["wells.psd"]
     need(psd[0] <= pmos[0] - KIT["pSD.i"] + 1e-9 and psd[1] >= pmos[1] + KIT["pSD.i"] - 1e-9,
          "pSD band does not enclose the PMOS gates by pSD.i")
-    need(psd[0] >= nwell + 1e-9 - 1e-9 or psd[0] >= pocket[1] + KIT["pSD.j"], "pSD band reaches below the row NWell")
+    need(psd[0] >= nwell - 1e-9, "pSD band reaches below the row NWell")
     need(t["wells.nwell_top"] + 1e-9 >= max(height, height - near + KIT["NW.e"]),
          "row NWell does not enclose the NWell tie by NW.e")
     need(t["taps.tap_pitch"] <= 2 * t["taps.latch_up_distance"], "taps further apart than twice LU.a")
