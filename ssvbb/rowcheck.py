@@ -17,7 +17,6 @@ from pathlib import Path
 import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
-SIGNALS = ("Metal1.label",)
 LABEL = (8, 25)
 
 
@@ -108,11 +107,13 @@ def run(circuit, cell_gds, tap_gds, folder, python=None):
         raise RowError("the LVS deck did not finish in 600 s") from None
     log = done.stdout + done.stderr
     (folder / "lvs.txt").write_text(log)
-    return verdict(log, folder / "lvs")
+    return verdict(log, folder / "lvs", done.returncode)
 
 
-def verdict(log, run_dir):
+def verdict(log, run_dir, status=0):
     """Read the deck's own word and its extracted netlist. Anything else is an error, never a pass."""
+    if status != 0:
+        raise RowError(f"the LVS deck exited with status {status}: {' | '.join(log.strip().splitlines()[-3:])[:300]}")
     if re.search(r"Netlists don't match", log):
         return False, ["the row does not match its schematic"] + _bodies(run_dir)
     if not re.search(r"Congratulations! Netlists match", log):

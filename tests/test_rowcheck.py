@@ -60,6 +60,8 @@ def test_verdict_needs_the_deck_word(tmp_path):
         rowcheck.verdict("", tmp_path)
     passed, _ = rowcheck.verdict("ERROR : Netlists don't match\n", tmp_path)
     assert not passed
+    with pytest.raises(rowcheck.RowError, match="status 1"):
+        rowcheck.verdict("INFO : Congratulations! Netlists match.\n", tmp_path, 1)
 
 
 def test_schematic_suffixes_instances():
