@@ -9,12 +9,12 @@ echo "step $(1): $$(( $$(date +%s) - start )) s"; \
 exit $$status
 endef
 
-.PHONY: all venv build views rowcheck signoff pytest test clean
+.PHONY: all venv build extract characterise kitcompare views rowcheck signoff pytest test clean
 
 # build before sign-off, also under -j
 .NOTPARALLEL: all
 
-all: build rowcheck signoff
+all: build rowcheck characterise signoff
 
 # hdl21 export environment
 venv: $(VENV)/.installed
@@ -29,10 +29,28 @@ $(VENV)/.installed: requirements-hdl21.txt $(VENV)/bin/python
 build: venv
 	$(PYTHON) -m ssvbb.build --out build
 
-views: build
-	mkdir -p netlists lef
+# the characteriser simulates only the netlists that signoff extract writes
+extract: build
+	signoff extract signoff/ssvbb.toml
+
+characterise: extract
+	$(PYTHON) -m ssvbb.characterise
+	$(PYTHON) -m ssvbb.liberty
+	$(PYTHON) -m ssvbb.verilog
+	$(PYTHON) -m ssvbb.datasheet
+
+# second source: the kit's inverter against the kit's own Liberty
+kitcompare:
+	signoff extract signoff/ssvbb.toml sg13g2_inv_1
+	$(PYTHON) -m ssvbb.kitcompare
+
+views: characterise
+	mkdir -p netlists lef lib verilog doc/datasheets
 	cp build/netlists/*.spice netlists/
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+	cp build/datasheets/*.rst doc/datasheets/
 
 # body ties of an abutted row, through the kit's LVS deck
 rowcheck:
@@ -46,10 +64,13 @@ signoff:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# pytest reads the extracted netlists and characterisation figures, so it follows them
 test:
 	@echo "nproc: $$(nproc)"
-	@+$(call timed,pytest)
 	@+$(call timed,build)
+	@+$(call timed,characterise)
+	@+$(call timed,kitcompare)
+	@+$(call timed,pytest)
 	@+$(call timed,rowcheck)
 	@+$(call timed,signoff)
 

@@ -19,6 +19,8 @@ CIRCUIT = Circuit(
     directions={"A": "input", "S": "input", "SB": "input", "Y": "output", "VDD": "power", "VSS": "ground"},
 )
 
+FUNCTIONS = {"Y": "!A"}
+
 STICK = Stick(
     pmos=("MP1", "MPS", "MP2"),
     nmos=("MN1", "MNS", "MN2"),

@@ -1,0 +1,196 @@
+.. SSK_INV_X1, written by ssvbb.datasheet from the Liberty files; do not edit
+
+SSK_INV_X1
+==========
+
+Sleepy-stack inverter with rail-side sleep devices.
+
+Every figure on this page is read from the Liberty files of the library. They were written by the characterisation run ``make characterise``, in which ``ssvbb.characterise`` simulates the netlists of ``signoff extract`` in ngspice. Delays are taken at 50 % of the supply and slews between 20 % and 80 %, with straight input ramps.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 30 24 24
+
+   * - Pin
+     - Direction
+     - Use
+     - Capacitance at typ_1p20V_25C (fF)
+     - Capacitance at slow_1p08V_125C (fF)
+   * - ``A``
+     - input
+     - logic input
+     - 3.59
+     - 3.47
+   * - ``S``
+     - input
+     - sleep control, high in sleep mode
+     - 1.08
+     - 1.05
+   * - ``SB``
+     - input
+     - sleep control, high in active mode
+     - 1.04
+     - 1.01
+   * - ``Y``
+     - output
+     - logic output
+     - 
+     - 
+   * - ``VDD``
+     - power
+     - supply, also the NWell tie
+     - 
+     - 
+   * - ``VSS``
+     - ground
+     - ground, also the substrate tie
+     - 
+     - 
+
+Function
+--------
+
+``Y = !A``
+
+Sleep behaviour and body bias
+-----------------------------
+
+Active mode is ``!S & SB`` and sleep mode is ``S & !SB``. In active mode the sleep devices (MPS, MNS) are on and bypass the rail-side halves of the split stacks. In sleep mode they are off, and the cell keeps computing through its stacked halves at reduced speed, so its output stays driven. The Verilog model gives X on the output while S equals SB, which is neither mode.
+
+Every body is on its rail: the PMOS bodies on VDD through the row NWell and the NMOS bodies on the substrate, which is VSS. No body is biased in this cell.
+
+Area
+----
+
+18.144 um2. The cell's outline is taken from its LEF view and is the same at every corner.
+
+Delay, slew and energy
+----------------------
+
+At an input slew of 96.6 ps. The energy is ``rise_power`` plus ``fall_power``, the energy that the supply gives for one rising and one falling output beyond leakage and the CV2 of the load. The second load is the grid point of the Verilog model's delays.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 8 10 10 12 12 10
+
+   * - Corner
+     - Mode
+     - Load (fF)
+     - tpLH (ps)
+     - tpHL (ps)
+     - Rise slew (ps)
+     - Fall slew (ps)
+     - Energy (fJ)
+   * - typ_1p20V_25C
+     - active
+     - 1
+     - 64.1
+     - 58.9
+     - 42.3
+     - 35.8
+     - 2.32
+   * - typ_1p20V_25C
+     - active
+     - 23.4
+     - 255.9
+     - 207.8
+     - 290.9
+     - 213.6
+     - 2.8
+   * - typ_1p20V_25C
+     - sleep
+     - 1
+     - 83.1
+     - 76.7
+     - 43.7
+     - 34.4
+     - 2.53
+   * - typ_1p20V_25C
+     - sleep
+     - 23.4
+     - 341.5
+     - 270.8
+     - 390.8
+     - 282.1
+     - 3.18
+   * - slow_1p08V_125C
+     - active
+     - 1
+     - 84.6
+     - 79.7
+     - 51.2
+     - 42.8
+     - 1.93
+   * - slow_1p08V_125C
+     - active
+     - 23.4
+     - 383.4
+     - 324.9
+     - 454.6
+     - 361.1
+     - 2.32
+   * - slow_1p08V_125C
+     - sleep
+     - 1
+     - 108.9
+     - 100.8
+     - 61.6
+     - 48.0
+     - 2.19
+   * - slow_1p08V_125C
+     - sleep
+     - 23.4
+     - 517.3
+     - 429.6
+     - 611.5
+     - 477.0
+     - 2.61
+
+``max_capacitance`` of ``Y`` is 99.9 fF, the load at which its transition at the slow_1p08V_125C corner reaches 2.5074 ns, the largest slew of the tables, taken over every mode, edge and input slew.
+
+Leakage
+-------
+
+Leakage is the power that every source delivers in ``.op`` with the state set, the supply and the inputs alike, which is the definition that sign-off simulates again. The inputs' share is gate current. The inverter study's static power per mode and input state is the same sum, so each row here is the study's figure for that state, and the study's mean over the states of a mode is the mean of these rows. The cell's ``cell_leakage_power`` is its greatest state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - State
+     - typ_1p20V_25C (pW)
+     - slow_1p08V_125C (pW)
+   * - ``!A & !S & SB``
+     - 41.2
+     - 57.6
+   * - ``A & !S & SB``
+     - 65.7
+     - 238
+   * - ``!A & S & !SB``
+     - 19.6
+     - 25.7
+   * - ``A & S & !SB``
+     - 30.9
+     - 150
+
+Mode change
+-----------
+
+Energy that the supply gives, beyond leakage, when S and SB switch together at a slew of 96.6 ps. Liberty splits it evenly between ``S`` and ``SB``, so that a power tool that toggles both nets counts it once. A negative figure is charge that the gates of the sleep devices couple back into the supply, and the sum of the two is the cost of one sleep period.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Corner
+     - Into sleep (fJ)
+     - Out of sleep (fJ)
+   * - typ_1p20V_25C
+     - -1.23
+     - 1.39
+   * - slow_1p08V_125C
+     - -0.96
+     - 1.1

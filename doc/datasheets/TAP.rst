@@ -1,0 +1,55 @@
+.. TAP, written by ssvbb.datasheet from the Liberty files; do not edit
+
+TAP
+===
+
+Row NWell tie to VDD and substrate tie to VSS.
+
+Every figure on this page is read from the Liberty files of the library. They were written by the characterisation run ``make characterise``, in which ``ssvbb.characterise`` simulates the netlists of ``signoff extract`` in ngspice. Delays are taken at 50 % of the supply and slews between 20 % and 80 %, with straight input ramps.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 30 24 24
+
+   * - Pin
+     - Direction
+     - Use
+     - Capacitance at typ_1p20V_25C (fF)
+     - Capacitance at slow_1p08V_125C (fF)
+   * - ``VDD``
+     - power
+     - supply, also the NWell tie
+     - 
+     - 
+   * - ``VSS``
+     - ground
+     - ground, also the substrate tie
+     - 
+     - 
+
+Function
+--------
+
+The cell has no logic. It ties the row NWell to VDD and the substrate to VSS, and rows rely on it for their well ties.
+
+Sleep behaviour and body bias
+-----------------------------
+
+The cell has no sleep pins and behaves the same in both modes of the row.
+
+Every body is on its rail: the PMOS bodies on VDD through the row NWell and the NMOS bodies on the substrate, which is VSS. No body is biased in this cell.
+
+Area
+----
+
+7.258 um2. The cell's outline is taken from its LEF view and is the same at every corner.
+
+Leakage
+-------
+
+Leakage is the power that every source delivers in ``.op`` with the state set, the supply and the inputs alike, which is the definition that sign-off simulates again. The inputs' share is gate current. The inverter study's static power per mode and input state is the same sum, so each row here is the study's figure for that state, and the study's mean over the states of a mode is the mean of these rows. The cell's ``cell_leakage_power`` is its greatest state.
+
+The cell has no device, so its leakage is zero in the Liberty files. Leakage of the well junctions is not modelled.

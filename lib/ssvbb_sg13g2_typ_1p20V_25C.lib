@@ -1,0 +1,326 @@
+/* ssvbb_sg13g2_typ_1p20V_25C, written by ssvbb.liberty from ssvbb.characterise; do not edit */
+library (ssvbb_sg13g2_typ_1p20V_25C) {
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  default_inout_pin_cap : 0;
+  default_input_pin_cap : 0;
+  default_output_pin_cap : 0;
+  default_max_transition : 2.5074;
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 1.2;
+  operating_conditions (typ_1p20V_25C) {
+    process : 1;
+    temperature : 25;
+    voltage : 1.2;
+  }
+  default_operating_conditions : typ_1p20V_25C;
+  voltage_map (VDD, 1.2);
+  voltage_map (VSS, 0);
+  lu_table_template (delay_7x7) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  power_lut_template (energy_7x7) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  power_lut_template (energy_7) {
+    variable_1 : input_transition_time;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+  }
+  cell (SSK_INV_X1) {
+    area : 18.144;
+    cell_leakage_power : 65.6552;
+    leakage_power () {
+      value : 41.2379;
+      when : "!A & !S & SB";
+    }
+    leakage_power () {
+      value : 65.6552;
+      when : "A & !S & SB";
+    }
+    leakage_power () {
+      value : 19.5994;
+      when : "!A & S & !SB";
+    }
+    leakage_power () {
+      value : 30.926;
+      when : "A & S & !SB";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0035856;
+      rise_capacitance : 0.00358516;
+      fall_capacitance : 0.0035856;
+      max_transition : 2.5074;
+    }
+    pin (S) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00107799;
+      rise_capacitance : 0.00107015;
+      fall_capacitance : 0.00107799;
+      max_transition : 2.5074;
+      internal_power () {
+        rise_power (energy_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("-0.00058291, -0.000613843, -0.00062107, -0.000627297, -0.000632551, -0.000636987, -0.000640904");
+        }
+        fall_power (energy_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.000697704, 0.000697007, 0.000696977, 0.000696867, 0.000696846, 0.000696851, 0.000696867");
+        }
+      }
+    }
+    pin (SB) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0010364;
+      rise_capacitance : 0.0010364;
+      fall_capacitance : 0.00102875;
+      max_transition : 2.5074;
+      internal_power () {
+        fall_power (energy_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("-0.00058291, -0.000613843, -0.00062107, -0.000627297, -0.000632551, -0.000636987, -0.000640904");
+        }
+        rise_power (energy_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.000697704, 0.000697007, 0.000696977, 0.000696867, 0.000696846, 0.000696851, 0.000696867");
+        }
+      }
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "!A";
+      max_capacitance : 0.0998662;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        when : "!S & SB";
+        sdf_cond : "!S & SB";
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0351345, 0.223429, 0.35332, 0.568026, 0.927465, 1.52649, 2.52483", \
+            "0.0641113, 0.25589, 0.386051, 0.600963, 0.960536, 1.55964, 2.55804", \
+            "0.0825566, 0.288316, 0.418553, 0.633559, 0.993219, 1.59239, 2.59083", \
+            "0.10698, 0.354094, 0.484209, 0.699202, 1.05892, 1.65815, 2.65664", \
+            "0.137797, 0.483616, 0.616875, 0.83153, 1.19103, 1.79018, 2.78865", \
+            "0.175171, 0.672743, 0.861818, 1.0976, 1.45645, 2.05496, 3.05301", \
+            "0.217495, 0.917506, 1.19738, 1.54752, 1.98611, 2.58717, 3.58372" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0288485, 0.29094, 0.473608, 0.775812, 1.28179, 2.1251, 3.53063", \
+            "0.042282, 0.290948, 0.473632, 0.775804, 1.28179, 2.12509, 3.53062", \
+            "0.0596845, 0.290933, 0.473641, 0.77579, 1.28179, 2.1251, 3.53063", \
+            "0.0868986, 0.298669, 0.473624, 0.775811, 1.28178, 2.1251, 3.53063", \
+            "0.127591, 0.355187, 0.500796, 0.778474, 1.28179, 2.1251, 3.53063", \
+            "0.190857, 0.510309, 0.632633, 0.857076, 1.30042, 2.1251, 3.53063", \
+            "0.293138, 0.759226, 0.933064, 1.15157, 1.50123, 2.20089, 3.53152" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0293902, 0.172903, 0.271967, 0.435748, 0.709936, 1.1669, 1.92848", \
+            "0.0589429, 0.20778, 0.307013, 0.470913, 0.74518, 1.20219, 1.96381", \
+            "0.0776289, 0.242235, 0.34152, 0.505478, 0.779792, 1.23684, 1.99847", \
+            "0.10333, 0.31188, 0.411046, 0.574975, 0.849299, 1.30637, 2.06802", \
+            "0.137509, 0.441575, 0.551316, 0.714845, 0.98893, 1.44587, 2.20747", \
+            "0.181965, 0.626402, 0.791016, 0.993691, 1.26924, 1.72546, 2.48659", \
+            "0.238288, 0.875504, 1.12222, 1.42817, 1.808, 2.28737, 3.04674" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0212771, 0.213574, 0.347783, 0.569743, 0.941397, 1.56082, 2.59323", \
+            "0.0358245, 0.213576, 0.347783, 0.569743, 0.941397, 1.56082, 2.59323", \
+            "0.0515486, 0.213587, 0.347783, 0.569742, 0.941397, 1.56082, 2.59323", \
+            "0.0773755, 0.227034, 0.349358, 0.569742, 0.941397, 1.56082, 2.59323", \
+            "0.117393, 0.291661, 0.387762, 0.579668, 0.941397, 1.56082, 2.59323", \
+            "0.180711, 0.441188, 0.533418, 0.678179, 0.980127, 1.56176, 2.59323", \
+            "0.283396, 0.675497, 0.814282, 0.984552, 1.21658, 1.68438, 2.61108" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        when : "S & !SB";
+        sdf_cond : "S & !SB";
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0491235, 0.305479, 0.482136, 0.774172, 1.26307, 2.07785, 3.43577", \
+            "0.0831487, 0.341542, 0.518572, 0.810855, 1.29991, 2.11477, 3.47273", \
+            "0.111373, 0.376675, 0.553946, 0.846423, 1.33562, 2.15057, 3.5086", \
+            "0.150704, 0.447452, 0.624939, 0.91766, 1.40707, 2.22219, 3.58031", \
+            "0.201875, 0.590243, 0.767739, 1.0606, 1.55022, 2.36553, 3.72381", \
+            "0.265486, 0.848704, 1.05423, 1.34717, 1.83674, 2.65213, 4.01054", \
+            "0.344476, 1.21188, 1.52622, 1.91007, 2.41138, 3.22645, 4.58461" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0391829, 0.390775, 0.635627, 1.04059, 1.71868, 2.84883, 4.7324", \
+            "0.0437197, 0.390764, 0.635597, 1.04056, 1.71864, 2.84876, 4.73231", \
+            "0.0607489, 0.390762, 0.635587, 1.04056, 1.71864, 2.84876, 4.7323", \
+            "0.0902422, 0.390769, 0.635588, 1.04055, 1.71863, 2.84875, 4.7323", \
+            "0.138004, 0.418544, 0.63959, 1.04056, 1.71862, 2.84875, 4.73229", \
+            "0.210189, 0.549033, 0.721184, 1.06498, 1.71862, 2.84875, 4.73229", \
+            "0.315969, 0.830896, 1.0101, 1.2734, 1.81066, 2.85454, 4.73228" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0403414, 0.232195, 0.36459, 0.583462, 0.949892, 1.56058, 2.57836", \
+            "0.0766545, 0.270838, 0.403459, 0.622482, 0.989, 1.59972, 2.61751", \
+            "0.104663, 0.308372, 0.441165, 0.660313, 1.02692, 1.6377, 2.65552", \
+            "0.145547, 0.383782, 0.51675, 0.736072, 1.10282, 1.71369, 2.73157", \
+            "0.201768, 0.535436, 0.668467, 0.88791, 1.25481, 1.86581, 2.88378", \
+            "0.2764, 0.790825, 0.966731, 1.19191, 1.55878, 2.16982, 3.18785", \
+            "0.377373, 1.15823, 1.43198, 1.76237, 2.16787, 2.7786, 3.7964" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.028587, 0.28212, 0.459102, 0.751829, 1.24201, 2.05898, 3.42058", \
+            "0.034439, 0.282068, 0.459073, 0.751805, 1.24196, 2.05891, 3.42048", \
+            "0.0503793, 0.282081, 0.459052, 0.751789, 1.24195, 2.0589, 3.42048", \
+            "0.0772743, 0.283822, 0.459074, 0.7518, 1.24195, 2.05889, 3.42047", \
+            "0.121955, 0.321463, 0.470457, 0.751794, 1.24194, 2.05889, 3.42046", \
+            "0.191554, 0.460583, 0.569241, 0.796198, 1.24533, 2.05889, 3.42046", \
+            "0.296319, 0.719918, 0.857815, 1.03457, 1.38006, 2.08789, 3.42046" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "!S & SB";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0035564, 0.0037519, 0.00376194, 0.00376824, 0.00377246, 0.00377349, 0.00377321", \
+            "0.00343471, 0.00366633, 0.00370206, 0.00372708, 0.00374366, 0.00375429, 0.00375761", \
+            "0.00348129, 0.00362529, 0.00367073, 0.00370643, 0.00373165, 0.00374828, 0.0037564", \
+            "0.00362863, 0.00359924, 0.0036382, 0.00367774, 0.00371124, 0.00373507, 0.00374919", \
+            "0.00402007, 0.00368322, 0.00367094, 0.00368108, 0.00370282, 0.00372545, 0.00374197", \
+            "0.00493621, 0.00409238, 0.00395554, 0.0038584, 0.00380238, 0.00377821, 0.00376953", \
+            "0.00695471, 0.00529158, 0.0049229, 0.00458756, 0.0043099, 0.00410813, 0.00397465" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "-0.000978887, -0.000813036, -0.000805328, -0.000800538, -0.000797665, -0.000795874, -0.000794734", \
+            "-0.00111572, -0.000867456, -0.000837353, -0.000816959, -0.000803638, -0.000795277, -0.000789982", \
+            "-0.0010932, -0.000906582, -0.000865905, -0.000835968, -0.00081536, -0.000801976, -0.000793418", \
+            "-0.000955528, -0.000936062, -0.000895663, -0.000859816, -0.000832093, -0.000812727, -0.000799861", \
+            "-0.000570462, -0.000869793, -0.000869763, -0.000854536, -0.000834558, -0.00081669, -0.000803138", \
+            "0.000347383, -0.000491691, -0.000611077, -0.00069095, -0.000736563, -0.000759132, -0.000769345", \
+            "0.00237585, 0.000671552, 0.000312324, -2.90579e-06, -0.000255727, -0.000438929, -0.000563007" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "S & !SB";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00369632, 0.00388207, 0.0038913, 0.00389728, 0.00389749, 0.00387943, 0.00382174", \
+            "0.00349407, 0.00383119, 0.00386526, 0.00388756, 0.00389748, 0.00388423, 0.00382893", \
+            "0.00347351, 0.00378751, 0.00383814, 0.00387376, 0.00389268, 0.00388663, 0.00383493", \
+            "0.00347443, 0.00371971, 0.00378593, 0.00383895, 0.00387348, 0.00387822, 0.00383613", \
+            "0.00356339, 0.00365826, 0.00372113, 0.00378459, 0.00383507, 0.00385662, 0.00382772", \
+            "0.00385068, 0.00368993, 0.00370779, 0.00374749, 0.00379546, 0.0038278, 0.00381451", \
+            "0.00457246, 0.00400022, 0.00391201, 0.00385835, 0.00384103, 0.00384218, 0.00382408" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "-0.000702513, -0.000581163, -0.000576285, -0.000573637, -0.000572703, -0.000572945, -0.000574394", \
+            "-0.000967599, -0.000648511, -0.000621711, -0.000604283, -0.000593276, -0.000586624, -0.000582821", \
+            "-0.00103817, -0.000700399, -0.000657522, -0.000628155, -0.000608899, -0.000596832, -0.000589532", \
+            "-0.00106984, -0.000777336, -0.000715318, -0.000668528, -0.000635778, -0.000614306, -0.000600805", \
+            "-0.00100455, -0.000857498, -0.000788743, -0.000726545, -0.000677297, -0.000642324, -0.000619102", \
+            "-0.000732312, -0.000856383, -0.000823065, -0.00077355, -0.000721043, -0.000676312, -0.000643078", \
+            "-1.87756e-05, -0.000581807, -0.000653784, -0.000689019, -0.000690688, -0.000672247, -0.000648262" \
+          );
+        }
+      }
+    }
+  }
+  cell (TAP) {
+    area : 7.2576;
+    dont_touch : true;
+    dont_use : true;
+    cell_leakage_power : 0;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+  }
+}

@@ -1,0 +1,812 @@
+"""Timing, power and leakage of the extracted cells in ngspice."""
+
+import argparse
+import importlib
+import json
+import math
+import os
+import queue
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import logic
+
+ROOT = Path(__file__).resolve().parent.parent
+SETTINGS = ROOT / "rules" / "liberty.toml"
+LIMITS = ROOT / "signoff" / "ssvbb.limits.toml"
+GENERATOR = "ssvbb.characterise"
+RESULT = re.compile(r"^result (\S+) (\S+) ?(.*)$")
+NGSPICE_TIMEOUT = 1800
+SEED = 1
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+@dataclass(frozen=True)
+class Cell:
+    """What the characteriser needs of a cell: its ports, their directions and its functions."""
+
+    name: str
+    ports: tuple
+    directions: dict
+    functions: dict = field(default_factory=dict)
+    sleep: bool = False
+
+    @property
+    def inputs(self):
+        return [port for port in self.ports if self.directions.get(port) == "input"]
+
+    @property
+    def outputs(self):
+        return [port for port in self.ports if self.directions.get(port) == "output"]
+
+    @property
+    def supplies(self):
+        return [port for port in self.ports if self.directions.get(port) in ("power", "ground")]
+
+
+# settings
+
+SETTING_KEYS = {
+    "library": {"name": str, "sleep_pins": list, "modes": dict},
+    "thresholds": {"input": (int, float), "output": (int, float), "slew_lower": (int, float),
+                   "slew_upper": (int, float)},
+    "grid": {"slew": list, "load": list},
+    "bench": {"time_step": float, "edge_start": float, "settle": float, "settle_per_pf": float,
+              "settled_within": float},
+    "capacitance": {"slew": float, "load": float},
+    "verilog": {"point": list},
+    "second_source": {"cell": str, "point": list, "delay_percent": float, "leakage_factor": float},
+    "budget": {"cpu_minutes": float},
+}
+
+
+def load_settings(path=SETTINGS):
+    path = Path(path)
+    try:
+        values = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise CharacteriseError(f"{path}: no such file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CharacteriseError(f"{path}: not TOML ({error})") from None
+    for section, keys in SETTING_KEYS.items():
+        if not isinstance(values.get(section), dict):
+            raise CharacteriseError(f"{path}: no [{section}] section")
+        for key, kind in keys.items():
+            value = values[section].get(key)
+            if not isinstance(value, kind) or isinstance(value, bool):
+                raise CharacteriseError(f"{path}: {section}.{key} is missing or not {kind}")
+    for axis in ("slew", "load"):
+        points = values["grid"][axis]
+        if len(points) != 7 or not all(isinstance(x, (int, float)) and x > 0 for x in points):
+            raise CharacteriseError(f"{path}: grid.{axis} needs 7 positive numbers")
+        if any(b <= a for a, b in zip(points, points[1:])):
+            raise CharacteriseError(f"{path}: grid.{axis} does not rise")
+    low, high = values["thresholds"]["slew_lower"], values["thresholds"]["slew_upper"]
+    if not 0 < low < high < 100:
+        raise CharacteriseError(f"{path}: slew thresholds {low} and {high} are not 0 < lower < upper < 100")
+    for key in ("input", "output"):
+        if not 0 < values["thresholds"][key] < 100:
+            raise CharacteriseError(f"{path}: thresholds.{key} is not a percentage")
+    for key in ("slew", "load"):
+        inside(values["capacitance"][key], values["grid"][key], f"capacitance.{key}")
+    for section in ("verilog", "second_source"):
+        point = values[section]["point"]
+        if len(point) != 2 or not all(isinstance(x, int) and not isinstance(x, bool) and 0 <= x < 7
+                                      for x in point):
+            raise CharacteriseError(f"{path}: {section}.point needs two grid indices from 0 to 6")
+    for mode, text in values["library"]["modes"].items():
+        try:
+            names = logic.variables(text)
+        except logic.LogicError as error:
+            raise CharacteriseError(f"{path}: mode {mode}: {error}") from None
+        if sorted(names) != sorted(values["library"]["sleep_pins"]):
+            raise CharacteriseError(f"{path}: mode {mode} does not set every sleep pin")
+    return values
+
+
+def inside(value, points, what):
+    if not points[0] <= value <= points[-1]:
+        raise CharacteriseError(f"{what} {value:g} is outside the grid {points[0]:g} to {points[-1]:g}")
+    return value
+
+
+def load_corners(path=LIMITS):
+    path = Path(path)
+    try:
+        values = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise CharacteriseError(f"{path}: no such file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CharacteriseError(f"{path}: not TOML ({error})") from None
+    corners = []
+    for entry in values.get("corner", []):
+        try:
+            corner = Corner(str(entry["name"]), str(entry["process"]), float(entry["vdd"]), float(entry["temp"]))
+        except (KeyError, TypeError, ValueError):
+            raise CharacteriseError(f"{path}: a corner lacks name, process, vdd or temp") from None
+        if corner.process not in ("tt", "ss", "ff", "sf", "fs"):
+            raise CharacteriseError(f"{path}: corner {corner.name} has process {corner.process!r}")
+        corners.append(corner)
+    if not corners:
+        raise CharacteriseError(f"{path}: no [[corner]]")
+    return corners
+
+
+def slow_corner(corners):
+    slow = [corner for corner in corners if corner.process == "ss"]
+    if len(slow) != 1:
+        raise CharacteriseError(f"need exactly one ss corner, found {len(slow)}")
+    return slow[0]
+
+
+def cell_of(module_name):
+    module = importlib.import_module(module_name)
+    circuit = module.CIRCUIT
+    functions = getattr(module, "FUNCTIONS", {})
+    return Cell(circuit.name, tuple(circuit.ports), dict(circuit.directions), dict(functions),
+                sleep={"S", "SB"} <= set(circuit.ports))
+
+
+# arcs and states
+
+def modes_of(cell, settings):
+    """(mode name, assignment of the sleep pins) for each mode, or one unnamed mode for a cell without them."""
+    if not cell.sleep:
+        return [(None, {})]
+    pins = settings["library"]["sleep_pins"]
+    found = []
+    for name, text in settings["library"]["modes"].items():
+        states = [state for state in logic.states(pins) if logic.evaluate(text, state)]
+        if len(states) != 1:
+            raise CharacteriseError(f"mode {name} ({text}) must fix every sleep pin")
+        found.append((name, states[0]))
+    return found
+
+
+def signal_inputs(cell, settings):
+    sleep = set(settings["library"]["sleep_pins"]) if cell.sleep else set()
+    return [pin for pin in cell.inputs if pin not in sleep]
+
+
+@dataclass(frozen=True)
+class Arc:
+    output: str
+    related: str
+    mode: str
+    mode_state: dict
+    sense: str
+    side_states: tuple
+
+    @property
+    def when(self):
+        return logic.condition(self.mode_state) if self.mode_state else ""
+
+    @property
+    def key(self):
+        return f"{self.output}.{self.related}.{self.mode or 'all'}"
+
+
+def arcs_of(cell, settings):
+    found = []
+    inputs = signal_inputs(cell, settings)
+    for output in cell.outputs:
+        function = cell.functions.get(output)
+        if function is None:
+            raise CharacteriseError(f"{cell.name}: output {output} has no function")
+        support = logic.variables(function)
+        for name in support:
+            if name not in inputs:
+                raise CharacteriseError(f"{cell.name}: {output} = {function} reads {name}, no signal input")
+        for related in support:
+            sense = logic.unateness(function, related, support)
+            if sense == "non_unate":
+                raise CharacteriseError(f"{cell.name}: {output} is not unate in {related}, which is not handled yet")
+            if sense is None:
+                continue
+            others = [name for name in support if name != related]
+            sensitive = tuple(state for state in logic.states(others)
+                              if logic.evaluate(function, {**state, related: 0})
+                              != logic.evaluate(function, {**state, related: 1}))
+            for mode, mode_state in modes_of(cell, settings):
+                found.append(Arc(output, related, mode, mode_state, sense, sensitive))
+    return found
+
+
+def output_edge(arc, input_edge):
+    rising = input_edge == "rise"
+    if arc.sense == "negative_unate":
+        rising = not rising
+    return "rise" if rising else "fall"
+
+
+def slowest(delays, slews):
+    """Per grid point, the delay and slew of the side state with the greatest delay.
+
+    delays and slews hold one 7 x 7 table per side state, in the same order.
+    """
+    if not delays or len(delays) != len(slews):
+        raise CharacteriseError("slowest side state: no tables, or delays and slews differ in count")
+    rows, columns = len(delays[0]), len(delays[0][0])
+    delay = [[0.0] * columns for _ in range(rows)]
+    slew = [[0.0] * columns for _ in range(rows)]
+    for i in range(rows):
+        for j in range(columns):
+            worst = max(range(len(delays)), key=lambda k: delays[k][i][j])
+            delay[i][j] = delays[worst][i][j]
+            slew[i][j] = slews[worst][i][j]
+    return delay, slew
+
+
+def largest(values, what):
+    if not values:
+        raise CharacteriseError(f"no {what} to choose from")
+    return max(values)
+
+
+# decks
+
+def ramp_time(slew, settings):
+    thresholds = settings["thresholds"]
+    return slew * 100.0 / (thresholds["slew_upper"] - thresholds["slew_lower"])
+
+
+def window(slew, load, settings):
+    bench = settings["bench"]
+    return bench["edge_start"] + ramp_time(slew, settings) + bench["settle"] + bench["settle_per_pf"] * load
+
+
+def spiceinit_text():
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    try:
+        text = kit.read_text()
+    except FileNotFoundError:
+        raise CharacteriseError(f"{kit}: the kit's .spiceinit is missing") from None
+    # one thread for each ngspice process, and a fixed seed
+    return text + f"\nset num_threads=1\nset rndseed={SEED}\n"
+
+
+def header(cell, corner, netlist, title):
+    return [f"* {cell.name} {title} at {corner.name}, written by {GENERATOR}",
+            f".lib cornerMOSlv.lib mos_{corner.process}",
+            f".include {Path(netlist).resolve()}",
+            f".temp {corner.temp:g}",
+            f".option temp={corner.temp:g}"]
+
+
+def bench(cell, corner, settings):
+    """A testbench around one instance: a ramp source on every input, a load on every output."""
+    lines = [f".param vdd={corner.vdd:g} slew=0.1n cl=1f tr={{slew*100/"
+             f"{settings['thresholds']['slew_upper'] - settings['thresholds']['slew_lower']:g}}}"
+             f" t0={settings['bench']['edge_start']:g}n"]
+    for pin in cell.inputs:
+        lines.append(f".param v0_{pin}=0 v1_{pin}=0")
+    for port in cell.supplies:
+        level = "{vdd}" if cell.directions[port] == "power" else "0"
+        lines.append(f"v_{port} {port} 0 {level}")
+    for pin in cell.inputs:
+        lines.append(f"v_{pin} {pin} 0 pwl(0 {{v0_{pin}}} {{t0}} {{v0_{pin}}} {{t0+tr}} {{v1_{pin}}})")
+    for pin in cell.outputs:
+        lines.append(f"c_{pin} {pin} 0 {{cl}}")
+    lines.append(f"xdut {' '.join(cell.ports)} {cell.name}")
+    return lines
+
+
+def levels(state, vdd):
+    return {pin: vdd if value else 0.0 for pin, value in state.items()}
+
+
+def run_lines(run, corner, settings, start, end, slew, load, measures):
+    """One transient from the operating point: input levels before and after, then its measures."""
+    lines = [f"alterparam slew={slew:g}n", f"alterparam cl={load:g}p"]
+    for pin in sorted(start):
+        lines.append(f"alterparam v0_{pin}={start[pin]:g}")
+        lines.append(f"alterparam v1_{pin}={end[pin]:g}")
+    stop = window(slew, load, settings)
+    # run a little past the window, because a measure exactly at the last point can fail
+    lines += ["reset", f"tran {settings['bench']['time_step']:g}n {stop + 0.05:g}n"]
+    for name, text in measures:
+        lines.append(f"meas tran {name} {text.format(stop=f'{stop:g}n')}")
+        lines.append(f'echo "result {run} {name} $&{name}"')
+    lines.append("destroy all")
+    return lines
+
+
+def crossing(node, fraction, vdd, edge):
+    return f"v({node}) val={fraction * vdd:g} {edge}=1"
+
+
+def timing_measures(arc, cell, corner, settings, input_edge):
+    thresholds = settings["thresholds"]
+    edge = output_edge(arc, input_edge)
+    vdd = corner.vdd
+    lower, upper = thresholds["slew_lower"] / 100, thresholds["slew_upper"] / 100
+    first, last = (lower, upper) if edge == "rise" else (upper, lower)
+    measures = [
+        ("delay", f"trig {crossing(arc.related, thresholds['input'] / 100, vdd, input_edge)} "
+                  f"targ {crossing(arc.output, thresholds['output'] / 100, vdd, edge)}"),
+        ("slew", f"trig {crossing(arc.output, first, vdd, edge)} targ {crossing(arc.output, last, vdd, edge)}"),
+        ("charge", "integ i(v_VDD) from=0 to={stop}"),
+        ("start", "find i(v_VDD) at=0"),
+        ("final", f"find v({arc.output}) at={{stop}}"),
+    ]
+    return measures
+
+
+def timing_runs(arc, cell, corner, settings, side):
+    """Every grid point and input edge of one arc in one side state."""
+    runs = []
+    grid = settings["grid"]
+    for input_edge in ("rise", "fall"):
+        for i, slew in enumerate(grid["slew"]):
+            for j, load in enumerate(grid["load"]):
+                state = {**levels(arc.mode_state, corner.vdd), **levels(side, corner.vdd)}
+                for pin in signal_inputs(cell, settings):
+                    state.setdefault(pin, 0.0)
+                start = {**state, arc.related: 0.0 if input_edge == "rise" else corner.vdd}
+                end = {**state, arc.related: corner.vdd if input_edge == "rise" else 0.0}
+                run = f"{input_edge}_{i}_{j}"
+                runs.append((run, start, end, slew, load, timing_measures(arc, cell, corner, settings, input_edge)))
+    return runs
+
+
+def deck(cell, corner, netlist, settings, title, runs):
+    lines = header(cell, corner, netlist, title) + bench(cell, corner, settings)
+    lines += [".control", "set noaskquit"]
+    for run, start, end, slew, load, measures in runs:
+        lines += run_lines(run, corner, settings, start, end, slew, load, measures)
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def leakage_deck(cell, corner, netlist, states):
+    """One instance for each state, each with its own sources, solved in a single .op."""
+    lines = header(cell, corner, netlist, "leakage")
+    lines.append(f".param vdd={corner.vdd:g}")
+    nodesets = []
+    prints = []
+    for index, state in enumerate(states):
+        nets = {port: f"{port}_{index}" for port in cell.ports}
+        for port in cell.supplies:
+            level = "{vdd}" if cell.directions[port] == "power" else "0"
+            lines.append(f"v_{port}_{index} {nets[port]} 0 {level}")
+            prints.append((index, port))
+        for pin in cell.inputs:
+            lines.append(f"v_{pin}_{index} {nets[pin]} 0 {corner.vdd if state[pin] else 0:g}")
+            prints.append((index, pin))
+        for output in cell.outputs:
+            value = logic.evaluate(cell.functions[output], state)
+            nodesets.append(f"v({nets[output]})={corner.vdd if value else 0:g}")
+        lines.append(f"x{index} {' '.join(nets[port] for port in cell.ports)} {cell.name}")
+    if nodesets:
+        lines.append(".nodeset " + " ".join(nodesets))
+    lines += [".control", "set noaskquit", "op"]
+    for index, port in prints:
+        lines.append(f'echo "result state{index} {port} $&i(v_{port}_{index})"')
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# running
+
+def parse_results(text, expected):
+    """Values of the result lines, by run and name. Every expected pair must be there as a number."""
+    found = {}
+    for line in text.splitlines():
+        match = RESULT.match(line.strip())
+        if not match:
+            continue
+        run, name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise CharacteriseError(f"measurement {name} of {run} is not a number: {value.strip()!r}") from None
+        if not math.isfinite(number):
+            raise CharacteriseError(f"measurement {name} of {run} is {value.strip()}")
+        if (run, name) in found:
+            raise CharacteriseError(f"measurement {name} of {run} is given twice")
+        found[(run, name)] = number
+    missing = [f"{name} of {run}" for run, name in expected if (run, name) not in found]
+    if missing:
+        raise CharacteriseError(f"{len(missing)} measurements missing, first {missing[0]}")
+    extra = set(found) - set(expected)
+    if extra:
+        run, name = sorted(extra)[0]
+        raise CharacteriseError(f"unexpected measurement {name} of {run}")
+    return found
+
+
+@dataclass
+class Job:
+    name: str
+    text: str
+    expected: list
+    folder_name: str = ""
+
+
+def ngspice(job, folder):
+    path = folder / f"{job.name}.sp"
+    path.write_text(job.text)
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    env.setdefault("PDK_ROOT", "/opt/pdk")
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True,
+                              text=True, timeout=NGSPICE_TIMEOUT)
+    except FileNotFoundError:
+        raise CharacteriseError("ngspice is not on the PATH") from None
+    except subprocess.TimeoutExpired:
+        raise CharacteriseError(f"{job.name}: ngspice did not finish in {NGSPICE_TIMEOUT} s") from None
+    (folder / f"{job.name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise CharacteriseError(f"{job.name}: ngspice exited with {done.returncode}, see {folder / job.name}.log")
+    try:
+        return parse_results(done.stdout, job.expected)
+    except CharacteriseError as error:
+        raise CharacteriseError(f"{job.name}: {error}, see {folder / job.name}.log") from None
+
+
+def worker_count():
+    return len(os.sched_getaffinity(0))
+
+
+def run_jobs(jobs, work, workers=None):
+    """Run every job in a pool; each worker keeps one run folder for all its jobs."""
+    workers = workers or worker_count()
+    folders = queue.Queue()
+    for index in range(workers):
+        folder = Path(work) / f"worker{index}"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(spiceinit_text())
+        folders.put(folder)
+
+    def one(job):
+        folder = folders.get()
+        try:
+            return ngspice(job, folder)
+        finally:
+            folders.put(folder)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(one, job) for job in jobs]
+        results, errors = {}, []
+        for job, future in zip(jobs, futures):
+            try:
+                results[job.name] = future.result()
+            except CharacteriseError as error:
+                errors.append(str(error))
+    if errors:
+        raise CharacteriseError("\n".join(errors))
+    return results
+
+
+# jobs and tables of one cell at one corner
+
+def job_name(cell, corner, what):
+    return f"{cell.name}.{corner.name}.{what}"
+
+
+def timing_jobs(cell, corner, netlist, settings):
+    jobs = []
+    for arc in arcs_of(cell, settings):
+        for index, side in enumerate(arc.side_states):
+            runs = timing_runs(arc, cell, corner, settings, side)
+            name = job_name(cell, corner, f"{arc.key}.side{index}")
+            expected = [(run, measure) for run, *_, measures in runs for measure, _ in measures]
+            jobs.append(Job(name, deck(cell, corner, netlist, settings, f"arc {arc.key} side {index}", runs),
+                            expected))
+    return jobs
+
+
+def leakage_states(cell, settings):
+    inputs = signal_inputs(cell, settings)
+    states = []
+    for mode, mode_state in modes_of(cell, settings):
+        for state in logic.states(inputs):
+            states.append((mode, {**state, **mode_state}))
+    return states
+
+
+def leakage_job(cell, corner, netlist, settings):
+    states = [state for _, state in leakage_states(cell, settings)]
+    expected = [(f"state{index}", port) for index in range(len(states))
+                for port in cell.supplies + cell.inputs]
+    return Job(job_name(cell, corner, "leakage"), leakage_deck(cell, corner, netlist, states), expected)
+
+
+def pin_runs(cell, corner, settings):
+    """Charge and supply energy runs: every signal input in every mode, and the sleep pair over the slews."""
+    runs = []
+    vdd = corner.vdd
+    capacitance = settings["capacitance"]
+    inputs = signal_inputs(cell, settings)
+    measures_of = lambda pins: ([(f"q_{pin}", f"integ i(v_{pin}) from=0 to={{stop}}") for pin in pins]
+                                + [("charge", "integ i(v_VDD) from=0 to={stop}"), ("start", "find i(v_VDD) at=0")])
+    for mode, mode_state in modes_of(cell, settings):
+        for pin in inputs:
+            for edge in ("rise", "fall"):
+                base = {**{name: 0.0 for name in inputs}, **levels(mode_state, vdd)}
+                start = {**base, pin: 0.0 if edge == "rise" else vdd}
+                end = {**base, pin: vdd if edge == "rise" else 0.0}
+                runs.append((f"{pin}_{mode or 'all'}_{edge}", start, end, capacitance["slew"], capacitance["load"],
+                             measures_of([pin])))
+    if cell.sleep:
+        modes = dict(modes_of(cell, settings))
+        for state in logic.states(inputs):
+            side = levels(state, vdd)
+            for edge, (before, after) in (("rise", ("active", "sleep")), ("fall", ("sleep", "active"))):
+                for i, slew in enumerate(settings["grid"]["slew"]):
+                    start = {**side, **levels(modes[before], vdd)}
+                    end = {**side, **levels(modes[after], vdd)}
+                    name = "_".join([logic.condition(state).replace(" & ", "").replace("!", "n") or "all",
+                                     edge, str(i)])
+                    runs.append((f"sleep_{name}", start, end, slew, capacitance["load"],
+                                 measures_of(settings["library"]["sleep_pins"])))
+    return runs
+
+
+def pin_job(cell, corner, netlist, settings):
+    runs = pin_runs(cell, corner, settings)
+    expected = [(run, measure) for run, *_, measures in runs for measure, _ in measures]
+    return Job(job_name(cell, corner, "pins"), deck(cell, corner, netlist, settings, "pins", runs), expected), runs
+
+
+def jobs_of(cell, corner, netlist, settings):
+    if not cell.inputs:
+        return []
+    jobs = timing_jobs(cell, corner, netlist, settings)
+    jobs.append(leakage_job(cell, corner, netlist, settings))
+    jobs.append(pin_job(cell, corner, netlist, settings)[0])
+    return jobs
+
+
+def settled(value, edge, corner, settings, what):
+    target = corner.vdd if edge == "rise" else 0.0
+    if abs(value - target) > settings["bench"]["settled_within"] * corner.vdd:
+        raise CharacteriseError(f"{what}: output at {value:g} V at the end of the window, not settled at {target:g} V")
+
+
+def supply_energy(values, run, slew, load, corner, settings):
+    """Energy in pJ from the supply over one window, less the leakage at the operating point."""
+    stop = window(slew, load, settings) * 1e-9
+    delivered = -values[(run, "charge")] * corner.vdd
+    leakage = -values[(run, "start")] * corner.vdd * stop
+    return (delivered - leakage) * 1e12
+
+
+def timing_tables(cell, corner, settings, results):
+    grid = settings["grid"]
+    arcs = []
+    for arc in arcs_of(cell, settings):
+        per_side = {"rise": ([], [], []), "fall": ([], [], [])}
+        for index in range(len(arc.side_states)):
+            values = results[job_name(cell, corner, f"{arc.key}.side{index}")]
+            for input_edge in ("rise", "fall"):
+                edge = output_edge(arc, input_edge)
+                delay = [[0.0] * 7 for _ in range(7)]
+                slew = [[0.0] * 7 for _ in range(7)]
+                energy = [[0.0] * 7 for _ in range(7)]
+                for i, input_slew in enumerate(grid["slew"]):
+                    for j, load in enumerate(grid["load"]):
+                        run = f"{input_edge}_{i}_{j}"
+                        what = f"{cell.name} {arc.key} side {index} {run} at {corner.name}"
+                        settled(values[(run, "final")], edge, corner, settings, what)
+                        delay[i][j] = values[(run, "delay")] * 1e9
+                        slew[i][j] = values[(run, "slew")] * 1e9
+                        if delay[i][j] <= 0 or slew[i][j] <= 0:
+                            raise CharacteriseError(f"{what}: delay {delay[i][j]:g} ns or slew {slew[i][j]:g} ns "
+                                                    "is not positive")
+                        total = supply_energy(values, run, input_slew, load, corner, settings)
+                        # the supply charges the load on a rising output
+                        energy[i][j] = total - (load * corner.vdd ** 2 if edge == "rise" else 0.0)
+                for table, part in zip(per_side[edge], (delay, slew, energy)):
+                    table.append(part)
+        entry = {"output": arc.output, "related": arc.related, "mode": arc.mode, "when": arc.when,
+                 "sense": arc.sense}
+        for edge in ("rise", "fall"):
+            delays, slews, energies = per_side[edge]
+            delay, slew = slowest(delays, slews)
+            entry[f"cell_{edge}"] = delay
+            entry[f"{edge}_transition"] = slew
+            entry[f"{edge}_power"] = [[largest([table[i][j] for table in energies], "energy") for j in range(7)]
+                                      for i in range(7)]
+        arcs.append(entry)
+    return arcs
+
+
+def leakage_figures(cell, corner, settings, values):
+    """Leakage in pW of each state: the power that every source delivers, supplies and inputs alike.
+
+    The inputs' share is gate current, kept apart as inputs_pw.
+    """
+    figures = []
+    for index, (mode, state) in enumerate(leakage_states(cell, settings)):
+        delivered = {}
+        for port in cell.supplies + cell.inputs:
+            if port in cell.supplies:
+                level = corner.vdd if cell.directions[port] == "power" else 0.0
+            else:
+                level = corner.vdd if state[port] else 0.0
+            delivered[port] = -values[(f"state{index}", port)] * level * 1e12
+        figures.append({"mode": mode, "when": logic.condition(state), "value": sum(delivered.values()),
+                        "inputs_pw": sum(delivered[pin] for pin in cell.inputs)})
+    return figures
+
+
+def pin_figures(cell, corner, settings, values, runs):
+    """Capacitance in pF of every input, as charge over swing, and the sleep pair's energy in pJ."""
+    pins = {}
+    inputs = signal_inputs(cell, settings)
+    for pin in inputs:
+        by_edge = {"rise": [], "fall": []}
+        for mode, _ in modes_of(cell, settings):
+            for edge in ("rise", "fall"):
+                charge = -values[(f"{pin}_{mode or 'all'}_{edge}", f"q_{pin}")]
+                by_edge[edge].append(abs(charge) / corner.vdd * 1e12)
+        pins[pin] = {"rise_capacitance": largest(by_edge["rise"], f"{pin} rise capacitance"),
+                     "fall_capacitance": largest(by_edge["fall"], f"{pin} fall capacitance")}
+    if cell.sleep:
+        run_slews = {run: slew for run, _, _, slew, _, _ in runs}
+        for pin in settings["library"]["sleep_pins"]:
+            charges = {"rise": [], "fall": []}
+            for run, slew in run_slews.items():
+                if run.startswith("sleep_") and slew == settings["capacitance"]["slew"]:
+                    edge = "rise" if "_rise_" in run else "fall"
+                    # a pin falls where the pair leaves the mode in which it is high
+                    pin_edge = edge if pin == "S" else {"rise": "fall", "fall": "rise"}[edge]
+                    charges[pin_edge].append(abs(values[(run, f"q_{pin}")]) / corner.vdd * 1e12)
+            pins[pin] = {"rise_capacitance": largest(charges["rise"], f"{pin} rise capacitance"),
+                         "fall_capacitance": largest(charges["fall"], f"{pin} fall capacitance")}
+        energy = {"rise": [], "fall": []}
+        for i, slew in enumerate(settings["grid"]["slew"]):
+            for edge in ("rise", "fall"):
+                totals = [supply_energy(values, run, slew, settings["capacitance"]["load"], corner, settings)
+                          for run in run_slews if run.startswith("sleep_") and run.endswith(f"_{edge}_{i}")]
+                energy[edge].append(largest(totals, "sleep pair energy"))
+        pins["sleep_energy"] = energy
+    for pin, figures in pins.items():
+        if pin != "sleep_energy":
+            figures["capacitance"] = largest([figures["rise_capacitance"], figures["fall_capacitance"]],
+                                             f"{pin} capacitance")
+    return pins
+
+
+def cell_figures(cell, corner, settings, results, runs):
+    leakage = leakage_figures(cell, corner, settings, results[job_name(cell, corner, "leakage")])
+    return {
+        "cell": cell.name, "corner": corner.name, "process": corner.process, "vdd": corner.vdd,
+        "temp": corner.temp, "functions": cell.functions, "sleep": cell.sleep,
+        "ports": list(cell.ports), "directions": cell.directions,
+        "arcs": timing_tables(cell, corner, settings, results),
+        "leakage": leakage,
+        "pins": pin_figures(cell, corner, settings, results[job_name(cell, corner, "pins")], runs),
+    }
+
+
+# whole library
+
+def transition_limit(tables, loads, limit):
+    """The largest load at which every row of every table stays at or below limit, by linear interpolation."""
+    if not tables:
+        raise CharacteriseError("no transition tables for max_capacitance")
+    best = loads[-1]
+    for table in tables:
+        for row in table:
+            if row[0] > limit:
+                raise CharacteriseError(f"transition {row[0]:g} ns exceeds {limit:g} ns at the smallest load")
+            for j in range(1, len(loads)):
+                if row[j] > limit:
+                    fraction = (limit - row[j - 1]) / (row[j] - row[j - 1])
+                    best = min(best, loads[j - 1] + fraction * (loads[j] - loads[j - 1]))
+                    break
+    return best
+
+
+def max_capacitance(figures, settings):
+    """Per output, from the slow corner: where its transition stays within the slew grid."""
+    limits = {}
+    for output in figures["ports"]:
+        tables = [arc[f"{edge}_transition"] for arc in figures["arcs"] if arc["output"] == output
+                  for edge in ("rise", "fall")]
+        if tables:
+            limits[output] = transition_limit(tables, settings["grid"]["load"], settings["grid"]["slew"][-1])
+    return limits
+
+
+def characterise(cells, corners, netlists, settings, work, workers=None):
+    """figures[corner name][cell name] for every cell with inputs, and the CPU and wall time taken."""
+    jobs, pin_plans = [], {}
+    for corner in corners:
+        for cell in cells:
+            jobs += jobs_of(cell, corner, netlists[cell.name], settings)
+            if cell.inputs:
+                pin_plans[(cell.name, corner.name)] = pin_job(cell, corner, netlists[cell.name], settings)[1]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.monotonic()
+    results = run_jobs(jobs, work, workers)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    figures = {corner.name: {} for corner in corners}
+    for corner in corners:
+        for cell in cells:
+            if cell.inputs:
+                figures[corner.name][cell.name] = cell_figures(cell, corner, settings, results,
+                                                               pin_plans[(cell.name, corner.name)])
+    slow = slow_corner(corners)
+    for cell in cells:
+        if cell.inputs:
+            limits = max_capacitance(figures[slow.name][cell.name], settings)
+            for corner in corners:
+                figures[corner.name][cell.name]["max_capacitance"] = limits
+    return figures, {"jobs": len(jobs), "cpu_s": cpu, "wall_s": time.monotonic() - start,
+                     "workers": workers or worker_count()}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ssvbb.characterise")
+    parser.add_argument("--extracted", default="build/extracted", help="netlists written by signoff extract")
+    parser.add_argument("--out", default="build/char")
+    parser.add_argument("--workers", type=int, default=None, help="default: nproc")
+    parser.add_argument("cells", nargs="*", help="cell modules, default every one in cells/")
+    args = parser.parse_args(argv)
+    sys.path.insert(0, str(ROOT))
+    from .netlist import cell_modules
+
+    try:
+        settings = load_settings()
+        corners = load_corners()
+        cells = [cell_of(name) for name in (args.cells or cell_modules())]
+        netlists = {}
+        for cell in cells:
+            path = Path(args.extracted) / f"{cell.name}.spice"
+            if cell.inputs and not path.exists():
+                raise CharacteriseError(f"{path} is missing: run signoff extract first")
+            netlists[cell.name] = path
+        out = Path(args.out)
+        if out.exists():
+            shutil.rmtree(out)
+        figures, usage = characterise(cells, corners, netlists, settings, out / "work", args.workers)
+    except CharacteriseError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for corner, by_cell in figures.items():
+        for name, values in by_cell.items():
+            path = out / corner / f"{name}.json"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps(values, indent=1) + "\n")
+    (out / "usage.json").write_text(json.dumps(usage, indent=1) + "\n")
+    print(f"characterised {len(cells)} cells at {len(corners)} corners: {usage['jobs']} ngspice runs on "
+          f"{usage['workers']} workers, {usage['wall_s']:.1f} s wall")
+    return report_budget(usage["cpu_s"], settings["budget"]["cpu_minutes"])
+
+
+def report_budget(cpu_s, budget_minutes):
+    minutes = cpu_s / 60.0
+    print(f"characterisation budget: {minutes:.2f} CPU min of {budget_minutes:g}, "
+          f"about {minutes / 2:.2f} min wall on 2 cores")
+    if minutes > budget_minutes:
+        print(f"error: characterisation took {minutes:.2f} CPU min, over its budget of {budget_minutes:g}",
+              file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

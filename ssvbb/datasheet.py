@@ -1,0 +1,262 @@
+"""Datasheet pages written from the Liberty files and the cell sources."""
+
+import argparse
+import importlib
+import sys
+from pathlib import Path
+
+from . import characterise, liberty, logic
+
+ROOT = Path(__file__).resolve().parent.parent
+GENERATOR = "ssvbb.datasheet"
+
+
+class DatasheetError(ValueError):
+    pass
+
+
+def list_table(header, rows, widths):
+    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(str(w) for w in widths)}", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+def heading(text, mark):
+    return [text, mark * len(text), ""]
+
+
+def port_role(port, direction, settings):
+    modes = settings["library"]["modes"]
+    if port in settings["library"]["sleep_pins"]:
+        high = [name for name, text in modes.items() if logic.evaluate(text, {**{p: 0 for p in
+                settings["library"]["sleep_pins"]}, port: 1})]
+        return f"sleep control, high in {high[0]} mode" if high else "sleep control"
+    return {"input": "logic input", "output": "logic output", "power": "supply, also the NWell tie",
+            "ground": "ground, also the substrate tie"}[direction]
+
+
+def mode_of(when, settings):
+    for name, text in settings["library"]["modes"].items():
+        if logic.parse(text) == logic.parse(when):
+            return name
+    raise DatasheetError(f"no mode has the condition {when!r}")
+
+
+def femto(value):
+    return f"{value * 1000:.3g}"
+
+
+def pico(value):
+    return f"{value * 1000:.1f}"
+
+
+def body_statement(circuit):
+    rails = {"pmos": "VDD", "nmos": "VSS"}
+    biased = [device for device in circuit.devices if device.b != rails[device.kind]]
+    if not biased:
+        return ("Every body is on its rail: the PMOS bodies on VDD through the row NWell and the NMOS bodies on "
+                "the substrate, which is VSS. No body is biased in this cell.")
+    names = ", ".join(f"{device.name} (body on {device.b})" for device in biased)
+    return f"Bodies off their rails: {names}. Every other body is on its rail."
+
+
+def sleep_statement(circuit, settings):
+    pins = settings["library"]["sleep_pins"]
+    devices = [device.name for device in circuit.devices if device.g in pins]
+    modes = settings["library"]["modes"]
+    return (f"Active mode is ``{modes['active']}`` and sleep mode is ``{modes['sleep']}``. In active mode the "
+            f"sleep devices ({', '.join(devices)}) are on and bypass the rail-side halves of the split stacks. "
+            "In sleep mode they are off, and the cell keeps computing through its stacked halves at reduced "
+            "speed, so its output stays driven. The Verilog model gives X on the output while S equals SB, "
+            "which is neither mode.")
+
+
+def page(module_name, libraries, corners, settings):
+    """The datasheet text of one cell. libraries maps each corner name to its parsed Liberty."""
+    module = importlib.import_module(module_name)
+    circuit = module.CIRCUIT
+    name = circuit.name
+    cells = {corner.name: libraries[corner.name].one("cell", name) for corner in corners}
+    typical = cells[corners[0].name]
+    area = float(typical.attribute("area"))
+    for corner in corners[1:]:
+        if abs(float(cells[corner.name].attribute("area")) - area) > 1e-6:
+            raise DatasheetError(f"{name}: the area differs between the Liberty files")
+    summary = (module.__doc__ or name).strip().splitlines()[0]
+    lines = [f".. {name}, written by {GENERATOR} from the Liberty files; do not edit", ""]
+    lines += heading(name, "=")
+    lines += [summary.split(": ", 1)[-1][0].upper() + summary.split(": ", 1)[-1][1:], ""]
+    lines += ["Every figure on this page is read from the Liberty files of the library. They were written by the "
+              "characterisation run ``make characterise``, in which ``ssvbb.characterise`` simulates the netlists "
+              "of ``signoff extract`` in ngspice. Delays are taken at 50 % of the supply and slews between 20 % "
+              "and 80 %, with straight input ramps.", ""]
+
+    lines += heading("Ports", "-")
+    header = ["Pin", "Direction", "Use"] + [f"Capacitance at {corner.name} (fF)" for corner in corners]
+    rows = []
+    for port in circuit.ports:
+        direction = circuit.directions[port]
+        row = [f"``{port}``", direction, port_role(port, direction, settings)]
+        for corner in corners:
+            if direction == "input":
+                row.append(femto(float(cells[corner.name].one("pin", port).attribute("capacitance"))))
+            else:
+                row.append("")
+        rows.append(row)
+    lines += list_table(header, rows, [10, 12, 30] + [24] * len(corners))
+
+    pins = typical.all("pin")
+    outputs = [pin for pin in pins if pin.attribute("direction") == "output"]
+    lines += heading("Function", "-")
+    if outputs:
+        for pin in outputs:
+            lines.append(f"``{pin.args[0]} = {pin.attribute('function').strip(chr(34))}``")
+            lines.append("")
+    else:
+        lines += ["The cell has no logic. It ties the row NWell to VDD and the substrate to VSS, and rows rely on "
+                  "it for their well ties.", ""]
+
+    sleep = set(settings["library"]["sleep_pins"]) <= set(circuit.ports)
+    lines += heading("Sleep behaviour and body bias", "-")
+    if sleep:
+        lines += [sleep_statement(circuit, settings), ""]
+    else:
+        lines += ["The cell has no sleep pins and behaves the same in both modes of the row.", ""]
+    lines += [body_statement(circuit), ""]
+
+    lines += heading("Area", "-")
+    lines += [f"{area:.3f} um2. The cell's outline is taken from its LEF view and is the same at every corner.", ""]
+
+    if outputs:
+        lines += timing_section(cells, outputs, corners, settings)
+    lines += leakage_section(cells, corners, settings)
+    if sleep:
+        lines += sleep_energy_section(cells, corners, settings)
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def timing_section(cells, outputs, corners, settings):
+    grid = settings["grid"]
+    i = settings["verilog"]["point"][0]
+    loads = [0, settings["verilog"]["point"][1]]
+    slew = grid["slew"][i]
+    lines = heading("Delay, slew and energy", "-")
+    lines += [f"At an input slew of {slew * 1000:.1f} ps. The energy is ``rise_power`` plus ``fall_power``, the "
+              "energy that the supply gives for one rising and one falling output beyond leakage and the CV2 of "
+              "the load. The second load is the grid point of the Verilog model's delays.", ""]
+    header = ["Corner", "Mode", "Load (fF)", "tpLH (ps)", "tpHL (ps)", "Rise slew (ps)", "Fall slew (ps)",
+              "Energy (fJ)"]
+    rows = []
+    for corner in corners:
+        for output in outputs:
+            pin = cells[corner.name].one("pin", output.args[0])
+            energies = {group.attributes.get("when", "").strip('"'): group for group in pin.all("internal_power")}
+            for timing in pin.all("timing"):
+                when = timing.attributes.get("when", "").strip('"')
+                mode = mode_of(when, settings) if when else "any"
+                for j in loads:
+                    values = [liberty.lookup_table(timing.one(name))[2][i][j]
+                              for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]
+                    energy = energies[when]
+                    total = sum(liberty.lookup_table(energy.one(name))[2][i][j]
+                                for name in ("rise_power", "fall_power"))
+                    rows.append([corner.name, mode, f"{grid['load'][j] * 1000:g}"]
+                                + [pico(value) for value in values] + [femto(total)])
+    lines += list_table(header, rows, [18, 8, 8, 10, 10, 12, 12, 10])
+    for output in outputs:
+        limit = float(output.attribute("max_capacitance"))
+        lines += [f"``max_capacitance`` of ``{output.args[0]}`` is {limit * 1000:.1f} fF, the load at which its "
+                  f"transition at the {characterise.slow_corner(corners).name} corner reaches {grid['slew'][-1]:g} ns, the largest "
+                  "slew of the tables, taken over every mode, edge and input slew.", ""]
+    return lines
+
+
+def leakage_section(cells, corners, settings):
+    lines = heading("Leakage", "-")
+    lines += ["Leakage is the power that every source delivers in ``.op`` with the state set, the supply and the "
+              "inputs alike, which is the definition that sign-off simulates again. The inputs' share is gate "
+              "current. The inverter study's static power per mode and input state is the same sum, so each row "
+              "here is the study's figure for that state, and the study's mean over the states of a mode is the "
+              "mean of these rows. The cell's ``cell_leakage_power`` is its greatest state.", ""]
+    typical = cells[corners[0].name]
+    states = [group.attribute("when").strip('"') for group in typical.all("leakage_power")]
+    if not states:
+        lines += ["The cell has no device, so its leakage is zero in the Liberty files. Leakage of the well "
+                  "junctions is not modelled.", ""]
+        return lines
+    header = ["State"] + [f"{corner.name} (pW)" for corner in corners]
+    rows = []
+    for state in states:
+        row = [f"``{state}``"]
+        for corner in corners:
+            found = [group for group in cells[corner.name].all("leakage_power")
+                     if group.attribute("when").strip('"') == state]
+            if len(found) != 1:
+                raise DatasheetError(f"leakage state {state} is not once in {corner.name}")
+            row.append(f"{float(found[0].attribute('value')):.3g}")
+        rows.append(row)
+    lines += list_table(header, rows, [40] + [30] * len(corners))
+    return lines
+
+
+def sleep_energy_section(cells, corners, settings):
+    i = settings["verilog"]["point"][0]
+    slew = settings["grid"]["slew"][i]
+    lines = heading("Mode change", "-")
+    lines += [f"Energy that the supply gives, beyond leakage, when S and SB switch together at a slew of "
+              f"{slew * 1000:.1f} ps. Liberty splits it evenly between ``S`` and ``SB``, so that a power tool that "
+              "toggles both nets counts it once. A negative figure is charge that the gates of the sleep devices "
+              "couple back into the supply, and the sum of the two is the cost of one sleep period.", ""]
+    header = ["Corner", "Into sleep (fJ)", "Out of sleep (fJ)"]
+    rows = []
+    for corner in corners:
+        cell = cells[corner.name]
+        into = out = 0.0
+        for pin_name, into_edge in (("S", "rise_power"), ("SB", "fall_power")):
+            power = cell.one("pin", pin_name).one("internal_power")
+            out_edge = "fall_power" if into_edge == "rise_power" else "rise_power"
+            into += liberty.lookup_table(power.one(into_edge))[2][i]
+            out += liberty.lookup_table(power.one(out_edge))[2][i]
+        rows.append([corner.name, femto(into), femto(out)])
+    lines += list_table(header, rows, [30, 35, 35])
+    return lines
+
+
+def write_all(lib_folder, out, modules, settings, corners):
+    libraries = {corner.name: liberty.read(Path(lib_folder) / f"{liberty.library_name(settings, corner)}.lib")
+                 for corner in corners}
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+    for module_name in modules:
+        name = importlib.import_module(module_name).CIRCUIT.name
+        path = out / f"{name}.rst"
+        path.write_text(page(module_name, libraries, corners, settings))
+        written.append(path)
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ssvbb.datasheet")
+    parser.add_argument("--lib", default="build/lib", help="folder of the Liberty files")
+    parser.add_argument("--out", default="build/datasheets")
+    parser.add_argument("cells", nargs="*", help="cell modules, default every one in cells/")
+    args = parser.parse_args(argv)
+    sys.path.insert(0, str(ROOT))
+    from .netlist import cell_modules
+
+    try:
+        settings = characterise.load_settings()
+        corners = characterise.load_corners()
+        for path in write_all(args.lib, args.out, args.cells or cell_modules(), settings, corners):
+            print(f"wrote {path}")
+    except (DatasheetError, liberty.LibertyError, characterise.CharacteriseError, logic.LogicError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

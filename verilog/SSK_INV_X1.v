@@ -1,0 +1,18 @@
+// SSK_INV_X1, written by ssvbb.verilog from ssvbb_sg13g2_typ_1p20V_25C; do not edit
+`timescale 1ns / 1ps
+`celldefine
+module SSK_INV_X1 (A, S, SB, Y);
+  input A;
+  input S;
+  input SB;
+  output Y;
+
+  // the cell computes in both modes, and S equal to SB is neither
+  assign Y = (S ^ SB) ? ~A : 1'bx;
+
+  specify
+    if (~S & SB) (A => Y) = (0.2559, 0.2078);
+    if (S & ~SB) (A => Y) = (0.3415, 0.2708);
+  endspecify
+endmodule
+`endcelldefine

@@ -1,0 +1,6 @@
+// TAP, written by ssvbb.verilog from ssvbb_sg13g2_typ_1p20V_25C; do not edit
+`timescale 1ns / 1ps
+`celldefine
+module TAP ();
+endmodule
+`endcelldefine
