@@ -38,9 +38,16 @@ def port_role(port, direction, settings):
 
 
 def mode_of(when, settings):
-    for name, text in settings["library"]["modes"].items():
-        if logic.parse(text) == logic.parse(when):
-            return name
+    """The mode whose condition is the same function of the sleep pins as when."""
+    pins = settings["library"]["sleep_pins"]
+    try:
+        if set(logic.variables(when)) - set(pins):
+            raise DatasheetError(f"no mode has the condition {when!r}, which reads more than the sleep pins")
+        for name, text in settings["library"]["modes"].items():
+            if all(logic.evaluate(text, state) == logic.evaluate(when, state) for state in logic.states(pins)):
+                return name
+    except logic.LogicError as error:
+        raise DatasheetError(f"cannot read the condition {when!r}: {error}") from None
     raise DatasheetError(f"no mode has the condition {when!r}")
 
 
@@ -180,8 +187,12 @@ def leakage_section(cells, corners, settings):
               "current. The inverter study's static power per mode and input state is the same sum, so each row "
               "here is the study's figure for that state, and the study's mean over the states of a mode is the "
               "mean of these rows. The cell's ``cell_leakage_power`` is its greatest state.", ""]
-    typical = cells[corners[0].name]
-    states = [group.attribute("when").strip('"') for group in typical.all("leakage_power")]
+    states = []
+    for corner in corners:
+        for group in cells[corner.name].all("leakage_power"):
+            state = group.attribute("when").strip('"')
+            if state not in states:
+                states.append(state)
     if not states:
         lines += ["The cell has no device, so its leakage is zero in the Liberty files. Leakage of the well "
                   "junctions is not modelled.", ""]

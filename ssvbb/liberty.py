@@ -276,7 +276,13 @@ def lex(text):
 
 
 def parse(text):
-    items = lex(text)
+    try:
+        return parse_items(lex(text))
+    except IndexError:
+        raise LibertyError("the text ends inside a group, an argument list or an attribute") from None
+
+
+def parse_items(items):
     position = 0
 
     def expect(symbol):
@@ -353,8 +359,8 @@ def read(path):
         raise LibertyError(f"{path}: no such file") from None
     try:
         return parse(text)
-    except (LibertyError, IndexError) as error:
-        raise LibertyError(f"{path}: {error or 'ends too early'}") from None
+    except LibertyError as error:
+        raise LibertyError(f"{path}: {error}") from None
 
 
 def numbers(text):

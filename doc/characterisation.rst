@@ -1,0 +1,140 @@
+Characterisation
+================
+
+The timing and power views of the library come from the project's own characteriser, ``ssvbb.characterise``. It simulates in ngspice the netlists that ``signoff extract`` writes into ``build/extracted`` and no other extraction, because sign-off simulates these same netlists again to judge the Liberty files. The grid, thresholds and bench settings are kept in ``rules/liberty.toml``, and the corners are read from the locked limits of the specification.
+
+``make characterise`` runs the whole chain. The characteriser writes one figure file per cell and corner into ``build/char``, ``ssvbb.liberty`` turns them into ``build/lib/ssvbb_sg13g2_CORNER.lib``, ``ssvbb.verilog`` writes the models from the typical Liberty and ``ssvbb.datasheet`` writes the datasheets from both Liberty files. ``make views`` copies them to ``lib/``, ``verilog/`` and ``doc/datasheets/``.
+
+Simulation
+----------
+
+Each ngspice process handles one arc of one cell at one corner, in one side state. Its control block steps through the 7 x 7 grid of input slew and load for both input edges, so the models are loaded once per arc. A leakage process solves every input state of a cell in a single ``.op``, with one instance and its own sources per state, and a pin process runs the charge and mode-change transients. Processes are shared out to a pool of workers whose number is taken from ``nproc``. Every worker keeps one run folder under ``build/char/work``, with a copy of the kit's ``.spiceinit`` that sets one thread and the random seed 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Setting
+     - Value
+   * - Input slews (ns)
+     - 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074
+   * - Loads (pF)
+     - 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3
+   * - Delay thresholds
+     - 50 % of the supply at input and output
+   * - Slew thresholds
+     - 20 % and 80 % of the supply, with ``slew_derate_from_library`` 1
+   * - Input edge
+     - a straight ramp from rail to rail over 1/0.6 of the slew
+   * - Time step
+     - 10 ps
+   * - Window
+     - 0.2 ns before the edge, the ramp, then 2 ns plus 60 ns per pF of load
+   * - Settling
+     - the output must lie within 2 % of the supply from its final rail at the end of the window
+
+The grid is the kit's own, so that blocks can mix these views with the kit's. Every transient starts from the operating point of its initial input state, so the stack nodes of a sleep cell start where a long idle leaves them.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Definition
+   * - Delay, slew
+     - Read at the thresholds above. For each grid point the side state with the greatest delay is taken, with its slew. Sleep cells have one timing group per mode, with ``when`` set to ``!S & SB`` (active) or ``S & !SB`` (sleep).
+   * - Energy
+     - The energy that the supply delivers over the window, less the leakage of the initial state over the window and, for a rising output, less the load's C V\ :sup:`2`. The greatest side state is taken.
+   * - Pin capacitance
+     - Charge delivered into the pin over its swing, at an input slew of 0.0966 ns and a load of 0.0234 pF. The greater of the rising and falling figures, over both modes, is ``capacitance``. S and SB are ramped together in opposite senses, because the cells only know the two modes.
+   * - Mode change
+     - The supply energy of S and SB switching together, per input slew and for the worse input state. Liberty gives half of it to each pin.
+   * - Leakage
+     - The power that every source delivers in ``.op``, the supply and the inputs alike, with the output set by ``.nodeset``. ``cell_leakage_power`` is the greatest state.
+   * - ``max_capacitance``
+     - The load at which the output transition at the slow corner reaches 2.5074 ns, the largest slew of the tables, over every mode, edge and input slew. Both Liberty files carry the same value.
+
+The leakage definition is the one that sign-off simulates again. The inverter study's static power per mode and input state is the same sum (VDD, A, S and SB), so each leakage state of a datasheet is the study's figure for that state. In sleep with A = 1 the inputs deliver most of the leakage of SSK_INV_X1 (17.9 pW of 30.9 pW at the typical corner), which a supply-only figure would miss.
+
+Checks of the figures
+---------------------
+
+Sign-off's arcs check simulates every kind of figure above again, except ``max_capacitance``. For that, a test (``test_max_capacitance_against_a_second_simulation``) writes its own deck for SSK_INV_X1 at the slow corner with the largest input slew and the load of ``max_capacitance`` (99.9 fF). The slowest output transition of the four mode and edge combinations is 2.499 ns (sleep mode, rising output) against the 2.5074 ns that defines the limit. The Verilog delays are checked against the table entries they are taken from (cell_rise and cell_fall at 0.0966 ns and 0.0234 pF), and the datasheets and models against the committed Liberty files.
+
+Sign-off's energy items for S and SB each simulate one mode change in one input state. At the typical corner they gave 0.225 fJ for S and 0.023 fJ for SB (run ``signoff run signoff/ssvbb.toml --only arcs -v``), where Liberty gives 0.115 fJ per pin. The full sleep cycle costs 0.23 fJ with A = 1 and 0.03 fJ with A = 0, so sign-off's two items are the two input states, and the Liberty split is half of the worse one. Both items pass, but neither confirms the pin figure within a factor of 1.35 (row K2 of the design review).
+
+Second source
+-------------
+
+``make kitcompare`` extracts the kit's ``sg13g2_inv_1`` with ``signoff extract``, characterises it with the same code and settings, and compares one delay point (input slew 0.0966 ns, load 0.0234 pF) and the leakage of each input state with the kit's Liberty at both corners. A delay more than 10 % or a leakage more than a factor of 1.35 from the kit's is a miss, and every miss must stand in ``signoff/pending`` as ``plan:second_source:ITEM``. The comparison fails when a miss is not listed or a listed item no longer misses.
+
+The figures below are from ``make kitcompare`` in ``make test``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Item
+     - Ours
+     - Kit
+     - Difference
+     - Limit
+     - Verdict
+   * - typ_1p20V_25C tpLH (ps)
+     - 115.4
+     - 127.4
+     - -9.4 %
+     - 10 %
+     - within
+   * - typ_1p20V_25C tpHL (ps)
+     - 103.0
+     - 117.8
+     - -12.6 %
+     - 10 %
+     - miss
+   * - typ_1p20V_25C leakage, A = 0 (pW)
+     - 37.48
+     - 43.54
+     - x 0.86
+     - x 1.35
+     - within
+   * - typ_1p20V_25C leakage, A = 1 (pW)
+     - 78.51
+     - 82.47
+     - x 0.95
+     - x 1.35
+     - within
+   * - slow_1p08V_125C tpLH (ps)
+     - 159.4
+     - 172.2
+     - -7.4 %
+     - 10 %
+     - within
+   * - slow_1p08V_125C tpHL (ps)
+     - 143.8
+     - 162.2
+     - -11.4 %
+     - 10 %
+     - miss
+   * - slow_1p08V_125C leakage, A = 0 (pW)
+     - 131.9
+     - 135.3
+     - x 0.98
+     - x 1.35
+     - within
+   * - slow_1p08V_125C leakage, A = 1 (pW)
+     - 475.0
+     - 477.8
+     - x 0.99
+     - x 1.35
+     - within
+
+Leakage agrees in both states at both corners. The kit's two states differ by a factor of 1.9 at the typical corner, so a swapped state would show as a miss. Both falling delays miss. Over the whole table, our delays of ``sg13g2_inv_1`` lie within 1 % of the kit's for the fastest input into the heaviest load, and 9 % to 13 % below them where the input and output slews are alike, the pattern that a difference in the input waveform gives. The misses are rows K1 of the design review and stand in ``signoff/pending``.
+
+Run cost
+--------
+
+The characterisation of TAP and SSK_INV_X1 at both corners is 8 ngspice processes. The budget of the whole library is 30 CPU minutes at two corners, and the characteriser prints its use against it and fails above it.

@@ -8,10 +8,18 @@ Two commands are used from the repository root.
 
 | Command | Action |
 | --- | --- |
-| `make` | Builds the library, checks the body ties of an abutted row and runs sign-off. |
-| `make test` | Runs the tests, the build and sign-off in the same way as CI. |
+| `make` | Builds the library, checks the body ties of an abutted row, characterises the cells and runs sign-off. |
+| `make test` | Runs the build, the characterisation, the comparison with the kit's inverter, the tests and sign-off in the same way as CI. |
 
-Both commands do their own set-up on a fresh machine. The hdl21 environment is created in `build/venv-hdl21` on first use and reinstalled when `requirements-hdl21.txt` changes. The tests need pytest in the Python on the PATH, which is installed with `python3 -m pip install pytest`. CI runs `.ci/run`, which installs pytest and any missing Debian tools before it calls `make test`.
+Both commands do their own set-up on a fresh machine. The hdl21 environment is created in `build/venv-hdl21` on first use and reinstalled when `requirements-hdl21.txt` changes. The tests need pytest in the Python on the PATH, which is installed with `python3 -m pip install pytest`. Several tests read the extracted netlists and characterisation figures in `build/`, so `make test` runs them after `make characterise`. CI runs `.ci/run`, which installs pytest and any missing Debian tools before it calls `make test`.
+
+Other targets are used while working on the cells.
+
+| Command | Action |
+| --- | --- |
+| `make characterise` | Extracts the cells with `signoff extract`, characterises them at both corners and writes the Liberty files, Verilog models and datasheets into `build/` |
+| `make kitcompare` | Characterises the kit's `sg13g2_inv_1` in the same way and compares it with the kit's Liberty |
+| `make views` | Copies every generated view from `build/` to its committed place |
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/ssvbb.toml` means the library is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list `signoff/pending`, and no release is made while that list holds a row. The make targets print the pending list before sign-off. They fail on `SIGNOFF FAIL` and pass on `SIGNOFF OPEN`.
 
@@ -22,7 +30,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/ssvbb.toml` means t
 | `signoff` | The project's sign-off command | On the PATH |
 | KLayout Python module (`klayout`) | Layout generation in `ssvbb.build` | Importable by `python3` |
 | Magic and Netgen | Extraction and LVS, run by `signoff` | On the PATH |
-| ngspice | Circuit simulation | On the PATH |
+| ngspice | Circuit simulation and characterisation | On the PATH |
+| Icarus Verilog (`iverilog`, `vvp`) | Tests of the Verilog models | On the PATH |
 | hdl21 and ihp-hdl21 | Netlist export | `build/venv-hdl21`, pinned in `requirements-hdl21.txt` |
 | IHP SG13G2 PDK | Device models and rules | `$PDK_ROOT/ihp-sg13g2` |
 
@@ -31,14 +40,16 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/ssvbb.toml` means t
 | Path | Contents |
 | --- | --- |
 | `rules/template.toml` | The row template |
+| `rules/liberty.toml` | Characterisation grid, thresholds and bench settings |
 | `cells/` | One Python file per cell, holding its schematic and stick diagram |
 | `ssvbb/` | Generators |
-| `netlists/`, `lef/` | Committed generated views |
+| `netlists/`, `lef/`, `lib/`, `verilog/` | Committed generated views |
 | `signoff/` | Sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest tests, with `cases/`, `fixtures/` and `faults/` |
-| `doc/` | Reference pages for the template and the design review |
+| `doc/` | Reference pages for the template, the characterisation and the design review |
+| `doc/datasheets/` | One generated datasheet per cell |
 
-Sign-off compares the committed netlists and LEF views with the rebuilt ones. After a cell is changed, `make views` must be run and its output committed.
+Sign-off compares the committed netlists, LEF views and Liberty files with the rebuilt ones. The tests compare the committed Verilog models and datasheets with those written from the committed Liberty files. After a cell is changed, `make views` must be run and its output committed.
 
 ## Locked limits
 
