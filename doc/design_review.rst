@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table records the findings of the design review of the architecture (R1 to R11), two of the template and its checks (T1 and T2) and two from a second review of the SSVBB architecture (C1 and C2). Each row gives the failing case, the fix in the design or the reason there is none, and the check that will catch a regression. Checks named in the last column belong to ``signoff run signoff/ssvbb.toml`` unless stated otherwise. Parts that are not built yet are given by their row key in ``signoff/pending``.
+This table records the findings of the design review of the architecture (R1 to R11), two of the template and its checks (T1 and T2), two from a second review of the SSVBB architecture (C1 and C2) and three of the characterisation (K1 to K3). Each row gives the failing case, the fix in the design or the reason there is none, and the check that will catch a regression. Checks named in the last column belong to ``signoff run signoff/ssvbb.toml`` unless stated otherwise. Parts that are not built yet are given by their row key in ``signoff/pending``.
 
 Figures in the failing cases of R4 to R8 come from one-off schematic-level ngspice runs with the kit's PSP models, made for the design review of the architecture. None of them is from an extracted cell.
 
@@ -41,12 +41,12 @@ Findings
      - high
      - After SB falls the stack node is kicked to about -46 mV and the stack current takes about 200 us to settle (28 pA at 1 us, 2.78 pA settled). A leakage read within 1 us of sleep exceeds the active figure of a good cell. A ``gmin`` check cannot fail, because the PSP models ignore ``gmin``.
      - Leakage is taken from ``.op`` with the stored state set by ``.nodeset``, and compared once with the end of a 200 us transient at tt. There is no ``gmin`` check.
-     - pending ``plan:bench:study``
+     - Liberty leakage of every state from ``.op`` in ``ssvbb.characterise``, simulated again by the arcs check. The 200 us comparison is pending ``plan:bench:study``.
    * - R6
      - medium
      - In sleep with A = 1 the SSK inverter draws 10.9 pA from VDD while A delivers 15.5 pA of gate tunnelling current (41% of the total). VDD current alone undercounts static power and skews one input state against the other.
      - Static power is the sum of V times I over every source (VDD, A, S, SB), and the gate share is reported beside it.
-     - pending ``plan:bench:study``
+     - Liberty leakage uses the same sum, which the arcs check simulates again state by state (SSK_INV_X1, sleep with A = 1: 30.9 pW, of which 17.9 pW from the inputs, at the typical corner). The study part is pending ``plan:bench:study``.
    * - R7
      - medium
      - A clock made as CLK AND SB captures D whenever SB rises, so there is no setup or hold boundary to characterise. A wake with CLK high gives an extra capture that STA does not see.
@@ -60,13 +60,13 @@ Findings
    * - R9
      - medium
      - Cross-checks that rerun a deck with another time step or ``gmin`` compare the deck with itself. They miss a swapped input state or a factor of 2.
-     - ``sg13g2_inv_1`` runs through the study benches and is compared with the kit's Liberty for leakage in each input state and one delay point at each corner.
-     - pending ``plan:bench:study``
+     - ``sg13g2_inv_1`` runs through the characteriser and the study benches and is compared with the kit's Liberty for leakage in each input state and one delay point at each corner.
+     - ``make kitcompare`` in ``make test`` and ``tests/test_kitcompare.py``, where a swapped state, a delay just past 10 % and a leakage just past a factor of 1.35 are each caught. The study part is pending ``plan:bench:study``.
    * - R10
      - high
      - Ten flip-flop constraint tables per corner on a 4 x 4 grid, with about ten bisection steps each, need about 1,700 runs (57 CPU minutes a corner). On 2 cores that gives 65 minutes of CI against the 60 minute limit.
      - Constraint tables are 3 x 3 with bisection seeded from the neighbouring point, the time step is 10 ps, and budgets are in CPU minutes. Every step prints its wall time and ``nproc`` in the CI log.
-     - ``make test`` prints ``nproc`` and each step's time. Table size and seeding pending ``plan:characteriser``.
+     - ``make test`` prints ``nproc``, each step's time and the characterisation's CPU minutes against its budget. Constraint tables and seeding pending ``plan:characteriser:constraints``.
    * - R11
      - medium
      - A platform that replaces only the cells keeps the ihp-sg13g2 ``make_tracks.tcl`` (Metal2 tracks at 0.42 um), ``pdn.tcl`` (0.44 um rails) and ``tapcell.tcl`` (no taps). Pins on the 0.48 um grid then block two tracks, and the block fails latch-up spacing.
@@ -92,5 +92,21 @@ Findings
      - The block's ``sleep`` input drives the INV_X1 and BUF_X4 tree directly. When it changes near a rising CLK, flip-flops on early and late branches stop on different edges, and the PRBS register holds a mix of two states.
      - Not built yet. Two SSK_DFFR_X1 held active (S = 0, SB = 1) synchronise ``sleep`` to CLK ahead of the tree, and the tree is timed from the second. The block description states how many clock edges must pass after ``sleep`` changes before CLK may stop.
      - pending ``plan:review:C2``
+
+   * - K1
+     - medium
+     - The characteriser's falling delay of ``sg13g2_inv_1`` at 0.0966 ns and 0.0234 pF is 12.6 % (typical) and 11.4 % (slow) under the kit's Liberty, past the 10 % limit. The whole table agrees within 1 % for the fastest input into the heaviest load and differs most where input and output slews are alike, the pattern of another input waveform.
+     - None yet. The cause is not shown, and the rows stay listed until it is.
+     - ``make kitcompare``, pending ``plan:second_source:typ_1p20V_25C/delay/fall`` and ``plan:second_source:slow_1p08V_125C/delay/fall``
+   * - K2
+     - low
+     - The mode-change energy of S and SB is confirmed by no run within a factor of 1.35. Sign-off simulates one mode change in one input state for each pin (0.225 fJ for S and 0.023 fJ for SB at the typical corner), where Liberty gives each pin half of the worse cycle (0.115 fJ).
+     - None. The figures are 4 % of one A toggle, and the split keeps a power tool that toggles both nets from counting the cycle twice.
+     - arcs check (energy of S and SB), and the Mode change section of the SSK_INV_X1 datasheet
+   * - K3
+     - low
+     - Every arc starts from the operating point, so the stack nodes of a sleep cell start where a long idle leaves them. An edge that follows another within nanoseconds starts from other stack-node voltages and can differ from the table.
+     - None. The start state is the one that sign-off simulates, and it is the case of a cell that idles long. A one-off ngspice run of the extracted SSK_INV_X1 in sleep at the typical corner (0.0966 ns, 23.4 fF, edges 5 ns apart) gave 339.6 ps and 269.3 ps for the second and third edges against 341.5 ps and 270.8 ps in the table, so the table is the slower case there.
+     - arcs check
 
 The design review of the architecture also estimated the template height at about 6.06 um. T1 replaces that estimate.
