@@ -132,7 +132,58 @@ The figures below are from ``make kitcompare`` in ``make test``.
      - x 1.35
      - within
 
-Leakage agrees in both states at both corners. The kit's two states differ by a factor of 1.9 at the typical corner, so a swapped state would show as a miss. Both falling delays miss. Over the whole table, our delays of ``sg13g2_inv_1`` lie within 1 % of the kit's for the fastest input into the heaviest load, and 9 % to 13 % below them where the input and output slews are alike, the pattern that a difference in the input waveform gives. The misses are rows K1 of the design review and stand in ``signoff/pending``.
+Leakage agrees in both states at both corners. The kit's two states differ by a factor of 1.9 at the typical corner, so a swapped state would show as a miss.
+
+Both falling delays miss. Over the whole table, our delays of ``sg13g2_inv_1`` lie within 1 % of the kit's for the fastest input into the heaviest load, and 9 % to 13 % below them where the input and output slews are alike. A one-off ngspice probe at the typical corner (decks not committed) drove A through a kit ``sg13g2_inv_1`` with a shunt capacitor chosen so that the 20 % to 80 % slew at A equals the index slew. With that edge the delays came within 1 % of the kit's at three grid points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 12 12 12 12
+
+   * - Grid point
+     - Input edge
+     - tpLH (ps)
+     - tpHL (ps)
+     - Kit tpLH (ps)
+     - Kit tpHL (ps)
+   * - 0.0966 ns, 0.0234 pF
+     - straight ramp
+     - 115.4
+     - 103.0
+     - 127.4
+     - 117.8
+   * - 0.0966 ns, 0.0234 pF
+     - inverter with shunt C
+     - 126.3
+     - 116.7
+     - 127.4
+     - 117.8
+   * - 0.3294 ns, 0.0648 pF
+     - straight ramp
+     - 331.3
+     - 300.6
+     - 363.3
+     - 337.3
+   * - 0.3294 ns, 0.0648 pF
+     - inverter with shunt C
+     - 360.6
+     - 334.5
+     - 363.3
+     - 337.3
+   * - 0.0186 ns, 0.3 pF
+     - straight ramp
+     - 843.5
+     - 673.8
+     - 849.5
+     - 682.4
+   * - 0.0186 ns, 0.3 pF
+     - inverter with shunt C
+     - 847.0
+     - 679.6
+     - 849.5
+     - 682.4
+
+The kit's tables therefore follow an inverter-shaped input edge, which starts fast and has a slow tail, while this library uses the straight ramp that sign-off simulates again. The comparison keeps the straight ramp, so the two misses stay listed (row K1 of the design review). The same probe found a residual of about 6 % at the slowest input into the smallest load (2.5074 ns, 0.001 pF) that the input edge does not explain. That point is not one of the compared items.
 
 Run cost
 --------

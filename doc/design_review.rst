@@ -95,8 +95,8 @@ Findings
 
    * - K1
      - medium
-     - The characteriser's falling delay of ``sg13g2_inv_1`` at 0.0966 ns and 0.0234 pF is 12.6 % (typical) and 11.4 % (slow) under the kit's Liberty, past the 10 % limit. The whole table agrees within 1 % for the fastest input into the heaviest load and differs most where input and output slews are alike, the pattern of another input waveform.
-     - None yet. The cause is not shown, and the rows stay listed until it is.
+     - The characteriser's falling delay of ``sg13g2_inv_1`` at 0.0966 ns and 0.0234 pF is 12.6 % (typical) and 11.4 % (slow) under the kit's Liberty, past the 10 % limit. The whole table agrees within 1 % for the fastest input into the heaviest load and differs most where input and output slews are alike.
+     - None. A one-off probe that drove A through a kit inverter came within 1 % of the kit at three grid points, so the kit's tables follow an inverter-shaped input edge. The library keeps the straight ramp that sign-off simulates, and the rows stay listed.
      - ``make kitcompare``, pending ``plan:second_source:typ_1p20V_25C/delay/fall`` and ``plan:second_source:slow_1p08V_125C/delay/fall``
    * - K2
      - low
