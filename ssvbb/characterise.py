@@ -79,14 +79,18 @@ SETTING_KEYS = {
 }
 
 
-def load_settings(path=SETTINGS):
-    path = Path(path)
+def read_toml(path):
     try:
-        values = tomllib.loads(path.read_text())
+        return tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
         raise CharacteriseError(f"{path}: no such file") from None
     except tomllib.TOMLDecodeError as error:
         raise CharacteriseError(f"{path}: not TOML ({error})") from None
+
+
+def load_settings(path=SETTINGS):
+    path = Path(path)
+    values = read_toml(path)
     for section, keys in SETTING_KEYS.items():
         if not isinstance(values.get(section), dict):
             raise CharacteriseError(f"{path}: no [{section}] section")
@@ -131,12 +135,7 @@ def inside(value, points, what):
 
 def load_corners(path=LIMITS):
     path = Path(path)
-    try:
-        values = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise CharacteriseError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CharacteriseError(f"{path}: not TOML ({error})") from None
+    values = read_toml(path)
     corners = []
     for entry in values.get("corner", []):
         try:
