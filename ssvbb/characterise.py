@@ -568,12 +568,14 @@ def pin_job(cell, corner, netlist, settings):
 
 
 def jobs_of(cell, corner, netlist, settings):
+    """The ngspice jobs of one cell at one corner, and the runs of its pin job."""
     if not cell.inputs:
-        return []
+        return [], []
     jobs = timing_jobs(cell, corner, netlist, settings)
     jobs.append(leakage_job(cell, corner, netlist, settings))
-    jobs.append(pin_job(cell, corner, netlist, settings)[0])
-    return jobs
+    pins, runs = pin_job(cell, corner, netlist, settings)
+    jobs.append(pins)
+    return jobs, runs
 
 
 def settled(value, edge, corner, settings, what):
@@ -734,9 +736,8 @@ def characterise(cells, corners, netlists, settings, work, workers=None):
     jobs, pin_plans = [], {}
     for corner in corners:
         for cell in cells:
-            jobs += jobs_of(cell, corner, netlists[cell.name], settings)
-            if cell.inputs:
-                pin_plans[(cell.name, corner.name)] = pin_job(cell, corner, netlists[cell.name], settings)[1]
+            cell_jobs, pin_plans[(cell.name, corner.name)] = jobs_of(cell, corner, netlists[cell.name], settings)
+            jobs += cell_jobs
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.monotonic()
     results = run_jobs(jobs, work, workers)

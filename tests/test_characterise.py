@@ -141,7 +141,7 @@ def test_inverter_arcs(settings, inverter):
 
 def test_tap_has_no_jobs(settings):
     cell = characterise.cell_of("cells.tap")
-    assert characterise.jobs_of(cell, TYPICAL, Path("TAP.spice"), settings) == []
+    assert characterise.jobs_of(cell, TYPICAL, Path("TAP.spice"), settings) == ([], [])
 
 
 def test_side_states_of_an_and(settings):
@@ -416,7 +416,7 @@ def test_max_capacitance_against_a_second_simulation(tmp_path, settings):
     assert worst == pytest.approx(slew, rel=0.03)
 
 
-def test_committed_figures_exist_for_every_cell_with_inputs():
+def test_figures_exist_for_every_cell_with_inputs():
     for module in (ssk_inv_x1, tap):
         path = ROOT / "build" / "char" / "typ_1p20V_25C" / f"{module.CIRCUIT.name}.json"
         if module.CIRCUIT.name == "TAP":
