@@ -29,9 +29,9 @@ Each ngspice process handles one arc of one cell at one corner, in one side stat
    * - Time step
      - 10 ps
    * - Window
-     - 0.2 ns before the edge, the ramp, then 2 ns plus 60 ns per pF of load
+     - 0.2 ns before the edge, the ramp, then 2 ns plus 120 ns per pF of load
    * - Settling
-     - the output must lie within 2 % of the supply from its final rail at the end of the window
+     - the output must lie within 1 % of the supply from its final rail at the end of the window, or the run fails
 
 The grid is the kit's own, so that blocks can mix these views with the kit's. Every transient starts from the operating point of its initial input state, so the stack nodes of a sleep cell start where a long idle leaves them.
 
@@ -47,24 +47,33 @@ Figures
    * - Delay, slew
      - Read at the thresholds above. For each grid point the side state with the greatest delay is taken, with its slew. Sleep cells have one timing group per mode, with ``when`` set to ``!S & SB`` (active) or ``S & !SB`` (sleep).
    * - Energy
-     - The energy that the supply delivers over the window, less the leakage of the initial state over the window and, for a rising output, less the load's C V\ :sup:`2`. The greatest side state is taken.
+     - The energy that the supply delivers over the window, less the leakage of the initial state over the window and, for a rising output, less the charge put on the load (C times VDD times the output voltage at the end of the window). The greatest side state is taken.
    * - Pin capacitance
-     - Charge delivered into the pin over its swing, at an input slew of 0.0966 ns and a load of 0.0234 pF. The greater of the rising and falling figures, over both modes, is ``capacitance``. S and SB are ramped together in opposite senses, because the cells only know the two modes.
+     - Charge delivered into the pin over its swing, at an input slew of 0.0966 ns and a load of 0.0234 pF, in every mode and every state of the other inputs in which the output follows the pin, so that the Miller charge is included. The greatest rising and falling figures are ``rise_capacitance`` and ``fall_capacitance``, and the greater of the two is ``capacitance``. S and SB are ramped together in opposite senses, because the cells only know the two modes.
    * - Mode change
-     - The supply energy of S and SB switching together, per input slew and for the worse input state. Liberty gives half of it to each pin.
+     - The supply energy of S and SB switching together, per input slew. Both edges are taken from the input state whose full sleep period costs most, and Liberty gives half of each to each pin.
    * - Leakage
-     - The power that every source delivers in ``.op``, the supply and the inputs alike, with the output set by ``.nodeset``. ``cell_leakage_power`` is the greatest state.
+     - The power that every source delivers in ``.op``, the supply and the inputs alike, with the output set by ``.nodeset``. Sleep cells list every state of S and SB, the two where they are equal included, so the states cover every input and a power tool never falls back on ``cell_leakage_power``, which is the greatest state.
    * - ``max_capacitance``
      - The load at which the output transition at the slow corner reaches 2.5074 ns, the largest slew of the tables, over every mode, edge and input slew. Both Liberty files carry the same value.
 
-The leakage definition is the one that sign-off simulates again. The inverter study's static power per mode and input state is the same sum (VDD, A, S and SB), so each leakage state of a datasheet is the study's figure for that state. In sleep with A = 1 the inputs deliver most of the leakage of SSK_INV_X1 (17.9 pW of 30.9 pW at the typical corner), which a supply-only figure would miss.
+The leakage definition is the one that sign-off simulates again. The inverter study defines its static power per mode and input state by the same sum (VDD, A, S and SB). In sleep with A = 1 the inputs deliver most of the leakage of SSK_INV_X1 (17.9 pW of 30.9 pW at the typical corner), which a supply-only figure would miss.
 
 Checks of the figures
 ---------------------
 
 Sign-off's arcs check simulates every kind of figure above again, except ``max_capacitance``. For that, a test (``test_max_capacitance_against_a_second_simulation``) writes its own deck for SSK_INV_X1 at the slow corner with the largest input slew and the load of ``max_capacitance`` (99.9 fF). The slowest output transition of the four mode and edge combinations is 2.499 ns (sleep mode, rising output) against the 2.5074 ns that defines the limit. The Verilog delays are checked against the table entries they are taken from (cell_rise and cell_fall at 0.0966 ns and 0.0234 pF), and the datasheets and models against the committed Liberty files.
 
-Sign-off's energy items for S and SB each simulate one mode change in one input state. At the typical corner they gave 0.225 fJ for S and 0.023 fJ for SB (run ``signoff run signoff/ssvbb.toml --only arcs -v``), where Liberty gives 0.115 fJ per pin. The full sleep cycle costs 0.23 fJ with A = 1 and 0.03 fJ with A = 0, so sign-off's two items are the two input states, and the Liberty split is half of the worse one. Both items pass, but neither confirms the pin figure within a factor of 1.35 (row K2 of the design review).
+Sign-off's energy items for S and SB each simulate one mode change in one input state. At the typical corner they gave 0.225 fJ for S and 0.023 fJ for SB (run ``signoff run signoff/ssvbb.toml --only arcs -v``), where Liberty gives 0.115 fJ per pin. The supply's share of a full sleep period is 0.23 fJ with A = 1 and 0.03 fJ with A = 0, so sign-off's two items are the two input states, and the Liberty split is half of the worse one. Both items pass, but neither confirms the pin figure within a factor of 1.35 (row K2 of the design review). The S and SB drivers spend about 3 fJ a period on the pin capacitances, which a power tool counts as switching power.
+
+Use in a block
+--------------
+
+The timing and power groups of a sleep cell carry the mode in their ``when``. Tools read them as follows, as seen in one-off OpenSTA runs of one SSK_INV_X1 on the typical Liberty.
+
+- Timing. Without case analysis both modes' arcs are timed and the slower, sleep, wins. Active-mode timing of a block sets ``set_case_analysis 0`` on S and ``set_case_analysis 1`` on SB.
+- Leakage. Each ``leakage_power`` state is weighted by the probability of its ``when``. Case analysis does not change it, so a power run sets the duty of S and SB with ``set_power_activity`` (for sleep, duty 1 on S and 0 on SB).
+- Internal energy. The internal power of the A to Y arcs did not change with the duty of S and SB, so OpenSTA does not tell the two modes' tables apart.
 
 Second source
 -------------

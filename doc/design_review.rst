@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table records the findings of the design review of the architecture (R1 to R11), two of the template and its checks (T1 and T2), two from a second review of the SSVBB architecture (C1 and C2) and three of the characterisation (K1 to K3). Each row gives the failing case, the fix in the design or the reason there is none, and the check that will catch a regression. Checks named in the last column belong to ``signoff run signoff/ssvbb.toml`` unless stated otherwise. Parts that are not built yet are given by their row key in ``signoff/pending``.
+This table records the findings of the design review of the architecture (R1 to R11), two of the template and its checks (T1 and T2), two from a second review of the SSVBB architecture (C1 and C2) and ten of the characterisation (K1 to K10). K4 to K10 come from a review of the characteriser and its views by a reviewer who had no part in them. Each row gives the failing case, the fix in the design or the reason there is none, and the check that will catch a regression. Checks named in the last column belong to ``signoff run signoff/ssvbb.toml`` unless stated otherwise. Parts that are not built yet are given by their row key in ``signoff/pending``.
 
 Figures in the failing cases of R4 to R8 come from one-off schematic-level ngspice runs with the kit's PSP models, made for the design review of the architecture. None of them is from an extracted cell.
 
@@ -108,5 +108,41 @@ Findings
      - Every arc starts from the operating point, so the stack nodes of a sleep cell start where a long idle leaves them. An edge that follows another within nanoseconds starts from other stack-node voltages and can differ from the table.
      - None. The start state is the one that sign-off simulates, and it is the case of a cell that idles long. A one-off ngspice run of the extracted SSK_INV_X1 in sleep at the typical corner (0.0966 ns, 23.4 fF, edges 5 ns apart) gave 339.6 ps and 269.3 ps for the second and third edges against 341.5 ps and 270.8 ps in the table, so the table is the slower case there.
      - arcs check
+
+   * - K4
+     - high
+     - The Liberty listed leakage only for the two modes. OpenSTA weighs each ``leakage_power`` by the probability of its ``when`` and gave the rest of the weight to ``cell_leakage_power``, the greatest state, so a one-off run showed the same 52.5 pW for an awake and a sleeping SSK_INV_X1 at the typical corner.
+     - Leakage is characterised in every state of S and SB, the two where they are equal included, so the states cover every input. The Characterisation page (section Use in a block) says that power runs set the duty of S and SB, because case analysis does not change leakage.
+     - ``test_leakage_states_cover_every_sleep_pin_state`` and the leakage items of the arcs check
+   * - K5
+     - medium
+     - A 2 % settling margin let the output end short of its rail at large loads, and the load's full C V\ :sup:`2` was still subtracted. ``rise_power`` at the slow corner in sleep fell from 3.1 fJ to 0.69 fJ at 0.3 pF, and was 10 % low near ``max_capacitance``. The arcs check takes energy at 1 fF only and did not see it.
+     - The window grows to 120 ns per pF, an output more than 1 % from its rail fails the run, and the load's share is C times VDD times the output voltage at the end of the window.
+     - ``test_rising_output_is_charged_to_its_final_level`` and ``test_output_just_short_of_its_rail_fails``
+   * - K6
+     - medium
+     - The datasheet said the sleep devices bypass the rail-side halves for every cell, which is false for VBB_INV_X1.
+     - The side is taken from the schematic, from whether a sleep device touches an output.
+     - ``test_sleep_devices_beside_the_output``
+   * - K7
+     - medium
+     - A non-unate arc (SSK_XOR2_X1, the select of SSK_MUX2_X1) stops the whole characterisation. The kit names a mux select S, which this library reserves for the sleep pin.
+     - None yet. The characteriser refuses non-unate arcs until those cells are drawn, and SSK_MUX2_X1 must name its select otherwise.
+     - ``test_non_unate_arc_is_refused``, pending ``plan:cell:SSK_XOR2_X1`` and ``plan:cell:SSK_MUX2_X1``
+   * - K8
+     - medium
+     - Pin capacitance was taken with the other inputs low, which holds the output of a NAND-like input still and leaves out its Miller charge. On A of SSK_INV_X1 a held output gave 3.05 fF against 3.59 fF.
+     - Each input is taken in every state of the other inputs in which the output follows it, and the greatest charge is used.
+     - ``test_capacitance_runs_in_sensitising_states`` and the capacitance items of the arcs check
+   * - K9
+     - low
+     - The Verilog model gives X while S equals SB, where the transistors still compute the function. In a block whose S and SB come from different buffer branches, a mode change shows a short X window that the silicon does not have.
+     - None. The X is kept so that a gate-level simulation shows where the sleep nets disagree, and the datasheets say that the cell still computes there. The synchroniser of C2 is to keep mode changes away from capturing edges.
+     - ``tests/test_verilog.py`` (Icarus run of the model), pending ``plan:review:C2``
+   * - K10
+     - low
+     - The mode-change energy picked the greater figure for entering and for leaving sleep independently, so a cell with several inputs could get a pair of edges that no sleep period has.
+     - Both edges are taken from the input state whose full period costs most.
+     - ``test_sleep_energy_takes_both_edges_of_the_costliest_cycle``
 
 The design review of the architecture also estimated the template height at about 6.06 um. T1 replaces that estimate.

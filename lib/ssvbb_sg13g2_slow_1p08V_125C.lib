@@ -68,6 +68,22 @@ library (ssvbb_sg13g2_slow_1p08V_125C) {
       value : 149.532;
       when : "A & S & !SB";
     }
+    leakage_power () {
+      value : 28.065;
+      when : "!A & !S & !SB";
+    }
+    leakage_power () {
+      value : 236.85;
+      when : "A & !S & !SB";
+    }
+    leakage_power () {
+      value : 55.2675;
+      when : "!A & S & SB";
+    }
+    leakage_power () {
+      value : 151.034;
+      when : "A & S & SB";
+    }
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
@@ -80,27 +96,27 @@ library (ssvbb_sg13g2_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00347084;
-      rise_capacitance : 0.00347084;
-      fall_capacitance : 0.00347077;
+      capacitance : 0.00347087;
+      rise_capacitance : 0.00347087;
+      fall_capacitance : 0.00347081;
       max_transition : 2.5074;
     }
     pin (S) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00105099;
-      rise_capacitance : 0.00104308;
-      fall_capacitance : 0.00105099;
+      capacitance : 0.00105102;
+      rise_capacitance : 0.00104309;
+      fall_capacitance : 0.00105102;
       max_transition : 2.5074;
       internal_power () {
         rise_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.000455723, -0.000480225, -0.000486686, -0.000492301, -0.000497083, -0.000501192, -0.000504868");
+          values ("-0.000455745, -0.000480301, -0.000486762, -0.000492369, -0.000497159, -0.000501265, -0.000504941");
         }
         fall_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00054873, 0.000549147, 0.000549073, 0.000549006, 0.000549, 0.000549011, 0.000549032");
+          values ("0.000548736, 0.000549217, 0.000549138, 0.000549059, 0.000549059, 0.00054907, 0.000549091");
         }
       }
     }
@@ -115,11 +131,11 @@ library (ssvbb_sg13g2_slow_1p08V_125C) {
       internal_power () {
         fall_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.000455723, -0.000480225, -0.000486686, -0.000492301, -0.000497083, -0.000501192, -0.000504868");
+          values ("-0.000455745, -0.000480301, -0.000486762, -0.000492369, -0.000497159, -0.000501265, -0.000504941");
         }
         rise_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00054873, 0.000549147, 0.000549073, 0.000549006, 0.000549, 0.000549011, 0.000549032");
+          values ("0.000548736, 0.000549217, 0.000549138, 0.000549059, 0.000549059, 0.00054907, 0.000549091");
         }
       }
     }
@@ -254,26 +270,26 @@ library (ssvbb_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00286827, 0.00297045, 0.00297444, 0.00297451, 0.00295932, 0.00289783, 0.00273955", \
-            "0.00274074, 0.00293262, 0.00295076, 0.00296044, 0.00295173, 0.00289456, 0.0027406", \
-            "0.00273041, 0.00290613, 0.00293334, 0.00295037, 0.00294738, 0.00289561, 0.00274489", \
-            "0.002757, 0.00286859, 0.00290379, 0.00293, 0.00293544, 0.00289123, 0.00274699", \
-            "0.0028712, 0.00284579, 0.00287473, 0.00290407, 0.00291804, 0.00288355, 0.00275119", \
-            "0.00317707, 0.00291305, 0.00290084, 0.00290588, 0.0029124, 0.00288439, 0.00276499", \
-            "0.00390035, 0.00323527, 0.00312748, 0.00304849, 0.00299615, 0.00294223, 0.00282174" \
+            "0.00286825, 0.00297001, 0.00297422, 0.0029763, 0.00297725, 0.00297631, 0.00297403", \
+            "0.00274073, 0.0029324, 0.00295043, 0.00296201, 0.00296858, 0.00297196, 0.00297183", \
+            "0.0027304, 0.00290591, 0.00293301, 0.00295183, 0.00296423, 0.00297085, 0.00297288", \
+            "0.002757, 0.00286826, 0.00290346, 0.00293114, 0.00295121, 0.00296323, 0.0029685", \
+            "0.00287119, 0.00284557, 0.0028744, 0.00290489, 0.00293057, 0.00294907, 0.00296082", \
+            "0.00317706, 0.00291283, 0.0029004, 0.00290616, 0.00292169, 0.00293911, 0.00295194", \
+            "0.00390035, 0.00323494, 0.00312704, 0.00304823, 0.00300112, 0.00297966, 0.00297198" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000679714, -0.000590418, -0.000586608, -0.000584116, -0.000582415, -0.000580889, -0.000579388", \
-            "-0.000808128, -0.000611225, -0.00059471, -0.000583812, -0.000576633, -0.000571707, -0.000568126", \
-            "-0.000829425, -0.000636461, -0.0006112, -0.000593767, -0.000582075, -0.000574207, -0.000568777", \
-            "-0.000807721, -0.00067229, -0.000638095, -0.000612081, -0.000593624, -0.000581006, -0.000572458", \
-            "-0.000688838, -0.000695231, -0.000664058, -0.000634136, -0.000609686, -0.000591654, -0.000579059", \
-            "-0.000368271, -0.000627183, -0.000634876, -0.000626783, -0.000611422, -0.000595633, -0.00058261", \
-            "0.000381915, -0.000287234, -0.000395596, -0.000472834, -0.000519205, -0.000542243, -0.000551823" \
+            "-0.000679704, -0.00059009, -0.000586207, -0.000583504, -0.000581315, -0.000578981, -0.000576215", \
+            "-0.000808118, -0.000610989, -0.000594289, -0.000583111, -0.000575486, -0.000569791, -0.000564927", \
+            "-0.000829415, -0.000636219, -0.000610783, -0.00059308, -0.000580927, -0.000572289, -0.000565577", \
+            "-0.000807711, -0.000672027, -0.000637681, -0.000611396, -0.000592475, -0.000579088, -0.000569257", \
+            "-0.000688827, -0.000694984, -0.000663639, -0.000633446, -0.000608535, -0.000589736, -0.000575859", \
+            "-0.000368259, -0.00062693, -0.000634461, -0.000626094, -0.000610271, -0.000593714, -0.00057941", \
+            "0.000381926, -0.000286982, -0.00039518, -0.000472144, -0.000518055, -0.000540325, -0.000548625" \
           );
         }
       }
@@ -284,26 +300,26 @@ library (ssvbb_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00297272, 0.00306375, 0.00306405, 0.00301922, 0.00279376, 0.00213541, 0.000687159", \
-            "0.00283323, 0.00305326, 0.00306489, 0.00302805, 0.00280995, 0.00215915, 0.0007163", \
-            "0.00278698, 0.00303488, 0.00305634, 0.00302803, 0.00281965, 0.00217749, 0.000744361", \
-            "0.00275995, 0.00299672, 0.00303222, 0.00301838, 0.00282717, 0.00220446, 0.000788603", \
-            "0.00276194, 0.00294167, 0.00298938, 0.00299541, 0.00283357, 0.00224866, 0.000869527", \
-            "0.0028316, 0.00289626, 0.00294041, 0.00296275, 0.00284422, 0.00232519, 0.00101733", \
-            "0.00305264, 0.00292566, 0.00293546, 0.00294927, 0.00287632, 0.00246097, 0.00128487" \
+            "0.00297308, 0.00306729, 0.00307459, 0.0030815, 0.00308891, 0.00309568, 0.00310156", \
+            "0.00283332, 0.00305449, 0.00307167, 0.00308359, 0.00309204, 0.00309998, 0.00310586", \
+            "0.00278703, 0.00303554, 0.00306194, 0.00308076, 0.0030931, 0.00310234, 0.00311017", \
+            "0.00275996, 0.00299716, 0.00303684, 0.00306577, 0.00308659, 0.00310014, 0.00311121", \
+            "0.00276195, 0.00294189, 0.00299281, 0.00303513, 0.00306815, 0.00308926, 0.00310573", \
+            "0.0028316, 0.00289627, 0.00294233, 0.0029908, 0.00303335, 0.00306859, 0.0030937", \
+            "0.00305264, 0.00292556, 0.00293598, 0.00296339, 0.00300065, 0.00304021, 0.00307072" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000473664, -0.000413922, -0.000412553, -0.000412581, -0.000413835, -0.000416064, -0.000419128", \
-            "-0.000645283, -0.000443756, -0.00043083, -0.000422784, -0.000418012, -0.000415545, -0.000414742", \
-            "-0.000717819, -0.000470758, -0.000448521, -0.000434012, -0.000424869, -0.000419457, -0.000416612", \
-            "-0.000775724, -0.000516489, -0.000480135, -0.000454868, -0.000438078, -0.000427506, -0.000421223", \
-            "-0.000797457, -0.000582036, -0.000530714, -0.000490549, -0.000461693, -0.00044248, -0.000430327", \
-            "-0.000744357, -0.000644649, -0.000591618, -0.000540599, -0.000498258, -0.000467202, -0.000446131", \
-            "-0.000531127, -0.000635843, -0.00061494, -0.000578617, -0.000536243, -0.000497745, -0.000467823" \
+            "-0.000473654, -0.000413657, -0.000412308, -0.000412259, -0.000413221, -0.000414941, -0.000417152", \
+            "-0.000645277, -0.000443629, -0.000430587, -0.000422373, -0.000417337, -0.000414386, -0.000412771", \
+            "-0.000717813, -0.000470624, -0.000448278, -0.000433615, -0.000424189, -0.000418288, -0.00041462", \
+            "-0.000775717, -0.000516329, -0.000479894, -0.00045447, -0.000437389, -0.000426324, -0.000419212", \
+            "-0.00079745, -0.000581892, -0.000530464, -0.000490139, -0.000460995, -0.000441283, -0.00042829", \
+            "-0.00074435, -0.000644495, -0.000591367, -0.000540181, -0.000497546, -0.000465989, -0.000444072", \
+            "-0.00053112, -0.000635684, -0.00061468, -0.000578185, -0.000535519, -0.000496517, -0.000465742" \
           );
         }
       }

@@ -68,6 +68,22 @@ library (ssvbb_sg13g2_typ_1p20V_25C) {
       value : 30.926;
       when : "A & S & !SB";
     }
+    leakage_power () {
+      value : 27.8054;
+      when : "!A & !S & !SB";
+    }
+    leakage_power () {
+      value : 56.8958;
+      when : "A & !S & !SB";
+    }
+    leakage_power () {
+      value : 33.0319;
+      when : "!A & S & SB";
+    }
+    leakage_power () {
+      value : 39.6853;
+      when : "A & S & SB";
+    }
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
@@ -80,27 +96,27 @@ library (ssvbb_sg13g2_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0035856;
-      rise_capacitance : 0.00358516;
-      fall_capacitance : 0.0035856;
+      capacitance : 0.00358564;
+      rise_capacitance : 0.0035852;
+      fall_capacitance : 0.00358564;
       max_transition : 2.5074;
     }
     pin (S) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00107799;
-      rise_capacitance : 0.00107015;
-      fall_capacitance : 0.00107799;
+      capacitance : 0.00107802;
+      rise_capacitance : 0.00107016;
+      fall_capacitance : 0.00107802;
       max_transition : 2.5074;
       internal_power () {
         rise_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.00058291, -0.000613843, -0.00062107, -0.000627297, -0.000632551, -0.000636987, -0.000640904");
+          values ("-0.000582754, -0.000613823, -0.000621061, -0.000627282, -0.000632555, -0.000636991, -0.000640907");
         }
         fall_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.000697704, 0.000697007, 0.000696977, 0.000696867, 0.000696846, 0.000696851, 0.000696867");
+          values ("0.000697659, 0.00069704, 0.000697003, 0.00069687, 0.000696866, 0.000696866, 0.000696888");
         }
       }
     }
@@ -108,18 +124,18 @@ library (ssvbb_sg13g2_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0010364;
-      rise_capacitance : 0.0010364;
+      capacitance : 0.00103641;
+      rise_capacitance : 0.00103641;
       fall_capacitance : 0.00102875;
       max_transition : 2.5074;
       internal_power () {
         fall_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.00058291, -0.000613843, -0.00062107, -0.000627297, -0.000632551, -0.000636987, -0.000640904");
+          values ("-0.000582754, -0.000613823, -0.000621061, -0.000627282, -0.000632555, -0.000636991, -0.000640907");
         }
         rise_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.000697704, 0.000697007, 0.000696977, 0.000696867, 0.000696846, 0.000696851, 0.000696867");
+          values ("0.000697659, 0.00069704, 0.000697003, 0.00069687, 0.000696866, 0.000696866, 0.000696888");
         }
       }
     }
@@ -254,26 +270,26 @@ library (ssvbb_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0035564, 0.0037519, 0.00376194, 0.00376824, 0.00377246, 0.00377349, 0.00377321", \
-            "0.00343471, 0.00366633, 0.00370206, 0.00372708, 0.00374366, 0.00375429, 0.00375761", \
-            "0.00348129, 0.00362529, 0.00367073, 0.00370643, 0.00373165, 0.00374828, 0.0037564", \
-            "0.00362863, 0.00359924, 0.0036382, 0.00367774, 0.00371124, 0.00373507, 0.00374919", \
-            "0.00402007, 0.00368322, 0.00367094, 0.00368108, 0.00370282, 0.00372545, 0.00374197", \
-            "0.00493621, 0.00409238, 0.00395554, 0.0038584, 0.00380238, 0.00377821, 0.00376953", \
-            "0.00695471, 0.00529158, 0.0049229, 0.00458756, 0.0043099, 0.00410813, 0.00397465" \
+            "0.00355641, 0.00375172, 0.00376197, 0.00376833, 0.00377221, 0.00377427, 0.00377611", \
+            "0.00343471, 0.00366628, 0.00370209, 0.00372704, 0.0037434, 0.00375387, 0.0037605", \
+            "0.00348129, 0.00362535, 0.00367076, 0.0037064, 0.0037314, 0.00374906, 0.0037593", \
+            "0.00362863, 0.0035993, 0.00363811, 0.00367771, 0.00371099, 0.00373585, 0.00375209", \
+            "0.00402007, 0.00368316, 0.00367085, 0.00368117, 0.00370257, 0.00372623, 0.00374487", \
+            "0.00493621, 0.00409232, 0.00395545, 0.00385837, 0.00380213, 0.00377779, 0.00377123", \
+            "0.00695471, 0.00529164, 0.00492281, 0.00458753, 0.00431085, 0.00410891, 0.00397635" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000978887, -0.000813036, -0.000805328, -0.000800538, -0.000797665, -0.000795874, -0.000794734", \
-            "-0.00111572, -0.000867456, -0.000837353, -0.000816959, -0.000803638, -0.000795277, -0.000789982", \
-            "-0.0010932, -0.000906582, -0.000865905, -0.000835968, -0.00081536, -0.000801976, -0.000793418", \
-            "-0.000955528, -0.000936062, -0.000895663, -0.000859816, -0.000832093, -0.000812727, -0.000799861", \
-            "-0.000570462, -0.000869793, -0.000869763, -0.000854536, -0.000834558, -0.00081669, -0.000803138", \
-            "0.000347383, -0.000491691, -0.000611077, -0.00069095, -0.000736563, -0.000759132, -0.000769345", \
-            "0.00237585, 0.000671552, 0.000312324, -2.90579e-06, -0.000255727, -0.000438929, -0.000563007" \
+            "-0.000978888, -0.000812928, -0.000805332, -0.000800613, -0.000797693, -0.000795822, -0.00079464", \
+            "-0.00111572, -0.000867464, -0.000837332, -0.00081692, -0.000803601, -0.000795212, -0.000789866", \
+            "-0.0010932, -0.000906582, -0.000865886, -0.000835946, -0.000815321, -0.000801908, -0.000793302", \
+            "-0.000955527, -0.000936036, -0.000895649, -0.000859797, -0.000832053, -0.000812658, -0.000799743", \
+            "-0.000570462, -0.000869787, -0.000869743, -0.000854511, -0.000834516, -0.000816619, -0.000803021", \
+            "0.000347383, -0.000491677, -0.000611062, -0.000690925, -0.000736521, -0.000759061, -0.000769227", \
+            "0.00237585, 0.000671564, 0.000312339, -2.88119e-06, -0.000255686, -0.000438857, -0.00056289" \
           );
         }
       }
@@ -284,26 +300,26 @@ library (ssvbb_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00369632, 0.00388207, 0.0038913, 0.00389728, 0.00389749, 0.00387943, 0.00382174", \
-            "0.00349407, 0.00383119, 0.00386526, 0.00388756, 0.00389748, 0.00388423, 0.00382893", \
-            "0.00347351, 0.00378751, 0.00383814, 0.00387376, 0.00389268, 0.00388663, 0.00383493", \
-            "0.00347443, 0.00371971, 0.00378593, 0.00383895, 0.00387348, 0.00387822, 0.00383613", \
-            "0.00356339, 0.00365826, 0.00372113, 0.00378459, 0.00383507, 0.00385662, 0.00382772", \
-            "0.00385068, 0.00368993, 0.00370779, 0.00374749, 0.00379546, 0.0038278, 0.00381451", \
-            "0.00457246, 0.00400022, 0.00391201, 0.00385835, 0.00384103, 0.00384218, 0.00382408" \
+            "0.00369657, 0.00388366, 0.00389402, 0.00390143, 0.0039082, 0.00391529, 0.0039223", \
+            "0.0034941, 0.00383153, 0.00386583, 0.00388907, 0.0039046, 0.00391529, 0.0039235", \
+            "0.00347352, 0.00378773, 0.00383847, 0.00387503, 0.0038998, 0.00391649, 0.0039283", \
+            "0.00347444, 0.00371981, 0.00378614, 0.00383986, 0.0038794, 0.00390688, 0.0039259", \
+            "0.00356339, 0.00365836, 0.00372134, 0.00378526, 0.00384099, 0.00388288, 0.00391269", \
+            "0.00385068, 0.00368991, 0.003708, 0.00374804, 0.00379898, 0.00384926, 0.00388867", \
+            "0.00457246, 0.00400032, 0.00391198, 0.00385854, 0.00384335, 0.00385644, 0.00388385" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000702513, -0.000581163, -0.000576285, -0.000573637, -0.000572703, -0.000572945, -0.000574394", \
-            "-0.000967599, -0.000648511, -0.000621711, -0.000604283, -0.000593276, -0.000586624, -0.000582821", \
-            "-0.00103817, -0.000700399, -0.000657522, -0.000628155, -0.000608899, -0.000596832, -0.000589532", \
-            "-0.00106984, -0.000777336, -0.000715318, -0.000668528, -0.000635778, -0.000614306, -0.000600805", \
-            "-0.00100455, -0.000857498, -0.000788743, -0.000726545, -0.000677297, -0.000642324, -0.000619102", \
-            "-0.000732312, -0.000856383, -0.000823065, -0.00077355, -0.000721043, -0.000676312, -0.000643078", \
-            "-1.87756e-05, -0.000581807, -0.000653784, -0.000689019, -0.000690688, -0.000672247, -0.000648262" \
+            "-0.000702496, -0.000580894, -0.000576092, -0.000573457, -0.000572398, -0.000572494, -0.000573814", \
+            "-0.000967597, -0.000648503, -0.000621664, -0.000604208, -0.000593194, -0.000586503, -0.000582659", \
+            "-0.00103817, -0.000700396, -0.000657498, -0.00062813, -0.000608859, -0.000596774, -0.000589455", \
+            "-0.00106984, -0.000777314, -0.000715313, -0.000668526, -0.000635767, -0.000614292, -0.000600792", \
+            "-0.00100455, -0.000857502, -0.000788741, -0.000726551, -0.000677306, -0.000642341, -0.000619133", \
+            "-0.000732312, -0.000856383, -0.000823074, -0.000773565, -0.000721066, -0.00067635, -0.00064314", \
+            "-1.87756e-05, -0.00058181, -0.000653797, -0.000689039, -0.00069072, -0.000672298, -0.000648345" \
           );
         }
       }

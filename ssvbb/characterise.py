@@ -187,6 +187,19 @@ def signal_inputs(cell, settings):
 
 
 @dataclass(frozen=True)
+class Run:
+    """One transient: input levels before and after the edge, its slew and load, and its measures."""
+
+    name: str
+    start: dict
+    end: dict
+    slew: float
+    load: float
+    measures: list
+    info: dict = field(default_factory=dict)
+
+
+@dataclass(frozen=True)
 class Arc:
     output: str
     related: str
@@ -362,16 +375,16 @@ def timing_runs(arc, cell, corner, settings, side):
                     state.setdefault(pin, 0.0)
                 start = {**state, arc.related: 0.0 if input_edge == "rise" else corner.vdd}
                 end = {**state, arc.related: corner.vdd if input_edge == "rise" else 0.0}
-                run = f"{input_edge}_{i}_{j}"
-                runs.append((run, start, end, slew, load, timing_measures(arc, cell, corner, settings, input_edge)))
+                runs.append(Run(f"{input_edge}_{i}_{j}", start, end, slew, load,
+                                timing_measures(arc, cell, corner, settings, input_edge)))
     return runs
 
 
 def deck(cell, corner, netlist, settings, title, runs):
     lines = header(cell, corner, netlist, title) + bench(cell, corner, settings)
     lines += [".control", "set noaskquit"]
-    for run, start, end, slew, load, measures in runs:
-        lines += run_lines(run, corner, settings, start, end, slew, load, measures)
+    for run in runs:
+        lines += run_lines(run.name, corner, settings, run.start, run.end, run.slew, run.load, run.measures)
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -508,18 +521,29 @@ def timing_jobs(cell, corner, netlist, settings):
         for index, side in enumerate(arc.side_states):
             runs = timing_runs(arc, cell, corner, settings, side)
             name = job_name(cell, corner, f"{arc.key}.side{index}")
-            expected = [(run, measure) for run, *_, measures in runs for measure, _ in measures]
             jobs.append(Job(name, deck(cell, corner, netlist, settings, f"arc {arc.key} side {index}", runs),
-                            expected))
+                            expected_of(runs)))
     return jobs
 
 
 def leakage_states(cell, settings):
+    """(mode or None, state) for every input state, the modes first and then S equal to SB.
+
+    Listing the states where S equals SB as well leaves no state to cell_leakage_power, which a
+    power tool would otherwise weigh in whatever the sleep pins do.
+    """
     inputs = signal_inputs(cell, settings)
     states = []
-    for mode, mode_state in modes_of(cell, settings):
+    modes = modes_of(cell, settings)
+    for mode, mode_state in modes:
         for state in logic.states(inputs):
             states.append((mode, {**state, **mode_state}))
+    if cell.sleep:
+        fixed = [mode_state for _, mode_state in modes]
+        for sleep_state in logic.states(settings["library"]["sleep_pins"]):
+            if sleep_state not in fixed:
+                for state in logic.states(inputs):
+                    states.append((None, {**state, **sleep_state}))
     return states
 
 
@@ -530,41 +554,64 @@ def leakage_job(cell, corner, netlist, settings):
     return Job(job_name(cell, corner, "leakage"), leakage_deck(cell, corner, netlist, states), expected)
 
 
+def sensitising_states(cell, pin, settings):
+    """States of the other signal inputs in which some output follows pin, or all low where none does."""
+    others = [name for name in signal_inputs(cell, settings) if name != pin]
+    found = []
+    for state in logic.states(others):
+        for output in cell.outputs:
+            function = cell.functions.get(output, "")
+            if pin in logic.variables(function) and (logic.evaluate(function, {**state, pin: 0})
+                                                     != logic.evaluate(function, {**state, pin: 1})):
+                found.append(state)
+                break
+    return found or [{name: 0 for name in others}]
+
+
+def tag(state):
+    return "".join(name if value else f"n{name}" for name, value in state.items()) or "all"
+
+
 def pin_runs(cell, corner, settings):
-    """Charge and supply energy runs: every signal input in every mode, and the sleep pair over the slews."""
+    """Charge runs of every signal input in every mode and sensitising state, and the sleep pair over the slews."""
     runs = []
     vdd = corner.vdd
     capacitance = settings["capacitance"]
     inputs = signal_inputs(cell, settings)
-    measures_of = lambda pins: ([(f"q_{pin}", f"integ i(v_{pin}) from=0 to={{stop}}") for pin in pins]
-                                + [("charge", "integ i(v_VDD) from=0 to={stop}"), ("start", "find i(v_VDD) at=0")])
+    sleep_pins = settings["library"]["sleep_pins"]
+    supply = [("charge", "integ i(v_VDD) from=0 to={stop}"), ("start", "find i(v_VDD) at=0")]
     for mode, mode_state in modes_of(cell, settings):
         for pin in inputs:
-            for edge in ("rise", "fall"):
-                base = {**{name: 0.0 for name in inputs}, **levels(mode_state, vdd)}
-                start = {**base, pin: 0.0 if edge == "rise" else vdd}
-                end = {**base, pin: vdd if edge == "rise" else 0.0}
-                runs.append((f"{pin}_{mode or 'all'}_{edge}", start, end, capacitance["slew"], capacitance["load"],
-                             measures_of([pin])))
+            for side in sensitising_states(cell, pin, settings):
+                base = {**levels(side, vdd), **levels(mode_state, vdd)}
+                for edge in ("rise", "fall"):
+                    start = {**base, pin: 0.0 if edge == "rise" else vdd}
+                    end = {**base, pin: vdd if edge == "rise" else 0.0}
+                    runs.append(Run(f"{pin}_{mode or 'all'}_{tag(side)}_{edge}", start, end, capacitance["slew"],
+                                    capacitance["load"], [(f"q_{pin}", f"integ i(v_{pin}) from=0 to={{stop}}")],
+                                    {"pin": pin, "edge": edge}))
     if cell.sleep:
         modes = dict(modes_of(cell, settings))
+        charges = [(f"q_{pin}", f"integ i(v_{pin}) from=0 to={{stop}}") for pin in sleep_pins]
         for state in logic.states(inputs):
             side = levels(state, vdd)
             for edge, (before, after) in (("rise", ("active", "sleep")), ("fall", ("sleep", "active"))):
                 for i, slew in enumerate(settings["grid"]["slew"]):
                     start = {**side, **levels(modes[before], vdd)}
                     end = {**side, **levels(modes[after], vdd)}
-                    name = "_".join([logic.condition(state).replace(" & ", "").replace("!", "n") or "all",
-                                     edge, str(i)])
-                    runs.append((f"sleep_{name}", start, end, slew, capacitance["load"],
-                                 measures_of(settings["library"]["sleep_pins"])))
+                    runs.append(Run(f"sleep_{tag(state)}_{edge}_{i}", start, end, slew, capacitance["load"],
+                                    charges + supply, {"state": tag(state), "edge": edge, "index": i}))
     return runs
+
+
+def expected_of(runs):
+    return [(run.name, measure) for run in runs for measure, _ in run.measures]
 
 
 def pin_job(cell, corner, netlist, settings):
     runs = pin_runs(cell, corner, settings)
-    expected = [(run, measure) for run, *_, measures in runs for measure, _ in measures]
-    return Job(job_name(cell, corner, "pins"), deck(cell, corner, netlist, settings, "pins", runs), expected), runs
+    return Job(job_name(cell, corner, "pins"), deck(cell, corner, netlist, settings, "pins", runs),
+               expected_of(runs)), runs
 
 
 def jobs_of(cell, corner, netlist, settings):
@@ -592,6 +639,17 @@ def supply_energy(values, run, slew, load, corner, settings):
     return (delivered - leakage) * 1e12
 
 
+def internal_energy(values, run, slew, load, corner, settings, edge):
+    """Supply energy in pJ beyond leakage and, on a rising output, the charge put on the load.
+
+    The load is charged to where the output stands at the end of the window, so an output a little
+    short of its rail does not take energy from the cell.
+    """
+    total = supply_energy(values, run, slew, load, corner, settings)
+    charged = load * corner.vdd * values[(run, "final")] if edge == "rise" else 0.0
+    return total - charged
+
+
 def timing_tables(cell, corner, settings, results):
     grid = settings["grid"]
     arcs = []
@@ -614,9 +672,7 @@ def timing_tables(cell, corner, settings, results):
                         if delay[i][j] <= 0 or slew[i][j] <= 0:
                             raise CharacteriseError(f"{what}: delay {delay[i][j]:g} ns or slew {slew[i][j]:g} ns "
                                                     "is not positive")
-                        total = supply_energy(values, run, input_slew, load, corner, settings)
-                        # the supply charges the load on a rising output
-                        energy[i][j] = total - (load * corner.vdd ** 2 if edge == "rise" else 0.0)
+                        energy[i][j] = internal_energy(values, run, input_slew, load, corner, settings, edge)
                 for table, part in zip(per_side[edge], (delay, slew, energy)):
                     table.append(part)
         entry = {"output": arc.output, "related": arc.related, "mode": arc.mode, "when": arc.when,
@@ -653,40 +709,48 @@ def leakage_figures(cell, corner, settings, values):
 
 def pin_figures(cell, corner, settings, values, runs):
     """Capacitance in pF of every input, as charge over swing, and the sleep pair's energy in pJ."""
-    pins = {}
-    inputs = signal_inputs(cell, settings)
-    for pin in inputs:
-        by_edge = {"rise": [], "fall": []}
-        for mode, _ in modes_of(cell, settings):
-            for edge in ("rise", "fall"):
-                charge = -values[(f"{pin}_{mode or 'all'}_{edge}", f"q_{pin}")]
-                by_edge[edge].append(abs(charge) / corner.vdd * 1e12)
-        pins[pin] = {"rise_capacitance": largest(by_edge["rise"], f"{pin} rise capacitance"),
-                     "fall_capacitance": largest(by_edge["fall"], f"{pin} fall capacitance")}
+    charges = {}
+    for run in runs:
+        if "pin" in run.info:
+            charge = abs(values[(run.name, f"q_{run.info['pin']}")]) / corner.vdd * 1e12
+            charges.setdefault(run.info["pin"], {"rise": [], "fall": []})[run.info["edge"]].append(charge)
     if cell.sleep:
-        run_slews = {run: slew for run, _, _, slew, _, _ in runs}
-        for pin in settings["library"]["sleep_pins"]:
-            charges = {"rise": [], "fall": []}
-            for run, slew in run_slews.items():
-                if run.startswith("sleep_") and slew == settings["capacitance"]["slew"]:
-                    edge = "rise" if "_rise_" in run else "fall"
-                    # a pin falls where the pair leaves the mode in which it is high
-                    pin_edge = edge if pin == "S" else {"rise": "fall", "fall": "rise"}[edge]
-                    charges[pin_edge].append(abs(values[(run, f"q_{pin}")]) / corner.vdd * 1e12)
-            pins[pin] = {"rise_capacitance": largest(charges["rise"], f"{pin} rise capacitance"),
-                         "fall_capacitance": largest(charges["fall"], f"{pin} fall capacitance")}
-        energy = {"rise": [], "fall": []}
-        for i, slew in enumerate(settings["grid"]["slew"]):
-            for edge in ("rise", "fall"):
-                totals = [supply_energy(values, run, slew, settings["capacitance"]["load"], corner, settings)
-                          for run in run_slews if run.startswith("sleep_") and run.endswith(f"_{edge}_{i}")]
-                energy[edge].append(largest(totals, "sleep pair energy"))
-        pins["sleep_energy"] = energy
-    for pin, figures in pins.items():
-        if pin != "sleep_energy":
-            figures["capacitance"] = largest([figures["rise_capacitance"], figures["fall_capacitance"]],
-                                             f"{pin} capacitance")
+        for run in runs:
+            if "state" in run.info and run.slew == settings["capacitance"]["slew"]:
+                for pin in settings["library"]["sleep_pins"]:
+                    # S rises into sleep and SB falls, so each pin's edge follows the pair's or its reverse
+                    into_high = logic.evaluate(settings["library"]["modes"]["sleep"], {**{p: 0 for p in
+                                               settings["library"]["sleep_pins"]}, pin: 1})
+                    pin_edge = run.info["edge"] if into_high else {"rise": "fall", "fall": "rise"}[run.info["edge"]]
+                    charge = abs(values[(run.name, f"q_{pin}")]) / corner.vdd * 1e12
+                    charges.setdefault(pin, {"rise": [], "fall": []})[pin_edge].append(charge)
+    pins = {}
+    for pin, by_edge in charges.items():
+        rise = largest(by_edge["rise"], f"{pin} rise capacitance")
+        fall = largest(by_edge["fall"], f"{pin} fall capacitance")
+        pins[pin] = {"rise_capacitance": rise, "fall_capacitance": fall,
+                     "capacitance": largest([rise, fall], f"{pin} capacitance")}
+    if cell.sleep:
+        pins["sleep_energy"] = sleep_energy(cell, corner, settings, values, runs)
     return pins
+
+
+def sleep_energy(cell, corner, settings, values, runs):
+    """Into and out of sleep for each input slew, both from the input state whose cycle costs most."""
+    by_state = {}
+    for run in runs:
+        if "state" in run.info:
+            energy = supply_energy(values, run.name, run.slew, run.load, corner, settings)
+            by_state.setdefault(run.info["state"], {})[(run.info["edge"], run.info["index"])] = energy
+    energy = {"rise": [], "fall": []}
+    for i in range(len(settings["grid"]["slew"])):
+        cycles = [(table[("rise", i)] + table[("fall", i)], state) for state, table in sorted(by_state.items())]
+        _, worst = max(cycles, key=lambda item: item[0]) if cycles else (None, None)
+        if worst is None:
+            raise CharacteriseError(f"{cell.name}: no sleep pair runs")
+        energy["rise"].append(by_state[worst][("rise", i)])
+        energy["fall"].append(by_state[worst][("fall", i)])
+    return energy
 
 
 def cell_figures(cell, corner, settings, results, runs):

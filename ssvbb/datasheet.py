@@ -71,13 +71,17 @@ def body_statement(circuit):
 
 def sleep_statement(circuit, settings):
     pins = settings["library"]["sleep_pins"]
-    devices = [device.name for device in circuit.devices if device.g in pins]
+    outputs = {port for port in circuit.ports if circuit.directions.get(port) == "output"}
+    devices = [device for device in circuit.devices if device.g in pins]
+    names = ", ".join(device.name for device in devices)
+    side = "output-side" if any({device.d, device.s} & outputs for device in devices) else "rail-side"
     modes = settings["library"]["modes"]
     return (f"Active mode is ``{modes['active']}`` and sleep mode is ``{modes['sleep']}``. In active mode the "
-            f"sleep devices ({', '.join(devices)}) are on and bypass the rail-side halves of the split stacks. "
+            f"sleep devices ({names}) are on and bypass the {side} halves of the split stacks. "
             "In sleep mode they are off, and the cell keeps computing through its stacked halves at reduced "
-            "speed, so its output stays driven. The Verilog model gives X on the output while S equals SB, "
-            "which is neither mode.")
+            "speed, so its output stays driven. S equal to SB is neither mode. The transistors still compute "
+            "the function there, but the Verilog model gives X on the output, so that a simulation shows where "
+            "the two sleep nets disagree.")
 
 
 def page(module_name, libraries, corners, settings):
@@ -184,9 +188,9 @@ def leakage_section(cells, corners, settings):
     lines = heading("Leakage", "-")
     lines += ["Leakage is the power that every source delivers in ``.op`` with the state set, the supply and the "
               "inputs alike, which is the definition that sign-off simulates again. The inputs' share is gate "
-              "current. The inverter study's static power per mode and input state is the same sum, so each row "
-              "here is the study's figure for that state, and the study's mean over the states of a mode is the "
-              "mean of these rows. The cell's ``cell_leakage_power`` is its greatest state.", ""]
+              "current. The inverter study defines its static power per mode and input state by the same sum. "
+              "The states where S equals SB are listed as well, so that a power tool never falls back on "
+              "``cell_leakage_power``, which is the greatest state.", ""]
     states = []
     for corner in corners:
         for group in cells[corner.name].all("leakage_power"):
@@ -197,10 +201,10 @@ def leakage_section(cells, corners, settings):
         lines += ["The cell has no device, so its leakage is zero in the Liberty files. Leakage of the well "
                   "junctions is not modelled.", ""]
         return lines
-    header = ["State"] + [f"{corner.name} (pW)" for corner in corners]
+    header = ["State", "Mode"] + [f"{corner.name} (pW)" for corner in corners]
     rows = []
     for state in states:
-        row = [f"``{state}``"]
+        row = [f"``{state}``", state_mode(state, settings)]
         for corner in corners:
             found = [group for group in cells[corner.name].all("leakage_power")
                      if group.attribute("when").strip('"') == state]
@@ -208,8 +212,22 @@ def leakage_section(cells, corners, settings):
                 raise DatasheetError(f"leakage state {state} is not once in {corner.name}")
             row.append(f"{float(found[0].attribute('value')):.3g}")
         rows.append(row)
-    lines += list_table(header, rows, [40] + [30] * len(corners))
+    lines += list_table(header, rows, [34, 12] + [27] * len(corners))
     return lines
+
+
+def state_mode(state, settings):
+    """The mode that a leakage state lies in, or 'neither' where it sets S equal to SB."""
+    pins = settings["library"]["sleep_pins"]
+    terms = [term.strip() for term in state.split("&")]
+    values = {term.lstrip("!"): int(not term.startswith("!")) for term in terms}
+    if not set(pins) <= set(values):
+        return "any"
+    sleep_state = {pin: values[pin] for pin in pins}
+    for name, text in settings["library"]["modes"].items():
+        if logic.evaluate(text, sleep_state):
+            return name
+    return "neither"
 
 
 def sleep_energy_section(cells, corners, settings):
@@ -219,7 +237,8 @@ def sleep_energy_section(cells, corners, settings):
     lines += [f"Energy that the supply gives, beyond leakage, when S and SB switch together at a slew of "
               f"{slew * 1000:.1f} ps. Liberty splits it evenly between ``S`` and ``SB``, so that a power tool that "
               "toggles both nets counts it once. A negative figure is charge that the gates of the sleep devices "
-              "couple back into the supply, and the sum of the two is the cost of one sleep period.", ""]
+              "couple back into the supply. The sum of the two is the supply's share of one sleep period. The "
+              "S and SB drivers spend more than that on the pin capacitances.", ""]
     header = ["Corner", "Into sleep (fJ)", "Out of sleep (fJ)"]
     rows = []
     for corner in corners:

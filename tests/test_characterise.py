@@ -145,9 +145,7 @@ def test_tap_has_no_jobs(settings):
 
 
 def test_side_states_of_an_and(settings):
-    cell = Cell("AND2", ("A", "B", "Y", "VDD", "VSS"),
-                {"A": "input", "B": "input", "Y": "output", "VDD": "power", "VSS": "ground"}, {"Y": "A & B"})
-    arcs = characterise.arcs_of(cell, settings)
+    arcs = characterise.arcs_of(and2(), settings)
 
     assert [(arc.related, arc.side_states) for arc in arcs] == [("A", ({"B": 1},)), ("B", ({"A": 1},))]
     assert arcs[0].when == ""
@@ -166,12 +164,30 @@ def test_output_without_function_fails(settings):
         characterise.arcs_of(cell, settings)
 
 
-def test_leakage_states_cover_both_modes(settings, inverter):
+def test_leakage_states_cover_every_sleep_pin_state(settings, inverter):
     states = characterise.leakage_states(inverter, settings)
 
     assert [(mode, state) for mode, state in states] == [
         ("active", {"A": 0, "S": 0, "SB": 1}), ("active", {"A": 1, "S": 0, "SB": 1}),
-        ("sleep", {"A": 0, "S": 1, "SB": 0}), ("sleep", {"A": 1, "S": 1, "SB": 0})]
+        ("sleep", {"A": 0, "S": 1, "SB": 0}), ("sleep", {"A": 1, "S": 1, "SB": 0}),
+        (None, {"A": 0, "S": 0, "SB": 0}), (None, {"A": 1, "S": 0, "SB": 0}),
+        (None, {"A": 0, "S": 1, "SB": 1}), (None, {"A": 1, "S": 1, "SB": 1})]
+
+
+def and2():
+    return Cell("AND2", ("A", "B", "Y", "VDD", "VSS"),
+                {"A": "input", "B": "input", "Y": "output", "VDD": "power", "VSS": "ground"}, {"Y": "A & B"})
+
+
+def test_capacitance_runs_in_sensitising_states(settings):
+    assert characterise.sensitising_states(and2(), "A", settings) == [{"B": 1}]
+    assert characterise.sensitising_states(characterise.cell_of("cells.ssk_inv_x1"), "A", settings) == [{}]
+
+
+def test_input_outside_every_function_keeps_the_others_low(settings):
+    cell = Cell("ODD", ("A", "B", "Y", "VDD", "VSS"),
+                {"A": "input", "B": "input", "Y": "output", "VDD": "power", "VSS": "ground"}, {"Y": "!A"})
+    assert characterise.sensitising_states(cell, "B", settings) == [{"A": 0}]
 
 
 # worst picks
@@ -299,7 +315,7 @@ def test_supply_energy_less_leakage(settings):
 
 def test_leakage_sums_every_source(settings, inverter):
     values = {}
-    for index in range(4):
+    for index in range(8):
         for port, current in (("VDD", -10e-12), ("VSS", 25e-12), ("A", -5e-12), ("S", -1e-12), ("SB", -2e-12)):
             values[(f"state{index}", port)] = current
     figures = characterise.leakage_figures(inverter, TYPICAL, settings, values)
@@ -309,6 +325,47 @@ def test_leakage_sums_every_source(settings, inverter):
     assert figures[1]["value"] == pytest.approx(20.4)
     assert figures[1]["inputs_pw"] == pytest.approx(8.4)
     assert figures[0]["value"] == pytest.approx(14.4)
+
+
+def test_rising_output_is_charged_to_its_final_level(settings):
+    # 1.2 V for 100 fF from a supply that gave 130 fC; the output ended 1 % short of its rail
+    values = {("r", "charge"): -130e-15, ("r", "start"): 0.0, ("r", "final"): 1.188}
+    rise = characterise.internal_energy(values, "r", 0.1, 0.1, TYPICAL, settings, "rise")
+    fall = characterise.internal_energy(values, "r", 0.1, 0.1, TYPICAL, settings, "fall")
+
+    assert rise == pytest.approx((130e-15 - 100e-15 * 1.188) * 1.2 * 1e12)
+    assert fall == pytest.approx(130e-15 * 1.2 * 1e12)
+
+
+def sleep_runs(settings):
+    runs = []
+    for state in ("nA", "A"):
+        for edge in ("rise", "fall"):
+            for index in range(7):
+                runs.append(characterise.Run(f"sleep_{state}_{edge}_{index}", {}, {}, settings["grid"]["slew"][index],
+                                             0.0234, [], {"state": state, "edge": edge, "index": index}))
+    return runs
+
+
+def sleep_values(runs, energies):
+    values = {}
+    for run in runs:
+        # energy in pJ is -charge x 1.2 V x 1e12 with no leakage
+        values[(run.name, "charge")] = -energies[(run.info["state"], run.info["edge"])] / 1.2e12
+        values[(run.name, "start")] = 0.0
+    return values
+
+
+@pytest.mark.parametrize("costly", ["nA", "A"])
+def test_sleep_energy_takes_both_edges_of_the_costliest_cycle(settings, inverter, costly):
+    cheap = "A" if costly == "nA" else "nA"
+    # the cheap state has the greater single edge, the costly one the greater cycle
+    energies = {(cheap, "rise"): -1.0e-3, (cheap, "fall"): 1.4e-3, (costly, "rise"): -0.5e-3, (costly, "fall"): 1.2e-3}
+    runs = sleep_runs(settings)
+    energy = characterise.sleep_energy(inverter, TYPICAL, settings, sleep_values(runs, energies), runs)
+
+    assert energy["rise"][0] == pytest.approx(-0.5e-3)
+    assert energy["fall"][0] == pytest.approx(1.2e-3)
 
 
 def test_ramp_spans_the_whole_swing(settings):

@@ -2,7 +2,9 @@ import re
 
 import pytest
 
+from cells import ssk_inv_x1
 from ssvbb import characterise, datasheet, liberty
+from ssvbb.circuit import Circuit, Mos
 from ssvbb.datasheet import DatasheetError
 from ssvbb.netlist import cell_modules
 
@@ -68,3 +70,32 @@ def test_leakage_state_at_one_corner_fails(tmp_path, missing):
 
     with pytest.raises(DatasheetError, match="leakage state"):
         datasheet.write_all(tmp_path, tmp_path / "pages", ["cells.ssk_inv_x1"], SETTINGS, CORNERS)
+
+
+@pytest.mark.parametrize("state, mode", [("A & !S & SB", "active"), ("!A & S & !SB", "sleep"),
+                                         ("A & S & SB", "neither"), ("!A & !S & !SB", "neither")])
+def test_state_mode(state, mode):
+    assert datasheet.state_mode(state, SETTINGS) == mode
+
+
+# sleep devices
+
+def test_sleep_devices_beside_the_rail():
+    assert "bypass the rail-side halves" in datasheet.sleep_statement(ssk_inv_x1.CIRCUIT, SETTINGS)
+
+
+def test_sleep_devices_beside_the_output():
+    # the sleep devices of the variable body bias inverter sit in parallel with the output-side halves
+    circuit = Circuit(
+        name="VBB_LIKE", ports=("A", "S", "SB", "Y", "VDD", "VSS"),
+        devices=(Mos("MP1", "pmos", d="XP", g="A", s="VDD", b="VDD", w=0.56),
+                 Mos("MP2", "pmos", d="Y", g="A", s="XP", b="XP", w=0.56),
+                 Mos("MPS", "pmos", d="Y", g="S", s="XP", b="VDD", w=0.56),
+                 Mos("MN2", "nmos", d="Y", g="A", s="XN", b="VSS", w=0.37),
+                 Mos("MNS", "nmos", d="Y", g="SB", s="XN", b="VSS", w=0.37),
+                 Mos("MN1", "nmos", d="XN", g="A", s="VSS", b="VSS", w=0.37)),
+        directions={"A": "input", "S": "input", "SB": "input", "Y": "output", "VDD": "power", "VSS": "ground"})
+    text = datasheet.sleep_statement(circuit, SETTINGS)
+
+    assert "(MPS, MNS)" in text and "bypass the output-side halves" in text
+    assert "MP2 (body on XP)" in datasheet.body_statement(circuit)

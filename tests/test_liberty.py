@@ -199,7 +199,7 @@ def test_cell_leakage_is_worst_state(path):
     cell = liberty.read(path).one("cell", "SSK_INV_X1")
     states = [float(group.attribute("value")) for group in cell.all("leakage_power")]
 
-    assert len(states) == 4
+    assert len(states) == 8
     assert float(cell.attribute("cell_leakage_power")) == max(states)
 
 

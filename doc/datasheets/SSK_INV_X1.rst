@@ -58,7 +58,7 @@ Function
 Sleep behaviour and body bias
 -----------------------------
 
-Active mode is ``!S & SB`` and sleep mode is ``S & !SB``. In active mode the sleep devices (MPS, MNS) are on and bypass the rail-side halves of the split stacks. In sleep mode they are off, and the cell keeps computing through its stacked halves at reduced speed, so its output stays driven. The Verilog model gives X on the output while S equals SB, which is neither mode.
+Active mode is ``!S & SB`` and sleep mode is ``S & !SB``. In active mode the sleep devices (MPS, MNS) are on and bypass the rail-side halves of the split stacks. In sleep mode they are off, and the cell keeps computing through its stacked halves at reduced speed, so its output stays driven. S equal to SB is neither mode. The transistors still compute the function there, but the Verilog model gives X on the output, so that a simulation shows where the two sleep nets disagree.
 
 Every body is on its rail: the PMOS bodies on VDD through the row NWell and the NMOS bodies on the substrate, which is VSS. No body is biased in this cell.
 
@@ -154,32 +154,53 @@ At an input slew of 96.6 ps. The energy is ``rise_power`` plus ``fall_power``, t
 Leakage
 -------
 
-Leakage is the power that every source delivers in ``.op`` with the state set, the supply and the inputs alike, which is the definition that sign-off simulates again. The inputs' share is gate current. The inverter study's static power per mode and input state is the same sum, so each row here is the study's figure for that state, and the study's mean over the states of a mode is the mean of these rows. The cell's ``cell_leakage_power`` is its greatest state.
+Leakage is the power that every source delivers in ``.op`` with the state set, the supply and the inputs alike, which is the definition that sign-off simulates again. The inputs' share is gate current. The inverter study defines its static power per mode and input state by the same sum. The states where S equals SB are listed as well, so that a power tool never falls back on ``cell_leakage_power``, which is the greatest state.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 34 12 27 27
 
    * - State
+     - Mode
      - typ_1p20V_25C (pW)
      - slow_1p08V_125C (pW)
    * - ``!A & !S & SB``
+     - active
      - 41.2
      - 57.6
    * - ``A & !S & SB``
+     - active
      - 65.7
      - 238
    * - ``!A & S & !SB``
+     - sleep
      - 19.6
      - 25.7
    * - ``A & S & !SB``
+     - sleep
      - 30.9
      - 150
+   * - ``!A & !S & !SB``
+     - neither
+     - 27.8
+     - 28.1
+   * - ``A & !S & !SB``
+     - neither
+     - 56.9
+     - 237
+   * - ``!A & S & SB``
+     - neither
+     - 33
+     - 55.3
+   * - ``A & S & SB``
+     - neither
+     - 39.7
+     - 151
 
 Mode change
 -----------
 
-Energy that the supply gives, beyond leakage, when S and SB switch together at a slew of 96.6 ps. Liberty splits it evenly between ``S`` and ``SB``, so that a power tool that toggles both nets counts it once. A negative figure is charge that the gates of the sleep devices couple back into the supply, and the sum of the two is the cost of one sleep period.
+Energy that the supply gives, beyond leakage, when S and SB switch together at a slew of 96.6 ps. Liberty splits it evenly between ``S`` and ``SB``, so that a power tool that toggles both nets counts it once. A negative figure is charge that the gates of the sleep devices couple back into the supply. The sum of the two is the supply's share of one sleep period. The S and SB drivers spend more than that on the pin capacitances.
 
 .. list-table::
    :header-rows: 1
@@ -192,5 +213,5 @@ Energy that the supply gives, beyond leakage, when S and SB switch together at a
      - -1.23
      - 1.39
    * - slow_1p08V_125C
-     - -0.96
+     - -0.961
      - 1.1

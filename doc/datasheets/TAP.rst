@@ -50,6 +50,6 @@ Area
 Leakage
 -------
 
-Leakage is the power that every source delivers in ``.op`` with the state set, the supply and the inputs alike, which is the definition that sign-off simulates again. The inputs' share is gate current. The inverter study's static power per mode and input state is the same sum, so each row here is the study's figure for that state, and the study's mean over the states of a mode is the mean of these rows. The cell's ``cell_leakage_power`` is its greatest state.
+Leakage is the power that every source delivers in ``.op`` with the state set, the supply and the inputs alike, which is the definition that sign-off simulates again. The inputs' share is gate current. The inverter study defines its static power per mode and input state by the same sum. The states where S equals SB are listed as well, so that a power tool never falls back on ``cell_leakage_power``, which is the greatest state.
 
 The cell has no device, so its leakage is zero in the Liberty files. Leakage of the well junctions is not modelled.
