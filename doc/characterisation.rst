@@ -197,4 +197,4 @@ The kit's tables therefore follow an inverter-shaped input edge, which starts fa
 Run cost
 --------
 
-The characterisation of TAP and SSK_INV_X1 at both corners is 8 ngspice processes. In the run of ``.ci/run`` on a clean clone (8 cores) they took 1.07 CPU minutes and 15.2 s of wall time. The budget of the whole library is 30 CPU minutes at two corners, and the characteriser prints its use against it and fails above it.
+The characterisation of TAP and SSK_INV_X1 at both corners is 8 ngspice processes. In the run of ``.ci/run`` on a clean clone (8 cores) they took 1.29 CPU minutes and 18.1 s of wall time. The budget of the whole library is 30 CPU minutes at two corners, and the characteriser prints its use against it and fails above it.
