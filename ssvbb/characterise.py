@@ -181,6 +181,15 @@ def modes_of(cell, settings):
     return found
 
 
+def high_in(pin, mode, settings):
+    """Whether a sleep pin is high in the named mode."""
+    pins = settings["library"]["sleep_pins"]
+    states = [state for state in logic.states(pins) if logic.evaluate(settings["library"]["modes"][mode], state)]
+    if len(states) != 1:
+        raise CharacteriseError(f"mode {mode} must fix every sleep pin")
+    return bool(states[0][pin])
+
+
 def signal_inputs(cell, settings):
     sleep = set(settings["library"]["sleep_pins"]) if cell.sleep else set()
     return [pin for pin in cell.inputs if pin not in sleep]
@@ -719,9 +728,8 @@ def pin_figures(cell, corner, settings, values, runs):
             if "state" in run.info and run.slew == settings["capacitance"]["slew"]:
                 for pin in settings["library"]["sleep_pins"]:
                     # S rises into sleep and SB falls, so each pin's edge follows the pair's or its reverse
-                    into_high = logic.evaluate(settings["library"]["modes"]["sleep"], {**{p: 0 for p in
-                                               settings["library"]["sleep_pins"]}, pin: 1})
-                    pin_edge = run.info["edge"] if into_high else {"rise": "fall", "fall": "rise"}[run.info["edge"]]
+                    pin_edge = (run.info["edge"] if high_in(pin, "sleep", settings)
+                                else {"rise": "fall", "fall": "rise"}[run.info["edge"]])
                     charge = abs(values[(run.name, f"q_{pin}")]) / corner.vdd * 1e12
                     charges.setdefault(pin, {"rise": [], "fall": []})[pin_edge].append(charge)
     pins = {}

@@ -28,10 +28,8 @@ def heading(text, mark):
 
 
 def port_role(port, direction, settings):
-    modes = settings["library"]["modes"]
     if port in settings["library"]["sleep_pins"]:
-        high = [name for name, text in modes.items() if logic.evaluate(text, {**{p: 0 for p in
-                settings["library"]["sleep_pins"]}, port: 1})]
+        high = [mode for mode in settings["library"]["modes"] if characterise.high_in(port, mode, settings)]
         return f"sleep control, high in {high[0]} mode" if high else "sleep control"
     return {"input": "logic input", "output": "logic output", "power": "supply, also the NWell tie",
             "ground": "ground, also the substrate tie"}[direction]
@@ -219,8 +217,7 @@ def leakage_section(cells, corners, settings):
 def state_mode(state, settings):
     """The mode that a leakage state lies in, or 'neither' where it sets S equal to SB."""
     pins = settings["library"]["sleep_pins"]
-    terms = [term.strip() for term in state.split("&")]
-    values = {term.lstrip("!"): int(not term.startswith("!")) for term in terms}
+    values = logic.assignment(state)
     if not set(pins) <= set(values):
         return "any"
     sleep_state = {pin: values[pin] for pin in pins}
@@ -244,9 +241,10 @@ def sleep_energy_section(cells, corners, settings):
     for corner in corners:
         cell = cells[corner.name]
         into = out = 0.0
-        for pin_name, into_edge in (("S", "rise_power"), ("SB", "fall_power")):
+        for pin_name in settings["library"]["sleep_pins"]:
             power = cell.one("pin", pin_name).one("internal_power")
-            out_edge = "fall_power" if into_edge == "rise_power" else "rise_power"
+            into_edge, out_edge = (("rise_power", "fall_power") if characterise.high_in(pin_name, "sleep", settings)
+                                   else ("fall_power", "rise_power"))
             into += liberty.lookup_table(power.one(into_edge))[2][i]
             out += liberty.lookup_table(power.one(out_edge))[2][i]
         rows.append([corner.name, femto(into), femto(out)])

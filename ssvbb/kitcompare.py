@@ -83,7 +83,7 @@ def rows_of(ours, kit, corner, settings):
         rows.append((f"{corner.name}/delay/{edge}", mine * 1000, theirs * 1000, f"{difference:+.1f} %",
                      f"{second['delay_percent']:g} %", abs(difference) <= second["delay_percent"], "ps"))
     for state in ours["leakage"]:
-        values = {term.lstrip("!"): int(not term.startswith("!")) for term in state["when"].split(" & ")}
+        values = logic.assignment(state["when"])
         theirs = kit_leakage(kit, values, ours["functions"]["Y"])
         mine = state["value"]
         if mine <= 0 or theirs <= 0:

@@ -156,11 +156,11 @@ def signal_pin(figures, pin, settings):
             # the pair switches together, so its energy is split evenly between S and SB
             energy = figures["pins"]["sleep_energy"]
             count = len(settings["library"]["sleep_pins"])
+            into, out = (("rise_power", "fall_power") if characterise.high_in(pin, "sleep", settings)
+                         else ("fall_power", "rise_power"))
             lines.append("      internal_power () {")
-            lines += table("rise_power" if pin == "S" else "fall_power", PASSIVE_TEMPLATE,
-                           [value / count for value in energy["rise"]], settings, 8)
-            lines += table("fall_power" if pin == "S" else "rise_power", PASSIVE_TEMPLATE,
-                           [value / count for value in energy["fall"]], settings, 8)
+            lines += table(into, PASSIVE_TEMPLATE, [value / count for value in energy["rise"]], settings, 8)
+            lines += table(out, PASSIVE_TEMPLATE, [value / count for value in energy["fall"]], settings, 8)
             lines.append("      }")
     else:
         lines.append(f'      function : "{figures["functions"][pin]}";')

@@ -137,6 +137,17 @@ def condition(values):
     return " & ".join(name if value else f"!{name}" for name, value in values.items())
 
 
+def assignment(text):
+    """The values of a condition written by condition(), such as "A & !S & SB"."""
+    values = {}
+    for term in text.split("&"):
+        name = term.strip().lstrip("!")
+        if name in values or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
+            raise LogicError(f"{text!r} is not a conjunction of names")
+        values[name] = int(not term.strip().startswith("!"))
+    return values
+
+
 def unateness(function, pin, inputs):
     """positive_unate, negative_unate or non_unate of function in pin over every state of inputs."""
     others = [name for name in inputs if name != pin]

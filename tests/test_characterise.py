@@ -489,3 +489,8 @@ def test_budget_just_past_fails(capsys):
     assert characterise.report_budget(30 * 60, 30.0) == 0
     assert characterise.report_budget(30 * 60 + 1, 30.0) == 1
     assert "over its budget" in capsys.readouterr().err
+
+
+def test_sleep_pin_levels_by_mode(settings):
+    assert characterise.high_in("S", "sleep", settings) and not characterise.high_in("SB", "sleep", settings)
+    assert characterise.high_in("SB", "active", settings) and not characterise.high_in("S", "active", settings)

@@ -58,3 +58,14 @@ def test_unateness():
     assert logic.unateness("A & B", "A", ["A", "B"]) == "positive_unate"
     assert logic.unateness("A ^ B", "A", ["A", "B"]) == "non_unate"
     assert logic.unateness("B", "A", ["A", "B"]) is None
+
+
+def test_assignment_reads_a_condition_back():
+    assert logic.assignment("A & !S & SB") == {"A": 1, "S": 0, "SB": 1}
+    assert logic.assignment(logic.condition({"A": 0, "B": 1})) == {"A": 0, "B": 1}
+
+
+@pytest.mark.parametrize("text", ["", "A & ", "A | B", "A & !A"])
+def test_garbled_assignment_fails(text):
+    with pytest.raises(LogicError):
+        logic.assignment(text)
