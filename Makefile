@@ -54,7 +54,7 @@ views: characterise
 
 # body ties of an abutted row, through the kit's LVS deck
 rowcheck:
-	$(PYTHON) -m ssvbb.rowcheck cells.ssk_inv_x1
+	$(PYTHON) -m ssvbb.rowcheck cells.ssk_inv_x1 cells.vbb_inv_x1
 
 signoff:
 	@echo "pending list (signoff/pending):"

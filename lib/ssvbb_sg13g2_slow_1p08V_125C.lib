@@ -339,4 +339,280 @@ library (ssvbb_sg13g2_slow_1p08V_125C) {
       voltage_name : VSS;
     }
   }
+  cell (VBB_INV_X1) {
+    area : 29.0304;
+    cell_leakage_power : 310.632;
+    leakage_power () {
+      value : 52.4855;
+      when : "!A & !S & SB";
+    }
+    leakage_power () {
+      value : 310.632;
+      when : "A & !S & SB";
+    }
+    leakage_power () {
+      value : 20.7821;
+      when : "!A & S & !SB";
+    }
+    leakage_power () {
+      value : 151.641;
+      when : "A & S & !SB";
+    }
+    leakage_power () {
+      value : 23.1529;
+      when : "!A & !S & !SB";
+    }
+    leakage_power () {
+      value : 309.129;
+      when : "A & !S & !SB";
+    }
+    leakage_power () {
+      value : 50.1147;
+      when : "!A & S & SB";
+    }
+    leakage_power () {
+      value : 153.143;
+      when : "A & S & SB";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00433778;
+      rise_capacitance : 0.00432144;
+      fall_capacitance : 0.00433778;
+      max_transition : 2.5074;
+    }
+    pin (S) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00114943;
+      rise_capacitance : 0.00114867;
+      fall_capacitance : 0.00114943;
+      max_transition : 2.5074;
+      internal_power () {
+        rise_power (energy_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("-0.000409767, -0.000409775, -0.000409785, -0.000409807, -0.000409818, -0.000409835, -0.00040987");
+        }
+        fall_power (energy_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.000693875, 0.000693916, 0.000694023, 0.000694193, 0.000694506, 0.000694722, 0.000695219");
+        }
+      }
+    }
+    pin (SB) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00122804;
+      rise_capacitance : 0.00122804;
+      fall_capacitance : 0.00122503;
+      max_transition : 2.5074;
+      internal_power () {
+        fall_power (energy_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("-0.000409767, -0.000409775, -0.000409785, -0.000409807, -0.000409818, -0.000409835, -0.00040987");
+        }
+        rise_power (energy_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.000693875, 0.000693916, 0.000694023, 0.000694193, 0.000694506, 0.000694722, 0.000695219");
+        }
+      }
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "!A";
+      max_capacitance : 0.103525;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        when : "!S & SB";
+        sdf_cond : "!S & SB";
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.103965, 0.410134, 0.620724, 0.968555, 1.5506, 2.52038, 4.13646", \
+            "0.13604, 0.44582, 0.656889, 1.00505, 1.58731, 2.55723, 4.17339", \
+            "0.169176, 0.479751, 0.691175, 1.03961, 1.62207, 2.59212, 4.20837", \
+            "0.228104, 0.546182, 0.758055, 1.10692, 1.68972, 2.66, 4.27641", \
+            "0.307093, 0.678572, 0.890834, 1.24019, 1.82348, 2.79417, 4.41086", \
+            "0.404578, 0.933539, 1.15629, 1.50618, 2.09002, 3.06125, 4.67838", \
+            "0.511175, 1.30113, 1.62453, 2.0371, 2.62356, 3.59546, 5.21317" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0724054, 0.482087, 0.766729, 1.2373, 2.02494, 3.33741, 5.52457", \
+            "0.072271, 0.48209, 0.766739, 1.2373, 2.02494, 3.3374, 5.52456", \
+            "0.0743168, 0.482088, 0.766737, 1.23729, 2.02494, 3.3374, 5.52456", \
+            "0.0981985, 0.482057, 0.766738, 1.2373, 2.02494, 3.3374, 5.52456", \
+            "0.145312, 0.492662, 0.766769, 1.23729, 2.02494, 3.3374, 5.52456", \
+            "0.225648, 0.591561, 0.819407, 1.24645, 2.02495, 3.3374, 5.52456", \
+            "0.361259, 0.857461, 1.06768, 1.41009, 2.08124, 3.33742, 5.52456" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.091202, 0.348401, 0.524955, 0.816515, 1.30436, 2.11717, 3.47163", \
+            "0.124797, 0.38523, 0.562142, 0.853942, 1.34194, 2.15485, 3.50937", \
+            "0.159618, 0.420995, 0.598191, 0.890203, 1.37835, 2.19135, 3.54594", \
+            "0.220942, 0.492184, 0.669785, 0.962146, 1.45055, 2.26373, 3.61843", \
+            "0.307015, 0.634895, 0.812926, 1.10575, 1.59456, 2.40805, 3.76296", \
+            "0.422173, 0.905304, 1.0994, 1.39279, 1.88212, 2.69606, 4.05131", \
+            "0.570073, 1.30362, 1.59476, 1.96132, 2.45776, 3.27228, 4.628" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0585021, 0.388796, 0.618373, 0.997877, 1.63311, 2.69158, 4.45546", \
+            "0.0583177, 0.388796, 0.618377, 0.997866, 1.63311, 2.69158, 4.45547", \
+            "0.0611392, 0.38879, 0.618375, 0.997868, 1.6331, 2.69158, 4.45547", \
+            "0.0858346, 0.388781, 0.618362, 0.997877, 1.6331, 2.69158, 4.45547", \
+            "0.13295, 0.402994, 0.619007, 0.997875, 1.63311, 2.69158, 4.45547", \
+            "0.21403, 0.507501, 0.67962, 1.0126, 1.63311, 2.69158, 4.45547", \
+            "0.350613, 0.766019, 0.934382, 1.18834, 1.70449, 2.69412, 4.45547" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        when : "S & !SB";
+        sdf_cond : "S & !SB";
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0951581, 0.478116, 0.743639, 1.18267, 1.91773, 3.14278, 5.1845", \
+            "0.129511, 0.516133, 0.782029, 1.2213, 1.95649, 3.18162, 5.22335", \
+            "0.16521, 0.552898, 0.819088, 1.25857, 1.99392, 3.21913, 5.26093", \
+            "0.231228, 0.626628, 0.893238, 1.33307, 2.06867, 3.29406, 5.33596", \
+            "0.324685, 0.77499, 1.04196, 1.48221, 2.21819, 3.44386, 5.48596", \
+            "0.447772, 1.07306, 1.3402, 1.78069, 2.51702, 3.74305, 5.78544", \
+            "0.597525, 1.577, 1.92763, 2.3793, 3.1157, 4.34187, 6.38448" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0823549, 0.608812, 0.975382, 1.58163, 2.59673, 4.28858, 7.10833", \
+            "0.0822954, 0.608762, 0.975335, 1.58159, 2.59669, 4.28852, 7.10827", \
+            "0.0864547, 0.608775, 0.975344, 1.58158, 2.59667, 4.28852, 7.10826", \
+            "0.116482, 0.608776, 0.975339, 1.58158, 2.59668, 4.28851, 7.10825", \
+            "0.181699, 0.610899, 0.975337, 1.58158, 2.59667, 4.2885, 7.10824", \
+            "0.288591, 0.685052, 0.996923, 1.58157, 2.59667, 4.2885, 7.10824", \
+            "0.456516, 0.969597, 1.19964, 1.67311, 2.60382, 4.28849, 7.10823" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0831137, 0.407973, 0.633407, 1.00617, 1.63027, 2.67041, 4.40394", \
+            "0.120122, 0.448164, 0.673857, 1.04677, 1.67095, 2.7111, 4.44459", \
+            "0.157882, 0.487122, 0.713049, 1.08613, 1.71041, 2.75062, 4.48414", \
+            "0.226498, 0.565221, 0.791494, 1.16484, 1.78932, 2.82965, 4.56325", \
+            "0.327871, 0.722151, 0.948755, 1.32246, 1.94722, 2.98777, 4.72151", \
+            "0.471713, 1.03698, 1.26391, 1.63776, 2.26281, 3.30361, 5.03754", \
+            "0.670123, 1.56314, 1.87796, 2.27015, 2.89491, 3.93572, 5.66976" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0670419, 0.496545, 0.795628, 1.29029, 2.11855, 3.499, 5.79974", \
+            "0.067089, 0.496508, 0.795614, 1.29027, 2.11852, 3.49895, 5.79969", \
+            "0.0721112, 0.496534, 0.795614, 1.29027, 2.11852, 3.49895, 5.79968", \
+            "0.10214, 0.496532, 0.795609, 1.29026, 2.11852, 3.49895, 5.79968", \
+            "0.163858, 0.500575, 0.795606, 1.29026, 2.11852, 3.49895, 5.79968", \
+            "0.266337, 0.579124, 0.823256, 1.29045, 2.11852, 3.49895, 5.79968", \
+            "0.4286, 0.859051, 1.03124, 1.39523, 2.13306, 3.49895, 5.79968" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "!S & SB";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00589002, 0.00601521, 0.00603527, 0.00605466, 0.00607377, 0.00609126, 0.00610867", \
+            "0.00564933, 0.0059413, 0.00598296, 0.00601714, 0.00604673, 0.00606962, 0.00609027", \
+            "0.00556099, 0.00588878, 0.00594663, 0.00599334, 0.0060304, 0.00606094, 0.00608483", \
+            "0.00549988, 0.00580888, 0.00588542, 0.00595017, 0.00600224, 0.0060425, 0.00607287", \
+            "0.00549249, 0.00571628, 0.00580124, 0.00588316, 0.00595348, 0.00600994, 0.00605219", \
+            "0.00559421, 0.00566509, 0.00572943, 0.00580746, 0.00588837, 0.00595994, 0.00601839", \
+            "0.0059662, 0.00577721, 0.00577718, 0.00580466, 0.00585425, 0.00591827, 0.00598104" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "-3.01303e-05, 5.61932e-05, 6.56474e-05, 7.40026e-05, 8.19131e-05, 9.003e-05, 9.86485e-05", \
+            "-0.000295036, -2.31994e-05, 6.04276e-06, 2.76516e-05, 4.41264e-05, 5.76457e-05, 6.97038e-05", \
+            "-0.000395792, -7.44053e-05, -2.99336e-05, 2.93173e-06, 2.71717e-05, 4.57383e-05, 6.09599e-05", \
+            "-0.000475787, -0.000153473, -8.84051e-05, -3.77578e-05, -1.03385e-07, 2.76604e-05, 4.8882e-05", \
+            "-0.000497434, -0.000251863, -0.000171807, -0.000101032, -4.43843e-05, -1.82694e-06, 2.97156e-05", \
+            "-0.000398206, -0.000314542, -0.00024809, -0.000173978, -0.000103357, -4.45342e-05, 8.07224e-07", \
+            "5.16854e-06, -0.00019635, -0.000198918, -0.000173508, -0.000128071, -7.49383e-05, -2.52048e-05" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "S & !SB";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00410664, 0.00417831, 0.00418214, 0.0041847, 0.00418599, 0.00418773, 0.00418689", \
+            "0.00395174, 0.00415734, 0.00417445, 0.00418555, 0.00419137, 0.00419635, 0.00419659", \
+            "0.0038849, 0.00413173, 0.00415974, 0.00417862, 0.00419027, 0.00419741, 0.00419981", \
+            "0.00382997, 0.0040833, 0.00412687, 0.00415849, 0.00417943, 0.00419305, 0.00419977", \
+            "0.00380834, 0.00401378, 0.00407118, 0.0041191, 0.00415451, 0.00417894, 0.00419214", \
+            "0.0038487, 0.00395045, 0.00400493, 0.00406171, 0.00411116, 0.0041507, 0.0041747", \
+            "0.00402247, 0.00396073, 0.00398043, 0.00401744, 0.00406441, 0.00411151, 0.00414739" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "-0.000269669, -0.000213913, -0.00021138, -0.00021024, -0.000210189, -0.000210972, -0.000212465", \
+            "-0.000483033, -0.000291311, -0.000276358, -0.000266514, -0.00025994, -0.000255559, -0.000252403", \
+            "-0.00057626, -0.00033142, -0.000306519, -0.000289679, -0.000278347, -0.000270812, -0.000265496", \
+            "-0.000659517, -0.000391068, -0.000351013, -0.000322399, -0.000302685, -0.00028951, -0.000280471", \
+            "-0.000700759, -0.000471762, -0.00041544, -0.000370603, -0.000337634, -0.00031493, -0.000299429", \
+            "-0.000656972, -0.00054929, -0.00049105, -0.000434287, -0.000386354, -0.000350456, -0.000324997", \
+            "-0.000437396, -0.000549306, -0.000526383, -0.000485677, -0.000437431, -0.000392887, -0.000357222" \
+          );
+        }
+      }
+    }
+  }
 }

@@ -339,4 +339,280 @@ library (ssvbb_sg13g2_typ_1p20V_25C) {
       voltage_name : VSS;
     }
   }
+  cell (VBB_INV_X1) {
+    area : 29.0304;
+    cell_leakage_power : 53.137;
+    leakage_power () {
+      value : 32.1333;
+      when : "!A & !S & SB";
+    }
+    leakage_power () {
+      value : 53.137;
+      when : "A & !S & SB";
+    }
+    leakage_power () {
+      value : 19.1019;
+      when : "!A & S & !SB";
+    }
+    leakage_power () {
+      value : 28.0686;
+      when : "A & S & !SB";
+    }
+    leakage_power () {
+      value : 27.3079;
+      when : "!A & !S & !SB";
+    }
+    leakage_power () {
+      value : 44.3777;
+      when : "A & !S & !SB";
+    }
+    leakage_power () {
+      value : 23.9273;
+      when : "!A & S & SB";
+    }
+    leakage_power () {
+      value : 36.8279;
+      when : "A & S & SB";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00447397;
+      rise_capacitance : 0.00444388;
+      fall_capacitance : 0.00447397;
+      max_transition : 2.5074;
+    }
+    pin (S) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00117675;
+      rise_capacitance : 0.00117573;
+      fall_capacitance : 0.00117675;
+      max_transition : 2.5074;
+      internal_power () {
+        rise_power (energy_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("-0.000521551, -0.000521496, -0.000521425, -0.000521507, -0.000521506, -0.000521509, -0.000521522");
+        }
+        fall_power (energy_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.000876504, 0.000876461, 0.000876627, 0.000877021, 0.000877166, 0.00087727, 0.000877598");
+        }
+      }
+    }
+    pin (SB) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00125566;
+      rise_capacitance : 0.00125566;
+      fall_capacitance : 0.00125248;
+      max_transition : 2.5074;
+      internal_power () {
+        fall_power (energy_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("-0.000521551, -0.000521496, -0.000521425, -0.000521507, -0.000521506, -0.000521509, -0.000521522");
+        }
+        rise_power (energy_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.000876504, 0.000876461, 0.000876627, 0.000877021, 0.000877166, 0.00087727, 0.000877598");
+        }
+      }
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "!A";
+      max_capacitance : 0.103525;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        when : "!S & SB";
+        sdf_cond : "!S & SB";
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.067998, 0.26175, 0.394527, 0.613769, 0.980614, 1.59183, 2.61039", \
+            "0.099006, 0.294868, 0.428127, 0.647723, 1.01481, 1.62619, 2.64484", \
+            "0.127617, 0.326022, 0.459543, 0.679395, 1.04669, 1.6582, 2.67695", \
+            "0.166318, 0.38811, 0.521867, 0.74202, 1.1096, 1.72135, 2.74027", \
+            "0.214174, 0.511797, 0.646892, 0.867284, 1.23517, 1.84723, 2.86641", \
+            "0.267738, 0.697969, 0.880708, 1.11827, 1.48656, 2.09889, 3.11833", \
+            "0.328938, 0.940821, 1.20368, 1.5444, 1.9865, 2.60331, 3.62296" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0468364, 0.308433, 0.490432, 0.791273, 1.29489, 2.13412, 3.53268", \
+            "0.0472894, 0.308398, 0.490432, 0.791267, 1.29489, 2.13412, 3.53268", \
+            "0.0586651, 0.308452, 0.490412, 0.791269, 1.2949, 2.13412, 3.53268", \
+            "0.0835906, 0.310975, 0.490431, 0.791269, 1.29489, 2.13412, 3.53268", \
+            "0.124163, 0.353194, 0.508125, 0.792135, 1.2949, 2.13412, 3.53268", \
+            "0.19153, 0.48597, 0.618834, 0.85664, 1.30886, 2.13412, 3.53268", \
+            "0.298678, 0.704277, 0.880022, 1.11433, 1.48566, 2.20031, 3.53322" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0565271, 0.207979, 0.311578, 0.482631, 0.768815, 1.24562, 2.04016", \
+            "0.0893194, 0.242819, 0.346744, 0.518025, 0.80436, 1.28126, 2.07587", \
+            "0.11804, 0.276451, 0.380599, 0.552063, 0.838533, 1.31552, 2.11019", \
+            "0.158184, 0.343861, 0.448273, 0.619998, 0.906689, 1.38384, 2.17861", \
+            "0.211015, 0.474226, 0.584039, 0.756085, 1.04307, 1.52047, 2.31542", \
+            "0.277168, 0.666198, 0.825179, 1.0277, 1.31582, 1.79353, 2.58872", \
+            "0.365088, 0.929529, 1.16355, 1.46197, 1.84338, 2.34016, 3.13572" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0354141, 0.229943, 0.3657, 0.59005, 0.965639, 1.59149, 2.63448", \
+            "0.0370301, 0.229939, 0.365699, 0.590046, 0.965638, 1.59149, 2.63448", \
+            "0.0491525, 0.229958, 0.365704, 0.59005, 0.965638, 1.59149, 2.63448", \
+            "0.0729597, 0.235651, 0.365758, 0.590059, 0.96564, 1.59149, 2.63448", \
+            "0.11358, 0.284713, 0.391897, 0.594703, 0.965632, 1.5915, 2.63447", \
+            "0.181402, 0.415596, 0.514292, 0.674448, 0.99283, 1.5915, 2.63448", \
+            "0.288822, 0.624564, 0.762538, 0.942328, 1.19621, 1.69084, 2.64514" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        when : "S & !SB";
+        sdf_cond : "S & !SB";
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0617985, 0.304229, 0.471756, 0.748707, 1.21236, 1.98506, 3.27286", \
+            "0.0952121, 0.340119, 0.508044, 0.785265, 1.2491, 2.02191, 3.30978", \
+            "0.127388, 0.375172, 0.543359, 0.820795, 1.28478, 2.0577, 3.34564", \
+            "0.173382, 0.445835, 0.614277, 0.891991, 1.35622, 2.12931, 3.41737", \
+            "0.234323, 0.588419, 0.756965, 1.03488, 1.49935, 2.27268, 3.56093", \
+            "0.309703, 0.845166, 1.04293, 1.32133, 1.78588, 2.55935, 3.84777", \
+            "0.401029, 1.20459, 1.5073, 1.87938, 2.36031, 3.13377, 4.42206" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0520712, 0.389099, 0.623817, 1.01201, 1.66203, 2.74538, 4.55098", \
+            "0.0541275, 0.389094, 0.623812, 1.01199, 1.66201, 2.74536, 4.55096", \
+            "0.0683721, 0.389093, 0.62381, 1.01199, 1.66201, 2.74536, 4.55096", \
+            "0.102447, 0.3891, 0.623805, 1.012, 1.66201, 2.74536, 4.55095", \
+            "0.156496, 0.417371, 0.628488, 1.012, 1.66201, 2.74536, 4.55095", \
+            "0.238818, 0.548403, 0.712915, 1.03991, 1.66201, 2.74536, 4.55095", \
+            "0.358184, 0.829224, 1.00293, 1.25523, 1.76442, 2.75519, 4.55095" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0518314, 0.243025, 0.375402, 0.59426, 0.960673, 1.57134, 2.58909", \
+            "0.0879398, 0.28136, 0.41399, 0.633022, 0.999546, 1.61027, 2.62805", \
+            "0.120584, 0.318764, 0.45159, 0.670765, 1.03739, 1.64818, 2.66601", \
+            "0.168453, 0.393987, 0.527026, 0.746406, 1.11319, 1.7241, 2.74199", \
+            "0.23554, 0.545414, 0.678538, 0.898087, 1.26505, 1.8761, 2.89412", \
+            "0.325858, 0.805184, 0.977764, 1.20186, 1.56884, 2.17998, 3.19808", \
+            "0.447853, 1.1796, 1.44815, 1.77464, 2.17771, 2.78857, 3.80648" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0395239, 0.293303, 0.470276, 0.763017, 1.25317, 2.07012, 3.43168", \
+            "0.0426321, 0.293324, 0.470301, 0.763017, 1.25318, 2.07011, 3.43168", \
+            "0.0574664, 0.293296, 0.470295, 0.763025, 1.25318, 2.07011, 3.43167", \
+            "0.0889893, 0.294439, 0.470297, 0.763013, 1.25318, 2.07011, 3.43167", \
+            "0.140469, 0.32985, 0.480462, 0.763024, 1.25318, 2.07011, 3.43167", \
+            "0.220577, 0.467388, 0.576693, 0.805507, 1.25612, 2.07011, 3.43168", \
+            "0.339263, 0.730331, 0.865511, 1.04121, 1.3887, 2.09817, 3.43168" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "!S & SB";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.007359, 0.00757955, 0.0076084, 0.00763348, 0.0076581, 0.00768034, 0.00769461", \
+            "0.00701496, 0.00743399, 0.00750507, 0.00756099, 0.0076053, 0.00764194, 0.0076682", \
+            "0.00694335, 0.00734182, 0.00743595, 0.00751359, 0.00757529, 0.00762393, 0.0076574", \
+            "0.00694502, 0.0072277, 0.00733478, 0.00743486, 0.00752009, 0.00758673, 0.00763579", \
+            "0.00707874, 0.00716072, 0.00724309, 0.00734173, 0.00744207, 0.00752911, 0.00759618", \
+            "0.00757308, 0.00730854, 0.00730642, 0.0073393, 0.00740245, 0.00748109, 0.00755415", \
+            "0.00905075, 0.0081012, 0.00790205, 0.00774677, 0.00764959, 0.00760943, 0.0076117" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "-0.000220026, -5.7743e-05, -4.37181e-05, -3.29252e-05, -2.43307e-05, -1.73116e-05, -1.13185e-05", \
+            "-0.000594613, -0.000188828, -0.000137299, -0.000100357, -7.44166e-05, -5.63781e-05, -4.33171e-05", \
+            "-0.000688259, -0.000276777, -0.000201362, -0.000144666, -0.000104152, -7.628e-05, -5.68855e-05", \
+            "-0.000723012, -0.000393709, -0.000296598, -0.000214971, -0.000152674, -0.00010848, -7.79481e-05", \
+            "-0.00060508, -0.000479943, -0.000392067, -0.000300529, -0.000218896, -0.000155214, -0.000109151", \
+            "-9.27506e-05, -0.000352264, -0.000346598, -0.00030701, -0.000248704, -0.000187856, -0.000135897", \
+            "0.001426, 0.00043365, 0.000233397, 8.15869e-05, -1.06787e-05, -5.255e-05, -6.19109e-05" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "S & !SB";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00503758, 0.00519067, 0.00519953, 0.00520514, 0.00520905, 0.00521137, 0.00521363", \
+            "0.00478771, 0.00511867, 0.00515573, 0.00518078, 0.00519705, 0.00520777, 0.00521482", \
+            "0.00472328, 0.00506347, 0.00511937, 0.00515978, 0.00518745, 0.00520536, 0.00521722", \
+            "0.00470443, 0.00497911, 0.00505349, 0.00511394, 0.00515865, 0.00518976, 0.00521002", \
+            "0.00476165, 0.00489762, 0.00497068, 0.00504445, 0.00510824, 0.00515736, 0.00519082", \
+            "0.00500044, 0.00491021, 0.00493815, 0.00498912, 0.00505183, 0.00511055, 0.00515841", \
+            "0.0056384, 0.00520275, 0.00512665, 0.00508354, 0.00507821, 0.00510333, 0.00514039" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "-0.000491647, -0.0003789, -0.000372788, -0.000369161, -0.000367303, -0.000366639, -0.000367283", \
+            "-0.000809309, -0.000496072, -0.000466292, -0.000446528, -0.00043385, -0.000425914, -0.00042131", \
+            "-0.000910238, -0.000562776, -0.000515814, -0.000483095, -0.000461353, -0.000447464, -0.00043905", \
+            "-0.000964065, -0.000656114, -0.000588533, -0.000536859, -0.000500306, -0.00047604, -0.000460785", \
+            "-0.000909534, -0.000752988, -0.000678172, -0.000609656, -0.000554898, -0.000515575, -0.000489446", \
+            "-0.000629198, -0.000762154, -0.00072619, -0.000671453, -0.000612692, -0.000562044, -0.00052432", \
+            "0.000116536, -0.000478323, -0.00055712, -0.000594603, -0.000594095, -0.000570723, -0.000541351" \
+          );
+        }
+      }
+    }
+  }
 }

@@ -57,14 +57,30 @@ def pico(value):
     return f"{value * 1000:.1f}"
 
 
-def body_statement(circuit):
+def body_statement(circuit, settings):
     rails = {"pmos": "VDD", "nmos": "VSS"}
     biased = [device for device in circuit.devices if device.b != rails[device.kind]]
     if not biased:
         return ("Every body is on its rail: the PMOS bodies on VDD through the row NWell and the NMOS bodies on "
                 "the substrate, which is VSS. No body is biased in this cell.")
-    names = ", ".join(f"{device.name} (body on {device.b})" for device in biased)
-    return f"Bodies off their rails: {names}. Every other body is on its rail."
+    sentences = []
+    for device in biased:
+        tie = "its own source" if device.b in (device.s, device.d) else "a net that is neither of its diffusions"
+        well = "an NWell pocket" if device.kind == "pmos" else "an isolated p-well"
+        sentences.append(f"{device.name} stands in {well} tied to {device.b}, {tie}, so it works without body effect.")
+    pins = settings["library"]["sleep_pins"]
+    for device in circuit.devices:
+        if device.g in pins and device.b == rails[device.kind] and rails[device.kind] not in (device.s, device.d) \
+                and device.kind in {one.kind for one in biased}:
+            source = device.s if device.s not in circuit.ports else device.d
+            sentences.append(f"The sleep device {device.name} keeps its body on {device.b} while its source is the "
+                             f"stack node {source}, which moves away from the rail when the stack turns off in sleep, "
+                             "so its reverse source-body bias rises and its leakage falls.")
+    if not any(device.kind == "nmos" for device in biased):
+        sentences.append("Only the PMOS side is biased. Every NMOS body is tied to ground (VSS) through the substrate, "
+                         "because an isolated p-well needs nBuLay, whose spacing rules (NBL.c 3.20 um to other nBuLay, "
+                         "NBL.d 2.20 um to the row NWell) do not fit a row cell.")
+    return " ".join(sentences)
 
 
 def sleep_statement(circuit, settings):
@@ -133,7 +149,7 @@ def page(module_name, libraries, corners, settings):
         lines += [sleep_statement(circuit, settings), ""]
     else:
         lines += ["The cell has no sleep pins and behaves the same in both modes of the row.", ""]
-    lines += [body_statement(circuit), ""]
+    lines += [body_statement(circuit, settings), ""]
 
     lines += heading("Area", "-")
     lines += [f"{area:.3f} um2. The cell's outline is taken from its LEF view and is the same at every corner.", ""]

@@ -11,7 +11,7 @@ from .template import nm
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.pin": (8, 2),
-    "Metal1.label": (8, 25), "pSD": (14, 0), "NWell": (31, 0), "prBoundary": (189, 4),
+    "Metal1.label": (8, 25), "pSD": (14, 0), "NWell": (31, 0), "NWell.pin": (31, 2), "prBoundary": (189, 4),
 }
 # shapes of the device PCells that the row's own bands and pins replace
 PCELL_DROPPED = [(31, 0), (14, 0), (8, 2), (5, 2), (40, 0)]
@@ -27,6 +27,10 @@ RAIL_STUB = 260
 PSD_REACH = CONT // 2 + CONT_ACTIV + PSD_ENCLOSURE
 PSD_SPACE, PSD_SPACE_ACTIV = 310, 180
 TIE_WIDTH = 440
+# pocket wells and the substrate ring around them
+NWELL_P, NWELL_TIE, NWELL_RING = 310, 240, 240
+PSD_TIE, PSD_WIDTH, PSD_GATE = 30, 310, 300
+ACTIV_SPACE, GATE_ACTIV = 210, 70
 # PCell geometry: Activ from 0 to 810 nm, gate from 340 to 470 nm, contacts centred 150 and 660 nm
 PCELL_GATE, PCELL_LEFT, PCELL_RIGHT, PCELL_LENGTH = 405, 150, 660, 810
 
@@ -118,6 +122,7 @@ def _device_params(device):
 def draw(circuit, stick, template, layout=None):
     """Draw the cell into layout (a new one by default) and return Drawn."""
     rows = sticks.rows(circuit, stick)
+    pocket = _pocket_slots(circuit, stick, rows)
     layout = layout or db.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
@@ -129,6 +134,8 @@ def draw(circuit, stick, template, layout=None):
     slots = max(len(rows["pmos"]), len(rows["nmos"]))
     content = (slots - 1) * pitch + PCELL_LENGTH if slots else 0
     left, right = _margins(rows)
+    if pocket:
+        left, right = _pocket_margins(template, stick, pocket, left, right, pitch)
     width = max(_sites(content + left + right, site), stick.sites * site, site)
     x0 = (left + (width - content - left - right) // 2) // 5 * 5
 
@@ -137,16 +144,26 @@ def draw(circuit, stick, template, layout=None):
         if device.w > fold + 1e-9:
             raise DrawError(f"{circuit.name}: {device.name} is {device.w} um wide, above the {fold} um fold width; give it fingers")
 
-    columns, gates = _place_devices(canvas, rows, template, x0, pitch)
+    columns, gates = _place_devices(canvas, dict(rows, pocket=pocket), template, x0, pitch)
     _wells(canvas, template, width)
     _rails(canvas, template, width)
     _rail_columns(canvas, template, columns)
+    ring = None
+    if pocket:
+        ring = _pocket(canvas, template, stick, pocket, columns, width, x0, pitch)
+        _row_well_pin(canvas, template, circuit, width)
     pins = {}
     _track_gates(canvas, template, stick, gates, columns, width, pins)
     _diffusion_nets(canvas, template, circuit, stick, columns, pins)
-    _gate_nets(canvas, template, stick, gates, columns, width, pins)
+    if pocket:
+        _pocket_gate_nets(canvas, template, stick, gates, columns, width, pins, ring)
+    else:
+        _gate_nets(canvas, template, stick, gates, columns, width, pins)
     for tie in stick.ties:
-        _tie(canvas, template, tie, width, x0, pitch, slots)
+        if tie.well == "pocket":
+            _pocket_tie(canvas, template, circuit, tie, columns, x0, pitch)
+        else:
+            _tie(canvas, template, tie, width, x0, pitch, slots)
     _boundary(canvas, width, height)
     for port in circuit.ports:
         if port not in pins and port not in ("VDD", "VSS") and port in canvas.metal:
@@ -181,7 +198,7 @@ def _margins(rows):
 def _place_devices(canvas, rows, template, x0, pitch):
     library = pcell_library()
     columns, gates = [], []
-    band = {"pmos": template["bands.pmos"], "nmos": template["bands.nmos"]}
+    band = {"pmos": template["bands.pmos"], "nmos": template["bands.nmos"], "pocket": template["bands.pocket"]}
     for row, slots in rows.items():
         for index, slot in enumerate(slots):
             if slot.device is None:
@@ -189,6 +206,10 @@ def _place_devices(canvas, rows, template, x0, pitch):
             device = slot.device
             width = nm(device.w)
             bottom = nm(band[row][1]) - width if row == "pmos" else nm(band[row][0])
+            if row == "pocket":
+                bottom = nm(band[row][0]) + NWELL_P
+                if bottom + width + NWELL_P > nm(band[row][1]):
+                    raise DrawError(f"{device.name} is {device.w} um wide, more than the pocket band holds with NW.c")
             origin = x0 + index * pitch
             variant = canvas.layout.create_cell(device.kind, "SG13_dev", _device_params(device))
             if variant is None:
@@ -254,7 +275,7 @@ def _rail_columns(canvas, template, columns):
     """Rail-side diffusion runs under the sleep track to a contact beside the rail."""
     rails = {"pmos": "VDD", "nmos": "VSS"}
     for column in columns:
-        if column.net != rails[column.row]:
+        if column.net != rails.get(column.row):
             continue
         low, high = _zone_contact(canvas, template, column.row, column.x, column.net)
         if column.row == "pmos":
@@ -301,22 +322,27 @@ def _diffusion_nets(canvas, template, circuit, stick, columns, pins):
     rails = {"pmos": "VDD", "nmos": "VSS"}
     nets = {}
     for column in columns:
-        if column.net == rails[column.row]:
+        if column.net == rails.get(column.row):
             continue
-        nets.setdefault(column.net, {"pmos": [], "nmos": []})[column.row].append(column)
+        nets.setdefault(column.net, {"pmos": [], "nmos": [], "pocket": []})[column.row].append(column)
     p_edge = min((c.bottom for c in columns if c.row == "pmos"), default=0)
     n_edge = max((c.top for c in columns if c.row == "nmos"), default=0)
     level = {"pmos": 0, "nmos": 0}
     for net, sides in sorted(nets.items()):
-        both = sides["pmos"] and sides["nmos"]
+        pocket = sides["pocket"]
+        # a net with a pocket column runs through the pocket, so the rows need not line up
+        both = sides["pmos"] and sides["nmos"] and not pocket
         aligned = sorted({c.x for c in sides["pmos"]} & {c.x for c in sides["nmos"]})
+        channel = None
+        for column in pocket:
+            canvas.box("Metal1", column.x - WIRE // 2, column.bottom, column.x + WIRE // 2, column.top, net)
         for row in ("pmos", "nmos"):
             found = sides[row]
             if not found:
                 continue
             for column in found:
                 canvas.box("Metal1", column.x - WIRE // 2, column.bottom, column.x + WIRE // 2, column.top, net)
-            needs_channel = len(found) > 1 or (both and not aligned)
+            needs_channel = len(found) > 1 or (both and not aligned) or (row == "nmos" and pocket)
             if not needs_channel:
                 continue
             step = level[row] * (WIRE + SPACE)
@@ -328,11 +354,22 @@ def _diffusion_nets(canvas, template, circuit, stick, columns, pins):
             else:
                 bottom = n_edge + SPACE + step
                 top = bottom + WIRE
+                channel = top
                 for column in found:
                     canvas.box("Metal1", column.x - WIRE // 2, column.top, column.x + WIRE // 2, top, net)
-            xs = [c.x for c in found] + ([aligned[0]] if aligned else [])
+            xs = [c.x for c in found] + ([aligned[0]] if both and aligned else [])
+            if row == "nmos":
+                xs += [c.x for c in pocket]
             canvas.box("Metal1", min(xs) - WIRE // 2, bottom, max(xs) + WIRE // 2, top, net)
             level[row] += 1
+        for column in pocket:
+            above = [c for c in sides["pmos"] if c.x == column.x]
+            if sides["pmos"] and not above:
+                raise DrawError(f"{circuit.name}: {net} in the pocket has no PMOS column straight above it")
+            if above:
+                canvas.box("Metal1", column.x - WIRE // 2, column.top, column.x + WIRE // 2, above[0].bottom, net)
+            if channel is not None:
+                canvas.box("Metal1", column.x - WIRE // 2, channel, column.x + WIRE // 2, column.bottom, net)
         if both:
             if not aligned:
                 raise DrawError(f"{circuit.name}: {net} has no PMOS and NMOS column in line; reorder the stick")
@@ -442,6 +479,189 @@ def _tie(canvas, template, tie, width, x0, pitch, slots):
     low, high = _zone_contact(canvas, template, row, x, tie.net, TIE_WIDTH)
     if tie.well == "substrate":
         canvas.box("pSD", 0, low - 30, width, high + 30)
+
+
+def _pocket_slots(circuit, stick, rows):
+    """Pocket devices, each under the row PMOS with the same diffusion nets, so that both drop straight down."""
+    if not stick.pockets:
+        return []
+    slots = [sticks.Slot(None, "", "")] * len(rows["pmos"])
+    for name in stick.pockets:
+        device = circuit.device(name)
+        twins = [index for index, slot in enumerate(rows["pmos"])
+                 if slot.device is not None and {slot.left, slot.right} == {device.s, device.d}]
+        if not twins:
+            raise DrawError(f"{circuit.name}: pocket device {name} has no row PMOS on {device.s} and {device.d} to stand under")
+        index = twins[0]
+        if slots[index].device is not None:
+            raise DrawError(f"{circuit.name}: two pocket devices stand under {rows['pmos'][index].device.name}")
+        slots[index] = sticks.Slot(device, rows["pmos"][index].left, rows["pmos"][index].right)
+    return slots
+
+
+def _pocket_extent(stick, pocket, pitch):
+    """Left and right edge of the pocket NWell, from the origin of the rows."""
+    edges = []
+    for index, slot in enumerate(pocket):
+        if slot.device is not None:
+            edges += [index * pitch - NWELL_P, index * pitch + PCELL_LENGTH + NWELL_P]
+    for tie in stick.ties:
+        if tie.well == "pocket":
+            x = tie.column * pitch + PCELL_LEFT
+            edges += [x - CONT // 2 - CONT_ACTIV - NWELL_TIE, x + CONT // 2 + CONT_ACTIV + NWELL_TIE]
+    return min(edges), max(edges)
+
+
+def _pocket_clearance(left, right, width, clearance):
+    if left < clearance or right > width - clearance:
+        raise DrawError(f"the pocket from {left} to {right} nm is nearer than {clearance} nm to a cell side")
+
+
+def _pocket_margins(template, stick, pocket, left, right, pitch):
+    # the pocket keeps its clearance from the left side, and the gate poly detour needs Gat.d and half of Gat.b on the right
+    low, _ = _pocket_extent(stick, pocket, pitch)
+    clearance = nm(template["wells.pocket_side_clearance"])
+    return max(left, clearance - low), max(right, GATE_ACTIV + POLY + POLY_SPACE // 2)
+
+
+def _pocket(canvas, template, stick, pocket, columns, width, x0, pitch):
+    """NWell pocket, its implant and the substrate ring around it, tied to VSS through the contact zone."""
+    low, high = _pocket_extent(stick, pocket, pitch)
+    left, right = x0 + low, x0 + high
+    _pocket_clearance(left, right, width, nm(template["wells.pocket_side_clearance"]))
+    bottom, top = (nm(value) for value in template["bands.pocket"])
+    canvas.box("NWell", left, bottom, right, top)
+
+    # ring: a strip in the guard ring band and one up each side, open at the top for the gate poly
+    ring_bottom, ring_top = (nm(value) for value in template["bands.guard_ring"])
+    side = PSD_WIDTH - 2 * PSD_TIE
+    outer_left, outer_right = left - NWELL_RING - side, right + NWELL_RING + side
+    pieces = [db.Box(outer_left, ring_bottom, outer_right, ring_top),
+              db.Box(outer_left, ring_bottom, outer_left + side, top),
+              db.Box(outer_right - side, ring_bottom, outer_right, top)]
+
+    # the left side runs down under the SB track to a contact beside the VSS rail
+    x = outer_left + side // 2
+    zone_low, zone_high = _zone_contact(canvas, template, "nmos", x, "VSS")
+    pieces.append(db.Box(outer_left, zone_low, outer_left + side, ring_bottom))
+    nmos_left = min((c.x - PCELL_LEFT for c in columns if c.row == "nmos"), default=width)
+    if nmos_left - (outer_left + side + PSD_TIE) < PSD_SPACE_ACTIV:
+        raise DrawError("the substrate ring's tie to VSS comes nearer than pSD.d to the NMOS diffusion")
+    for piece in pieces:
+        canvas.box("Activ", piece.left, piece.bottom, piece.right, piece.top)
+
+    # pSD: the ring's strip grows upward to pSD.a, and the pocket PMOS implant joins it
+    half = CONT // 2 + CONT_ACTIV
+    canvas.box("pSD", x - half - PSD_TIE, zone_low - PSD_TIE, x + half + PSD_TIE, zone_high + PSD_TIE)
+    canvas.box("pSD", outer_left - PSD_TIE, zone_low, outer_left + side + PSD_TIE, top + PSD_TIE)
+    canvas.box("pSD", outer_right - side - PSD_TIE, ring_bottom - PSD_TIE, outer_right + PSD_TIE, top + PSD_TIE)
+    canvas.box("pSD", outer_left - PSD_TIE, ring_bottom - PSD_TIE, outer_right + PSD_TIE, ring_bottom - PSD_TIE + PSD_WIDTH)
+    device_top = max(c.top for c in columns if c.row == "pocket")
+    for index, slot in enumerate(pocket):
+        if slot.device is not None:
+            device_left = x0 + index * pitch
+            canvas.box("pSD", device_left - PSD_ENCLOSURE, ring_bottom - PSD_TIE,
+                       device_left + PCELL_LENGTH + PSD_ENCLOSURE, device_top + PSD_GATE)
+    return {"right": outer_right, "top": top, "nwell": (left, right)}
+
+
+def _row_well_pin(canvas, template, circuit, width):
+    """Label the row NWell with the PMOS rail, whose TAP ties it in the row.
+
+    A pocket puts a second net under the PMOS bodies, so the well of the row is named here
+    rather than left for LVS to infer from the bodies."""
+    rail = next(device.b for device in circuit.devices if device.kind == "pmos" and device.b == "VDD")
+    box = canvas.box("NWell.pin", 0, nm(template["bands.row_nwell_bottom"]), width, nm(template["wells.nwell_top"]))
+    canvas.cell.shapes(canvas.layer("NWell.pin")).insert(db.Text(rail, box.center().x, box.center().y))
+
+
+def _pocket_tie(canvas, template, circuit, tie, columns, x0, pitch):
+    """N+ tie in the pocket, joined to its net's pocket column, or else to that net's PMOS column straight above."""
+    pocket = [c for c in columns if c.row == "pocket"]
+    x = x0 + tie.column * pitch + PCELL_LEFT
+    bottom, top = min(c.bottom for c in pocket), max(c.top for c in pocket)
+    half = CONT // 2 + CONT_ACTIV
+    canvas.box("Activ", x - half, bottom, x + half, top)
+    y = (bottom + top) // 2 // 5 * 5
+    canvas.contact(x, y)
+    pad = canvas.box("Metal1", x - WIRE // 2, y - CONT // 2 - 50, x + WIRE // 2, y + CONT // 2 + 50, tie.net)
+    same = [c for c in pocket if c.net == tie.net]
+    above = [c for c in columns if c.row == "pmos" and c.x == x and c.net == tie.net]
+    if same:
+        column = min(same, key=lambda c: abs(c.x - x))
+        canvas.box("Metal1", min(x, column.x) - WIRE // 2, pad.bottom, max(x, column.x) + WIRE // 2, pad.top, tie.net)
+    elif above:
+        canvas.box("Metal1", x - WIRE // 2, pad.bottom, x + WIRE // 2, above[0].bottom, tie.net)
+    else:
+        raise DrawError(f"{circuit.name}: the pocket tie on {tie.net} has no column of its net to join")
+
+
+def _pocket_gate_nets(canvas, template, stick, gates, columns, width, pins, ring):
+    """The one ordinary gate net of a pocket cell, run in poly round the right side of the ring."""
+    by_net = {}
+    for gate in gates:
+        if gate[1].g not in stick.tracks:
+            by_net.setdefault(gate[1].g, []).append(gate)
+    if len(by_net) > 1:
+        raise DrawError(f"a pocket cell routes one gate net round its ring, not {', '.join(sorted(by_net))}")
+    if not by_net:
+        return
+    (net, found), = by_net.items()
+    nmos = [g for g in found if g[0] == "nmos"]
+    upper = [g for g in found if g[0] != "nmos"]
+    nmos_right = max(c.x for c in columns if c.row == "nmos") + PCELL_LENGTH - PCELL_RIGHT
+    x = (max(nmos_right, ring["right"]) + GATE_ACTIV + POLY // 2 + 4) // 5 * 5
+    if x + POLY // 2 + POLY_SPACE // 2 > width:
+        raise DrawError(f"no room for the {net} poly beside the ring")
+    pad = CONT // 2 + CONT_POLY
+
+    # upper horizontal on a track between the ring and the PMOS gate ends
+    others = [g for g in gates if g[1].g != net and g[0] == "pmos"]
+    lowest = min((g[3] for g in others), default=nm(template["bands.pmos"][0])) - ENDCAP - POLY_SPACE - pad
+    highest = ring["top"] + GATE_ACTIV + pad
+    _, ys = _free_spots(template, width, highest, lowest)
+    if not ys:
+        raise DrawError(f"no track for the {net} poly between the pocket and the PMOS row")
+    y = min(ys, key=lambda value: (abs(value - (highest + lowest) // 2), value))
+
+    if nmos:
+        n_top = max(g[4] for g in nmos)
+        start = min(g[2] for g in nmos)
+        for gate in gates:
+            if gate[0] == "nmos" and gate[1].g != net and start <= gate[2] <= x:
+                raise DrawError(f"{gate[1].name} stands between the {net} gates and the poly beside the ring")
+        canvas.box("GatPoly", start - POLY // 2, n_top + GATE_ACTIV, x + POLY // 2, n_top + GATE_ACTIV + POLY, net)
+        canvas.box("GatPoly", x - POLY // 2, n_top + GATE_ACTIV, x + POLY // 2, y + POLY // 2, net)
+    for row, device, gate_x, bottom, top in upper:
+        if row == "pmos":
+            canvas.box("GatPoly", gate_x - POLY // 2, y - POLY // 2, gate_x + POLY // 2, bottom - ENDCAP, net)
+        else:
+            canvas.box("GatPoly", gate_x - POLY // 2, top + ENDCAP, gate_x + POLY // 2, y + POLY // 2, net)
+    start = min([g[2] for g in upper] + [x])
+
+    # pin on a free track crossing of that horizontal
+    occupied, poly = db.Region(), db.Region()
+    for region in canvas.metal.values():
+        occupied += region
+    for region in canvas.poly.values():
+        poly += region
+    xs, _ = _free_spots(template, width, 0, 0)
+    spots = []
+    for spot in xs:
+        box = db.Box(spot - WIRE // 2, y - 320, spot + WIRE // 2, y + 320)
+        # the contact pad keeps Gat.b even from its own net, whose gate drops would leave a notch
+        square = db.Box(spot - pad, y - pad, spot + pad, y + pad).enlarged(POLY_SPACE - 1, POLY_SPACE - 1)
+        if box.left < SIDE_METAL or box.right > width - SIDE_METAL or spot + pad + POLY_SPACE // 2 > width:
+            continue
+        if occupied.interacting(db.Region(box.enlarged(SPACE - 1, SPACE - 1))).is_empty() and poly.interacting(db.Region(square)).is_empty():
+            spots.append(spot)
+    if not spots:
+        raise DrawError(f"no free track crossing for the pin of {net}")
+    spot = min(spots, key=lambda value: (abs(value - width // 2), value))
+    canvas.box("GatPoly", min(start, spot) - POLY // 2, y - POLY // 2, max(x, spot) + POLY // 2, y + POLY // 2, net)
+    canvas.box("GatPoly", spot - pad, y - pad, spot + pad, y + pad, net)
+    canvas.contact(spot, y)
+    pins[net] = db.Region(canvas.box("Metal1", spot - WIRE // 2, y - 320, spot + WIRE // 2, y + 320, net))
 
 
 def _boundary(canvas, width, height):

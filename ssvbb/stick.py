@@ -78,7 +78,7 @@ def rows(circuit, stick):
 def validate(circuit: Circuit, stick: Stick):
     nets = set(circuit.nets)
     # a schematic device that the stick leaves out is simply not drawn, so that lvs reports it
-    placed = [name for row in ("pmos", "nmos") for name in getattr(stick, row) if name != BREAK]
+    placed = [name for row in ("pmos", "nmos", "pockets") for name in getattr(stick, row) if name != BREAK]
     for row in ("pmos", "nmos"):
         names = getattr(stick, row)
         if names and (names[0] == BREAK or names[-1] == BREAK):
@@ -91,6 +91,11 @@ def validate(circuit: Circuit, stick: Stick):
                 raise StickError(f"{circuit.name}: the {row} row names {name}, which is no device of the schematic")
             if device.kind != row:
                 raise StickError(f"{circuit.name}: {name} is {device.kind} but stands in the {row} row")
+    for name in stick.pockets:
+        if name not in {d.name for d in circuit.devices}:
+            raise StickError(f"{circuit.name}: the pocket names {name}, which is no device of the schematic")
+        if circuit.device(name).kind != "pmos":
+            raise StickError(f"{circuit.name}: {name} is {circuit.device(name).kind}, and only a PMOS can stand in a pocket")
     if len(placed) != len(set(placed)):
         raise StickError(f"{circuit.name}: a device stands twice in the stick")
     for net, side in stick.tracks.items():

@@ -19,11 +19,15 @@ def library_file(corner):
     return f"{liberty.library_name(SETTINGS, corner)}.lib"
 
 
-def without_state(text, when):
+def without_state(text, when, cell="SSK_INV_X1"):
+    """The library text with one leakage state of one cell taken out."""
+    start = text.index(f"  cell ({cell}) {{")
+    end = text.find("\n  cell (", start + 1)
+    end = len(text) if end < 0 else end
     pattern = rf'    leakage_power \(\) {{\n      value : [^;]+;\n      when : "{re.escape(when)}";\n    }}\n'
-    stripped, count = re.subn(pattern, "", text)
+    stripped, count = re.subn(pattern, "", text[start:end])
     assert count == 1, when
-    return stripped
+    return text[:start] + stripped + text[end:]
 
 
 # committed pages
@@ -98,4 +102,11 @@ def test_sleep_devices_beside_the_output():
     text = datasheet.sleep_statement(circuit, SETTINGS)
 
     assert "(MPS, MNS)" in text and "bypass the output-side halves" in text
-    assert "MP2 (body on XP)" in datasheet.body_statement(circuit)
+    body = datasheet.body_statement(circuit, SETTINGS)
+    assert "MP2 stands in an NWell pocket tied to XP, its own source" in body
+    assert "The sleep device MPS keeps its body on VDD while its source is the stack node XP" in body
+    assert "Every NMOS body is tied to ground (VSS)" in body and "nBuLay" in body
+
+
+def test_rail_bodies():
+    assert "No body is biased in this cell" in datasheet.body_statement(ssk_inv_x1.CIRCUIT, SETTINGS)

@@ -2,7 +2,7 @@ from dataclasses import replace
 
 import pytest
 
-from cells import ssk_inv_x1, tap
+from cells import ssk_inv_x1, tap, vbb_inv_x1
 from ssvbb.stick import Stick, StickError, Tie, rows, validate
 
 CIRCUIT, STICK = ssk_inv_x1.CIRCUIT, ssk_inv_x1.STICK
@@ -116,7 +116,33 @@ def test_tie_on_no_well():
 
 
 def test_tie_on_pocket_of_pocket_cell():
-    validate(CIRCUIT, replace(STICK, ties=(Tie("VDD", "pocket"),), pockets=("MP1",)))
+    validate(CIRCUIT, replace(STICK, pmos=("MPS", "MP2"), ties=(Tie("VDD", "pocket"),), pockets=("MP1",)))
+
+
+# pockets
+
+def test_vbb_rows():
+    found = rows(vbb_inv_x1.CIRCUIT, vbb_inv_x1.STICK)
+
+    assert sequence(found["pmos"]) == "VDD|MP1|XP|MPS|Y"
+    # Y at both ends lets XN join over the VSS column, which leaves downward
+    assert sequence(found["nmos"]) == "Y|MNS|XN|MN1|VSS|break|XN|MN2|Y"
+
+
+def test_pocket_device_unknown():
+    with pytest.raises(StickError, match="the pocket names MPX, which is no device"):
+        validate(vbb_inv_x1.CIRCUIT, replace(vbb_inv_x1.STICK, pockets=("MPX",)))
+
+
+def test_pocket_device_nmos():
+    stick = replace(vbb_inv_x1.STICK, nmos=("MNS", "MN1"), pockets=("MN2",))
+    with pytest.raises(StickError, match="MN2 is nmos, and only a PMOS can stand in a pocket"):
+        validate(vbb_inv_x1.CIRCUIT, stick)
+
+
+def test_pocket_device_also_in_row():
+    with pytest.raises(StickError, match="a device stands twice"):
+        validate(vbb_inv_x1.CIRCUIT, replace(vbb_inv_x1.STICK, pockets=("MP2", "MPS")))
 
 
 @pytest.mark.parametrize("column", [-1, 4])

@@ -1,0 +1,53 @@
+"""VBB_INV_X1: sleepy-stack inverter with output-side sleep devices and MP2 in an NWell pocket on XP."""
+
+from ssvbb.circuit import Circuit, Mos
+from ssvbb.stick import BREAK, Stick, Tie
+
+WN, WP = 0.74 / 2, 1.12 / 2
+
+CIRCUIT = Circuit(
+    name="VBB_INV_X1",
+    ports=("A", "S", "SB", "Y", "VDD", "VSS"),
+    devices=(
+        Mos("MP1", "pmos", d="XP", g="A", s="VDD", b="VDD", w=WP),
+        Mos("MP2", "pmos", d="Y", g="A", s="XP", b="XP", w=WP),
+        Mos("MPS", "pmos", d="Y", g="S", s="XP", b="VDD", w=WP),
+        Mos("MN2", "nmos", d="Y", g="A", s="XN", b="VSS", w=WN),
+        Mos("MNS", "nmos", d="Y", g="SB", s="XN", b="VSS", w=WN),
+        Mos("MN1", "nmos", d="XN", g="A", s="VSS", b="VSS", w=WN),
+    ),
+    directions={"A": "input", "S": "input", "SB": "input", "Y": "output", "VDD": "power", "VSS": "ground"},
+)
+
+FUNCTIONS = {"Y": "!A"}
+
+# XN has three device ends, so it takes two columns; Y stands at both row ends to let XN join over VSS
+STICK = Stick(
+    pmos=("MP1", "MPS"),
+    nmos=("MNS", "MN1", BREAK, "MN2"),
+    pockets=("MP2",),
+    ties=(Tie("XP", "pocket", column=0),),
+    tracks={"S": "top", "SB": "bottom"},
+    labels=("XP", "XN"),
+)
+
+
+def schematic():
+    import hdl21 as h
+
+    # ihp-hdl21 finds no device for hdl21's default family NONE, so ask for CORE (sg13_lv)
+    pmos = h.Mos(tp=h.MosType.PMOS, family=h.MosFamily.CORE, w=WP * h.prefix.µ, l=0.13 * h.prefix.µ)
+    nmos = h.Mos(tp=h.MosType.NMOS, family=h.MosFamily.CORE, w=WN * h.prefix.µ, l=0.13 * h.prefix.µ)
+
+    @h.module
+    class VBB_INV_X1:
+        A, S, SB, Y, VDD, VSS = h.Ports(6)
+        XP, XN = h.Signals(2)
+        MP1 = pmos(d=XP, g=A, s=VDD, b=VDD)
+        MP2 = pmos(d=Y, g=A, s=XP, b=XP)
+        MPS = pmos(d=Y, g=S, s=XP, b=VDD)
+        MN2 = nmos(d=Y, g=A, s=XN, b=VSS)
+        MNS = nmos(d=Y, g=SB, s=XN, b=VSS)
+        MN1 = nmos(d=XN, g=A, s=VSS, b=VSS)
+
+    return VBB_INV_X1

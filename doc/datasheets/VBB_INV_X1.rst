@@ -1,0 +1,217 @@
+.. VBB_INV_X1, written by ssvbb.datasheet from the Liberty files; do not edit
+
+VBB_INV_X1
+==========
+
+Sleepy-stack inverter with output-side sleep devices and MP2 in an NWell pocket on XP.
+
+Every figure on this page is read from the Liberty files of the library. They were written by the characterisation run ``make characterise``, in which ``ssvbb.characterise`` simulates the netlists of ``signoff extract`` in ngspice. Delays are taken at 50 % of the supply and slews between 20 % and 80 %, with straight input ramps.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 30 24 24
+
+   * - Pin
+     - Direction
+     - Use
+     - Capacitance at typ_1p20V_25C (fF)
+     - Capacitance at slow_1p08V_125C (fF)
+   * - ``A``
+     - input
+     - logic input
+     - 4.47
+     - 4.34
+   * - ``S``
+     - input
+     - sleep control, high in sleep mode
+     - 1.18
+     - 1.15
+   * - ``SB``
+     - input
+     - sleep control, high in active mode
+     - 1.26
+     - 1.23
+   * - ``Y``
+     - output
+     - logic output
+     - 
+     - 
+   * - ``VDD``
+     - power
+     - supply, also the NWell tie
+     - 
+     - 
+   * - ``VSS``
+     - ground
+     - ground, also the substrate tie
+     - 
+     - 
+
+Function
+--------
+
+``Y = !A``
+
+Sleep behaviour and body bias
+-----------------------------
+
+Active mode is ``!S & SB`` and sleep mode is ``S & !SB``. In active mode the sleep devices (MPS, MNS) are on and bypass the output-side halves of the split stacks. In sleep mode they are off, and the cell keeps computing through its stacked halves at reduced speed, so its output stays driven. S equal to SB is neither mode. The transistors still compute the function there, but the Verilog model gives X on the output, so that a simulation shows where the two sleep nets disagree.
+
+MP2 stands in an NWell pocket tied to XP, its own source, so it works without body effect. The sleep device MPS keeps its body on VDD while its source is the stack node XP, which moves away from the rail when the stack turns off in sleep, so its reverse source-body bias rises and its leakage falls. Only the PMOS side is biased. Every NMOS body is tied to ground (VSS) through the substrate, because an isolated p-well needs nBuLay, whose spacing rules (NBL.c 3.20 um to other nBuLay, NBL.d 2.20 um to the row NWell) do not fit a row cell.
+
+Area
+----
+
+29.030 um2. The cell's outline is taken from its LEF view and is the same at every corner.
+
+Delay, slew and energy
+----------------------
+
+At an input slew of 96.6 ps. The energy is ``rise_power`` plus ``fall_power``, the energy that the supply gives for one rising and one falling output beyond leakage and the CV2 of the load. The second load is the grid point of the Verilog model's delays.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 8 10 10 12 12 10
+
+   * - Corner
+     - Mode
+     - Load (fF)
+     - tpLH (ps)
+     - tpHL (ps)
+     - Rise slew (ps)
+     - Fall slew (ps)
+     - Energy (fJ)
+   * - typ_1p20V_25C
+     - active
+     - 1
+     - 99.0
+     - 89.3
+     - 47.3
+     - 37.0
+     - 6.42
+   * - typ_1p20V_25C
+     - active
+     - 23.4
+     - 294.9
+     - 242.8
+     - 308.4
+     - 229.9
+     - 7.25
+   * - typ_1p20V_25C
+     - sleep
+     - 1
+     - 95.2
+     - 87.9
+     - 54.1
+     - 42.6
+     - 3.98
+   * - typ_1p20V_25C
+     - sleep
+     - 23.4
+     - 340.1
+     - 281.4
+     - 389.1
+     - 293.3
+     - 4.62
+   * - slow_1p08V_125C
+     - active
+     - 1
+     - 136.0
+     - 124.8
+     - 72.3
+     - 58.3
+     - 5.35
+   * - slow_1p08V_125C
+     - active
+     - 23.4
+     - 445.8
+     - 385.2
+     - 482.1
+     - 388.8
+     - 5.92
+   * - slow_1p08V_125C
+     - sleep
+     - 1
+     - 129.5
+     - 120.1
+     - 82.3
+     - 67.1
+     - 3.47
+   * - slow_1p08V_125C
+     - sleep
+     - 23.4
+     - 516.1
+     - 448.2
+     - 608.8
+     - 496.5
+     - 3.87
+
+``max_capacitance`` of ``Y`` is 103.5 fF, the load at which its transition at the slow_1p08V_125C corner reaches 2.5074 ns, the largest slew of the tables, taken over every mode, edge and input slew.
+
+Leakage
+-------
+
+Leakage is the power that every source delivers in ``.op`` with the state set, the supply and the inputs alike, which is the definition that sign-off simulates again. The inputs' share is gate current. The inverter study defines its static power per mode and input state by the same sum. The states where S equals SB are listed as well, so that a power tool never falls back on ``cell_leakage_power``, which is the greatest state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 27 27
+
+   * - State
+     - Mode
+     - typ_1p20V_25C (pW)
+     - slow_1p08V_125C (pW)
+   * - ``!A & !S & SB``
+     - active
+     - 32.1
+     - 52.5
+   * - ``A & !S & SB``
+     - active
+     - 53.1
+     - 311
+   * - ``!A & S & !SB``
+     - sleep
+     - 19.1
+     - 20.8
+   * - ``A & S & !SB``
+     - sleep
+     - 28.1
+     - 152
+   * - ``!A & !S & !SB``
+     - neither
+     - 27.3
+     - 23.2
+   * - ``A & !S & !SB``
+     - neither
+     - 44.4
+     - 309
+   * - ``!A & S & SB``
+     - neither
+     - 23.9
+     - 50.1
+   * - ``A & S & SB``
+     - neither
+     - 36.8
+     - 153
+
+Mode change
+-----------
+
+Energy that the supply gives, beyond leakage, when S and SB switch together at a slew of 96.6 ps. Liberty splits it evenly between ``S`` and ``SB``, so that a power tool that toggles both nets counts it once. A negative figure is charge that the gates of the sleep devices couple back into the supply. The sum of the two is the supply's share of one sleep period. The S and SB drivers spend more than that on the pin capacitances.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Corner
+     - Into sleep (fJ)
+     - Out of sleep (fJ)
+   * - typ_1p20V_25C
+     - -1.04
+     - 1.75
+   * - slow_1p08V_125C
+     - -0.82
+     - 1.39

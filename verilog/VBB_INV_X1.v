@@ -1,0 +1,18 @@
+// VBB_INV_X1, written by ssvbb.verilog from ssvbb_sg13g2_typ_1p20V_25C; do not edit
+`timescale 1ns / 1ps
+`celldefine
+module VBB_INV_X1 (A, S, SB, Y);
+  input A;
+  input S;
+  input SB;
+  output Y;
+
+  // the cell computes in both modes, and S equal to SB is neither
+  assign Y = (S ^ SB) ? ~A : 1'bx;
+
+  specify
+    if (~S & SB) (A => Y) = (0.2949, 0.2428);
+    if (S & ~SB) (A => Y) = (0.3401, 0.2814);
+  endspecify
+endmodule
+`endcelldefine
