@@ -194,7 +194,64 @@ Both falling delays miss. Over the whole table, our delays of ``sg13g2_inv_1`` l
 
 The kit's tables therefore follow an inverter-shaped input edge, which starts fast and has a slow tail, while this library uses the straight ramp that sign-off simulates again. The comparison keeps the straight ramp, so the two misses stay listed (row K1 of the design review). The same probe found a residual of about 6 % at the slowest input into the smallest load (2.5074 ns, 0.001 pF) that the input edge does not explain. That point is not one of the compared items.
 
+VBB_INV_X1 beside SSK_INV_X1
+----------------------------
+
+VBB_INV_X1 moves the sleep devices to the output-side halves and puts MP2 in a pocket on XP. Its area is 29.030 um2 against 18.144 um2 (1.6 times), from the LEF views. The leakage below was written by ``make characterise`` from the extracted netlists, in the ``.ci/run`` on a clean clone of the commit that added VBB_INV_X1. It is in pW and covers every source, as in the Liberty files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Corner and state
+     - Mode
+     - SSK_INV_X1
+     - VBB_INV_X1
+     - VBB / SSK
+   * - typ_1p20V_25C, A = 0
+     - active
+     - 41.2
+     - 32.1
+     - 0.78
+   * - typ_1p20V_25C, A = 1
+     - active
+     - 65.7
+     - 53.1
+     - 0.81
+   * - typ_1p20V_25C, A = 0
+     - sleep
+     - 19.6
+     - 19.1
+     - 0.97
+   * - typ_1p20V_25C, A = 1
+     - sleep
+     - 30.9
+     - 28.1
+     - 0.91
+   * - slow_1p08V_125C, A = 0
+     - active
+     - 57.6
+     - 52.5
+     - 0.91
+   * - slow_1p08V_125C, A = 1
+     - active
+     - 238
+     - 311
+     - 1.30
+   * - slow_1p08V_125C, A = 0
+     - sleep
+     - 25.7
+     - 20.8
+     - 0.81
+   * - slow_1p08V_125C, A = 1
+     - sleep
+     - 150
+     - 152
+     - 1.01
+
+In sleep VBB_INV_X1 leaks between 19 % less and 1 % more than SSK_INV_X1, and in active mode with A = 1 at the slow corner it leaks 30 % more. The architecture's pre-study expected about 15 % less sleep leakage at tt and 125 C from schematic netlists. Neither corner here is that one, and the inverter study, which is to break the leakage down by device and source, is not built yet (``plan:study:*`` in the pending list).
+
 Run cost
 --------
 
-The characterisation of TAP and SSK_INV_X1 at both corners is 8 ngspice processes. In the run of ``.ci/run`` on a clean clone (8 cores) they took 1.29 CPU minutes and 18.1 s of wall time. The budget of the whole library is 30 CPU minutes at two corners, and the characteriser prints its use against it and fails above it.
+The characterisation of TAP, SSK_INV_X1 and VBB_INV_X1 at both corners is 16 ngspice processes. In the run of ``.ci/run`` on a clean clone (8 cores) of the commit that added VBB_INV_X1, they took 2.79 CPU minutes and 25.5 s of wall time. The budget of the whole library is 30 CPU minutes at two corners, and the characteriser prints its use against it and fails above it.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table records the findings of the design review of the architecture (R1 to R11), two of the template and its checks (T1 and T2), two from a second review of the SSVBB architecture (C1 and C2) and ten of the characterisation (K1 to K10). K4 to K10 come from a review of the characteriser and its views by a reviewer who had no part in them. Each row gives the failing case, the fix in the design or the reason there is none, and the check that will catch a regression. Checks named in the last column belong to ``signoff run signoff/ssvbb.toml`` unless stated otherwise. Parts that are not built yet are given by their row key in ``signoff/pending``.
+This table records the findings of the design review of the architecture (R1 to R11), two of the template and its checks (T1 and T2), two from a second review of the SSVBB architecture (C1 and C2), ten of the characterisation (K1 to K10) and five found while drawing VBB_INV_X1 (P1 to P5). K4 to K10 come from a review of the characteriser and its views by a reviewer who had no part in them. Each row gives the failing case, the fix in the design or the reason there is none, and the check that will catch a regression. Checks named in the last column belong to ``signoff run signoff/ssvbb.toml`` unless stated otherwise. Parts that are not built yet are given by their row key in ``signoff/pending``.
 
 Figures in the failing cases of R4 to R8 come from one-off schematic-level ngspice runs with the kit's PSP models, made for the design review of the architecture. None of them is from an extracted cell.
 
@@ -31,7 +31,7 @@ Findings
      - high
      - The kit's ``ntap1`` draws nBuLay around the tie. A pocket tie then needs NBL.d (2.20 um) to the row NWell across a 1.80 um gap, as well as NBL.e and NBL.c, so a VBB cell fails DRC alone and in abutment.
      - Ties are drawn by the generator from Activ, Cont, Metal1 and NWell or pSD. PCells are used only for ``nmos`` and ``pmos``.
-     - drc of TAP. Pocket part pending ``plan:cell:VBB_INV_X1``.
+     - drc and abutment of TAP and VBB_INV_X1
    * - R4
      - high
      - With the output-stage NMOS sleep gate of the flip-flop on S instead of SB, the state is still held. Sleep leakage moves by 3.9 pA at tt (26 pA at ss) and the falling clock-to-Q by about 7%, which no limit with normal margin catches.
@@ -56,7 +56,7 @@ Findings
      - medium
      - At ss and 125 C the drain current of a 0.56 um PMOS falls from 214 pA at 0 V to 102 pA at 0.6 V and turns up at 0.65 V. The source current changes sign near 0.48 V through junction leakage, so a sweep to 0.6 V read at the source fails the monotonic row.
      - The sweep reads drain current from 0 to 0.5 V in 0.05 V steps.
-     - pending ``plan:bench:vsb_sweep``
+     - spec rows ``vsb_nmos_step`` and ``vsb_pmos_step`` at both corners, and ``tests/test_vsb_sweep.py``
    * - R9
      - medium
      - Cross-checks that rerun a deck with another time step or ``gmin`` compare the deck with itself. They miss a swapped input state or a factor of 2.
@@ -80,7 +80,7 @@ Findings
    * - T2
      - medium
      - Sign-off takes the bodies of a tapless cell as tied by the row's taps and does not judge the ties of TAP in its own cell, so a TAP whose tie misses its well passes every cell check until a routed block exists.
-     - ``ssvbb.rowcheck`` places TAP, the cell, the cell mirrored and TAP in one row and compares it with the kit's KLayout LVS deck against a flat schematic whose bodies are all on their rails.
+     - ``ssvbb.rowcheck`` places TAP, the cell, the cell mirrored and TAP in one row and compares it with the kit's KLayout LVS deck against a flat schematic with the bodies of the cell's own schematic.
      - ``make rowcheck`` in ``make test``, and ``tests/test_rowcheck.py``, where a TAP without its NWell tie and one without its substrate tie both fail
    * - C1
      - high
@@ -144,5 +144,30 @@ Findings
      - The mode-change energy picked the greater figure for entering and for leaving sleep independently, so a cell with several inputs could get a pair of edges that no sleep period has.
      - Both edges are taken from the input state whose full period costs most.
      - ``test_sleep_energy_takes_both_edges_of_the_costliest_cycle``
+   * - P1
+     - medium
+     - The implant of the pocket PMOS reaches 0.30 um beyond its gate (pSD.i) and comes within 0.22 um of the substrate ring's implant, under pSD.b (0.31 um). The ring's implant at pSD.c1 round a 0.20 um strip is 0.26 um wide, under pSD.a. The template's band stack checks neither.
+     - The ring's implant grows upward to 0.31 um, and the pocket PMOS implant is drawn as one piece with it.
+     - drc of VBB_INV_X1, ``test_ring_implant_width``
+   * - P2
+     - high
+     - XN of VBB_INV_X1 has three device ends, so it takes two NMOS columns. With Y between them, XN cannot be joined in Metal1, because Y must leave upward and the full-width SB track closes the way below.
+     - The stick places Y at both ends of the NMOS row, so that XN joins over the VSS column, whose diffusion leaves downward under the SB track.
+     - lvs of VBB_INV_X1, ``test_vbb_rows``
+   * - P3
+     - high
+     - A gate poly across the ring's P+ Activ would make a device there, and a closed ring leaves the A gates of the pocket and the PMOS row no other way in.
+     - The ring is open at the top. The A poly runs from the NMOS gates round the right side of the ring, and a gate of another net in its way stops the generator.
+     - drc and lvs of VBB_INV_X1, ``test_other_gate_in_the_way_stops``
+   * - P4
+     - high
+     - sign-off names the row NWell of a tapless cell after its PMOS bodies only where all of them share one net. With MP2 on XP the row NWell of VBB_INV_X1 stayed unnamed and lvs failed, although a row with TAP matches in the kit's LVS deck.
+     - The row NWell of a pocket cell carries a VDD pin on NWell.pin, the net that a TAP ties it to. The row check removes that pin, so that only the TAP's tie can join the well there.
+     - lvs of VBB_INV_X1, row check of VBB_INV_X1 (``make rowcheck``), ``test_row_well_named_vdd``
+   * - P5
+     - medium
+     - Metal1 from the ring cannot reach VSS, because the SB track spans the cell.
+     - The ring's left side continues in P+ Activ under the SB track to a contact in the VSS contact zone, pSD.d clear of the NMOS diffusion.
+     - lvs of VBB_INV_X1, ``test_ring_tied_to_vss_beside_the_rail``, ``test_ring_tie_to_nmos``
 
 The design review of the architecture also estimated the template height at about 6.06 um. T1 replaces that estimate.

@@ -217,6 +217,48 @@ Cells are tapless. TAP is two sites (0.96 um) wide and ties the row NWell to VDD
      - P+ in pSD
      - NW.f 0.24 um to the pocket
 
+Pocket cells
+------------
+
+VBB_INV_X1 is the first cell with an NWell pocket. Its stick names the pocket device (``pockets``) and the pocket tie, and the generator draws everything else. The pocket PMOS stands under the row PMOS that has the same two diffusion nets, so both of its columns drop straight down from the PMOS row. In VBB_INV_X1 that is MP2 under MPS, with XP on the left and Y on the right. The tie stands one column pitch to the left of MP2, which puts it under the VDD column of MP1 and leaves Act.b (0.21 um) to the P+ diffusion of MP2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Item
+     - Drawn
+     - Rule
+   * - Pocket NWell
+     - tie Activ less 0.24 um to MP2 Activ plus 0.31 um, over the pocket band
+     - NW.e, NW.c
+   * - Pocket PMOS Activ
+     - 2.68 to 3.24 um
+     - NW.c from the band edges
+   * - Pocket tie
+     - N+ Activ 0.30 um wide, as tall as MP2, one contact
+     - Act.d, pSD.d1 (0.03 um) to the MP2 implant
+   * - Ring strip
+     - P+ Activ in the guard ring band, 0.24 um below the pocket
+     - NW.f
+   * - Ring sides
+     - P+ Activ 0.25 um wide, 0.24 um from each pocket side, up to the pocket top
+     - NW.f, pSD.a
+   * - Ring implant
+     - pSD 0.03 um round the Activ, the strip's grown upward to 0.31 um
+     - pSD.c1, pSD.a
+   * - Ring tie to VSS
+     - the left side continues in P+ Activ under the SB track to a contact in the VSS zone
+     - pSD.d (0.18 um) to the NMOS diffusion
+
+The implant of MP2 must reach 0.30 um beyond its gate (pSD.i), which brings it within 0.22 um of the ring's implant, under pSD.b (0.31 um). The two implants are therefore drawn as one piece, joined between the ring strip and the pocket. The strip's own implant at pSD.c1 round a 0.20 um strip would be 0.26 um wide, under pSD.a, so it grows upward to 0.31 um. The pocket stays 0.90 um or more from each cell side. In VBB_INV_X1 the margins are 0.935 um on the left and 1.035 um on the right.
+
+The ring is open at the top, because every wire that enters the pocket comes from the PMOS row. XP and Y drop in Metal1 from the PMOS row, and the gate net A comes in poly. A poly line across the ring would make a device on its P+ Activ, so the A gates of the NMOS row are joined just above their end caps and run in poly round the right side of the ring. There the poly turns up to a horizontal on a track between the pocket and the PMOS row, from which it drops into MP1 and rises into MP2. The A pin is a poly contact on that horizontal.
+
+The NMOS row of VBB_INV_X1 reads Y, MNS, XN, MN1, VSS, a break, XN, MN2, Y from left to right. XN has three device ends and therefore two columns. With Y between them, as in SSK_INV_X1, XN could not be joined in Metal1, because Y must leave upward and the full-width SB track closes the way below. With Y at both ends, XN joins on the first channel above the row, over the VSS column, whose diffusion leaves downward under the SB track. Y joins on the second channel, into which the Y column of the pocket drops.
+
+A pocket cell has no tie of its own for the row NWell, and its PMOS bodies lie on two nets (VDD and XP). The row NWell therefore carries a pin on NWell.pin (31/2) labelled VDD, the net that a TAP ties it to in the row. The row check (``ssvbb.rowcheck``) removes that label, so there only the TAP's tie can join the well.
+
 Loader checks
 -------------
 

@@ -2,8 +2,8 @@
 
 A cell's own LVS takes the bodies of a tapless cell as tied, and sign-off judges TAP's
 ties only in a routed block. This check places TAP, the cell, the cell mirrored and TAP
-in one row and compares the flat extraction with a flat schematic in which every body
-is on its rail, so that a TAP whose tie misses its well fails here.
+in one row and compares the flat extraction with a flat schematic of the cells' own bodies,
+so that a TAP whose tie misses its well fails here.
 """
 
 import argparse

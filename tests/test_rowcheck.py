@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from cells import ssk_inv_x1, tap
+from cells import ssk_inv_x1, tap, vbb_inv_x1
 from ssvbb import draw, rowcheck, template
 
 
@@ -9,7 +9,7 @@ from ssvbb import draw, rowcheck, template
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("gds")
     rules = template.load()
-    for module in (ssk_inv_x1, tap):
+    for module in (ssk_inv_x1, tap, vbb_inv_x1):
         drawn = draw.draw(module.CIRCUIT, module.STICK, rules)
         draw.write_gds(drawn, folder / f"{module.CIRCUIT.name}.gds")
     return folder
@@ -41,6 +41,24 @@ def test_row_without_tie_fails(built, tmp_path, side):
     broken = without_tie(built / "TAP.gds", tmp_path / "TAP.gds", side)
     passed, lines = rowcheck.run(ssk_inv_x1.CIRCUIT, built / "SSK_INV_X1.gds", broken, tmp_path / "run")
     assert not passed, lines
+
+
+def test_pocket_row_matches(built, tmp_path):
+    passed, lines = rowcheck.run(vbb_inv_x1.CIRCUIT, built / "VBB_INV_X1.gds", built / "TAP.gds", tmp_path)
+    assert passed, lines
+    assert "sg13_lv_pmos bodies on VDD, XP_1, XP_2" in lines
+
+
+def test_pocket_row_needs_the_nwell_tie(built, tmp_path):
+    # the VDD pin on the row NWell must not stand in for the TAP's tie
+    broken = without_tie(built / "TAP.gds", tmp_path / "TAP.gds", "nwell")
+    passed, lines = rowcheck.run(vbb_inv_x1.CIRCUIT, built / "VBB_INV_X1.gds", broken, tmp_path / "run")
+    assert not passed, lines
+
+
+def test_well_pin_removed(built):
+    layout, top, _ = rowcheck.row_layout(built / "VBB_INV_X1.gds", built / "TAP.gds", "VBB_INV_X1")
+    assert top.shapes(layout.layer(*rowcheck.WELL_PIN)).is_empty()
 
 
 def test_missing_layout_fails(built, tmp_path):

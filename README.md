@@ -44,9 +44,10 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/ssvbb.toml` means t
 | `cells/` | One Python file per cell, holding its schematic and stick diagram |
 | `ssvbb/` | Generators |
 | `netlists/`, `lef/`, `lib/`, `verilog/` | Committed generated views |
+| `benches/` | The project's own ngspice testbenches, run by sign-off |
 | `signoff/` | Sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest tests, with `cases/`, `fixtures/` and `faults/` |
-| `doc/` | Reference pages for the template, the characterisation and the design review |
+| `doc/` | Reference pages for the template, the characterisation, the testbenches and the design review |
 | `doc/datasheets/` | One generated datasheet per cell |
 
 Sign-off compares the committed netlists, LEF views and Liberty files with the rebuilt ones. The tests compare the committed Verilog models and datasheets with those written from the committed Liberty files. After a cell is changed, `make views` must be run and its output committed.
