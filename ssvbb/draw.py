@@ -151,7 +151,7 @@ def draw(circuit, stick, template, layout=None):
     ring = None
     if pocket:
         ring = _pocket(canvas, template, stick, pocket, columns, width, x0, pitch)
-        _row_well_pin(canvas, template, circuit, width)
+        _row_well_pin(canvas, template, width)
     pins = {}
     _track_gates(canvas, template, stick, gates, columns, width, pins)
     _diffusion_nets(canvas, template, circuit, stick, columns, pins)
@@ -565,12 +565,12 @@ def _pocket(canvas, template, stick, pocket, columns, width, x0, pitch):
     return {"right": outer_right, "top": top, "nwell": (left, right)}
 
 
-def _row_well_pin(canvas, template, circuit, width):
+def _row_well_pin(canvas, template, width):
     """Label the row NWell with the PMOS rail, whose TAP ties it in the row.
 
     A pocket puts a second net under the PMOS bodies, so the well of the row is named here
     rather than left for LVS to infer from the bodies."""
-    rail = next(device.b for device in circuit.devices if device.kind == "pmos" and device.b == "VDD")
+    rail = sticks.RAILS["pmos"]
     box = canvas.box("NWell.pin", 0, nm(template["bands.row_nwell_bottom"]), width, nm(template["wells.nwell_top"]))
     canvas.cell.shapes(canvas.layer("NWell.pin")).insert(db.Text(rail, box.center().x, box.center().y))
 

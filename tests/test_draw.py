@@ -108,8 +108,10 @@ def test_sleep_tracks(drawn_inverter, net, y):
     assert (track.left, track.right) == (90, drawn_inverter.width - 90)
 
 
-def test_metal_spacing(drawn_inverter):
-    merged = {net: region.merged() for net, region in drawn_inverter.nets.items()}
+@pytest.mark.parametrize("which", ["drawn_inverter", "drawn_pocket_inverter"])
+def test_metal_spacing(request, which):
+    drawn = request.getfixturevalue(which)
+    merged = {net: region.merged() for net, region in drawn.nets.items()}
     nets = sorted(merged)
 
     for index, net in enumerate(nets):

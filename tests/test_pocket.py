@@ -30,8 +30,8 @@ def covers(region, point):
 
 
 @pytest.fixture(scope="module")
-def drawn(rules):
-    return draw.draw(CIRCUIT, STICK, rules)
+def drawn(drawn_pocket_inverter):
+    return drawn_pocket_inverter
 
 
 @pytest.fixture(scope="module")
@@ -177,15 +177,6 @@ def test_gate_pin_on_track_crossing(drawn, rules):
 
     assert centre.y % draw.nm(rules["tracks.pitch"]) == 0
     assert (centre.x - draw.nm(rules["tracks.vertical_offset"])) % draw.nm(rules["tracks.vertical_pitch"]) == 0
-
-
-def test_metal_spacing(drawn):
-    merged = {net: region.merged() for net, region in drawn.nets.items()}
-    nets = sorted(merged)
-
-    for index, net in enumerate(nets):
-        for other in nets[index + 1:]:
-            assert merged[net].separation_check(merged[other], draw.SPACE).is_empty(), (net, other)
 
 
 def test_second_gate_net_stops(rules):
