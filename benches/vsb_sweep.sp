@@ -14,8 +14,8 @@ vdp dp 0 0
 ebp bp vdd vsb 0 1
 xmp dp vdd vdd bp sg13_lv_pmos w=0.56u l=0.13u ng=1 m=1
 
-* well ties
-* signoff runs only benches that hold a library cell, so the biased wells are tied through TAP.
+* sign-off runs no bench without a library cell, so a TAP sits between the two body nodes.
+* it holds no device, and its extracted netlist adds 0.1 fF, which the dc sweep does not see.
 xtap bp bn TAP
 
 .control

@@ -23,9 +23,9 @@ The current is read at the drain. At the slow corner the source current of the P
    * - ``nmos_ioff_500mv``, ``pmos_ioff_500mv``
      - drain current at 0.5 V reverse bias, in pA
 
-The rows ``vsb_nmos_step`` and ``vsb_pmos_step`` require every ratio to be at least 1.001, so that each step lowers the current by 0.1 % or more and a flat step cannot pass on the printed digits. The four currents have report-only rows.
+The rows ``vsb_nmos_step`` and ``vsb_pmos_step`` require every ratio to be at least 1.001, so that each step lowers the current by 0.1 % or more and a flat step cannot pass on the printed digits. A ratio keeps its value when the current changes sign, so the four current rows require a positive drain current, which catches a reversed sense of measurement.
 
-Sign-off runs only decks that hold a cell of the library. The deck therefore ties the two biased bodies through a TAP, whose NWell tie is on the PMOS body and whose substrate tie is on the NMOS body. TAP holds no device, and its extracted netlist adds 0.1 fF between the two bodies, which a DC sweep does not see.
+Sign-off runs no deck that lacks a cell of the library. A TAP is therefore placed between the two body nodes only so that the deck is accepted. It holds no device and ties nothing in simulation, because the bodies are driven by their own sources, and its extracted netlist adds 0.1 fF between the two bodies, which a DC sweep does not see.
 
 The figures below were printed by ``signoff sim signoff/ssvbb.toml vsb_sweep`` at each corner, on the deck as committed.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table records the findings of the design review of the architecture (R1 to R11), two of the template and its checks (T1 and T2), two from a second review of the SSVBB architecture (C1 and C2), ten of the characterisation (K1 to K10) and five found while drawing VBB_INV_X1 (P1 to P5). K4 to K10 come from a review of the characteriser and its views by a reviewer who had no part in them. Each row gives the failing case, the fix in the design or the reason there is none, and the check that will catch a regression. Checks named in the last column belong to ``signoff run signoff/ssvbb.toml`` unless stated otherwise. Parts that are not built yet are given by their row key in ``signoff/pending``.
+This table records the findings of the design review of the architecture (R1 to R11), two of the template and its checks (T1 and T2), two from a second review of the SSVBB architecture (C1 and C2), ten of the characterisation (K1 to K10) and nine of VBB_INV_X1 (P1 to P9). P1 to P5 were found while it was drawn, and P6 to P9 come from a review of the change by a reviewer who had no part in it, in runs of the generator and the kit's DRC deck on altered copies. K4 to K10 come from a review of the characteriser and its views by a reviewer who had no part in them. Each row gives the failing case, the fix in the design or the reason there is none, and the check that will catch a regression. Checks named in the last column belong to ``signoff run signoff/ssvbb.toml`` unless stated otherwise. Parts that are not built yet are given by their row key in ``signoff/pending``.
 
 Figures in the failing cases of R4 to R8 come from one-off schematic-level ngspice runs with the kit's PSP models, made for the design review of the architecture. None of them is from an extracted cell.
 
@@ -162,12 +162,32 @@ Findings
    * - P4
      - high
      - sign-off names the row NWell of a tapless cell after its PMOS bodies only where all of them share one net. With MP2 on XP the row NWell of VBB_INV_X1 stayed unnamed and lvs failed, although a row with TAP matches in the kit's LVS deck.
-     - The row NWell of a pocket cell carries a VDD pin on NWell.pin, the net that a TAP ties it to. The row check removes that pin, so that only the TAP's tie can join the well there.
-     - lvs of VBB_INV_X1, row check of VBB_INV_X1 (``make rowcheck``), ``test_row_well_named_vdd``
+     - The row NWell of a pocket cell carries a VDD pin on NWell.pin, the net that a TAP ties it to. The kit's LVS deck, which the row check runs, reads no label on that layer, so there only the TAP's tie joins the well.
+     - lvs of VBB_INV_X1, row check of VBB_INV_X1 (``make rowcheck``), ``test_row_well_named_vdd``, ``test_pocket_row_needs_the_nwell_tie``
    * - P5
      - medium
      - Metal1 from the ring cannot reach VSS, because the SB track spans the cell.
      - The ring's left side continues in P+ Activ under the SB track to a contact in the VSS contact zone, pSD.d clear of the NMOS diffusion.
      - lvs of VBB_INV_X1, ``test_ring_tied_to_vss_beside_the_rail``, ``test_ring_tie_to_nmos``
+   * - P6
+     - medium
+     - The pocket tie was drawn without complaint where it breaks the cell. A tie in the column of MP2's XP diffusion merged into it and left the pocket untied (lvs failed, the kit's DRC reported only M1.d). Under a pocket device narrower than 0.41 um the tie fell under Act.d. A stick without a pocket tie was refused only by an unrelated check.
+     - The generator refuses a tie nearer than Act.b to a pocket device and pocket devices whose bodies differ, and it grows the tie upward to Act.d. The stick needs exactly one pocket tie, whose net is still not compared with the schematic, so that a misplaced tie reaches lvs.
+     - ``test_tie_on_the_pocket_device``, ``test_tie_to_pocket_device``, ``test_narrow_pocket_device_keeps_tie_area``, ``test_pocket_devices_on_two_bodies``, ``test_pocket_needs_one_tie``
+   * - P7
+     - low
+     - The Vsb step ratio keeps its value when the current changes sign, so a drain current read the wrong way round passed both step rows.
+     - The four current rows require a positive drain current.
+     - spec rows ``vsb_nmos_off_0mv`` to ``vsb_pmos_off_500mv``, ``test_reversed_sense_fails_the_current_rows``
+   * - P8
+     - low
+     - The pocket geometry tests compared the layout with the generator's own rule constants, so a wrong NW.e constant (0.20 um) broke the kit's DRC while they passed.
+     - The generator takes NW.c, NW.e, NW.f, pSD.a, Act.b and Act.d from the loader's table of kit rules, and the tests state the rules in nm.
+     - ``tests/test_pocket.py``
+   * - P9
+     - low
+     - The loader did not check the pocket clearance. Below 0.90 um the pockets of abutted cells break NW.b1, and only abutment DRC would have found it.
+     - The loader requires twice the clearance to reach NW.b1 and the clearance to hold the ring with half of pSD.b.
+     - ``test_abutted_pockets_keep_nw_b1``, ``test_ring_implant_clear_of_abutted_ring``
 
 The design review of the architecture also estimated the template height at about 6.06 um. T1 replaces that estimate.

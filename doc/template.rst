@@ -220,7 +220,7 @@ Cells are tapless. TAP is two sites (0.96 um) wide and ties the row NWell to VDD
 Pocket cells
 ------------
 
-VBB_INV_X1 is the first cell with an NWell pocket. Its stick names the pocket device (``pockets``) and the pocket tie, and the generator draws everything else. The pocket PMOS stands under the row PMOS that has the same two diffusion nets, so both of its columns drop straight down from the PMOS row. In VBB_INV_X1 that is MP2 under MPS, with XP on the left and Y on the right. The tie stands one column pitch to the left of MP2, which puts it under the VDD column of MP1 and leaves Act.b (0.21 um) to the P+ diffusion of MP2.
+VBB_INV_X1 is the first cell with an NWell pocket. Its stick names the pocket device (``pockets``) and the pocket tie, and the generator draws everything else. The pocket PMOS stands under the row PMOS that has the same two diffusion nets, so both of its columns drop straight down from the PMOS row. In VBB_INV_X1 that is MP2 under MPS, with XP on the left and Y on the right. The tie stands one column pitch to the left of MP2, which puts it under the VDD column of MP1 and leaves Act.b (0.21 um) to the P+ diffusion of MP2. The generator refuses a tie nearer than that, a stick with no pocket tie or with two, and pocket devices whose bodies are on different nets.
 
 .. list-table::
    :header-rows: 1
@@ -236,8 +236,8 @@ VBB_INV_X1 is the first cell with an NWell pocket. Its stick names the pocket de
      - 2.68 to 3.24 um
      - NW.c from the band edges
    * - Pocket tie
-     - N+ Activ 0.30 um wide, as tall as MP2, one contact
-     - Act.d, pSD.d1 (0.03 um) to the MP2 implant
+     - N+ Activ 0.30 um wide, as tall as MP2 and at least 0.41 um, one contact
+     - Act.d, Act.b and pSD.d1 (0.03 um) to MP2
    * - Ring strip
      - P+ Activ in the guard ring band, 0.24 um below the pocket
      - NW.f
@@ -257,7 +257,7 @@ The ring is open at the top, because every wire that enters the pocket comes fro
 
 The NMOS row of VBB_INV_X1 reads Y, MNS, XN, MN1, VSS, a break, XN, MN2, Y from left to right. XN has three device ends and therefore two columns. With Y between them, as in SSK_INV_X1, XN could not be joined in Metal1, because Y must leave upward and the full-width SB track closes the way below. With Y at both ends, XN joins on the first channel above the row, over the VSS column, whose diffusion leaves downward under the SB track. Y joins on the second channel, into which the Y column of the pocket drops.
 
-A pocket cell has no tie of its own for the row NWell, and its PMOS bodies lie on two nets (VDD and XP). The row NWell therefore carries a pin on NWell.pin (31/2) labelled VDD, the net that a TAP ties it to in the row. The row check (``ssvbb.rowcheck``) removes that label, so there only the TAP's tie can join the well.
+A pocket cell has no tie of its own for the row NWell, and its PMOS bodies lie on two nets (VDD and XP). The row NWell therefore carries a pin on NWell.pin (31/2) labelled VDD, the net that a TAP ties it to in the row. The kit's LVS deck reads NWell labels from NWell.text (31/25) only, so in the row check (``ssvbb.rowcheck``) the pin names nothing and only the TAP's tie joins the well. A row whose TAP lacks its NWell tie fails there.
 
 Loader checks
 -------------
@@ -300,6 +300,10 @@ Loader checks
      - NW.a, NW.c
    * - Pocket band at least 1.80 um from the row NWell
      - NW.b1
+   * - Pocket clearance from the cell side at least half of NW.b1
+     - NW.b1
+   * - Pocket clearance holds the substrate ring and half of pSD.b
+     - NW.f, pSD.a, pSD.b
    * - PMOS band inside the row NWell, at least the fold width, clear of the S track
      - NW.c, M1.b
    * - pSD band encloses the PMOS gates and stays inside the row NWell

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from . import stick as sticks
-from .template import nm
+from .template import KIT, nm
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.pin": (8, 2),
@@ -28,9 +28,9 @@ PSD_REACH = CONT // 2 + CONT_ACTIV + PSD_ENCLOSURE
 PSD_SPACE, PSD_SPACE_ACTIV = 310, 180
 TIE_WIDTH = 440
 # pocket wells and the substrate ring around them
-NWELL_P, NWELL_TIE, NWELL_RING = 310, 240, 240
-PSD_TIE, PSD_WIDTH, PSD_GATE = 30, 310, 300
-ACTIV_SPACE, GATE_ACTIV = 210, 70
+NWELL_P, NWELL_TIE, NWELL_RING = nm(KIT["NW.c"]), nm(KIT["NW.e"]), nm(KIT["NW.f"])
+PSD_TIE, PSD_WIDTH, PSD_GATE, PSD_NWELL = nm(KIT["pSD.c1"]), nm(KIT["pSD.a"]), nm(KIT["pSD.i"]), nm(KIT["pSD.d1"])
+ACTIV_SPACE, ACTIV_AREA, GATE_ACTIV = nm(KIT["Act.b"]), KIT["Act.d"] * 1e6, nm(KIT["Gat.d"])
 # PCell geometry: Activ from 0 to 810 nm, gate from 340 to 470 nm, contacts centred 150 and 660 nm
 PCELL_GATE, PCELL_LEFT, PCELL_RIGHT, PCELL_LENGTH = 405, 150, 660, 810
 
@@ -161,7 +161,7 @@ def draw(circuit, stick, template, layout=None):
         _gate_nets(canvas, template, stick, gates, columns, width, pins)
     for tie in stick.ties:
         if tie.well == "pocket":
-            _pocket_tie(canvas, template, circuit, tie, columns, x0, pitch)
+            _pocket_tie(canvas, template, circuit, tie, columns, x0, pitch, ring)
         else:
             _tie(canvas, template, tie, width, x0, pitch, slots)
     _boundary(canvas, width, height)
@@ -363,11 +363,11 @@ def _diffusion_nets(canvas, template, circuit, stick, columns, pins):
             canvas.box("Metal1", min(xs) - WIRE // 2, bottom, max(xs) + WIRE // 2, top, net)
             level[row] += 1
         for column in pocket:
-            above = [c for c in sides["pmos"] if c.x == column.x]
-            if sides["pmos"] and not above:
+            # the twin's column, which may be a rail column
+            above = [c for c in columns if c.row == "pmos" and c.x == column.x and c.net == net]
+            if not above:
                 raise DrawError(f"{circuit.name}: {net} in the pocket has no PMOS column straight above it")
-            if above:
-                canvas.box("Metal1", column.x - WIRE // 2, column.top, column.x + WIRE // 2, above[0].bottom, net)
+            canvas.box("Metal1", column.x - WIRE // 2, column.top, column.x + WIRE // 2, above[0].bottom, net)
             if channel is not None:
                 canvas.box("Metal1", column.x - WIRE // 2, channel, column.x + WIRE // 2, column.bottom, net)
         if both:
@@ -496,6 +496,9 @@ def _pocket_slots(circuit, stick, rows):
         if slots[index].device is not None:
             raise DrawError(f"{circuit.name}: two pocket devices stand under {rows['pmos'][index].device.name}")
         slots[index] = sticks.Slot(device, rows["pmos"][index].left, rows["pmos"][index].right)
+    bodies = sorted({circuit.device(name).b for name in stick.pockets})
+    if len(bodies) > 1:
+        raise DrawError(f"{circuit.name}: the pocket devices have their bodies on {', '.join(bodies)}, and one pocket is one net")
     return slots
 
 
@@ -575,14 +578,23 @@ def _row_well_pin(canvas, template, width):
     canvas.cell.shapes(canvas.layer("NWell.pin")).insert(db.Text(rail, box.center().x, box.center().y))
 
 
-def _pocket_tie(canvas, template, circuit, tie, columns, x0, pitch):
+def _pocket_tie(canvas, template, circuit, tie, columns, x0, pitch, ring):
     """N+ tie in the pocket, joined to its net's pocket column, or else to that net's PMOS column straight above."""
     pocket = [c for c in columns if c.row == "pocket"]
     x = x0 + tie.column * pitch + PCELL_LEFT
-    bottom, top = min(c.bottom for c in pocket), max(c.top for c in pocket)
     half = CONT // 2 + CONT_ACTIV
-    canvas.box("Activ", x - half, bottom, x + half, top)
-    y = (bottom + top) // 2 // 5 * 5
+    bottom, device_top = min(c.bottom for c in pocket), max(c.top for c in pocket)
+    # a narrow pocket device would leave the tie under Act.d, so the tie grows upward
+    top = max(device_top, bottom + -(-int(ACTIV_AREA) // (10 * half)) * 5)
+    activ = db.Box(x - half, bottom, x + half, top)
+    band = db.Box(ring["nwell"][0], nm(template["bands.pocket"][0]), ring["nwell"][1], nm(template["bands.pocket"][1]))
+    devices = db.Region(canvas.cell.begin_shapes_rec(canvas.layer("Activ"))) & db.Region(band)
+    # the device implant stands pSD.c outside its Activ and must keep pSD.d1 from the tie
+    reach = max(ACTIV_SPACE, PSD_ENCLOSURE + PSD_NWELL)
+    if not devices.interacting(db.Region(activ.enlarged(reach - 1, reach - 1))).is_empty():
+        raise DrawError(f"{circuit.name}: the pocket tie at column {tie.column} comes nearer than Act.b to the pocket device")
+    canvas.box("Activ", activ.left, activ.bottom, activ.right, activ.top)
+    y = (bottom + device_top) // 2 // 5 * 5
     canvas.contact(x, y)
     pad = canvas.box("Metal1", x - WIRE // 2, y - CONT // 2 - 50, x + WIRE // 2, y + CONT // 2 + 50, tie.net)
     same = [c for c in pocket if c.net == tie.net]

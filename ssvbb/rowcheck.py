@@ -18,7 +18,6 @@ import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
 LABEL = (8, 25)
-WELL_PIN = (31, 2)
 
 
 class RowError(RuntimeError):
@@ -63,8 +62,6 @@ def row_layout(cell_gds, tap_gds, cell, tap="TAP"):
         placed.append((name, x, x + widths[name]))
         x += widths[name]
     top.flatten(True)
-    # a well pin names the net that a TAP ties, so it goes, and only the TAP's tie can join the well here
-    top.shapes(layout.layer(*WELL_PIN)).clear()
     label = layout.layer(*LABEL)
     for shape in list(top.shapes(label).each()):
         text = shape.text

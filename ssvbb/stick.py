@@ -108,6 +108,9 @@ def validate(circuit: Circuit, stick: Stick):
     if len(set(stick.tracks.values())) != len(stick.tracks):
         raise StickError(f"{circuit.name}: two nets on one sleep track")
     wells = {"nwell", "substrate"} | ({"pocket"} if stick.pockets else set())
+    pocket_ties = sum(tie.well == "pocket" for tie in stick.ties)
+    if stick.pockets and pocket_ties != 1:
+        raise StickError(f"{circuit.name}: the pocket needs exactly one tie, and the stick gives {pocket_ties}")
     columns = max(len(stick.pmos), len(stick.nmos), 1)
     for tie in stick.ties:
         if tie.net not in nets:

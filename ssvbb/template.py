@@ -10,11 +10,11 @@ DEFAULT = ROOT / "rules" / "template.toml"
 
 # SG13G2 layout rules that the template depends on, in um
 KIT = {
-    "Act.a": 0.15, "Act.b": 0.21,
+    "Act.a": 0.15, "Act.b": 0.21, "Act.d": 0.122, "Gat.d": 0.07,
     "Cnt.a": 0.16, "Cnt.c": 0.07,
     "M1.a": 0.16, "M1.b": 0.18,
     "NW.a": 0.62, "NW.b1": 1.80, "NW.c": 0.31, "NW.d": 0.31, "NW.e": 0.24, "NW.f": 0.24,
-    "pSD.b": 0.31, "pSD.c": 0.18, "pSD.i": 0.30, "pSD.c1": 0.03, "pSD.d": 0.18, "pSD.j": 0.30,
+    "pSD.a": 0.31, "pSD.b": 0.31, "pSD.c": 0.18, "pSD.i": 0.30, "pSD.c1": 0.03, "pSD.d": 0.18, "pSD.d1": 0.03, "pSD.j": 0.30,
     "grid": 0.005,
 }
 
@@ -174,6 +174,11 @@ def violations(t):
     need(pocket[0] >= nmos[1] + KIT["NW.d"] - 1e-9, "pocket band is nearer than NW.d to the NMOS band")
     need(pocket[1] - pocket[0] + 1e-9 >= max(KIT["NW.a"], t["devices.pocket_pmos_width"] + 2 * KIT["NW.c"]),
          "pocket band cannot hold its PMOS with NW.c enclosure")
+    clearance = t["wells.pocket_side_clearance"]
+    need(2 * clearance + 1e-9 >= KIT["NW.b1"], f"pockets of abutted cells would be {2 * clearance:.2f} um apart, less than NW.b1")
+    ring = KIT["NW.f"] + KIT["pSD.a"] - KIT["pSD.c1"]
+    need(clearance + 1e-9 >= ring + KIT["pSD.b"] / 2,
+         f"the substrate ring of a pocket {clearance} um from the side leaves its pSD nearer than pSD.b to an abutted ring's")
     need(nwell - pocket[1] + 1e-9 >= KIT["NW.b1"], f"pocket band is {nwell - pocket[1]:.2f} um from the row NWell, less than NW.b1 {KIT['NW.b1']}")
     need(pmos[0] >= nwell + KIT["NW.c"] - 1e-9, "PMOS band is nearer than NW.c to the row NWell edge")
     need(pmos[1] - pmos[0] + 1e-9 >= t["devices.pmos_fold_above"], "PMOS band is narrower than the PMOS fold width")

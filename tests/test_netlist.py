@@ -3,7 +3,7 @@ import json
 
 import pytest
 
-from cells import ssk_inv_x1, tap
+from cells import ssk_inv_x1, tap, vbb_inv_x1
 from ssvbb import hdl21_export, netlist
 from ssvbb.circuit import spice
 from ssvbb.netlist import NetlistError, compare, devices_of, from_hdl21, write
@@ -76,7 +76,7 @@ def test_kit_style_lengths():
 
 # hdl21 route
 
-@pytest.mark.parametrize("cell", [ssk_inv_x1, tap], ids=["SSK_INV_X1", "TAP"])
+@pytest.mark.parametrize("cell", [ssk_inv_x1, tap, vbb_inv_x1], ids=["SSK_INV_X1", "TAP", "VBB_INV_X1"])
 def test_hdl21_matches_circuit(cell, venv_python, tmp_path):
     exported = from_hdl21(cell.__name__, venv_python)
 

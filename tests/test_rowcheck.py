@@ -50,15 +50,10 @@ def test_pocket_row_matches(built, tmp_path):
 
 
 def test_pocket_row_needs_the_nwell_tie(built, tmp_path):
-    # the VDD pin on the row NWell must not stand in for the TAP's tie
+    # the VDD pin on the row NWell is on 31/2, where the kit's deck reads no label, so only the TAP can tie the well
     broken = without_tie(built / "TAP.gds", tmp_path / "TAP.gds", "nwell")
     passed, lines = rowcheck.run(vbb_inv_x1.CIRCUIT, built / "VBB_INV_X1.gds", broken, tmp_path / "run")
     assert not passed, lines
-
-
-def test_well_pin_removed(built):
-    layout, top, _ = rowcheck.row_layout(built / "VBB_INV_X1.gds", built / "TAP.gds", "VBB_INV_X1")
-    assert top.shapes(layout.layer(*rowcheck.WELL_PIN)).is_empty()
 
 
 def test_missing_layout_fails(built, tmp_path):

@@ -140,6 +140,17 @@ def test_pocket_device_nmos():
         validate(vbb_inv_x1.CIRCUIT, stick)
 
 
+@pytest.mark.parametrize("ties", [(), (Tie("XP", "pocket", 0), Tie("XP", "pocket", 1))])
+def test_pocket_needs_one_tie(ties):
+    with pytest.raises(StickError, match=f"the pocket needs exactly one tie, and the stick gives {len(ties)}"):
+        validate(vbb_inv_x1.CIRCUIT, replace(vbb_inv_x1.STICK, ties=ties))
+
+
+def test_pocket_tie_net_is_not_checked_against_the_body():
+    # a misplaced tie must reach lvs, so the stick does not compare it with the schematic
+    validate(vbb_inv_x1.CIRCUIT, replace(vbb_inv_x1.STICK, ties=(Tie("VDD", "pocket", 0),)))
+
+
 def test_pocket_device_also_in_row():
     with pytest.raises(StickError, match="a device stands twice"):
         validate(vbb_inv_x1.CIRCUIT, replace(vbb_inv_x1.STICK, pockets=("MP2", "MPS")))

@@ -247,3 +247,16 @@ def test_off_grid(tmp_path):
 def test_tap_pitch():
     assert mentions(changed(taps__tap_pitch=40.005), "taps further apart")
     assert not mentions(changed(taps__tap_pitch=40.0), "taps further apart")
+
+
+# pocket clearance from the cell sides
+
+@pytest.mark.parametrize("clearance, fails", [(0.90, False), (0.895, True)])
+def test_abutted_pockets_keep_nw_b1(clearance, fails):
+    assert mentions(changed(wells__pocket_side_clearance=clearance), "less than NW.b1") == fails
+
+
+@pytest.mark.parametrize("clearance, fails", [(0.675, False), (0.67, True)])
+def test_ring_implant_clear_of_abutted_ring(clearance, fails):
+    # the ring stands NW.f and a 0.25 um side outside the pocket, and its pSD another 0.03 um
+    assert mentions(changed(wells__pocket_side_clearance=clearance), "nearer than pSD.b to an abutted ring") == fails

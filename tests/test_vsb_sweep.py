@@ -68,6 +68,22 @@ def test_every_step_falls(sweep_log):
         assert found[f"{device}_ioff_0mv"][0] > found[f"{device}_ioff_500mv"][0] > 0
 
 
+def current_limit(figure):
+    rows = tomllib.loads((ROOT / "signoff" / "ssvbb.toml").read_text())["spec"]
+    return next(row["min"] for row in rows if row["figure"] == f"vsb_sweep.{figure}")
+
+
+def test_reversed_sense_fails_the_current_rows(tmp_path):
+    # a ratio is blind to the sign, so only the current rows can catch a drain current read the wrong way round
+    deck = DECK.read_text().replace("let nmos_drain = -i(vdn)", "let nmos_drain = i(vdn)")
+    found = figures(simulate(deck, tmp_path), SWEEP_COUNTS)
+
+    assert all(ratio > step_limit("nmos") for ratio in found["nmos_step_ratio"])
+    assert found["nmos_ioff_0mv"][0] < current_limit("nmos_ioff_0mv")
+    assert found["nmos_ioff_500mv"][0] < current_limit("nmos_ioff_500mv")
+    assert found["pmos_ioff_0mv"][0] > current_limit("pmos_ioff_0mv")
+
+
 def test_step_limit_is_just_above_one():
     for device in ("nmos", "pmos"):
         assert 1 < step_limit(device) < 1.01
@@ -93,7 +109,7 @@ def test_one_rising_step_is_caught(tmp_path, device, source):
     assert all(ratio > step_limit(other) for ratio in found[f"{other}_step_ratio"])
 
 
-# broken output
+# broken output, read by the test's own parser
 
 def test_missing_figure_line_raises(sweep_log):
     lines = sweep_log.split("\n")
