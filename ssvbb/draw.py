@@ -423,15 +423,24 @@ def _gate_nets(canvas, template, stick, gates, columns, width, pins):
         pins[net] = db.Region(shape)
 
 
-def _pin_spot(template, width, occupied, xs, low, high, middle):
+def _pin_spot(template, width, occupied, xs, low, high, middle, poly=None):
+    """The free track crossing nearest the gates' centre and the middle height.
+
+    With poly given, the contact pad must also keep Gat.b from it, even where it is of its own net,
+    whose gate drops would otherwise leave a notch beside the pad."""
     candidates = []
     track_xs, track_ys = _free_spots(template, width, low, high)
     centre = sum(xs) / len(xs)
+    pad = CONT // 2 + CONT_POLY
     for x in track_xs:
         for y in track_ys:
             box = db.Box(x - WIRE // 2 - SPACE, y - 320 - SPACE, x + WIRE // 2 + SPACE, y + 320 + SPACE)
             if x - WIRE // 2 < SIDE_METAL or x + WIRE // 2 > width - SIDE_METAL:
                 continue
+            if poly is not None:
+                square = db.Box(x - pad, y - pad, x + pad, y + pad).enlarged(POLY_SPACE - 1, POLY_SPACE - 1)
+                if x + pad + POLY_SPACE // 2 > width or not poly.interacting(db.Region(square)).is_empty():
+                    continue
             if occupied.interacting(db.Region(box)).is_empty():
                 candidates.append((abs(x - centre) + abs(y - middle), x, y))
     if not candidates:
@@ -657,19 +666,10 @@ def _pocket_gate_nets(canvas, template, stick, gates, columns, width, pins, ring
         occupied += region
     for region in canvas.poly.values():
         poly += region
-    xs, _ = _free_spots(template, width, 0, 0)
-    spots = []
-    for spot in xs:
-        box = db.Box(spot - WIRE // 2, y - 320, spot + WIRE // 2, y + 320)
-        # the contact pad keeps Gat.b even from its own net, whose gate drops would leave a notch
-        square = db.Box(spot - pad, y - pad, spot + pad, y + pad).enlarged(POLY_SPACE - 1, POLY_SPACE - 1)
-        if box.left < SIDE_METAL or box.right > width - SIDE_METAL or spot + pad + POLY_SPACE // 2 > width:
-            continue
-        if occupied.interacting(db.Region(box.enlarged(SPACE - 1, SPACE - 1))).is_empty() and poly.interacting(db.Region(square)).is_empty():
-            spots.append(spot)
-    if not spots:
+    found = _pin_spot(template, width, occupied, [width // 2], y, y, y, poly)
+    if found is None:
         raise DrawError(f"no free track crossing for the pin of {net}")
-    spot = min(spots, key=lambda value: (abs(value - width // 2), value))
+    spot = found[0]
     canvas.box("GatPoly", min(start, spot) - POLY // 2, y - POLY // 2, max(x, spot) + POLY // 2, y + POLY // 2, net)
     canvas.box("GatPoly", spot - pad, y - pad, spot + pad, y + pad, net)
     canvas.contact(spot, y)
