@@ -9,12 +9,12 @@ echo "step $(1): $$(( $$(date +%s) - start )) s"; \
 exit $$status
 endef
 
-.PHONY: all venv build extract characterise kitcompare views rowcheck signoff pytest test clean
+.PHONY: all venv build extract characterise kitcompare views rowcheck viacheck signoff pytest test clean
 
 # build before sign-off, also under -j
 .NOTPARALLEL: all
 
-all: build rowcheck characterise signoff
+all: build rowcheck viacheck characterise signoff
 
 # hdl21 export environment
 venv: $(VENV)/.installed
@@ -56,6 +56,10 @@ views: characterise
 rowcheck:
 	$(PYTHON) -m ssvbb.rowcheck cells.ssk_inv_x1 cells.vbb_inv_x1
 
+# the kit's Via1 on every legal pin site, through the kit's DRC deck
+viacheck:
+	$(PYTHON) -m ssvbb.viacheck
+
 signoff:
 	@echo "pending list (signoff/pending):"
 	@cat signoff/pending
@@ -72,6 +76,7 @@ test:
 	@+$(call timed,kitcompare)
 	@+$(call timed,pytest)
 	@+$(call timed,rowcheck)
+	@+$(call timed,viacheck)
 	@+$(call timed,signoff)
 
 # keep the venv, it is slow to rebuild

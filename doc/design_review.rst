@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table records the findings of the design review of the architecture (R1 to R11), two of the template and its checks (T1 and T2), two from a second review of the SSVBB architecture (C1 and C2), ten of the characterisation (K1 to K10) and nine of VBB_INV_X1 (P1 to P9). P1 to P5 were found while it was drawn, and P6 to P9 come from a review of the change by a reviewer who had no part in it, in runs of the generator and the kit's DRC deck on altered copies. K4 to K10 come from a review of the characteriser and its views by a reviewer who had no part in them. Each row gives the failing case, the fix in the design or the reason there is none, and the check that will catch a regression. Checks named in the last column belong to ``signoff run signoff/ssvbb.toml`` unless stated otherwise. Parts that are not built yet are given by their row key in ``signoff/pending``.
+This table records the findings of the design review of the architecture (R1 to R11), two of the template and its checks (T1 and T2), two from a second review of the SSVBB architecture (C1 and C2), ten of the characterisation (K1 to K10) nine of VBB_INV_X1 (P1 to P9) and one of pin access (V1). P1 to P5 were found while it was drawn, and P6 to P9 come from a review of the change by a reviewer who had no part in it, in runs of the generator and the kit's DRC deck on altered copies. K4 to K10 come from a review of the characteriser and its views by a reviewer who had no part in them. Each row gives the failing case, the fix in the design or the reason there is none, and the check that will catch a regression. Checks named in the last column belong to ``signoff run signoff/ssvbb.toml`` unless stated otherwise. Parts that are not built yet are given by their row key in ``signoff/pending``.
 
 Figures in the failing cases of R4 to R8 come from one-off schematic-level ngspice runs with the kit's PSP models, made for the design review of the architecture. None of them is from an extracted cell.
 
@@ -189,5 +189,10 @@ Findings
      - The loader did not check the pocket clearance. Below 0.90 um the pockets of abutted cells break NW.b1, and only abutment DRC would have found it.
      - The loader requires twice the clearance to reach NW.b1 and the clearance to hold the ring with half of pSD.b.
      - ``test_abutted_pockets_keep_nw_b1``, ``test_ring_implant_clear_of_abutted_ring``
+   * - V1
+     - high
+     - The kit's Via1 has a Metal1 pad of 0.29 x 0.21 um, wider than the 0.16 um track. A pad on the S track of SSK_INV_X1 (y = 6.72 um) spans 6.615 to 6.825 um, which left 0.155 um to the PMOS band Metal1 at 6.46 um and 0.17 um to the VDD zone stubs at 6.995 um, both under M1.b (0.18 um). SB was the mirror case. No crossing of either sleep pin took a via in either orientation, so no block of these cells could be routed clean.
+     - Band Metal1 keeps 0.285 um (M1.b and half the pad) from each sleep-track centre, so it ends at 6.435 um and starts at 1.125 um, and the Activ bands stay. The loader rejects a smaller clearance. The generator finds the crossings of every pin where the pad fits in either orientation and stops on a pin without one. On SSK_INV_X1 a pad now fits between the zone stubs on three of the five crossings of each sleep pin.
+     - ``make viacheck``, ``test_every_site_clean`` (the kit's DRC deck on every site of every cell, abutted on both sides) and ``test_every_refused_crossing_breaks_m1b``, ``test_old_clearance_breaks_m1b``, ``test_old_clearance_refused``, ``test_band_metal_leaves_room_for_via``, ``test_site_counts``. Routed part pending ``ssvbb:routed``.
 
 The design review of the architecture also estimated the template height at about 6.06 um. T1 replaces that estimate.

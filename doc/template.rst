@@ -62,6 +62,10 @@ Devices, wells and implants sit in horizontal bands at fixed heights, so abutted
      - 1.10
      - 1.60
      - Activ
+   * - NMOS band Metal1
+     - 1.125
+     - 
+     - Metal1
    * - Substrate guard ring
      - 1.93
      - 2.13
@@ -82,6 +86,10 @@ Devices, wells and implants sit in horizontal bands at fixed heights, so abutted
      - 5.66
      - 6.46
      - Activ
+   * - PMOS band Metal1
+     - 
+     - 6.435
+     - Metal1
    * - VDD contact zone
      - 6.925
      - 7.225
@@ -189,6 +197,41 @@ The zone starts 0.335 um from the rail centre because of pSD.b. P+ Activ in the 
 The Metal1 stub over a zone contact takes its M1.c1 endcaps (0.05 um) to the left and right and none towards the sleep track. An endcap towards the track would leave 0.145 um to the track edge, which breaks M1.b. Without it the gap is 0.195 um.
 
 Tracks 1 and 17 lie over the contact zones, so they are blocked wherever a cell has a zone stub.
+
+Pin access
+----------
+
+The router lands on a Metal1 pin with the kit's Via1. The cut is 0.19 um square (V1.a), and its Metal1 pad is 0.29 x 0.21 um, with the V1.c1 endcaps (0.05 um) on two opposite sides and V1.c (0.01 um) on the others. The pad may be turned either way. On a sleep track it stands 0.025 um past each edge of the 0.16 um wire, so band Metal1 keeps 0.285 um (M1.b and half the pad's short side) from each sleep-track centre. It ends at 6.435 um below S and starts at 1.125 um above SB. The Activ bands do not move, so the generator cuts the Metal1 of the device PCells and its own column wires back to these lines.
+
+The cut takes the endcap of a contact that sits 0.07 um (Cnt.c) from the band edge, which is the outer contact of every device with two contacts (0.74 um and wider). Such a contact gets its M1.c1 endcaps to the left and right instead. The Metal1 stub over a rail column of a 0.37 um NMOS is 0.345 um tall after the cut, so it is widened to 0.27 um for M1.d (0.09 um2).
+
+The zone stubs stay where they are, and a horizontal pad on a sleep track fits between two of them. The vertical pad reaches 0.145 um from the track centre, so it fits on a sleep track only where neither band Metal1 nor a zone stub stands beside it, as over the pocket of VBB_INV_X1.
+
+A Via1 site is a crossing of a Metal1 and a Metal2 track that lies on a pin, where the pad in at least one orientation keeps M1.b from all other Metal1 of the cell and leaves no notch under M1.b with its own net. The pad also keeps 0.09 um from each cell side. Every Metal1 of a cell other than the rails keeps the same 0.09 um (the sleep pin end), so a pad and the Metal1 of an abutted cell are at least M1.b apart. ``ssvbb.access`` finds the sites of every pin except the rails, which the power grid reaches. The build prints their number per pin and stops on a cell with a pin that has none. The datasheets give the same numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Cell
+     - A
+     - S
+     - SB
+     - Y
+   * - SSK_INV_X1
+     - 1
+     - 3 of 5
+     - 3 of 5
+     - 1
+   * - VBB_INV_X1
+     - 1
+     - 7 of 8
+     - 4 of 8
+     - 3
+
+The counts are those printed by ``make build`` and held by ``tests/test_access.py``. On a sleep pin the second figure is the number of Metal2 tracks that cross it. A signal pin is a short vertical Metal1 piece, so it covers one or a few crossings. TAP has only rails.
+
+``make viacheck`` (``ssvbb.viacheck``) checks the sites with the kit's KLayout DRC deck. It places the kit's Via1, with its pad and a vertical Metal2 stub of 0.20 x 0.72 um (the least Metal2 area, Mn.d), on every site in every orientation that fits. The vias of one cell copy stand at least two Metal2 or three Metal1 pitches apart, and further copies take the rest. Each copy stands in a row of TAP, neighbour, copy, neighbour and TAP, once for every cell of the library as the neighbour, as drawn and mirrored. The deck runs with its density rules off, since density is a block figure. The check then turns round and places one via on each crossing of a pin in each orientation that the generator refused, one via to a row of TAP, the cell, the copy, the cell mirrored and TAP, and the deck must report every row. So the deck confirms the site counts in both directions. ``tests/test_viacheck.py`` runs the same two layouts and requires the same results. It also draws the cells with the band Metal1 reaching 0.26 um from the track centres, as it did before the cut, and there the same vias on S and SB must give M1.b errors.
 
 Ties and taps
 -------------
@@ -306,6 +349,10 @@ Loader checks
      - NW.f, pSD.a, pSD.b
    * - PMOS band inside the row NWell, at least the fold width, clear of the S track
      - NW.c, M1.b
+   * - Band Metal1 at least M1.b and half the Via1 pad from each sleep-track centre
+     - M1.b, V1.a, V1.c
+   * - Band Metal1 still reaching the outer contacts of both device bands
+     - Cnt.c
    * - pSD band encloses the PMOS gates and stays inside the row NWell
      - pSD.i
    * - Row NWell encloses the NWell tie

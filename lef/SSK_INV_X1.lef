@@ -38,7 +38,7 @@ MACRO SSK_INV_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.885 1.1 2.045 6.46 ;
+        RECT 1.885 1.125 2.045 6.435 ;
         RECT 2.045 3.7 2.24 3.86 ;
     END
   END Y
@@ -64,14 +64,14 @@ MACRO SSK_INV_X1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.355 1.1 0.515 1.65 ;
-      RECT 0.815 1.1 1.075 1.47 ;
-      RECT 1.375 1.1 1.535 1.81 ;
+      RECT 0.355 1.125 0.515 1.65 ;
+      RECT 0.81 1.125 1.08 1.47 ;
+      RECT 1.375 1.125 1.535 1.81 ;
       RECT 0.355 1.65 1.375 1.81 ;
       RECT 0.355 5.56 1.375 5.72 ;
-      RECT 1.375 5.56 1.535 6.46 ;
-      RECT 0.355 5.72 0.515 6.46 ;
-      RECT 0.815 5.9 1.075 6.46 ;
+      RECT 1.375 5.56 1.535 6.435 ;
+      RECT 0.355 5.72 0.515 6.435 ;
+      RECT 0.815 5.9 1.075 6.435 ;
   END
 END SSK_INV_X1
 END LIBRARY

@@ -38,11 +38,11 @@ MACRO VBB_INV_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.245 1.1 1.405 1.99 ;
-        RECT 3.285 1.1 3.445 2.15 ;
+        RECT 1.245 1.125 1.405 1.99 ;
+        RECT 3.285 1.125 3.445 2.15 ;
         RECT 1.245 1.99 3.285 2.15 ;
         RECT 2.08 2.15 2.425 2.18 ;
-        RECT 2.265 2.18 2.425 6.46 ;
+        RECT 2.265 2.18 2.425 6.435 ;
     END
   END Y
   PIN VDD
@@ -68,13 +68,13 @@ MACRO VBB_INV_X1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.755 1.1 1.915 1.65 ;
-      RECT 2.215 1.1 2.475 1.47 ;
-      RECT 2.775 1.1 2.935 1.81 ;
+      RECT 1.755 1.125 1.915 1.65 ;
+      RECT 2.21 1.125 2.48 1.47 ;
+      RECT 2.775 1.125 2.935 1.81 ;
       RECT 1.755 1.65 2.775 1.81 ;
-      RECT 1.755 2.68 1.915 6.46 ;
+      RECT 1.755 2.68 1.915 6.435 ;
       RECT 1.245 2.83 1.755 3.09 ;
-      RECT 1.195 5.9 1.455 6.46 ;
+      RECT 1.195 5.9 1.455 6.435 ;
   END
 END VBB_INV_X1
 END LIBRARY

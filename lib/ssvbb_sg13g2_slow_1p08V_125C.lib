@@ -96,27 +96,27 @@ library (ssvbb_sg13g2_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00347087;
-      rise_capacitance : 0.00347087;
-      fall_capacitance : 0.00347081;
+      capacitance : 0.00346935;
+      rise_capacitance : 0.00346935;
+      fall_capacitance : 0.00346929;
       max_transition : 2.5074;
     }
     pin (S) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00105102;
-      rise_capacitance : 0.00104309;
-      fall_capacitance : 0.00105102;
+      capacitance : 0.00102458;
+      rise_capacitance : 0.00101694;
+      fall_capacitance : 0.00102458;
       max_transition : 2.5074;
       internal_power () {
         rise_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.000455745, -0.000480301, -0.000486762, -0.000492369, -0.000497159, -0.000501265, -0.000504941");
+          values ("-0.000446858, -0.000470613, -0.000476837, -0.000482233, -0.00048684, -0.000490785, -0.000494316");
         }
         fall_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.000548736, 0.000549217, 0.000549138, 0.000549059, 0.000549059, 0.00054907, 0.000549091");
+          values ("0.000536579, 0.000536999, 0.000536929, 0.000536847, 0.000536849, 0.000536857, 0.000536885");
         }
       }
     }
@@ -124,18 +124,18 @@ library (ssvbb_sg13g2_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00101069;
-      rise_capacitance : 0.00101069;
-      fall_capacitance : 0.00100131;
+      capacitance : 0.000985472;
+      rise_capacitance : 0.000985472;
+      fall_capacitance : 0.000976472;
       max_transition : 2.5074;
       internal_power () {
         fall_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.000455745, -0.000480301, -0.000486762, -0.000492369, -0.000497159, -0.000501265, -0.000504941");
+          values ("-0.000446858, -0.000470613, -0.000476837, -0.000482233, -0.00048684, -0.000490785, -0.000494316");
         }
         rise_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.000548736, 0.000549217, 0.000549138, 0.000549059, 0.000549059, 0.00054907, 0.000549091");
+          values ("0.000536579, 0.000536999, 0.000536929, 0.000536847, 0.000536849, 0.000536857, 0.000536885");
         }
       }
     }
@@ -144,7 +144,7 @@ library (ssvbb_sg13g2_slow_1p08V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       function : "!A";
-      max_capacitance : 0.0998662;
+      max_capacitance : 0.0998852;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
@@ -155,52 +155,52 @@ library (ssvbb_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0522958, 0.349475, 0.55498, 0.894741, 1.46358, 2.4116, 3.99161", \
-            "0.084629, 0.383416, 0.589209, 0.929167, 1.49813, 2.44624, 4.0263", \
-            "0.112308, 0.417257, 0.623221, 0.963322, 1.53239, 2.48056, 4.06067", \
-            "0.150248, 0.485669, 0.691737, 1.03199, 1.60119, 2.54946, 4.12964", \
-            "0.198763, 0.624072, 0.829864, 1.17004, 1.7393, 2.68765, 4.2679", \
-            "0.257219, 0.883672, 1.10785, 1.44738, 2.01617, 2.9643, 4.54446", \
-            "0.323446, 1.24766, 1.58683, 2.00204, 2.57256, 3.51942, 5.09872" \
+            "0.0520401, 0.349241, 0.554746, 0.894506, 1.46334, 2.41137, 3.99138", \
+            "0.0843849, 0.383182, 0.588975, 0.928933, 1.4979, 2.446, 4.02606", \
+            "0.111952, 0.417023, 0.622987, 0.963088, 1.53216, 2.48033, 4.06043", \
+            "0.14969, 0.485436, 0.691503, 1.03175, 1.60096, 2.54923, 4.12941", \
+            "0.197953, 0.623839, 0.82963, 1.16981, 1.73906, 2.68742, 4.26767", \
+            "0.256076, 0.883377, 1.10762, 1.44714, 2.01593, 2.96406, 4.54423", \
+            "0.321842, 1.2472, 1.58649, 2.00179, 2.57233, 3.51918, 5.09848" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0452927, 0.454594, 0.739823, 1.21155, 2.00145, 3.31794, 5.5121", \
-            "0.0511743, 0.454583, 0.739826, 1.21155, 2.00145, 3.31794, 5.5121", \
-            "0.0703854, 0.454575, 0.739826, 1.21155, 2.00145, 3.31794, 5.5121", \
-            "0.10512, 0.454567, 0.739827, 1.21156, 2.00145, 3.31794, 5.5121", \
-            "0.159835, 0.478751, 0.741677, 1.21156, 2.00145, 3.31794, 5.51209", \
-            "0.242632, 0.608405, 0.816492, 1.22846, 2.00145, 3.31794, 5.5121", \
-            "0.370418, 0.918654, 1.11186, 1.42588, 2.0741, 3.3186, 5.5121" \
+            "0.0449989, 0.454261, 0.739495, 1.21122, 2.00112, 3.31761, 5.51177", \
+            "0.0509226, 0.454249, 0.739497, 1.21122, 2.00112, 3.31761, 5.51177", \
+            "0.0701922, 0.454239, 0.739497, 1.21123, 2.00112, 3.31761, 5.51177", \
+            "0.104809, 0.454243, 0.739497, 1.21123, 2.00112, 3.31761, 5.51177", \
+            "0.159384, 0.478476, 0.741358, 1.21123, 2.00112, 3.31761, 5.51177", \
+            "0.241928, 0.6082, 0.816228, 1.22816, 2.00112, 3.31761, 5.51177", \
+            "0.369373, 0.918402, 1.11167, 1.42564, 2.07381, 3.31827, 5.51177" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0451614, 0.288719, 0.457306, 0.736046, 1.20273, 1.9805, 3.27678", \
-            "0.0796861, 0.3249, 0.4937, 0.772582, 1.23936, 2.01719, 3.3135", \
-            "0.107294, 0.360536, 0.529462, 0.808445, 1.27529, 2.05317, 3.34951", \
-            "0.147098, 0.432402, 0.601384, 0.880456, 1.34739, 2.12533, 3.42171", \
-            "0.201731, 0.577632, 0.746224, 1.02514, 1.49204, 2.26999, 3.5664", \
-            "0.274465, 0.83918, 1.03768, 1.31576, 1.78198, 2.55957, 3.85579", \
-            "0.370585, 1.21164, 1.51591, 1.88673, 2.36501, 3.14073, 4.4358" \
+            "0.0449592, 0.288526, 0.457112, 0.735853, 1.20253, 1.98031, 3.27658", \
+            "0.079454, 0.324705, 0.493505, 0.772387, 1.23916, 2.01699, 3.3133", \
+            "0.106958, 0.36034, 0.529267, 0.80825, 1.27509, 2.05297, 3.34931", \
+            "0.146602, 0.432206, 0.601188, 0.88026, 1.34719, 2.12513, 3.42151", \
+            "0.201015, 0.577438, 0.746029, 1.02495, 1.49184, 2.2698, 3.5662", \
+            "0.27342, 0.838909, 1.03748, 1.31556, 1.78178, 2.55937, 3.85559", \
+            "0.369089, 1.21122, 1.5156, 1.8865, 2.36481, 3.14054, 4.4356" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0360889, 0.361053, 0.587705, 0.96257, 1.59028, 2.63647, 4.38012", \
-            "0.0428228, 0.361052, 0.587702, 0.962561, 1.59028, 2.63647, 4.38012", \
-            "0.0617826, 0.361047, 0.587692, 0.96257, 1.59028, 2.63647, 4.38012", \
-            "0.094465, 0.361387, 0.58769, 0.962578, 1.59028, 2.63647, 4.38012", \
-            "0.14703, 0.393039, 0.593523, 0.962567, 1.59028, 2.63647, 4.38012", \
-            "0.228458, 0.531569, 0.681221, 0.991804, 1.59028, 2.63647, 4.38012", \
-            "0.356135, 0.82708, 0.985327, 1.21144, 1.69299, 2.64594, 4.38012" \
+            "0.0358273, 0.360792, 0.587446, 0.962311, 1.59003, 2.63621, 4.37986", \
+            "0.0426229, 0.360792, 0.587443, 0.962303, 1.59002, 2.63621, 4.37986", \
+            "0.0616056, 0.360789, 0.587434, 0.962308, 1.59002, 2.63621, 4.37986", \
+            "0.0942201, 0.361138, 0.587427, 0.962318, 1.59002, 2.63621, 4.37986", \
+            "0.146624, 0.392832, 0.593279, 0.962308, 1.59002, 2.63621, 4.37986", \
+            "0.227858, 0.53143, 0.681033, 0.991572, 1.59002, 2.63621, 4.37986", \
+            "0.355207, 0.826872, 0.985173, 1.21127, 1.69277, 2.64569, 4.37986" \
           );
         }
       }
@@ -214,52 +214,52 @@ library (ssvbb_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0740324, 0.478968, 0.759058, 1.22215, 1.99748, 3.28961, 5.44309", \
-            "0.108864, 0.517291, 0.797712, 1.261, 2.03641, 3.32856, 5.482", \
-            "0.144972, 0.554158, 0.834854, 1.29833, 2.07388, 3.3661, 5.51958", \
-            "0.202391, 0.628036, 0.909106, 1.3729, 2.14867, 3.44104, 5.59461", \
-            "0.282128, 0.776643, 1.058, 1.52216, 2.29825, 3.59087, 5.7446", \
-            "0.384932, 1.07521, 1.35656, 1.82084, 2.5972, 3.89011, 6.04408", \
-            "0.50943, 1.58269, 1.94734, 2.41993, 3.19613, 4.48904, 6.64315" \
+            "0.073737, 0.478698, 0.758791, 1.22189, 1.99722, 3.28935, 5.44283", \
+            "0.10856, 0.517015, 0.797436, 1.26072, 2.03614, 3.32829, 5.48173", \
+            "0.144645, 0.553881, 0.834577, 1.29806, 2.0736, 3.36582, 5.51931", \
+            "0.201897, 0.627759, 0.908829, 1.37263, 2.14839, 3.44076, 5.59434", \
+            "0.281341, 0.776366, 1.05773, 1.52188, 2.29797, 3.59059, 5.74433", \
+            "0.383674, 1.07493, 1.35628, 1.82056, 2.59693, 3.88983, 6.04381", \
+            "0.507526, 1.58225, 1.94703, 2.41966, 3.19585, 4.48877, 6.64287" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0615468, 0.61156, 0.994502, 1.62784, 2.68827, 4.45561, 7.4011", \
-            "0.0616292, 0.611471, 0.994403, 1.62769, 2.68806, 4.45534, 7.40079", \
-            "0.0704908, 0.611479, 0.994394, 1.62766, 2.68802, 4.45529, 7.40073", \
-            "0.104311, 0.61147, 0.994366, 1.62765, 2.68801, 4.45527, 7.40069", \
-            "0.162824, 0.613596, 0.994364, 1.62764, 2.688, 4.45525, 7.40066", \
-            "0.258684, 0.687314, 1.01405, 1.62764, 2.68799, 4.45523, 7.40064", \
-            "0.406333, 0.971824, 1.21205, 1.71117, 2.69209, 4.45522, 7.40062" \
+            "0.0611517, 0.611124, 0.994069, 1.6274, 2.68784, 4.45517, 7.40067", \
+            "0.0612351, 0.611022, 0.993958, 1.62724, 2.68762, 4.4549, 7.40036", \
+            "0.0702144, 0.611033, 0.993951, 1.62722, 2.68758, 4.45486, 7.4003", \
+            "0.104004, 0.611029, 0.993926, 1.62721, 2.68757, 4.45483, 7.40025", \
+            "0.162301, 0.613166, 0.993923, 1.6272, 2.68755, 4.45481, 7.40022", \
+            "0.257917, 0.686953, 1.01364, 1.62719, 2.68754, 4.45479, 7.4002", \
+            "0.405219, 0.971527, 1.21171, 1.71078, 2.69165, 4.45478, 7.40018" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0630649, 0.388821, 0.614302, 0.98711, 1.61127, 2.65147, 4.38505", \
-            "0.100762, 0.429592, 0.655292, 1.02822, 1.65241, 2.69259, 4.42611", \
-            "0.1383, 0.468738, 0.694654, 1.06772, 1.692, 2.73222, 4.46577", \
-            "0.197998, 0.547091, 0.773306, 1.1466, 1.77105, 2.81138, 4.54498", \
-            "0.285212, 0.704389, 0.930856, 1.30444, 1.92914, 2.96964, 4.70335", \
-            "0.407033, 1.01885, 1.24642, 1.62009, 2.24498, 3.28567, 5.01954", \
-            "0.573346, 1.53636, 1.85765, 2.25291, 2.87745, 3.91806, 5.65196" \
+            "0.0628222, 0.388601, 0.614083, 0.986894, 1.61106, 2.65126, 4.38484", \
+            "0.100511, 0.429361, 0.655062, 1.02799, 1.65219, 2.69236, 4.42589", \
+            "0.138, 0.468506, 0.694422, 1.06749, 1.69177, 2.73199, 4.46554", \
+            "0.197538, 0.546859, 0.773073, 1.14637, 1.77082, 2.81114, 4.54475", \
+            "0.28449, 0.704156, 0.930623, 1.30421, 1.92891, 2.96941, 4.70312", \
+            "0.405875, 1.0186, 1.24619, 1.61985, 2.24474, 3.28544, 5.0193", \
+            "0.571559, 1.53596, 1.85737, 2.25268, 2.87722, 3.91783, 5.65173" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0476174, 0.477095, 0.776227, 1.27095, 2.09929, 3.47981, 5.78062", \
-            "0.0480055, 0.476988, 0.77609, 1.27077, 2.09906, 3.47955, 5.78034", \
-            "0.0581889, 0.476993, 0.776086, 1.27075, 2.09903, 3.4795, 5.78028", \
-            "0.0894981, 0.476988, 0.776073, 1.27074, 2.09901, 3.47947, 5.78024", \
-            "0.14366, 0.482544, 0.776055, 1.27072, 2.099, 3.47945, 5.78021", \
-            "0.233253, 0.565604, 0.806522, 1.27115, 2.09898, 3.47944, 5.78018", \
-            "0.374385, 0.847341, 1.01951, 1.37984, 2.11475, 3.47942, 5.78017" \
+            "0.0473273, 0.476762, 0.775893, 1.27062, 2.09896, 3.47948, 5.78029", \
+            "0.0476337, 0.476647, 0.775755, 1.27043, 2.09873, 3.47921, 5.78", \
+            "0.0579562, 0.476657, 0.775747, 1.27041, 2.0987, 3.47917, 5.77995", \
+            "0.0892483, 0.47665, 0.775734, 1.2704, 2.09868, 3.47914, 5.7799", \
+            "0.143245, 0.482224, 0.775713, 1.27038, 2.09866, 3.47911, 5.77987", \
+            "0.232631, 0.565352, 0.806223, 1.27082, 2.09864, 3.4791, 5.77985", \
+            "0.37343, 0.847118, 1.01928, 1.37956, 2.11442, 3.47908, 5.77983" \
           );
         }
       }
@@ -270,26 +270,26 @@ library (ssvbb_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00286825, 0.00297001, 0.00297422, 0.0029763, 0.00297725, 0.00297631, 0.00297403", \
-            "0.00274073, 0.0029324, 0.00295043, 0.00296201, 0.00296858, 0.00297196, 0.00297183", \
-            "0.0027304, 0.00290591, 0.00293301, 0.00295183, 0.00296423, 0.00297085, 0.00297288", \
-            "0.002757, 0.00286826, 0.00290346, 0.00293114, 0.00295121, 0.00296323, 0.0029685", \
-            "0.00287119, 0.00284557, 0.0028744, 0.00290489, 0.00293057, 0.00294907, 0.00296082", \
-            "0.00317706, 0.00291283, 0.0029004, 0.00290616, 0.00292169, 0.00293911, 0.00295194", \
-            "0.00390035, 0.00323494, 0.00312704, 0.00304823, 0.00300112, 0.00297966, 0.00297198" \
+            "0.00284839, 0.00295089, 0.00295499, 0.00295719, 0.00295781, 0.00295687, 0.00295459", \
+            "0.00272087, 0.00291306, 0.0029312, 0.00294268, 0.00294914, 0.00295252, 0.00295239", \
+            "0.00271108, 0.00288657, 0.00291368, 0.0029325, 0.00294479, 0.00295141, 0.00295344", \
+            "0.00273783, 0.00284893, 0.00288413, 0.00291181, 0.00293177, 0.00294379, 0.00294906", \
+            "0.00285248, 0.00282624, 0.00285507, 0.00288555, 0.00291113, 0.00292963, 0.00294138", \
+            "0.00315901, 0.0028936, 0.00288118, 0.00288682, 0.00290225, 0.00291967, 0.0029325", \
+            "0.00388327, 0.00321593, 0.00310792, 0.00302901, 0.00298168, 0.00296022, 0.00295254" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000679704, -0.00059009, -0.000586207, -0.000583504, -0.000581315, -0.000578981, -0.000576215", \
-            "-0.000808118, -0.000610989, -0.000594289, -0.000583111, -0.000575486, -0.000569791, -0.000564927", \
-            "-0.000829415, -0.000636219, -0.000610783, -0.00059308, -0.000580927, -0.000572289, -0.000565577", \
-            "-0.000807711, -0.000672027, -0.000637681, -0.000611396, -0.000592475, -0.000579088, -0.000569257", \
-            "-0.000688827, -0.000694984, -0.000663639, -0.000633446, -0.000608535, -0.000589736, -0.000575859", \
-            "-0.000368259, -0.00062693, -0.000634461, -0.000626094, -0.000610271, -0.000593714, -0.00057941", \
-            "0.000381926, -0.000286982, -0.00039518, -0.000472144, -0.000518055, -0.000540325, -0.000548625" \
+            "-0.000682675, -0.000592449, -0.000588565, -0.00058586, -0.000583676, -0.000581343, -0.000578576", \
+            "-0.000811273, -0.000613553, -0.000596846, -0.000585667, -0.000578048, -0.000572353, -0.000567488", \
+            "-0.000832208, -0.000638812, -0.000613365, -0.000595663, -0.000583514, -0.000574881, -0.000568168", \
+            "-0.000810146, -0.000674622, -0.000640271, -0.000613988, -0.000595075, -0.000581695, -0.000571865", \
+            "-0.000690772, -0.000697538, -0.000666209, -0.000636029, -0.000611135, -0.000592345, -0.000578476", \
+            "-0.000369527, -0.000629371, -0.000636964, -0.000628637, -0.000612844, -0.000596307, -0.000582016", \
+            "0.000381594, -0.000289223, -0.00039755, -0.000474599, -0.000520567, -0.00054288, -0.000551208" \
           );
         }
       }
@@ -300,26 +300,26 @@ library (ssvbb_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00297308, 0.00306729, 0.00307459, 0.0030815, 0.00308891, 0.00309568, 0.00310156", \
-            "0.00283332, 0.00305449, 0.00307167, 0.00308359, 0.00309204, 0.00309998, 0.00310586", \
-            "0.00278703, 0.00303554, 0.00306194, 0.00308076, 0.0030931, 0.00310234, 0.00311017", \
-            "0.00275996, 0.00299716, 0.00303684, 0.00306577, 0.00308659, 0.00310014, 0.00311121", \
-            "0.00276195, 0.00294189, 0.00299281, 0.00303513, 0.00306815, 0.00308926, 0.00310573", \
-            "0.0028316, 0.00289627, 0.00294233, 0.0029908, 0.00303335, 0.00306859, 0.0030937", \
-            "0.00305264, 0.00292556, 0.00293598, 0.00296339, 0.00300065, 0.00304021, 0.00307072" \
+            "0.00295417, 0.00304882, 0.00305623, 0.00306325, 0.00307055, 0.00307732, 0.00308428", \
+            "0.00281335, 0.00303538, 0.00305255, 0.00306458, 0.00307368, 0.00308162, 0.0030875", \
+            "0.00276705, 0.00301631, 0.00304261, 0.00306154, 0.00307474, 0.0030829, 0.00309073", \
+            "0.00274018, 0.00297783, 0.0030174, 0.00304644, 0.00306715, 0.0030807, 0.00309177", \
+            "0.00274228, 0.00292245, 0.00297337, 0.0030158, 0.00304871, 0.00306982, 0.00308737", \
+            "0.00281219, 0.00287683, 0.00292289, 0.00297147, 0.00301499, 0.00304915, 0.00307426", \
+            "0.00303397, 0.00290612, 0.00291654, 0.00294395, 0.00298121, 0.00302077, 0.00305128" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000473654, -0.000413657, -0.000412308, -0.000412259, -0.000413221, -0.000414941, -0.000417152", \
-            "-0.000645277, -0.000443629, -0.000430587, -0.000422373, -0.000417337, -0.000414386, -0.000412771", \
-            "-0.000717813, -0.000470624, -0.000448278, -0.000433615, -0.000424189, -0.000418288, -0.00041462", \
-            "-0.000775717, -0.000516329, -0.000479894, -0.00045447, -0.000437389, -0.000426324, -0.000419212", \
-            "-0.00079745, -0.000581892, -0.000530464, -0.000490139, -0.000460995, -0.000441283, -0.00042829", \
-            "-0.00074435, -0.000644495, -0.000591367, -0.000540181, -0.000497546, -0.000465989, -0.000444072", \
-            "-0.00053112, -0.000635684, -0.00061468, -0.000578185, -0.000535519, -0.000496517, -0.000465742" \
+            "-0.000476195, -0.000415586, -0.000414232, -0.000414178, -0.000415134, -0.00041683, -0.000419", \
+            "-0.000648018, -0.000445275, -0.000432213, -0.000423989, -0.00041895, -0.000415988, -0.000414363", \
+            "-0.00072029, -0.000472193, -0.000449827, -0.000435155, -0.000425726, -0.000419819, -0.000416143", \
+            "-0.000777762, -0.000517817, -0.000481362, -0.000455932, -0.000438853, -0.000427786, -0.00042067", \
+            "-0.000799081, -0.000583284, -0.000531843, -0.000491521, -0.000462388, -0.000442678, -0.000429688", \
+            "-0.000745594, -0.000645768, -0.000592641, -0.000541466, -0.000498855, -0.000467313, -0.000445407", \
+            "-0.000531811, -0.000636843, -0.000615849, -0.000579371, -0.000536736, -0.00049776, -0.000467008" \
           );
         }
       }
@@ -386,27 +386,27 @@ library (ssvbb_sg13g2_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00433778;
-      rise_capacitance : 0.00432144;
-      fall_capacitance : 0.00433778;
+      capacitance : 0.00433634;
+      rise_capacitance : 0.00431994;
+      fall_capacitance : 0.00433634;
       max_transition : 2.5074;
     }
     pin (S) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00114943;
-      rise_capacitance : 0.00114867;
-      fall_capacitance : 0.00114943;
+      capacitance : 0.0011289;
+      rise_capacitance : 0.00112814;
+      fall_capacitance : 0.0011289;
       max_transition : 2.5074;
       internal_power () {
         rise_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.000409767, -0.000409775, -0.000409785, -0.000409807, -0.000409818, -0.000409835, -0.00040987");
+          values ("-0.000406208, -0.000406216, -0.000406226, -0.000406248, -0.000406259, -0.000406274, -0.000406309");
         }
         fall_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.000693875, 0.000693916, 0.000694023, 0.000694193, 0.000694506, 0.000694722, 0.000695219");
+          values ("0.000690543, 0.000690579, 0.000690686, 0.000690856, 0.000691169, 0.00069138, 0.000691861");
         }
       }
     }
@@ -414,18 +414,18 @@ library (ssvbb_sg13g2_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00122804;
-      rise_capacitance : 0.00122804;
-      fall_capacitance : 0.00122503;
+      capacitance : 0.00119765;
+      rise_capacitance : 0.00119765;
+      fall_capacitance : 0.00119463;
       max_transition : 2.5074;
       internal_power () {
         fall_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.000409767, -0.000409775, -0.000409785, -0.000409807, -0.000409818, -0.000409835, -0.00040987");
+          values ("-0.000406208, -0.000406216, -0.000406226, -0.000406248, -0.000406259, -0.000406274, -0.000406309");
         }
         rise_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.000693875, 0.000693916, 0.000694023, 0.000694193, 0.000694506, 0.000694722, 0.000695219");
+          values ("0.000690543, 0.000690579, 0.000690686, 0.000690856, 0.000691169, 0.00069138, 0.000691861");
         }
       }
     }
@@ -434,7 +434,7 @@ library (ssvbb_sg13g2_slow_1p08V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       function : "!A";
-      max_capacitance : 0.103525;
+      max_capacitance : 0.103552;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
@@ -445,52 +445,52 @@ library (ssvbb_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.103965, 0.410134, 0.620724, 0.968555, 1.5506, 2.52038, 4.13646", \
-            "0.13604, 0.44582, 0.656889, 1.00505, 1.58731, 2.55723, 4.17339", \
-            "0.169176, 0.479751, 0.691175, 1.03961, 1.62207, 2.59212, 4.20837", \
-            "0.228104, 0.546182, 0.758055, 1.10692, 1.68972, 2.66, 4.27641", \
-            "0.307093, 0.678572, 0.890834, 1.24019, 1.82348, 2.79417, 4.41086", \
-            "0.404578, 0.933539, 1.15629, 1.50618, 2.09002, 3.06125, 4.67838", \
-            "0.511175, 1.30113, 1.62453, 2.0371, 2.62356, 3.59546, 5.21317" \
+            "0.10342, 0.40958, 0.620163, 0.96799, 1.55003, 2.51981, 4.13589", \
+            "0.135477, 0.445265, 0.656328, 1.00448, 1.58674, 2.55666, 4.17282", \
+            "0.16862, 0.479187, 0.690605, 1.03904, 1.62149, 2.59154, 4.20778", \
+            "0.227337, 0.545608, 0.757477, 1.10633, 1.68913, 2.65941, 4.27582", \
+            "0.305953, 0.677993, 0.890249, 1.2396, 1.82289, 2.79357, 4.41026", \
+            "0.402892, 0.932859, 1.1557, 1.50559, 2.08943, 3.06065, 4.67778", \
+            "0.508685, 1.30014, 1.62375, 2.03649, 2.62297, 3.59486, 5.21257" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0724054, 0.482087, 0.766729, 1.2373, 2.02494, 3.33741, 5.52457", \
-            "0.072271, 0.48209, 0.766739, 1.2373, 2.02494, 3.3374, 5.52456", \
-            "0.0743168, 0.482088, 0.766737, 1.23729, 2.02494, 3.3374, 5.52456", \
-            "0.0981985, 0.482057, 0.766738, 1.2373, 2.02494, 3.3374, 5.52456", \
-            "0.145312, 0.492662, 0.766769, 1.23729, 2.02494, 3.3374, 5.52456", \
-            "0.225648, 0.591561, 0.819407, 1.24645, 2.02495, 3.3374, 5.52456", \
-            "0.361259, 0.857461, 1.06768, 1.41009, 2.08124, 3.33742, 5.52456" \
+            "0.071806, 0.481523, 0.766168, 1.23673, 2.02437, 3.33683, 5.52398", \
+            "0.0718009, 0.481528, 0.766169, 1.23673, 2.02437, 3.33683, 5.52398", \
+            "0.0738975, 0.481524, 0.766167, 1.23673, 2.02437, 3.33683, 5.52398", \
+            "0.0978628, 0.481502, 0.766181, 1.23673, 2.02437, 3.33682, 5.52398", \
+            "0.144832, 0.492186, 0.766201, 1.23672, 2.02437, 3.33682, 5.52398", \
+            "0.225026, 0.591282, 0.819004, 1.24593, 2.02437, 3.33682, 5.52398", \
+            "0.3603, 0.857173, 1.06747, 1.40974, 2.08076, 3.33685, 5.52398" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.091202, 0.348401, 0.524955, 0.816515, 1.30436, 2.11717, 3.47163", \
-            "0.124797, 0.38523, 0.562142, 0.853942, 1.34194, 2.15485, 3.50937", \
-            "0.159618, 0.420995, 0.598191, 0.890203, 1.37835, 2.19135, 3.54594", \
-            "0.220942, 0.492184, 0.669785, 0.962146, 1.45055, 2.26373, 3.61843", \
-            "0.307015, 0.634895, 0.812926, 1.10575, 1.59456, 2.40805, 3.76296", \
-            "0.422173, 0.905304, 1.0994, 1.39279, 1.88212, 2.69606, 4.05131", \
-            "0.570073, 1.30362, 1.59476, 1.96132, 2.45776, 3.27228, 4.628" \
+            "0.0907197, 0.347925, 0.524475, 0.816033, 1.30388, 2.11668, 3.47114", \
+            "0.124303, 0.384752, 0.56166, 0.853457, 1.34146, 2.15436, 3.50888", \
+            "0.159117, 0.420505, 0.5977, 0.889709, 1.37786, 2.19085, 3.54544", \
+            "0.220228, 0.491686, 0.669284, 0.961643, 1.45005, 2.26322, 3.61792", \
+            "0.30592, 0.634393, 0.81242, 1.10524, 1.59405, 2.40753, 3.76244", \
+            "0.420506, 0.904685, 1.09889, 1.39228, 1.88161, 2.69554, 4.0508", \
+            "0.567776, 1.30271, 1.59405, 1.96077, 2.45725, 3.27177, 4.62749" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0585021, 0.388796, 0.618373, 0.997877, 1.63311, 2.69158, 4.45546", \
-            "0.0583177, 0.388796, 0.618377, 0.997866, 1.63311, 2.69158, 4.45547", \
-            "0.0611392, 0.38879, 0.618375, 0.997868, 1.6331, 2.69158, 4.45547", \
-            "0.0858346, 0.388781, 0.618362, 0.997877, 1.6331, 2.69158, 4.45547", \
-            "0.13295, 0.402994, 0.619007, 0.997875, 1.63311, 2.69158, 4.45547", \
-            "0.21403, 0.507501, 0.67962, 1.0126, 1.63311, 2.69158, 4.45547", \
-            "0.350613, 0.766019, 0.934382, 1.18834, 1.70449, 2.69412, 4.45547" \
+            "0.0580125, 0.388375, 0.617949, 0.997455, 1.63268, 2.69115, 4.45503", \
+            "0.0579843, 0.38838, 0.617957, 0.997447, 1.63268, 2.69115, 4.45504", \
+            "0.0609034, 0.388377, 0.617957, 0.99744, 1.63268, 2.69116, 4.45503", \
+            "0.0856701, 0.388373, 0.617948, 0.997452, 1.63267, 2.69115, 4.45504", \
+            "0.132668, 0.402675, 0.618597, 0.997454, 1.63268, 2.69115, 4.45504", \
+            "0.213688, 0.507402, 0.679378, 1.01225, 1.63268, 2.69115, 4.45504", \
+            "0.349983, 0.765901, 0.934313, 1.18817, 1.70418, 2.69371, 4.45504" \
           );
         }
       }
@@ -504,52 +504,52 @@ library (ssvbb_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0951581, 0.478116, 0.743639, 1.18267, 1.91773, 3.14278, 5.1845", \
-            "0.129511, 0.516133, 0.782029, 1.2213, 1.95649, 3.18162, 5.22335", \
-            "0.16521, 0.552898, 0.819088, 1.25857, 1.99392, 3.21913, 5.26093", \
-            "0.231228, 0.626628, 0.893238, 1.33307, 2.06867, 3.29406, 5.33596", \
-            "0.324685, 0.77499, 1.04196, 1.48221, 2.21819, 3.44386, 5.48596", \
-            "0.447772, 1.07306, 1.3402, 1.78069, 2.51702, 3.74305, 5.78544", \
-            "0.597525, 1.577, 1.92763, 2.3793, 3.1157, 4.34187, 6.38448" \
+            "0.0947132, 0.47769, 0.743214, 1.18225, 1.9173, 3.14236, 5.18408", \
+            "0.129045, 0.5157, 0.781599, 1.22087, 1.95606, 3.18119, 5.22293", \
+            "0.164751, 0.552464, 0.818656, 1.25814, 1.99349, 3.2187, 5.26049", \
+            "0.230603, 0.626193, 0.892804, 1.33264, 2.06824, 3.29363, 5.33553", \
+            "0.323696, 0.774554, 1.04152, 1.48178, 2.21776, 3.44343, 5.48553", \
+            "0.446207, 1.07262, 1.33977, 1.78026, 2.51658, 3.74261, 5.785", \
+            "0.595138, 1.57633, 1.92713, 2.37886, 3.11526, 4.34143, 6.38405" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0823549, 0.608812, 0.975382, 1.58163, 2.59673, 4.28858, 7.10833", \
-            "0.0822954, 0.608762, 0.975335, 1.58159, 2.59669, 4.28852, 7.10827", \
-            "0.0864547, 0.608775, 0.975344, 1.58158, 2.59667, 4.28852, 7.10826", \
-            "0.116482, 0.608776, 0.975339, 1.58158, 2.59668, 4.28851, 7.10825", \
-            "0.181699, 0.610899, 0.975337, 1.58158, 2.59667, 4.2885, 7.10824", \
-            "0.288591, 0.685052, 0.996923, 1.58157, 2.59667, 4.2885, 7.10824", \
-            "0.456516, 0.969597, 1.19964, 1.67311, 2.60382, 4.28849, 7.10823" \
+            "0.0816848, 0.608212, 0.97478, 1.58102, 2.59613, 4.28798, 7.10773", \
+            "0.0817094, 0.608165, 0.974736, 1.58099, 2.59609, 4.28792, 7.10766", \
+            "0.0858787, 0.608166, 0.974737, 1.58098, 2.59607, 4.28791, 7.10765", \
+            "0.116133, 0.608175, 0.974738, 1.58098, 2.59607, 4.2879, 7.10764", \
+            "0.18113, 0.610316, 0.974735, 1.58097, 2.59607, 4.2879, 7.10764", \
+            "0.287829, 0.684587, 0.996377, 1.58097, 2.59606, 4.28789, 7.10763", \
+            "0.455208, 0.969228, 1.19923, 1.6726, 2.60323, 4.28789, 7.10763" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0831137, 0.407973, 0.633407, 1.00617, 1.63027, 2.67041, 4.40394", \
-            "0.120122, 0.448164, 0.673857, 1.04677, 1.67095, 2.7111, 4.44459", \
-            "0.157882, 0.487122, 0.713049, 1.08613, 1.71041, 2.75062, 4.48414", \
-            "0.226498, 0.565221, 0.791494, 1.16484, 1.78932, 2.82965, 4.56325", \
-            "0.327871, 0.722151, 0.948755, 1.32246, 1.94722, 2.98777, 4.72151", \
-            "0.471713, 1.03698, 1.26391, 1.63776, 2.26281, 3.30361, 5.03754", \
-            "0.670123, 1.56314, 1.87796, 2.27015, 2.89491, 3.93572, 5.66976" \
+            "0.0827494, 0.407627, 0.633061, 1.00582, 1.62993, 2.67007, 4.40359", \
+            "0.119741, 0.447812, 0.673506, 1.04642, 1.6706, 2.71075, 4.44424", \
+            "0.157505, 0.486769, 0.712696, 1.08577, 1.71006, 2.75027, 4.48379", \
+            "0.225944, 0.564866, 0.791139, 1.16449, 1.78896, 2.8293, 4.5629", \
+            "0.32699, 0.721795, 0.948401, 1.3221, 1.94687, 2.98742, 4.72115", \
+            "0.470306, 1.03662, 1.26356, 1.63741, 2.26245, 3.30325, 5.03719", \
+            "0.667972, 1.56256, 1.87753, 2.26979, 2.89456, 3.93536, 5.6694" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0670419, 0.496545, 0.795628, 1.29029, 2.11855, 3.499, 5.79974", \
-            "0.067089, 0.496508, 0.795614, 1.29027, 2.11852, 3.49895, 5.79969", \
-            "0.0721112, 0.496534, 0.795614, 1.29027, 2.11852, 3.49895, 5.79968", \
-            "0.10214, 0.496532, 0.795609, 1.29026, 2.11852, 3.49895, 5.79968", \
-            "0.163858, 0.500575, 0.795606, 1.29026, 2.11852, 3.49895, 5.79968", \
-            "0.266337, 0.579124, 0.823256, 1.29045, 2.11852, 3.49895, 5.79968", \
-            "0.4286, 0.859051, 1.03124, 1.39523, 2.13306, 3.49895, 5.79968" \
+            "0.0666073, 0.49606, 0.795139, 1.2898, 2.11807, 3.49851, 5.79925", \
+            "0.0665431, 0.496015, 0.795131, 1.28979, 2.11804, 3.49847, 5.79921", \
+            "0.0716949, 0.496049, 0.795126, 1.28978, 2.11804, 3.49846, 5.7992", \
+            "0.101844, 0.496044, 0.795119, 1.28978, 2.11803, 3.49846, 5.79919", \
+            "0.163428, 0.500112, 0.795125, 1.28978, 2.11803, 3.49846, 5.79919", \
+            "0.265656, 0.578773, 0.822829, 1.28997, 2.11804, 3.49846, 5.79919", \
+            "0.427466, 0.858766, 1.03093, 1.39483, 2.13259, 3.49846, 5.79919" \
           );
         }
       }
@@ -560,26 +560,26 @@ library (ssvbb_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00589002, 0.00601521, 0.00603527, 0.00605466, 0.00607377, 0.00609126, 0.00610867", \
-            "0.00564933, 0.0059413, 0.00598296, 0.00601714, 0.00604673, 0.00606962, 0.00609027", \
-            "0.00556099, 0.00588878, 0.00594663, 0.00599334, 0.0060304, 0.00606094, 0.00608483", \
-            "0.00549988, 0.00580888, 0.00588542, 0.00595017, 0.00600224, 0.0060425, 0.00607287", \
-            "0.00549249, 0.00571628, 0.00580124, 0.00588316, 0.00595348, 0.00600994, 0.00605219", \
-            "0.00559421, 0.00566509, 0.00572943, 0.00580746, 0.00588837, 0.00595994, 0.00601839", \
-            "0.0059662, 0.00577721, 0.00577718, 0.00580466, 0.00585425, 0.00591827, 0.00598104" \
+            "0.005849, 0.00597439, 0.00599434, 0.00601351, 0.00603156, 0.00604914, 0.00606655", \
+            "0.00560793, 0.00590059, 0.00594224, 0.00597621, 0.00600452, 0.00602858, 0.00604815", \
+            "0.00551985, 0.00584817, 0.00590581, 0.0059523, 0.00598936, 0.00601882, 0.00604271", \
+            "0.00545934, 0.00576817, 0.0058446, 0.00590924, 0.0059612, 0.00600038, 0.00603183", \
+            "0.00545248, 0.00567556, 0.00576042, 0.00584212, 0.00591244, 0.0059689, 0.00601115", \
+            "0.00555506, 0.0056247, 0.00568882, 0.00576653, 0.00584733, 0.0059189, 0.00597627", \
+            "0.00592879, 0.00573747, 0.005737, 0.00576416, 0.00581321, 0.00587723, 0.00593892" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-3.01303e-05, 5.61932e-05, 6.56474e-05, 7.40026e-05, 8.19131e-05, 9.003e-05, 9.86485e-05", \
-            "-0.000295036, -2.31994e-05, 6.04276e-06, 2.76516e-05, 4.41264e-05, 5.76457e-05, 6.97038e-05", \
-            "-0.000395792, -7.44053e-05, -2.99336e-05, 2.93173e-06, 2.71717e-05, 4.57383e-05, 6.09599e-05", \
-            "-0.000475787, -0.000153473, -8.84051e-05, -3.77578e-05, -1.03385e-07, 2.76604e-05, 4.8882e-05", \
-            "-0.000497434, -0.000251863, -0.000171807, -0.000101032, -4.43843e-05, -1.82694e-06, 2.97156e-05", \
-            "-0.000398206, -0.000314542, -0.00024809, -0.000173978, -0.000103357, -4.45342e-05, 8.07224e-07", \
-            "5.16854e-06, -0.00019635, -0.000198918, -0.000173508, -0.000128071, -7.49383e-05, -2.52048e-05" \
+            "-3.36768e-05, 5.33694e-05, 6.27946e-05, 7.11077e-05, 7.89677e-05, 8.70308e-05, 9.55953e-05", \
+            "-0.000299004, -2.59284e-05, 3.30732e-06, 2.48819e-05, 4.13089e-05, 5.47712e-05, 6.67792e-05", \
+            "-0.00039953, -7.71432e-05, -3.26602e-05, 1.79229e-07, 2.43749e-05, 4.28826e-05, 5.80541e-05", \
+            "-0.000479, -0.000156206, -9.11196e-05, -4.04925e-05, -2.88093e-06, 2.4825e-05, 4.59956e-05", \
+            "-0.000499985, -0.000254506, -0.000174463, -0.000103723, -4.71283e-05, -4.63598e-06, 2.68491e-05", \
+            "-0.000399657, -0.000316845, -0.000250511, -0.000176512, -0.000105994, -4.7268e-05, -2.01151e-06", \
+            "6.23322e-06, -0.000197726, -0.00020067, -0.000175569, -0.000130385, -7.74575e-05, -2.78848e-05" \
           );
         }
       }
@@ -590,26 +590,26 @@ library (ssvbb_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00410664, 0.00417831, 0.00418214, 0.0041847, 0.00418599, 0.00418773, 0.00418689", \
-            "0.00395174, 0.00415734, 0.00417445, 0.00418555, 0.00419137, 0.00419635, 0.00419659", \
-            "0.0038849, 0.00413173, 0.00415974, 0.00417862, 0.00419027, 0.00419741, 0.00419981", \
-            "0.00382997, 0.0040833, 0.00412687, 0.00415849, 0.00417943, 0.00419305, 0.00419977", \
-            "0.00380834, 0.00401378, 0.00407118, 0.0041191, 0.00415451, 0.00417894, 0.00419214", \
-            "0.0038487, 0.00395045, 0.00400493, 0.00406171, 0.00411116, 0.0041507, 0.0041747", \
-            "0.00402247, 0.00396073, 0.00398043, 0.00401744, 0.00406441, 0.00411151, 0.00414739" \
+            "0.00407747, 0.0041498, 0.00415363, 0.00415619, 0.00415791, 0.00415965, 0.00415881", \
+            "0.00392189, 0.00412861, 0.00414572, 0.00415682, 0.00416329, 0.00416719, 0.00416743", \
+            "0.00385516, 0.00410289, 0.00413102, 0.00414989, 0.00416111, 0.00416933, 0.00417065", \
+            "0.00380056, 0.00405447, 0.00409804, 0.00412976, 0.00415135, 0.00416497, 0.00417061", \
+            "0.00377923, 0.00398495, 0.00404245, 0.00409027, 0.00412535, 0.00414978, 0.00416298", \
+            "0.00381999, 0.00392161, 0.00397609, 0.00403287, 0.00408308, 0.00412154, 0.00414662", \
+            "0.00399434, 0.003932, 0.0039517, 0.00398872, 0.00403525, 0.00408235, 0.00411823" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000269669, -0.000213913, -0.00021138, -0.00021024, -0.000210189, -0.000210972, -0.000212465", \
-            "-0.000483033, -0.000291311, -0.000276358, -0.000266514, -0.00025994, -0.000255559, -0.000252403", \
-            "-0.00057626, -0.00033142, -0.000306519, -0.000289679, -0.000278347, -0.000270812, -0.000265496", \
-            "-0.000659517, -0.000391068, -0.000351013, -0.000322399, -0.000302685, -0.00028951, -0.000280471", \
-            "-0.000700759, -0.000471762, -0.00041544, -0.000370603, -0.000337634, -0.00031493, -0.000299429", \
-            "-0.000656972, -0.00054929, -0.00049105, -0.000434287, -0.000386354, -0.000350456, -0.000324997", \
-            "-0.000437396, -0.000549306, -0.000526383, -0.000485677, -0.000437431, -0.000392887, -0.000357222" \
+            "-0.000271579, -0.00021523, -0.000212702, -0.000211579, -0.00021156, -0.000212382, -0.000213918", \
+            "-0.000485489, -0.000292553, -0.000277578, -0.000267725, -0.000261154, -0.00025678, -0.000253636", \
+            "-0.000578591, -0.000332655, -0.00030772, -0.000290868, -0.000279533, -0.000272003, -0.000266696", \
+            "-0.000661445, -0.000392298, -0.0003522, -0.00032357, -0.000303853, -0.00029068, -0.000281647", \
+            "-0.000702187, -0.000472968, -0.000416607, -0.000371753, -0.000338783, -0.000316082, -0.000300587", \
+            "-0.000657781, -0.000550409, -0.000492165, -0.0004354, -0.000387477, -0.000351586, -0.000326137", \
+            "-0.000437382, -0.000550244, -0.000527381, -0.000486714, -0.000438497, -0.000393979, -0.000358336" \
           );
         }
       }

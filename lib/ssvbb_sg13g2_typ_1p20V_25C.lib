@@ -96,27 +96,27 @@ library (ssvbb_sg13g2_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00358564;
-      rise_capacitance : 0.0035852;
-      fall_capacitance : 0.00358564;
+      capacitance : 0.00358413;
+      rise_capacitance : 0.00358368;
+      fall_capacitance : 0.00358413;
       max_transition : 2.5074;
     }
     pin (S) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00107802;
-      rise_capacitance : 0.00107016;
-      fall_capacitance : 0.00107802;
+      capacitance : 0.00105162;
+      rise_capacitance : 0.00104401;
+      fall_capacitance : 0.00105162;
       max_transition : 2.5074;
       internal_power () {
         rise_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.000582754, -0.000613823, -0.000621061, -0.000627282, -0.000632555, -0.000636991, -0.000640907");
+          values ("-0.000571718, -0.000601709, -0.000608683, -0.000614682, -0.000619757, -0.000624025, -0.000627791");
         }
         fall_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.000697659, 0.00069704, 0.000697003, 0.00069687, 0.000696866, 0.000696866, 0.000696888");
+          values ("0.000682635, 0.000681992, 0.000681937, 0.000681828, 0.000681806, 0.0006818, 0.000681822");
         }
       }
     }
@@ -124,18 +124,18 @@ library (ssvbb_sg13g2_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00103641;
-      rise_capacitance : 0.00103641;
-      fall_capacitance : 0.00102875;
+      capacitance : 0.00101133;
+      rise_capacitance : 0.00101133;
+      fall_capacitance : 0.0010039;
       max_transition : 2.5074;
       internal_power () {
         fall_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.000582754, -0.000613823, -0.000621061, -0.000627282, -0.000632555, -0.000636991, -0.000640907");
+          values ("-0.000571718, -0.000601709, -0.000608683, -0.000614682, -0.000619757, -0.000624025, -0.000627791");
         }
         rise_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.000697659, 0.00069704, 0.000697003, 0.00069687, 0.000696866, 0.000696866, 0.000696888");
+          values ("0.000682635, 0.000681992, 0.000681937, 0.000681828, 0.000681806, 0.0006818, 0.000681822");
         }
       }
     }
@@ -144,7 +144,7 @@ library (ssvbb_sg13g2_typ_1p20V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       function : "!A";
-      max_capacitance : 0.0998662;
+      max_capacitance : 0.0998852;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
@@ -155,52 +155,52 @@ library (ssvbb_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0351345, 0.223429, 0.35332, 0.568026, 0.927465, 1.52649, 2.52483", \
-            "0.0641113, 0.25589, 0.386051, 0.600963, 0.960536, 1.55964, 2.55804", \
-            "0.0825566, 0.288316, 0.418553, 0.633559, 0.993219, 1.59239, 2.59083", \
-            "0.10698, 0.354094, 0.484209, 0.699202, 1.05892, 1.65815, 2.65664", \
-            "0.137797, 0.483616, 0.616875, 0.83153, 1.19103, 1.79018, 2.78865", \
-            "0.175171, 0.672743, 0.861818, 1.0976, 1.45645, 2.05496, 3.05301", \
-            "0.217495, 0.917506, 1.19738, 1.54752, 1.98611, 2.58717, 3.58372" \
+            "0.0349782, 0.22328, 0.353171, 0.567878, 0.927317, 1.52634, 2.52468", \
+            "0.0638812, 0.255741, 0.385903, 0.600815, 0.960389, 1.5595, 2.55789", \
+            "0.0822557, 0.288169, 0.418406, 0.633412, 0.993072, 1.59224, 2.59068", \
+            "0.106539, 0.353947, 0.484062, 0.699056, 1.05877, 1.658, 2.65649", \
+            "0.137187, 0.483449, 0.616729, 0.831383, 1.19089, 1.79003, 2.7885", \
+            "0.174353, 0.672494, 0.86163, 1.09745, 1.4563, 2.05481, 3.05286", \
+            "0.216386, 0.917138, 1.1971, 1.54731, 1.98596, 2.58703, 3.58357" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0288485, 0.29094, 0.473608, 0.775812, 1.28179, 2.1251, 3.53063", \
-            "0.042282, 0.290948, 0.473632, 0.775804, 1.28179, 2.12509, 3.53062", \
-            "0.0596845, 0.290933, 0.473641, 0.77579, 1.28179, 2.1251, 3.53063", \
-            "0.0868986, 0.298669, 0.473624, 0.775811, 1.28178, 2.1251, 3.53063", \
-            "0.127591, 0.355187, 0.500796, 0.778474, 1.28179, 2.1251, 3.53063", \
-            "0.190857, 0.510309, 0.632633, 0.857076, 1.30042, 2.1251, 3.53063", \
-            "0.293138, 0.759226, 0.933064, 1.15157, 1.50123, 2.20089, 3.53152" \
+            "0.0285714, 0.29073, 0.4734, 0.775599, 1.28157, 2.12489, 3.53041", \
+            "0.0421674, 0.290735, 0.473422, 0.77559, 1.28158, 2.12488, 3.53041", \
+            "0.0595552, 0.290717, 0.47343, 0.775576, 1.28158, 2.12489, 3.53042", \
+            "0.0866294, 0.298485, 0.473409, 0.7756, 1.28157, 2.12489, 3.53042", \
+            "0.127154, 0.355031, 0.500614, 0.778273, 1.28158, 2.12489, 3.53042", \
+            "0.190276, 0.510152, 0.632489, 0.856907, 1.30022, 2.12489, 3.53041", \
+            "0.292352, 0.758999, 0.932892, 1.15143, 1.50108, 2.2007, 3.53131" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0293902, 0.172903, 0.271967, 0.435748, 0.709936, 1.1669, 1.92848", \
-            "0.0589429, 0.20778, 0.307013, 0.470913, 0.74518, 1.20219, 1.96381", \
-            "0.0776289, 0.242235, 0.34152, 0.505478, 0.779792, 1.23684, 1.99847", \
-            "0.10333, 0.31188, 0.411046, 0.574975, 0.849299, 1.30637, 2.06802", \
-            "0.137509, 0.441575, 0.551316, 0.714845, 0.98893, 1.44587, 2.20747", \
-            "0.181965, 0.626402, 0.791016, 0.993691, 1.26924, 1.72546, 2.48659", \
-            "0.238288, 0.875504, 1.12222, 1.42817, 1.808, 2.28737, 3.04674" \
+            "0.0292749, 0.172789, 0.271853, 0.435635, 0.709822, 1.16678, 1.92837", \
+            "0.0587543, 0.207665, 0.306898, 0.470799, 0.745065, 1.20208, 1.96369", \
+            "0.0773479, 0.24212, 0.341405, 0.505363, 0.779677, 1.23672, 1.99836", \
+            "0.102946, 0.311765, 0.410931, 0.57486, 0.849184, 1.30625, 2.06791", \
+            "0.136954, 0.441428, 0.551201, 0.714731, 0.988816, 1.44576, 2.20735", \
+            "0.181186, 0.62618, 0.790849, 0.993568, 1.26912, 1.72534, 2.48648", \
+            "0.237236, 0.875172, 1.12197, 1.42799, 1.80786, 2.28725, 3.04662" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0212771, 0.213574, 0.347783, 0.569743, 0.941397, 1.56082, 2.59323", \
-            "0.0358245, 0.213576, 0.347783, 0.569743, 0.941397, 1.56082, 2.59323", \
-            "0.0515486, 0.213587, 0.347783, 0.569742, 0.941397, 1.56082, 2.59323", \
-            "0.0773755, 0.227034, 0.349358, 0.569742, 0.941397, 1.56082, 2.59323", \
-            "0.117393, 0.291661, 0.387762, 0.579668, 0.941397, 1.56082, 2.59323", \
-            "0.180711, 0.441188, 0.533418, 0.678179, 0.980127, 1.56176, 2.59323", \
-            "0.283396, 0.675497, 0.814282, 0.984552, 1.21658, 1.68438, 2.61108" \
+            "0.0210536, 0.213425, 0.347626, 0.56959, 0.941242, 1.56067, 2.59307", \
+            "0.0356936, 0.213427, 0.347627, 0.569589, 0.941243, 1.56067, 2.59307", \
+            "0.0514282, 0.213438, 0.347627, 0.569589, 0.941243, 1.56067, 2.59307", \
+            "0.0771776, 0.226909, 0.349206, 0.569589, 0.941243, 1.56067, 2.59307", \
+            "0.117078, 0.291561, 0.387639, 0.579528, 0.941243, 1.56067, 2.59307", \
+            "0.180215, 0.441063, 0.533329, 0.678069, 0.979993, 1.56161, 2.59307", \
+            "0.282688, 0.675313, 0.814145, 0.984451, 1.21648, 1.68425, 2.61093" \
           );
         }
       }
@@ -214,52 +214,52 @@ library (ssvbb_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0491235, 0.305479, 0.482136, 0.774172, 1.26307, 2.07785, 3.43577", \
-            "0.0831487, 0.341542, 0.518572, 0.810855, 1.29991, 2.11477, 3.47273", \
-            "0.111373, 0.376675, 0.553946, 0.846423, 1.33562, 2.15057, 3.5086", \
-            "0.150704, 0.447452, 0.624939, 0.91766, 1.40707, 2.22219, 3.58031", \
-            "0.201875, 0.590243, 0.767739, 1.0606, 1.55022, 2.36553, 3.72381", \
-            "0.265486, 0.848704, 1.05423, 1.34717, 1.83674, 2.65213, 4.01054", \
-            "0.344476, 1.21188, 1.52622, 1.91007, 2.41138, 3.22645, 4.58461" \
+            "0.0489439, 0.305308, 0.481966, 0.774003, 1.2629, 2.07768, 3.43561", \
+            "0.0829635, 0.341369, 0.518399, 0.810682, 1.29974, 2.1146, 3.47256", \
+            "0.11109, 0.376502, 0.553772, 0.84625, 1.33545, 2.1504, 3.50842", \
+            "0.15026, 0.447279, 0.624766, 0.917487, 1.4069, 2.22201, 3.58014", \
+            "0.201211, 0.590069, 0.767568, 1.06043, 1.55004, 2.36536, 3.72364", \
+            "0.264508, 0.848464, 1.05405, 1.34699, 1.83657, 2.65196, 4.01037", \
+            "0.343101, 1.21151, 1.52595, 1.90987, 2.4112, 3.22628, 4.58443" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0391829, 0.390775, 0.635627, 1.04059, 1.71868, 2.84883, 4.7324", \
-            "0.0437197, 0.390764, 0.635597, 1.04056, 1.71864, 2.84876, 4.73231", \
-            "0.0607489, 0.390762, 0.635587, 1.04056, 1.71864, 2.84876, 4.7323", \
-            "0.0902422, 0.390769, 0.635588, 1.04055, 1.71863, 2.84875, 4.7323", \
-            "0.138004, 0.418544, 0.63959, 1.04056, 1.71862, 2.84875, 4.73229", \
-            "0.210189, 0.549033, 0.721184, 1.06498, 1.71862, 2.84875, 4.73229", \
-            "0.315969, 0.830896, 1.0101, 1.2734, 1.81066, 2.85454, 4.73228" \
+            "0.0388411, 0.390488, 0.635344, 1.04031, 1.7184, 2.84855, 4.73212", \
+            "0.0435335, 0.390478, 0.635314, 1.04028, 1.71835, 2.84848, 4.73203", \
+            "0.0605506, 0.390476, 0.635304, 1.04027, 1.71835, 2.84847, 4.73201", \
+            "0.0898706, 0.390485, 0.635298, 1.04026, 1.71834, 2.84847, 4.73201", \
+            "0.137556, 0.418302, 0.639312, 1.04027, 1.71834, 2.84846, 4.732", \
+            "0.209527, 0.548836, 0.720947, 1.06471, 1.71834, 2.84846, 4.732", \
+            "0.315045, 0.830639, 1.00989, 1.27318, 1.81041, 2.85426, 4.732" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0403414, 0.232195, 0.36459, 0.583462, 0.949892, 1.56058, 2.57836", \
-            "0.0766545, 0.270838, 0.403459, 0.622482, 0.989, 1.59972, 2.61751", \
-            "0.104663, 0.308372, 0.441165, 0.660313, 1.02692, 1.6377, 2.65552", \
-            "0.145547, 0.383782, 0.51675, 0.736072, 1.10282, 1.71369, 2.73157", \
-            "0.201768, 0.535436, 0.668467, 0.88791, 1.25481, 1.86581, 2.88378", \
-            "0.2764, 0.790825, 0.966731, 1.19191, 1.55878, 2.16982, 3.18785", \
-            "0.377373, 1.15823, 1.43198, 1.76237, 2.16787, 2.7786, 3.7964" \
+            "0.0402055, 0.232065, 0.364461, 0.583333, 0.949765, 1.56045, 2.57823", \
+            "0.076485, 0.270703, 0.403325, 0.622347, 0.988866, 1.59959, 2.61738", \
+            "0.104409, 0.308237, 0.441029, 0.660178, 1.02679, 1.63757, 2.65539", \
+            "0.145153, 0.383646, 0.516615, 0.735936, 1.10268, 1.71356, 2.73144", \
+            "0.201167, 0.5353, 0.668332, 0.887774, 1.25467, 1.86568, 2.88365", \
+            "0.275486, 0.790609, 0.966575, 1.19178, 1.55864, 2.16968, 3.18772", \
+            "0.376086, 1.1579, 1.43174, 1.76219, 2.16773, 2.77846, 3.79626" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.028587, 0.28212, 0.459102, 0.751829, 1.24201, 2.05898, 3.42058", \
-            "0.034439, 0.282068, 0.459073, 0.751805, 1.24196, 2.05891, 3.42048", \
-            "0.0503793, 0.282081, 0.459052, 0.751789, 1.24195, 2.0589, 3.42048", \
-            "0.0772743, 0.283822, 0.459074, 0.7518, 1.24195, 2.05889, 3.42047", \
-            "0.121955, 0.321463, 0.470457, 0.751794, 1.24194, 2.05889, 3.42046", \
-            "0.191554, 0.460583, 0.569241, 0.796198, 1.24533, 2.05889, 3.42046", \
-            "0.296319, 0.719918, 0.857815, 1.03457, 1.38006, 2.08789, 3.42046" \
+            "0.0284044, 0.28192, 0.458901, 0.751629, 1.24182, 2.05878, 3.42039", \
+            "0.0343076, 0.281871, 0.458874, 0.751604, 1.24176, 2.0587, 3.42028", \
+            "0.0502472, 0.281875, 0.458847, 0.75159, 1.24175, 2.0587, 3.42028", \
+            "0.0770551, 0.283631, 0.458874, 0.751599, 1.24175, 2.05869, 3.42027", \
+            "0.121569, 0.321309, 0.470276, 0.751594, 1.24174, 2.05869, 3.42026", \
+            "0.191015, 0.460448, 0.569095, 0.796022, 1.24513, 2.05868, 3.42026", \
+            "0.295537, 0.719727, 0.857672, 1.03444, 1.3799, 2.0877, 3.42026" \
           );
         }
       }
@@ -270,26 +270,26 @@ library (ssvbb_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00355641, 0.00375172, 0.00376197, 0.00376833, 0.00377221, 0.00377427, 0.00377611", \
-            "0.00343471, 0.00366628, 0.00370209, 0.00372704, 0.0037434, 0.00375387, 0.0037605", \
-            "0.00348129, 0.00362535, 0.00367076, 0.0037064, 0.0037314, 0.00374906, 0.0037593", \
-            "0.00362863, 0.0035993, 0.00363811, 0.00367771, 0.00371099, 0.00373585, 0.00375209", \
-            "0.00402007, 0.00368316, 0.00367085, 0.00368117, 0.00370257, 0.00372623, 0.00374487", \
-            "0.00493621, 0.00409232, 0.00395545, 0.00385837, 0.00380213, 0.00377779, 0.00377123", \
-            "0.00695471, 0.00529164, 0.00492281, 0.00458753, 0.00431085, 0.00410891, 0.00397635" \
+            "0.0035316, 0.00372796, 0.00373821, 0.00374457, 0.00374821, 0.00375147, 0.00375211", \
+            "0.00341112, 0.0036424, 0.00367821, 0.00370316, 0.0037194, 0.00372987, 0.0037365", \
+            "0.00345765, 0.00360147, 0.00364688, 0.00368252, 0.0037074, 0.00372506, 0.0037353", \
+            "0.00360559, 0.00357542, 0.00361435, 0.00365383, 0.00368699, 0.00371185, 0.00372809", \
+            "0.00399785, 0.00365952, 0.00364709, 0.00365729, 0.00367857, 0.00370223, 0.00372087", \
+            "0.00491523, 0.00406892, 0.00393193, 0.00383461, 0.00377813, 0.00375499, 0.00374723", \
+            "0.00693531, 0.00526848, 0.00489953, 0.00456401, 0.00428685, 0.00408491, 0.00395235" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000978888, -0.000812928, -0.000805332, -0.000800613, -0.000797693, -0.000795822, -0.00079464", \
-            "-0.00111572, -0.000867464, -0.000837332, -0.00081692, -0.000803601, -0.000795212, -0.000789866", \
-            "-0.0010932, -0.000906582, -0.000865886, -0.000835946, -0.000815321, -0.000801908, -0.000793302", \
-            "-0.000955527, -0.000936036, -0.000895649, -0.000859797, -0.000832053, -0.000812658, -0.000799743", \
-            "-0.000570462, -0.000869787, -0.000869743, -0.000854511, -0.000834516, -0.000816619, -0.000803021", \
-            "0.000347383, -0.000491677, -0.000611062, -0.000690925, -0.000736521, -0.000759061, -0.000769227", \
-            "0.00237585, 0.000671564, 0.000312339, -2.88119e-06, -0.000255686, -0.000438857, -0.00056289" \
+            "-0.000982957, -0.000815914, -0.000808313, -0.000803595, -0.000800675, -0.00079881, -0.000797642", \
+            "-0.00111913, -0.000870657, -0.000840513, -0.0008201, -0.000806785, -0.000798398, -0.00079306", \
+            "-0.0010962, -0.000909786, -0.000869083, -0.000839145, -0.000818525, -0.000805118, -0.000796518", \
+            "-0.000957933, -0.000939202, -0.000898828, -0.000862988, -0.000835258, -0.000815873, -0.000802971", \
+            "-0.000571898, -0.000872827, -0.000872854, -0.000857665, -0.0008377, -0.000819827, -0.000806247", \
+            "0.000347286, -0.000494464, -0.00061401, -0.000693977, -0.00073964, -0.000762227, -0.000772428", \
+            "0.00237737, 0.0006692, 0.000309673, -5.74776e-06, -0.000258686, -0.000441945, -0.000566039" \
           );
         }
       }
@@ -300,26 +300,26 @@ library (ssvbb_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00369657, 0.00388366, 0.00389402, 0.00390143, 0.0039082, 0.00391529, 0.0039223", \
-            "0.0034941, 0.00383153, 0.00386583, 0.00388907, 0.0039046, 0.00391529, 0.0039235", \
-            "0.00347352, 0.00378773, 0.00383847, 0.00387503, 0.0038998, 0.00391649, 0.0039283", \
-            "0.00347444, 0.00371981, 0.00378614, 0.00383986, 0.0038794, 0.00390688, 0.0039259", \
-            "0.00356339, 0.00365836, 0.00372134, 0.00378526, 0.00384099, 0.00388288, 0.00391269", \
-            "0.00385068, 0.00368991, 0.003708, 0.00374804, 0.00379898, 0.00384926, 0.00388867", \
-            "0.00457246, 0.00400032, 0.00391198, 0.00385854, 0.00384335, 0.00385644, 0.00388385" \
+            "0.00367262, 0.00386038, 0.00387086, 0.00387917, 0.0038854, 0.00389249, 0.0039007", \
+            "0.0034692, 0.00380765, 0.00384195, 0.00386531, 0.0038806, 0.00389249, 0.0039007", \
+            "0.00344917, 0.00376373, 0.00381459, 0.00385103, 0.0038758, 0.00389369, 0.0039055", \
+            "0.00345009, 0.00369581, 0.00376214, 0.00381598, 0.0038554, 0.00388288, 0.0039019", \
+            "0.00353939, 0.00363424, 0.00369722, 0.00376126, 0.00381699, 0.00385888, 0.00388869", \
+            "0.00382763, 0.00366591, 0.00368388, 0.00372392, 0.00377498, 0.00382526, 0.00386467", \
+            "0.00455104, 0.00397632, 0.00388798, 0.00383442, 0.00381815, 0.00383244, 0.00385985" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000702496, -0.000580894, -0.000576092, -0.000573457, -0.000572398, -0.000572494, -0.000573814", \
-            "-0.000967597, -0.000648503, -0.000621664, -0.000604208, -0.000593194, -0.000586503, -0.000582659", \
-            "-0.00103817, -0.000700396, -0.000657498, -0.00062813, -0.000608859, -0.000596774, -0.000589455", \
-            "-0.00106984, -0.000777314, -0.000715313, -0.000668526, -0.000635767, -0.000614292, -0.000600792", \
-            "-0.00100455, -0.000857502, -0.000788741, -0.000726551, -0.000677306, -0.000642341, -0.000619133", \
-            "-0.000732312, -0.000856383, -0.000823074, -0.000773565, -0.000721066, -0.00067635, -0.00064314", \
-            "-1.87756e-05, -0.00058181, -0.000653797, -0.000689039, -0.00069072, -0.000672298, -0.000648345" \
+            "-0.000705723, -0.000583019, -0.000578207, -0.000575573, -0.000574527, -0.000574648, -0.000575996", \
+            "-0.000970671, -0.000650333, -0.000623466, -0.000605998, -0.000594976, -0.000588287, -0.000584437", \
+            "-0.00104075, -0.000702139, -0.000659213, -0.000629834, -0.000610562, -0.00059848, -0.000591152", \
+            "-0.00107183, -0.000778955, -0.000716931, -0.000670141, -0.000637388, -0.000615924, -0.000602421", \
+            "-0.00100599, -0.000859006, -0.000790242, -0.000728063, -0.000678833, -0.000643891, -0.000620694", \
+            "-0.000732982, -0.000857729, -0.000824439, -0.000774958, -0.000722486, -0.000677815, -0.000644625", \
+            "-1.83047e-05, -0.000582986, -0.000655028, -0.000690306, -0.000692027, -0.000673654, -0.000649739" \
           );
         }
       }
@@ -386,27 +386,27 @@ library (ssvbb_sg13g2_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00447397;
-      rise_capacitance : 0.00444388;
-      fall_capacitance : 0.00447397;
+      capacitance : 0.00447227;
+      rise_capacitance : 0.00444237;
+      fall_capacitance : 0.00447227;
       max_transition : 2.5074;
     }
     pin (S) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00117675;
-      rise_capacitance : 0.00117573;
-      fall_capacitance : 0.00117675;
+      capacitance : 0.00115622;
+      rise_capacitance : 0.0011552;
+      fall_capacitance : 0.00115622;
       max_transition : 2.5074;
       internal_power () {
         rise_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.000521551, -0.000521496, -0.000521425, -0.000521507, -0.000521506, -0.000521509, -0.000521522");
+          values ("-0.000517188, -0.000517136, -0.000517066, -0.000517148, -0.000517146, -0.00051715, -0.00051716");
         }
         fall_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.000876504, 0.000876461, 0.000876627, 0.000877021, 0.000877166, 0.00087727, 0.000877598");
+          values ("0.000872046, 0.000872003, 0.000872169, 0.000872509, 0.000872708, 0.000872806, 0.000873116");
         }
       }
     }
@@ -414,18 +414,18 @@ library (ssvbb_sg13g2_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00125566;
-      rise_capacitance : 0.00125566;
-      fall_capacitance : 0.00125248;
+      capacitance : 0.00122528;
+      rise_capacitance : 0.00122528;
+      fall_capacitance : 0.00122208;
       max_transition : 2.5074;
       internal_power () {
         fall_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.000521551, -0.000521496, -0.000521425, -0.000521507, -0.000521506, -0.000521509, -0.000521522");
+          values ("-0.000517188, -0.000517136, -0.000517066, -0.000517148, -0.000517146, -0.00051715, -0.00051716");
         }
         rise_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.000876504, 0.000876461, 0.000876627, 0.000877021, 0.000877166, 0.00087727, 0.000877598");
+          values ("0.000872046, 0.000872003, 0.000872169, 0.000872509, 0.000872708, 0.000872806, 0.000873116");
         }
       }
     }
@@ -434,7 +434,7 @@ library (ssvbb_sg13g2_typ_1p20V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       function : "!A";
-      max_capacitance : 0.103525;
+      max_capacitance : 0.103552;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
@@ -445,52 +445,52 @@ library (ssvbb_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.067998, 0.26175, 0.394527, 0.613769, 0.980614, 1.59183, 2.61039", \
-            "0.099006, 0.294868, 0.428127, 0.647723, 1.01481, 1.62619, 2.64484", \
-            "0.127617, 0.326022, 0.459543, 0.679395, 1.04669, 1.6582, 2.67695", \
-            "0.166318, 0.38811, 0.521867, 0.74202, 1.1096, 1.72135, 2.74027", \
-            "0.214174, 0.511797, 0.646892, 0.867284, 1.23517, 1.84723, 2.86641", \
-            "0.267738, 0.697969, 0.880708, 1.11827, 1.48656, 2.09889, 3.11833", \
-            "0.328938, 0.940821, 1.20368, 1.5444, 1.9865, 2.60331, 3.62296" \
+            "0.0676498, 0.261396, 0.394171, 0.613411, 0.980253, 1.59147, 2.61002", \
+            "0.0986502, 0.29451, 0.427765, 0.647358, 1.01444, 1.62582, 2.64447", \
+            "0.127162, 0.325657, 0.459176, 0.679025, 1.04631, 1.65783, 2.67657", \
+            "0.16567, 0.387742, 0.521495, 0.741646, 1.10922, 1.72097, 2.73989", \
+            "0.21325, 0.511403, 0.64652, 0.866908, 1.2348, 1.84685, 2.86602", \
+            "0.266428, 0.697406, 0.880258, 1.11789, 1.48618, 2.09851, 3.11795", \
+            "0.327255, 0.940047, 1.20305, 1.5439, 1.98611, 2.60293, 3.62258" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0468364, 0.308433, 0.490432, 0.791273, 1.29489, 2.13412, 3.53268", \
-            "0.0472894, 0.308398, 0.490432, 0.791267, 1.29489, 2.13412, 3.53268", \
-            "0.0586651, 0.308452, 0.490412, 0.791269, 1.2949, 2.13412, 3.53268", \
-            "0.0835906, 0.310975, 0.490431, 0.791269, 1.29489, 2.13412, 3.53268", \
-            "0.124163, 0.353194, 0.508125, 0.792135, 1.2949, 2.13412, 3.53268", \
-            "0.19153, 0.48597, 0.618834, 0.85664, 1.30886, 2.13412, 3.53268", \
-            "0.298678, 0.704277, 0.880022, 1.11433, 1.48566, 2.20031, 3.53322" \
+            "0.046443, 0.308061, 0.490067, 0.790902, 1.29452, 2.13374, 3.5323", \
+            "0.0470396, 0.308048, 0.490065, 0.790894, 1.29452, 2.13374, 3.5323", \
+            "0.0584581, 0.308093, 0.490039, 0.790904, 1.29452, 2.13374, 3.5323", \
+            "0.0832542, 0.310658, 0.490064, 0.790896, 1.29452, 2.13374, 3.5323", \
+            "0.123788, 0.352969, 0.50784, 0.79178, 1.29452, 2.13374, 3.5323", \
+            "0.190979, 0.485781, 0.618651, 0.856383, 1.30853, 2.13374, 3.5323", \
+            "0.297813, 0.703978, 0.879805, 1.11415, 1.48543, 2.2, 3.53285" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0565271, 0.207979, 0.311578, 0.482631, 0.768815, 1.24562, 2.04016", \
-            "0.0893194, 0.242819, 0.346744, 0.518025, 0.80436, 1.28126, 2.07587", \
-            "0.11804, 0.276451, 0.380599, 0.552063, 0.838533, 1.31552, 2.11019", \
-            "0.158184, 0.343861, 0.448273, 0.619998, 0.906689, 1.38384, 2.17861", \
-            "0.211015, 0.474226, 0.584039, 0.756085, 1.04307, 1.52047, 2.31542", \
-            "0.277168, 0.666198, 0.825179, 1.0277, 1.31582, 1.79353, 2.58872", \
-            "0.365088, 0.929529, 1.16355, 1.46197, 1.84338, 2.34016, 3.13572" \
+            "0.0562477, 0.207701, 0.311297, 0.482349, 0.768532, 1.24533, 2.03988", \
+            "0.0890237, 0.242531, 0.346454, 0.517733, 0.804067, 1.28097, 2.07557", \
+            "0.117616, 0.276158, 0.380303, 0.551766, 0.838235, 1.31522, 2.10989", \
+            "0.157567, 0.343564, 0.447974, 0.619697, 0.906387, 1.38354, 2.17831", \
+            "0.210107, 0.473879, 0.58374, 0.755784, 1.04277, 1.52016, 2.31511", \
+            "0.275978, 0.665701, 0.824785, 1.02739, 1.31552, 1.79323, 2.58842", \
+            "0.363595, 0.928849, 1.163, 1.46153, 1.84304, 2.33986, 3.13541" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0354141, 0.229943, 0.3657, 0.59005, 0.965639, 1.59149, 2.63448", \
-            "0.0370301, 0.229939, 0.365699, 0.590046, 0.965638, 1.59149, 2.63448", \
-            "0.0491525, 0.229958, 0.365704, 0.59005, 0.965638, 1.59149, 2.63448", \
-            "0.0729597, 0.235651, 0.365758, 0.590059, 0.96564, 1.59149, 2.63448", \
-            "0.11358, 0.284713, 0.391897, 0.594703, 0.965632, 1.5915, 2.63447", \
-            "0.181402, 0.415596, 0.514292, 0.674448, 0.99283, 1.5915, 2.63448", \
-            "0.288822, 0.624564, 0.762538, 0.942328, 1.19621, 1.69084, 2.64514" \
+            "0.0351679, 0.229687, 0.365452, 0.5898, 0.965386, 1.59124, 2.63422", \
+            "0.0367992, 0.229693, 0.365451, 0.589798, 0.965385, 1.59123, 2.63422", \
+            "0.0489677, 0.229719, 0.365455, 0.589801, 0.965386, 1.59123, 2.63422", \
+            "0.0728678, 0.235452, 0.365507, 0.589808, 0.965386, 1.59124, 2.63422", \
+            "0.113386, 0.284616, 0.391729, 0.594479, 0.965376, 1.59124, 2.63422", \
+            "0.181087, 0.415513, 0.514237, 0.674324, 0.992635, 1.59125, 2.63422", \
+            "0.28808, 0.624397, 0.762431, 0.942255, 1.19611, 1.69068, 2.64491" \
           );
         }
       }
@@ -504,52 +504,52 @@ library (ssvbb_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0617985, 0.304229, 0.471756, 0.748707, 1.21236, 1.98506, 3.27286", \
-            "0.0952121, 0.340119, 0.508044, 0.785265, 1.2491, 2.02191, 3.30978", \
-            "0.127388, 0.375172, 0.543359, 0.820795, 1.28478, 2.0577, 3.34564", \
-            "0.173382, 0.445835, 0.614277, 0.891991, 1.35622, 2.12931, 3.41737", \
-            "0.234323, 0.588419, 0.756965, 1.03488, 1.49935, 2.27268, 3.56093", \
-            "0.309703, 0.845166, 1.04293, 1.32133, 1.78588, 2.55935, 3.84777", \
-            "0.401029, 1.20459, 1.5073, 1.87938, 2.36031, 3.13377, 4.42206" \
+            "0.0615048, 0.303963, 0.47149, 0.748442, 1.21209, 1.98479, 3.2726", \
+            "0.0949323, 0.33985, 0.507775, 0.784997, 1.24883, 2.02164, 3.30951", \
+            "0.127015, 0.374902, 0.54309, 0.820525, 1.28452, 2.05743, 3.34537", \
+            "0.172832, 0.445564, 0.614007, 0.891721, 1.35595, 2.12904, 3.4171", \
+            "0.233481, 0.588148, 0.756695, 1.03461, 1.49908, 2.27241, 3.56066", \
+            "0.308442, 0.844797, 1.04265, 1.32106, 1.78561, 2.55908, 3.8475", \
+            "0.399279, 1.20402, 1.50688, 1.87907, 2.36004, 3.1335, 4.42179" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0520712, 0.389099, 0.623817, 1.01201, 1.66203, 2.74538, 4.55098", \
-            "0.0541275, 0.389094, 0.623812, 1.01199, 1.66201, 2.74536, 4.55096", \
-            "0.0683721, 0.389093, 0.62381, 1.01199, 1.66201, 2.74536, 4.55096", \
-            "0.102447, 0.3891, 0.623805, 1.012, 1.66201, 2.74536, 4.55095", \
-            "0.156496, 0.417371, 0.628488, 1.012, 1.66201, 2.74536, 4.55095", \
-            "0.238818, 0.548403, 0.712915, 1.03991, 1.66201, 2.74536, 4.55095", \
-            "0.358184, 0.829224, 1.00293, 1.25523, 1.76442, 2.75519, 4.55095" \
+            "0.051616, 0.388707, 0.623426, 1.01163, 1.66164, 2.74499, 4.55059", \
+            "0.0538489, 0.388704, 0.623423, 1.01161, 1.66162, 2.74498, 4.55058", \
+            "0.0681562, 0.388704, 0.623422, 1.0116, 1.66162, 2.74498, 4.55057", \
+            "0.102164, 0.388714, 0.623419, 1.01161, 1.66162, 2.74498, 4.55057", \
+            "0.155955, 0.417055, 0.628126, 1.01161, 1.66162, 2.74497, 4.55057", \
+            "0.238089, 0.548159, 0.71262, 1.03957, 1.66162, 2.74497, 4.55056", \
+            "0.357042, 0.828895, 1.00267, 1.25496, 1.76409, 2.75482, 4.55056" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0518314, 0.243025, 0.375402, 0.59426, 0.960673, 1.57134, 2.58909", \
-            "0.0879398, 0.28136, 0.41399, 0.633022, 0.999546, 1.61027, 2.62805", \
-            "0.120584, 0.318764, 0.45159, 0.670765, 1.03739, 1.64818, 2.66601", \
-            "0.168453, 0.393987, 0.527026, 0.746406, 1.11319, 1.7241, 2.74199", \
-            "0.23554, 0.545414, 0.678538, 0.898087, 1.26505, 1.8761, 2.89412", \
-            "0.325858, 0.805184, 0.977764, 1.20186, 1.56884, 2.17998, 3.19808", \
-            "0.447853, 1.1796, 1.44815, 1.77464, 2.17771, 2.78857, 3.80648" \
+            "0.0516103, 0.242822, 0.3752, 0.594058, 0.960472, 1.57114, 2.58889", \
+            "0.0877101, 0.281155, 0.413785, 0.632817, 0.999342, 1.61007, 2.62785", \
+            "0.12028, 0.318558, 0.451384, 0.670559, 1.03719, 1.64797, 2.6658", \
+            "0.167962, 0.39378, 0.52682, 0.746201, 1.11299, 1.72389, 2.74179", \
+            "0.234796, 0.545207, 0.678332, 0.897882, 1.26485, 1.8759, 2.89391", \
+            "0.324738, 0.80487, 0.977532, 1.20166, 1.56863, 2.17977, 3.19787", \
+            "0.446247, 1.17911, 1.44778, 1.77437, 2.17751, 2.78836, 3.80627" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0395239, 0.293303, 0.470276, 0.763017, 1.25317, 2.07012, 3.43168", \
-            "0.0426321, 0.293324, 0.470301, 0.763017, 1.25318, 2.07011, 3.43168", \
-            "0.0574664, 0.293296, 0.470295, 0.763025, 1.25318, 2.07011, 3.43167", \
-            "0.0889893, 0.294439, 0.470297, 0.763013, 1.25318, 2.07011, 3.43167", \
-            "0.140469, 0.32985, 0.480462, 0.763024, 1.25318, 2.07011, 3.43167", \
-            "0.220577, 0.467388, 0.576693, 0.805507, 1.25612, 2.07011, 3.43168", \
-            "0.339263, 0.730331, 0.865511, 1.04121, 1.3887, 2.09817, 3.43168" \
+            "0.0392125, 0.29301, 0.469983, 0.762731, 1.25288, 2.06983, 3.4314", \
+            "0.0423795, 0.293036, 0.470012, 0.762727, 1.25289, 2.06982, 3.43139", \
+            "0.0573202, 0.293014, 0.47001, 0.762737, 1.25289, 2.06982, 3.43139", \
+            "0.0887607, 0.294162, 0.470007, 0.762723, 1.25289, 2.06982, 3.43139", \
+            "0.140066, 0.329627, 0.480199, 0.762735, 1.25289, 2.06982, 3.43139", \
+            "0.219951, 0.467209, 0.576491, 0.805264, 1.25584, 2.06983, 3.43139", \
+            "0.338239, 0.730081, 0.865317, 1.04103, 1.38847, 2.09791, 3.43139" \
           );
         }
       }
@@ -560,26 +560,26 @@ library (ssvbb_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.007359, 0.00757955, 0.0076084, 0.00763348, 0.0076581, 0.00768034, 0.00769461", \
-            "0.00701496, 0.00743399, 0.00750507, 0.00756099, 0.0076053, 0.00764194, 0.0076682", \
-            "0.00694335, 0.00734182, 0.00743595, 0.00751359, 0.00757529, 0.00762393, 0.0076574", \
-            "0.00694502, 0.0072277, 0.00733478, 0.00743486, 0.00752009, 0.00758673, 0.00763579", \
-            "0.00707874, 0.00716072, 0.00724309, 0.00734173, 0.00744207, 0.00752911, 0.00759618", \
-            "0.00757308, 0.00730854, 0.00730642, 0.0073393, 0.00740245, 0.00748109, 0.00755415", \
-            "0.00905075, 0.0081012, 0.00790205, 0.00774677, 0.00764959, 0.00760943, 0.0076117" \
+            "0.00730725, 0.00752891, 0.00755752, 0.00758236, 0.0076065, 0.00762874, 0.00764301", \
+            "0.00696328, 0.00738311, 0.00745407, 0.00750987, 0.0075537, 0.00759034, 0.0076166", \
+            "0.00689277, 0.00729094, 0.00738507, 0.00746247, 0.00752369, 0.00757233, 0.0076058", \
+            "0.00689493, 0.00717678, 0.0072839, 0.00738386, 0.00746849, 0.00753513, 0.00758299", \
+            "0.0070299, 0.00711004, 0.00719245, 0.00729073, 0.00739047, 0.00747751, 0.00754458", \
+            "0.00752669, 0.00725898, 0.00725638, 0.00728878, 0.00735205, 0.00742949, 0.00750255", \
+            "0.00900842, 0.00805356, 0.00785345, 0.00769733, 0.00759919, 0.00755567, 0.0075601" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000220026, -5.7743e-05, -4.37181e-05, -3.29252e-05, -2.43307e-05, -1.73116e-05, -1.13185e-05", \
-            "-0.000594613, -0.000188828, -0.000137299, -0.000100357, -7.44166e-05, -5.63781e-05, -4.33171e-05", \
-            "-0.000688259, -0.000276777, -0.000201362, -0.000144666, -0.000104152, -7.628e-05, -5.68855e-05", \
-            "-0.000723012, -0.000393709, -0.000296598, -0.000214971, -0.000152674, -0.00010848, -7.79481e-05", \
-            "-0.00060508, -0.000479943, -0.000392067, -0.000300529, -0.000218896, -0.000155214, -0.000109151", \
-            "-9.27506e-05, -0.000352264, -0.000346598, -0.00030701, -0.000248704, -0.000187856, -0.000135897", \
-            "0.001426, 0.00043365, 0.000233397, 8.15869e-05, -1.06787e-05, -5.255e-05, -6.19109e-05" \
+            "-0.000224978, -6.12377e-05, -4.72275e-05, -3.64698e-05, -2.79222e-05, -2.09552e-05, -1.50131e-05", \
+            "-0.000599659, -0.000192269, -0.000140705, -0.000103777, -7.78753e-05, -5.98854e-05, -4.68809e-05", \
+            "-0.000692369, -0.000280194, -0.000204739, -0.000148056, -0.000107581, -7.97602e-05, -6.04234e-05", \
+            "-0.000726318, -0.000397028, -0.000299911, -0.000218311, -0.000156064, -0.000111929, -8.14625e-05", \
+            "-0.000606835, -0.000482817, -0.000395075, -0.000303662, -0.000222146, -0.000158569, -0.000112602", \
+            "-9.10467e-05, -0.000353914, -0.000348733, -0.000309529, -0.000251537, -0.000190935, -0.000139169", \
+            "0.00143277, 0.00043448, 0.000233156, 8.04502e-05, -1.25323e-05, -5.49578e-05, -6.47372e-05" \
           );
         }
       }
@@ -590,26 +590,26 @@ library (ssvbb_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00503758, 0.00519067, 0.00519953, 0.00520514, 0.00520905, 0.00521137, 0.00521363", \
-            "0.00478771, 0.00511867, 0.00515573, 0.00518078, 0.00519705, 0.00520777, 0.00521482", \
-            "0.00472328, 0.00506347, 0.00511937, 0.00515978, 0.00518745, 0.00520536, 0.00521722", \
-            "0.00470443, 0.00497911, 0.00505349, 0.00511394, 0.00515865, 0.00518976, 0.00521002", \
-            "0.00476165, 0.00489762, 0.00497068, 0.00504445, 0.00510824, 0.00515736, 0.00519082", \
-            "0.00500044, 0.00491021, 0.00493815, 0.00498912, 0.00505183, 0.00511055, 0.00515841", \
-            "0.0056384, 0.00520275, 0.00512665, 0.00508354, 0.00507821, 0.00510333, 0.00514039" \
+            "0.00500143, 0.00515563, 0.00516449, 0.00517022, 0.00517425, 0.00517657, 0.00517883", \
+            "0.00475118, 0.00508339, 0.00512057, 0.00514562, 0.00516225, 0.00517297, 0.00517882", \
+            "0.00468723, 0.00502819, 0.00508409, 0.00512462, 0.00515265, 0.00517056, 0.00518122", \
+            "0.00466874, 0.00494371, 0.00501821, 0.00507878, 0.00512385, 0.00515496, 0.00517522", \
+            "0.00472649, 0.00486234, 0.0049354, 0.00500929, 0.00507344, 0.00512136, 0.00515482", \
+            "0.00496605, 0.00487505, 0.00490299, 0.00495384, 0.00501583, 0.00507575, 0.00512241", \
+            "0.00560518, 0.00516783, 0.00509161, 0.0050485, 0.00504341, 0.00506733, 0.00510439" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000491647, -0.0003789, -0.000372788, -0.000369161, -0.000367303, -0.000366639, -0.000367283", \
-            "-0.000809309, -0.000496072, -0.000466292, -0.000446528, -0.00043385, -0.000425914, -0.00042131", \
-            "-0.000910238, -0.000562776, -0.000515814, -0.000483095, -0.000461353, -0.000447464, -0.00043905", \
-            "-0.000964065, -0.000656114, -0.000588533, -0.000536859, -0.000500306, -0.00047604, -0.000460785", \
-            "-0.000909534, -0.000752988, -0.000678172, -0.000609656, -0.000554898, -0.000515575, -0.000489446", \
-            "-0.000629198, -0.000762154, -0.00072619, -0.000671453, -0.000612692, -0.000562044, -0.00052432", \
-            "0.000116536, -0.000478323, -0.00055712, -0.000594603, -0.000594095, -0.000570723, -0.000541351" \
+            "-0.00049439, -0.000380508, -0.000374384, -0.000370757, -0.000368911, -0.000368271, -0.000368949", \
+            "-0.000812374, -0.000497598, -0.000467773, -0.00044799, -0.000435307, -0.000427373, -0.000422773", \
+            "-0.000912737, -0.000564296, -0.000517277, -0.000484535, -0.000462786, -0.000448897, -0.000440485", \
+            "-0.000965917, -0.00065761, -0.000589972, -0.000538275, -0.00050172, -0.000477453, -0.000462201", \
+            "-0.000910555, -0.000754393, -0.000679556, -0.000611031, -0.000556276, -0.000516961, -0.000490841", \
+            "-0.000629111, -0.000763337, -0.00072744, -0.000672742, -0.000614011, -0.000563393, -0.000525687", \
+            "0.000117951, -0.00047913, -0.000558114, -0.000595721, -0.000595301, -0.000571988, -0.000542662" \
           );
         }
       }

@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import draw, lef, netlist, template
+from . import access, draw, lef, netlist, template
 
 ROOT = Path(__file__).resolve().parent.parent
 CLASSES = {"TAP": "CORE WELLTAP"}
@@ -17,11 +17,13 @@ def build_cell(module_name, out, rules, python):
     circuit = module.CIRCUIT
     netlist.write(module_name, out / "netlists", python)
     drawn = draw.draw(circuit, module.STICK, rules)
+    sites = access.require(access.sites(drawn, circuit, rules), circuit)
     draw.write_gds(drawn, out / "gds" / f"{circuit.name}.gds")
     text = lef.macro_text(drawn, circuit, rules, "ssvbb.build", CLASSES.get(circuit.name, "CORE"))
     (out / "lef" / f"{circuit.name}.lef").write_text(text)
     area = drawn.width * drawn.height / 1e6
-    return f"{circuit.name}: {drawn.width / 1000:g} x {drawn.height / 1000:g} um, {area:.3f} um2"
+    line = f"{circuit.name}: {drawn.width / 1000:g} x {drawn.height / 1000:g} um, {area:.3f} um2"
+    return line + (f", Via1 sites {access.summary(sites)}" if sites else "")
 
 
 def main(argv=None):

@@ -5,7 +5,7 @@ import importlib
 import sys
 from pathlib import Path
 
-from . import characterise, liberty, logic
+from . import access, characterise, liberty, logic, template
 
 ROOT = Path(__file__).resolve().parent.parent
 GENERATOR = "ssvbb.datasheet"
@@ -98,8 +98,10 @@ def sleep_statement(circuit, settings):
             "the two sleep nets disagree.")
 
 
-def page(module_name, libraries, corners, settings):
-    """The datasheet text of one cell. libraries maps each corner name to its parsed Liberty."""
+def page(module_name, libraries, corners, settings, sites):
+    """The datasheet text of one cell.
+
+    libraries maps each corner name to its parsed Liberty, and sites maps each pin to its Via1 sites."""
     module = importlib.import_module(module_name)
     circuit = module.CIRCUIT
     name = circuit.name
@@ -110,27 +112,32 @@ def page(module_name, libraries, corners, settings):
         if abs(float(cells[corner.name].attribute("area")) - area) > 1e-6:
             raise DatasheetError(f"{name}: the area differs between the Liberty files")
     summary = (module.__doc__ or name).strip().splitlines()[0]
-    lines = [f".. {name}, written by {GENERATOR} from the Liberty files; do not edit", ""]
+    lines = [f".. {name}, written by {GENERATOR} from the Liberty files and the layout generator; do not edit", ""]
     lines += heading(name, "=")
     lines += [summary.split(": ", 1)[-1][0].upper() + summary.split(": ", 1)[-1][1:], ""]
     lines += ["Every figure on this page is read from the Liberty files of the library. They were written by the "
               "characterisation run ``make characterise``, in which ``ssvbb.characterise`` simulates the netlists "
               "of ``signoff extract`` in ngspice. Delays are taken at 50 % of the supply and slews between 20 % "
-              "and 80 %, with straight input ramps.", ""]
+              "and 80 %, with straight input ramps. The Via1 sites of each pin are the track crossings on the pin "
+              "where the layout generator (``ssvbb.access``) fits the kit's Via1 pad clear of all other Metal1. "
+              "The rails are reached by the power grid and have no count.", ""]
 
     lines += heading("Ports", "-")
-    header = ["Pin", "Direction", "Use"] + [f"Capacitance at {corner.name} (fF)" for corner in corners]
+    header = ["Pin", "Direction", "Use", "Via1 sites"] + [f"Capacitance at {corner.name} (fF)" for corner in corners]
     rows = []
     for port in circuit.ports:
         direction = circuit.directions[port]
-        row = [f"``{port}``", direction, port_role(port, direction, settings)]
+        if direction not in access.RAIL_USES and port not in sites:
+            raise DatasheetError(f"{name}: no Via1 sites are given for {port}")
+        count = str(len(sites[port])) if port in sites else ""
+        row = [f"``{port}``", direction, port_role(port, direction, settings), count]
         for corner in corners:
             if direction == "input":
                 row.append(femto(float(cells[corner.name].one("pin", port).attribute("capacitance"))))
             else:
                 row.append("")
         rows.append(row)
-    lines += list_table(header, rows, [10, 12, 30] + [24] * len(corners))
+    lines += list_table(header, rows, [10, 12, 30, 10] + [20] * len(corners))
 
     pins = typical.all("pin")
     outputs = [pin for pin in pins if pin.attribute("direction") == "output"]
@@ -273,11 +280,12 @@ def write_all(lib_folder, out, modules, settings, corners):
                  for corner in corners}
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
+    rules = template.load()
     written = []
     for module_name in modules:
-        name = importlib.import_module(module_name).CIRCUIT.name
-        path = out / f"{name}.rst"
-        path.write_text(page(module_name, libraries, corners, settings))
+        module = importlib.import_module(module_name)
+        path = out / f"{module.CIRCUIT.name}.rst"
+        path.write_text(page(module_name, libraries, corners, settings, access.cell_sites(module, rules)))
         written.append(path)
     return written
 
@@ -296,7 +304,8 @@ def main(argv=None):
         corners = characterise.load_corners()
         for path in write_all(args.lib, args.out, args.cells or cell_modules(), settings, corners):
             print(f"wrote {path}")
-    except (DatasheetError, liberty.LibertyError, characterise.CharacteriseError, logic.LogicError) as error:
+    except (DatasheetError, liberty.LibertyError, characterise.CharacteriseError, logic.LogicError,
+            access.AccessError, template.TemplateError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

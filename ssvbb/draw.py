@@ -31,6 +31,7 @@ TIE_WIDTH = 440
 NWELL_P, NWELL_TIE, NWELL_RING = nm(KIT["NW.c"]), nm(KIT["NW.e"]), nm(KIT["NW.f"])
 PSD_TIE, PSD_WIDTH, PSD_GATE, PSD_NWELL = nm(KIT["pSD.c1"]), nm(KIT["pSD.a"]), nm(KIT["pSD.i"]), nm(KIT["pSD.d1"])
 ACTIV_SPACE, ACTIV_AREA, GATE_ACTIV = nm(KIT["Act.b"]), KIT["Act.d"] * 1e6, nm(KIT["Gat.d"])
+METAL_AREA = KIT["M1.d"] * 1e6
 # PCell geometry: Activ from 0 to 810 nm, gate from 340 to 470 nm, contacts centred 150 and 660 nm
 PCELL_GATE, PCELL_LEFT, PCELL_RIGHT, PCELL_LENGTH = 405, 150, 660, 810
 
@@ -168,6 +169,7 @@ def draw(circuit, stick, template, layout=None):
     for port in circuit.ports:
         if port not in pins and port not in ("VDD", "VSS") and port in canvas.metal:
             _reach_track(canvas, template, port, width, circuit)
+    _clear_sleep_tracks(canvas, template, circuit, width)
     _check_metal(canvas, circuit)
     for net in stick.labels:
         _label(canvas, net, canvas.metal.get(net), circuit)
@@ -283,9 +285,18 @@ def _rail_columns(canvas, template, columns):
             canvas.box("pSD", column.x - PSD_REACH, nm(template["wells.psd"][1]) - 10, column.x + PSD_REACH, high + PSD_ENCLOSURE)
         else:
             canvas.box("Activ", column.x - STRIP // 2, low, column.x + STRIP // 2, column.bottom)
-        # the PCell's own stub over this contact is too small for M1.d once nothing else joins it
-        canvas.box("Metal1", column.x - RAIL_STUB // 2, column.bottom, column.x + RAIL_STUB // 2, column.top)
+        # the PCell's own stub over this contact is too small for M1.d once nothing else joins it,
+        # and the cut at the sleep track shortens it, so it widens where it must
+        bottom, top = _band_metal(template, column.bottom, column.top)
+        half = max(RAIL_STUB // 2, -(-int(METAL_AREA) // (10 * (top - bottom))) * 5)
+        canvas.box("Metal1", column.x - half, bottom, column.x + half, top)
         column.railed = True
+
+
+def _band_metal(template, bottom, top):
+    """A column's span clipped to the band Metal1 that keeps clear of both sleep tracks."""
+    clearance = nm(template["bands.metal_from_sleep_track"])
+    return max(bottom, nm(template.sb_y) + clearance), min(top, nm(template.s_y) - clearance)
 
 
 def _strip_sides(columns, row, x):
@@ -674,6 +685,41 @@ def _pocket_gate_nets(canvas, template, stick, gates, columns, width, pins, ring
     canvas.box("GatPoly", spot - pad, y - pad, spot + pad, y + pad, net)
     canvas.contact(spot, y)
     pins[net] = db.Region(canvas.box("Metal1", spot - WIRE // 2, y - 320, spot + WIRE // 2, y + 320, net))
+
+
+def _clear_sleep_tracks(canvas, template, circuit, width):
+    """Cut band Metal1 back from both sleep tracks, so that the kit's Via1 pad fits on a track."""
+    clearance = nm(template["bands.metal_from_sleep_track"])
+    windows = db.Region()
+    for y, sign in ((nm(template.sb_y), 1), (nm(template.s_y), -1)):
+        edge = y + sign * (WIRE // 2)
+        windows.insert(db.Box(0, edge, width, y + sign * clearance))
+    shapes = canvas.cell.shapes(canvas.layer("Metal1"))
+    for shape in list(shapes.each()):
+        if shape.is_text() or not windows.interacting(db.Region(shape.polygon)).count():
+            continue
+        kept = db.Region(shape.polygon) - windows
+        shapes.erase(shape)
+        shapes.insert(kept)
+    for net, region in canvas.metal.items():
+        pieces = region.merged().count()
+        canvas.metal[net] = region - windows
+        if canvas.metal[net].merged().count() != pieces:
+            raise DrawError(f"{circuit.name}: clearing the sleep tracks cuts the Metal1 of {net}")
+
+    # a contact whose endcap the cut took keeps M1.c1 on its sides instead
+    endcap = nm(KIT["M1.c1"])
+    metal = db.Region(shapes)
+    near = windows.sized(endcap)
+    for contact in db.Region(canvas.cell.begin_shapes_rec(canvas.layer("Cont"))).interacting(near).each():
+        box = contact.bbox()
+        if (db.Region(box.enlarged(0, endcap)) - metal).is_empty():
+            continue
+        sides = box.enlarged(endcap, 0)
+        if not (db.Region(sides) & windows).is_empty():
+            raise DrawError(f"{circuit.name}: the contact at {box} lies too near a sleep track for its Metal1 endcap")
+        owner = [net for net, region in canvas.metal.items() if region.interacting(db.Region(box)).count()]
+        canvas.box("Metal1", sides.left, sides.bottom, sides.right, sides.top, owner[0] if owner else None)
 
 
 def _boundary(canvas, width, height):

@@ -12,7 +12,9 @@ DEFAULT = ROOT / "rules" / "template.toml"
 KIT = {
     "Act.a": 0.15, "Act.b": 0.21, "Act.d": 0.122, "Gat.d": 0.07,
     "Cnt.a": 0.16, "Cnt.c": 0.07,
-    "M1.a": 0.16, "M1.b": 0.18,
+    "M1.a": 0.16, "M1.b": 0.18, "M1.c1": 0.05, "M1.d": 0.09,
+    "V1.a": 0.19, "V1.b": 0.22, "V1.c": 0.01, "V1.c1": 0.05,
+    "M2.a": 0.20, "M2.c": 0.005, "M2.c1": 0.05, "M2.d": 0.144,
     "NW.a": 0.62, "NW.b1": 1.80, "NW.c": 0.31, "NW.d": 0.31, "NW.e": 0.24, "NW.f": 0.24,
     "pSD.a": 0.31, "pSD.b": 0.31, "pSD.c": 0.18, "pSD.i": 0.30, "pSD.c1": 0.03, "pSD.d": 0.18, "pSD.d1": 0.03, "pSD.j": 0.30,
     "grid": 0.005,
@@ -23,7 +25,8 @@ SCHEMA = {
     "rails": {"width": float},
     "tracks": {"pitch": float, "vertical_pitch": float, "vertical_offset": float, "sb": int, "s": int, "pin_end": float},
     "contact_zone": {"activ_from_rail": float, "activ_height": float},
-    "bands": {"nmos": list, "guard_ring": list, "pocket": list, "row_nwell_bottom": float, "pmos": list},
+    "bands": {"nmos": list, "guard_ring": list, "pocket": list, "row_nwell_bottom": float, "pmos": list,
+              "metal_from_sleep_track": float},
     "wells": {"nwell_top": float, "pocket_side_clearance": float, "psd": list},
     "devices": {"length": float, "pmos_fold_above": float, "nmos_fold_above": float, "pocket_pmos_width": float,
                 "column_pitch": float},
@@ -105,6 +108,11 @@ def _typed(raw, path):
     return values
 
 
+def via_pad():
+    """Long and short side of the kit's Via1 pad on Metal1, in um."""
+    return KIT["V1.a"] + 2 * KIT["V1.c1"], KIT["V1.a"] + 2 * KIT["V1.c"]
+
+
 def _on_grid(value, step):
     return nm(value) % nm(step) == 0
 
@@ -183,6 +191,11 @@ def violations(t):
     need(pmos[0] >= nwell + KIT["NW.c"] - 1e-9, "PMOS band is nearer than NW.c to the row NWell edge")
     need(pmos[1] - pmos[0] + 1e-9 >= t["devices.pmos_fold_above"], "PMOS band is narrower than the PMOS fold width")
     need(pmos[1] + KIT["M1.b"] <= s * pitch - half_wire + 1e-9, "PMOS band is nearer than M1.b to the S track")
+    clear, pad = bands["metal_from_sleep_track"], via_pad()[1] / 2
+    need(clear + 1e-9 >= KIT["M1.b"] + pad,
+         f"band Metal1 {clear} um from a sleep-track centre leaves less than M1.b beside the kit's Via1 pad on the track")
+    need(s * pitch - clear + 1e-9 >= pmos[1] - KIT["Cnt.c"], "band Metal1 stops below the top PMOS contact")
+    need(sb * pitch + clear <= nmos[0] + KIT["Cnt.c"] + 1e-9, "band Metal1 starts above the bottom NMOS contact")
     need(height - near - zone + KIT["Cnt.c"] >= s * pitch + half_wire + KIT["M1.b"] - 1e-9,
          "contact-zone Metal1 is nearer than M1.b to the S track")
     psd = t["wells.psd"]

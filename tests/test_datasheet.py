@@ -41,6 +41,21 @@ def test_committed_pages_match_liberty(tmp_path):
         assert path.read_text() == (PAGES / path.name).read_text(), path.name
 
 
+def test_pin_without_sites_fails():
+    libraries = {corner.name: liberty.read(ROOT / "lib" / library_file(corner)) for corner in CORNERS}
+    sites = {"A": [1], "S": [1, 2], "SB": [1]}
+
+    with pytest.raises(DatasheetError, match="no Via1 sites are given for Y"):
+        datasheet.page("cells.ssk_inv_x1", libraries, CORNERS, SETTINGS, sites)
+
+
+def test_site_counts_on_the_page():
+    text = (PAGES / "SSK_INV_X1.rst").read_text()
+    rows = re.findall(r"\* - ``(\w+)``\n     - \w+\n     - [^\n]+\n     - (\d*)\n", text)
+
+    assert dict(rows) == {"A": "1", "S": "3", "SB": "3", "Y": "1", "VDD": "", "VSS": ""}
+
+
 # modes
 
 def test_mode_of_settings_conditions():

@@ -200,3 +200,38 @@ def test_pdk_root_without_kit(rules, monkeypatch, tmp_path):
 
     with pytest.raises(DrawError, match="no SG13G2 PCell library"):
         draw.draw(*inverter(), rules)
+
+
+# band metal beside the sleep tracks
+
+def band_windows(rules, width):
+    sb, s = round(rules.sb_y * 1000), round(rules.s_y * 1000)
+    return db.Region([db.Box(0, sb + 80, width, sb + 285), db.Box(0, s - 285, width, s - 80)])
+
+
+@pytest.mark.parametrize("which", ["drawn_inverter", "drawn_pocket_inverter"])
+def test_band_metal_clear_of_sleep_tracks(rules, request, which):
+    drawn = request.getfixturevalue(which)
+    metal = shapes(drawn, "Metal1")
+
+    assert (metal & band_windows(rules, drawn.width)).is_empty()
+
+
+def test_band_metal_limits(drawn_inverter):
+    band = shapes(drawn_inverter, "Metal1") & db.Region(db.Box(0, 1000, 2400, 6600))
+
+    assert band.bbox().top == 6435
+    assert band.bbox().bottom == 1125
+
+
+def test_wide_devices_keep_contact_endcaps(rules):
+    circuit, stick = inverter(nmos=0.50, pmos=0.80)
+    drawn = draw.draw(circuit, stick, rules)
+    metal = shapes(drawn, "Metal1").merged()
+
+    assert (metal & band_windows(rules, drawn.width)).is_empty()
+    for contact in shapes(drawn, "Cont").each():
+        box = contact.bbox()
+        along_y = (db.Region(box.enlarged(0, 50)) - metal).is_empty()
+        along_x = (db.Region(box.enlarged(50, 0)) - metal).is_empty()
+        assert along_x or along_y, box

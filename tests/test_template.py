@@ -260,3 +260,27 @@ def test_abutted_pockets_keep_nw_b1(clearance, fails):
 def test_ring_implant_clear_of_abutted_ring(clearance, fails):
     # the ring stands NW.f and a 0.25 um side outside the pocket, and its pSD another 0.03 um
     assert mentions(changed(wells__pocket_side_clearance=clearance), "nearer than pSD.b to an abutted ring") == fails
+
+
+# band metal beside the sleep tracks
+
+@pytest.mark.parametrize("clearance, fails", [(0.285, False), (0.28, True)])
+def test_band_metal_leaves_room_for_via(clearance, fails):
+    found = changed(bands__metal_from_sleep_track=clearance)
+
+    assert mentions(found, "beside the kit's Via1 pad on the track") == fails
+
+
+def test_band_metal_clearance_in_file(tmp_path):
+    path = edited(tmp_path, r"^metal_from_sleep_track = 0.285$", "metal_from_sleep_track = 0.26")
+
+    with pytest.raises(TemplateError, match="leaves less than M1.b beside the kit's Via1 pad"):
+        load(path)
+
+
+@pytest.mark.parametrize("clearance, fails", [(0.33, False), (0.335, True)])
+def test_band_metal_reaches_the_outer_contacts(clearance, fails):
+    found = changed(bands__metal_from_sleep_track=clearance)
+
+    assert mentions(found, "stops below the top PMOS contact") == fails
+    assert mentions(found, "starts above the bottom NMOS contact") == fails

@@ -11,8 +11,8 @@ module VBB_INV_X1 (A, S, SB, Y);
   assign Y = (S ^ SB) ? ~A : 1'bx;
 
   specify
-    if (~S & SB) (A => Y) = (0.2949, 0.2428);
-    if (S & ~SB) (A => Y) = (0.3401, 0.2814);
+    if (~S & SB) (A => Y) = (0.2945, 0.2425);
+    if (S & ~SB) (A => Y) = (0.3398, 0.2812);
   endspecify
 endmodule
 `endcelldefine

@@ -1,42 +1,47 @@
-.. SSK_INV_X1, written by ssvbb.datasheet from the Liberty files; do not edit
+.. SSK_INV_X1, written by ssvbb.datasheet from the Liberty files and the layout generator; do not edit
 
 SSK_INV_X1
 ==========
 
 Sleepy-stack inverter with rail-side sleep devices.
 
-Every figure on this page is read from the Liberty files of the library. They were written by the characterisation run ``make characterise``, in which ``ssvbb.characterise`` simulates the netlists of ``signoff extract`` in ngspice. Delays are taken at 50 % of the supply and slews between 20 % and 80 %, with straight input ramps.
+Every figure on this page is read from the Liberty files of the library. They were written by the characterisation run ``make characterise``, in which ``ssvbb.characterise`` simulates the netlists of ``signoff extract`` in ngspice. Delays are taken at 50 % of the supply and slews between 20 % and 80 %, with straight input ramps. The Via1 sites of each pin are the track crossings on the pin where the layout generator (``ssvbb.access``) fits the kit's Via1 pad clear of all other Metal1. The rails are reached by the power grid and have no count.
 
 Ports
 -----
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 12 30 24 24
+   :widths: 10 12 30 10 20 20
 
    * - Pin
      - Direction
      - Use
+     - Via1 sites
      - Capacitance at typ_1p20V_25C (fF)
      - Capacitance at slow_1p08V_125C (fF)
    * - ``A``
      - input
      - logic input
-     - 3.59
+     - 1
+     - 3.58
      - 3.47
    * - ``S``
      - input
      - sleep control, high in sleep mode
-     - 1.08
+     - 3
      - 1.05
+     - 1.02
    * - ``SB``
      - input
      - sleep control, high in active mode
-     - 1.04
+     - 3
      - 1.01
+     - 0.985
    * - ``Y``
      - output
      - logic output
+     - 1
      - 
      - 
    * - ``VDD``
@@ -44,9 +49,11 @@ Ports
      - supply, also the NWell tie
      - 
      - 
+     - 
    * - ``VSS``
      - ground
      - ground, also the substrate tie
+     - 
      - 
      - 
 
@@ -87,67 +94,67 @@ At an input slew of 96.6 ps. The energy is ``rise_power`` plus ``fall_power``, t
    * - typ_1p20V_25C
      - active
      - 1
-     - 64.1
-     - 58.9
-     - 42.3
-     - 35.8
-     - 2.32
+     - 63.9
+     - 58.8
+     - 42.2
+     - 35.7
+     - 2.29
    * - typ_1p20V_25C
      - active
      - 23.4
-     - 255.9
-     - 207.8
-     - 290.9
-     - 213.6
-     - 2.8
+     - 255.7
+     - 207.7
+     - 290.7
+     - 213.4
+     - 2.77
    * - typ_1p20V_25C
      - sleep
      - 1
-     - 83.1
-     - 76.7
-     - 43.7
-     - 34.4
-     - 2.53
+     - 83.0
+     - 76.5
+     - 43.5
+     - 34.3
+     - 2.5
    * - typ_1p20V_25C
      - sleep
      - 23.4
-     - 341.5
-     - 270.8
-     - 390.8
-     - 282.1
-     - 3.18
+     - 341.4
+     - 270.7
+     - 390.5
+     - 281.9
+     - 3.16
    * - slow_1p08V_125C
      - active
      - 1
-     - 84.6
-     - 79.7
-     - 51.2
-     - 42.8
-     - 1.93
+     - 84.4
+     - 79.5
+     - 50.9
+     - 42.6
+     - 1.91
    * - slow_1p08V_125C
      - active
      - 23.4
-     - 383.4
-     - 324.9
-     - 454.6
-     - 361.1
-     - 2.32
+     - 383.2
+     - 324.7
+     - 454.2
+     - 360.8
+     - 2.3
    * - slow_1p08V_125C
      - sleep
      - 1
-     - 108.9
-     - 100.8
-     - 61.6
-     - 48.0
-     - 2.19
+     - 108.6
+     - 100.5
+     - 61.2
+     - 47.6
+     - 2.17
    * - slow_1p08V_125C
      - sleep
      - 23.4
-     - 517.3
-     - 429.6
-     - 611.5
-     - 477.0
-     - 2.61
+     - 517.0
+     - 429.4
+     - 611.0
+     - 476.6
+     - 2.59
 
 ``max_capacitance`` of ``Y`` is 99.9 fF, the load at which its transition at the slow_1p08V_125C corner reaches 2.5074 ns, the largest slew of the tables, taken over every mode, edge and input slew.
 
@@ -210,8 +217,8 @@ Energy that the supply gives, beyond leakage, when S and SB switch together at a
      - Into sleep (fJ)
      - Out of sleep (fJ)
    * - typ_1p20V_25C
-     - -1.23
-     - 1.39
+     - -1.2
+     - 1.36
    * - slow_1p08V_125C
-     - -0.961
-     - 1.1
+     - -0.941
+     - 1.07

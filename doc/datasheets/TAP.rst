@@ -1,22 +1,23 @@
-.. TAP, written by ssvbb.datasheet from the Liberty files; do not edit
+.. TAP, written by ssvbb.datasheet from the Liberty files and the layout generator; do not edit
 
 TAP
 ===
 
 Row NWell tie to VDD and substrate tie to VSS.
 
-Every figure on this page is read from the Liberty files of the library. They were written by the characterisation run ``make characterise``, in which ``ssvbb.characterise`` simulates the netlists of ``signoff extract`` in ngspice. Delays are taken at 50 % of the supply and slews between 20 % and 80 %, with straight input ramps.
+Every figure on this page is read from the Liberty files of the library. They were written by the characterisation run ``make characterise``, in which ``ssvbb.characterise`` simulates the netlists of ``signoff extract`` in ngspice. Delays are taken at 50 % of the supply and slews between 20 % and 80 %, with straight input ramps. The Via1 sites of each pin are the track crossings on the pin where the layout generator (``ssvbb.access``) fits the kit's Via1 pad clear of all other Metal1. The rails are reached by the power grid and have no count.
 
 Ports
 -----
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 12 30 24 24
+   :widths: 10 12 30 10 20 20
 
    * - Pin
      - Direction
      - Use
+     - Via1 sites
      - Capacitance at typ_1p20V_25C (fF)
      - Capacitance at slow_1p08V_125C (fF)
    * - ``VDD``
@@ -24,9 +25,11 @@ Ports
      - supply, also the NWell tie
      - 
      - 
+     - 
    * - ``VSS``
      - ground
      - ground, also the substrate tie
+     - 
      - 
      - 
 

@@ -1,42 +1,47 @@
-.. VBB_INV_X1, written by ssvbb.datasheet from the Liberty files; do not edit
+.. VBB_INV_X1, written by ssvbb.datasheet from the Liberty files and the layout generator; do not edit
 
 VBB_INV_X1
 ==========
 
 Sleepy-stack inverter with output-side sleep devices and MP2 in an NWell pocket on XP.
 
-Every figure on this page is read from the Liberty files of the library. They were written by the characterisation run ``make characterise``, in which ``ssvbb.characterise`` simulates the netlists of ``signoff extract`` in ngspice. Delays are taken at 50 % of the supply and slews between 20 % and 80 %, with straight input ramps.
+Every figure on this page is read from the Liberty files of the library. They were written by the characterisation run ``make characterise``, in which ``ssvbb.characterise`` simulates the netlists of ``signoff extract`` in ngspice. Delays are taken at 50 % of the supply and slews between 20 % and 80 %, with straight input ramps. The Via1 sites of each pin are the track crossings on the pin where the layout generator (``ssvbb.access``) fits the kit's Via1 pad clear of all other Metal1. The rails are reached by the power grid and have no count.
 
 Ports
 -----
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 12 30 24 24
+   :widths: 10 12 30 10 20 20
 
    * - Pin
      - Direction
      - Use
+     - Via1 sites
      - Capacitance at typ_1p20V_25C (fF)
      - Capacitance at slow_1p08V_125C (fF)
    * - ``A``
      - input
      - logic input
+     - 1
      - 4.47
      - 4.34
    * - ``S``
      - input
      - sleep control, high in sleep mode
-     - 1.18
-     - 1.15
+     - 7
+     - 1.16
+     - 1.13
    * - ``SB``
      - input
      - sleep control, high in active mode
-     - 1.26
+     - 4
      - 1.23
+     - 1.2
    * - ``Y``
      - output
      - logic output
+     - 3
      - 
      - 
    * - ``VDD``
@@ -44,9 +49,11 @@ Ports
      - supply, also the NWell tie
      - 
      - 
+     - 
    * - ``VSS``
      - ground
      - ground, also the substrate tie
+     - 
      - 
      - 
 
@@ -87,69 +94,69 @@ At an input slew of 96.6 ps. The energy is ``rise_power`` plus ``fall_power``, t
    * - typ_1p20V_25C
      - active
      - 1
-     - 99.0
-     - 89.3
-     - 47.3
-     - 37.0
-     - 6.42
+     - 98.7
+     - 89.0
+     - 47.0
+     - 36.8
+     - 6.36
    * - typ_1p20V_25C
      - active
      - 23.4
-     - 294.9
-     - 242.8
-     - 308.4
-     - 229.9
-     - 7.25
+     - 294.5
+     - 242.5
+     - 308.0
+     - 229.7
+     - 7.19
    * - typ_1p20V_25C
      - sleep
      - 1
-     - 95.2
-     - 87.9
-     - 54.1
-     - 42.6
-     - 3.98
+     - 94.9
+     - 87.7
+     - 53.8
+     - 42.4
+     - 3.94
    * - typ_1p20V_25C
      - sleep
      - 23.4
-     - 340.1
-     - 281.4
-     - 389.1
-     - 293.3
-     - 4.62
+     - 339.8
+     - 281.2
+     - 388.7
+     - 293.0
+     - 4.59
    * - slow_1p08V_125C
      - active
      - 1
-     - 136.0
-     - 124.8
-     - 72.3
-     - 58.3
-     - 5.35
+     - 135.5
+     - 124.3
+     - 71.8
+     - 58.0
+     - 5.31
    * - slow_1p08V_125C
      - active
      - 23.4
-     - 445.8
-     - 385.2
-     - 482.1
-     - 388.8
-     - 5.92
+     - 445.3
+     - 384.8
+     - 481.5
+     - 388.4
+     - 5.87
    * - slow_1p08V_125C
      - sleep
      - 1
-     - 129.5
-     - 120.1
-     - 82.3
-     - 67.1
-     - 3.47
+     - 129.0
+     - 119.7
+     - 81.7
+     - 66.5
+     - 3.44
    * - slow_1p08V_125C
      - sleep
      - 23.4
-     - 516.1
-     - 448.2
-     - 608.8
-     - 496.5
-     - 3.87
+     - 515.7
+     - 447.8
+     - 608.2
+     - 496.0
+     - 3.84
 
-``max_capacitance`` of ``Y`` is 103.5 fF, the load at which its transition at the slow_1p08V_125C corner reaches 2.5074 ns, the largest slew of the tables, taken over every mode, edge and input slew.
+``max_capacitance`` of ``Y`` is 103.6 fF, the load at which its transition at the slow_1p08V_125C corner reaches 2.5074 ns, the largest slew of the tables, taken over every mode, edge and input slew.
 
 Leakage
 -------
@@ -210,8 +217,8 @@ Energy that the supply gives, beyond leakage, when S and SB switch together at a
      - Into sleep (fJ)
      - Out of sleep (fJ)
    * - typ_1p20V_25C
-     - -1.04
-     - 1.75
+     - -1.03
+     - 1.74
    * - slow_1p08V_125C
-     - -0.82
-     - 1.39
+     - -0.812
+     - 1.38

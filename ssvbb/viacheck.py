@@ -1,0 +1,284 @@
+"""The kit's Via1 on every legal pin site of every cell, in abutted rows, through the kit's KLayout DRC deck."""
+
+import argparse
+import importlib
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import klayout.rdb as rdb
+
+from . import access, draw, template
+from .template import KIT, nm
+
+ROOT = Path(__file__).resolve().parent.parent
+VIA1, METAL2, BOUNDARY = (19, 0), (10, 0), (189, 4)
+TOP = "VIAS"
+TAP = "TAP"
+
+
+class ViaCheckError(RuntimeError):
+    pass
+
+
+def deck():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise ViaCheckError("PDK_ROOT is not set")
+    path = Path(root, "ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "run_drc.py")
+    if not path.is_file():
+        raise ViaCheckError(f"no DRC runner at {path}")
+    return path
+
+
+def placements(found):
+    """(site, orientation) for every orientation that fits at every site."""
+    return [(site, orientation) for listed in found.values() for site in listed for orientation in site.pads]
+
+
+def site_sets(placed, rules):
+    """Placements grouped so that the vias of one set stand two Metal2 or three Metal1 pitches apart."""
+    apart_x, apart_y = 2 * nm(rules["tracks.vertical_pitch"]), 3 * nm(rules["tracks.pitch"])
+    sets = []
+    for one in placed:
+        site = one[0]
+        for group in sets:
+            if all(abs(site.x - other.x) >= apart_x or abs(site.y - other.y) >= apart_y for other, _ in group):
+                group.append(one)
+                break
+        else:
+            sets.append([one])
+    return sets
+
+
+def refused(drawn, circuit, rules, found):
+    """(site, orientation) for every orientation that does not fit at a crossing on a pin."""
+    left = []
+    for pin, points in access.pin_crossings(drawn, circuit, rules).items():
+        fits = {(site.x, site.y): site.pads for site in found.get(pin, [])}
+        for x, y in points:
+            left += [(access.Site(pin, x, y, (orientation,)), orientation)
+                     for orientation in access.ORIENTATIONS if orientation not in fits.get((x, y), ())]
+    return left
+
+
+def add_via(cell, layout, x, y, orientation):
+    """The kit's Via1 with its Metal1 pad and a vertical Metal2 stub of the least Metal2 area."""
+    half = nm(KIT["V1.a"]) // 2
+    cell.shapes(layout.layer(*VIA1)).insert(db.Box(x - half, y - half, x + half, y + half))
+    cell.shapes(layout.layer(8, 0)).insert(access.pad(x, y, orientation))
+    wide = nm(KIT["M2.a"])
+    tall = max(-(-nm(KIT["M2.d"]) * 1000 // wide) // 10 * 10, nm(KIT["V1.a"]) + 2 * nm(KIT["M2.c1"]))
+    cell.shapes(layout.layer(*METAL2)).insert(db.Box(x - wide // 2, y - tall // 2, x + wide // 2, y + tall // 2))
+
+
+def _copy(layout, drawn, name):
+    cell = layout.create_cell(name)
+    cell.copy_tree(drawn.cell)
+    return cell
+
+
+def proof_layout(drawn_cells, found, rules):
+    """One row per site set and neighbour: TAP, neighbour, the cell with its vias, neighbour, TAP.
+
+    drawn_cells maps each cell name to its Drawn, and found maps it to its sites. Every cell of
+    drawn_cells stands beside every set, both as drawn and mirrored."""
+    if TAP not in drawn_cells:
+        raise ViaCheckError("the rows need TAP for their well ties")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(TOP)
+    plain = {name: _copy(layout, drawn, name) for name, drawn in drawn_cells.items()}
+    widths = {name: drawn.width for name, drawn in drawn_cells.items()}
+    height = nm(rules.height)
+    rows, count = 0, 0
+    for name in sorted(found):
+        if name not in drawn_cells:
+            raise ViaCheckError(f"sites are given for {name}, which is not drawn")
+        for index, group in enumerate(site_sets(placements(found[name]), rules)):
+            cell = _copy(layout, drawn_cells[name], f"{name}_VIAS{index}")
+            for site, orientation in group:
+                add_via(cell, layout, site.x, site.y, orientation)
+                count += 1
+            for neighbour in sorted(drawn_cells):
+                for mirrored in (False, True):
+                    row = [(TAP, False), (neighbour, mirrored), (cell.name, False), (neighbour, mirrored), (TAP, False)]
+                    x = 0
+                    for member, flip in row:
+                        target = plain.get(member) or cell
+                        width = widths.get(member, widths[name])
+                        move = db.Trans(db.Trans.M90, x + width, rows * 2 * height) if flip else db.Trans(x, rows * 2 * height)
+                        top.insert(db.CellInstArray(target.cell_index(), move))
+                        x += width
+                    rows += 1
+    return layout, top, rows, count
+
+
+def single_layout(drawn_cells, refusals, rules):
+    """One row per via, so that every report of the deck falls in the row of one via.
+
+    refusals maps each cell name to its (site, orientation) list. Each row reads TAP, the cell,
+    the cell with the via, the cell mirrored and TAP. Returns the layout, its top cell and
+    (cell, site, orientation) for each row from the bottom up."""
+    if TAP not in drawn_cells:
+        raise ViaCheckError("the rows need TAP for their well ties")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(TOP)
+    plain = {name: _copy(layout, drawn, name) for name, drawn in drawn_cells.items()}
+    height = nm(rules.height)
+    rows = []
+    for name in sorted(refusals):
+        width = drawn_cells[name].width
+        for site, orientation in refusals[name]:
+            cell = _copy(layout, drawn_cells[name], f"{name}_ROW{len(rows)}")
+            add_via(cell, layout, site.x, site.y, orientation)
+            y = len(rows) * 2 * height
+            x = 0
+            for target, flip in ((plain[TAP], False), (plain[name], False), (cell, False), (plain[name], True), (plain[TAP], False)):
+                size = drawn_cells[TAP].width if target is plain[TAP] else width
+                move = db.Trans(db.Trans.M90, x + size, y) if flip else db.Trans(x, y)
+                top.insert(db.CellInstArray(target.cell_index(), move))
+                x += size
+            rows.append((name, site, orientation))
+    return layout, top, rows
+
+
+def rows_reported(items, rules, rows):
+    """{row index: set of rules} from the deck's items of a flat run, by the height at which each lies."""
+    pitch = 2 * rules.height
+    found = {}
+    for rule, box in items:
+        index = int((box.center().y + rules.height / 2) // pitch)
+        if not 0 <= index < rows:
+            raise ViaCheckError(f"{rule} at {box} lies in no row")
+        found.setdefault(index, set()).add(rule)
+    return found
+
+
+def run_drc(layout, folder, python=None, timeout=1200, flat=False):
+    """Run the kit's deck on the layout and return {rule: count} of what it reports."""
+    return _count(run_drc_items(layout, folder, python, timeout, flat))
+
+
+def _count(items):
+    counts = {}
+    for rule, _ in items:
+        counts[rule] = counts.get(rule, 0) + 1
+    return counts
+
+
+def run_drc_items(layout, folder, python=None, timeout=1200, flat=False):
+    """Run the kit's deck on the layout and return (rule, box in um) for each of its reports."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    gds = folder / "vias.gds"
+    layout.write(str(gds))
+    command = [python or os.environ.get("PYTHON_EXE") or sys.executable, str(deck()), f"--path={gds}",
+               f"--topcell={TOP}", f"--run_dir={folder / 'drc'}", "--no_density"]
+    if flat:
+        command.append("--run_mode=flat")
+    try:
+        done = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise ViaCheckError(f"the DRC deck did not finish in {timeout} s") from None
+    (folder / "drc.txt").write_text(done.stdout + done.stderr)
+    return read_items(folder / "drc", done.returncode, done.stdout + done.stderr)
+
+
+def read_results(run_dir, status=0, log=""):
+    """Rule counts from the deck's result database."""
+    return _count(read_items(run_dir, status, log))
+
+
+def read_items(run_dir, status=0, log=""):
+    """(rule, box in um) of every report in the deck's result database.
+
+    A missing or unreadable database is an error, never a pass."""
+    # the deck exits with 1 when it found violations, and its closing line says that it ran to the end
+    finished = "Total DRC Run time" in log
+    if status not in (0, 1) or not finished:
+        tail = " | ".join(log.strip().splitlines()[-3:])
+        raise ViaCheckError(f"the DRC deck exited with status {status} and did not finish: {tail[:300]}")
+    found = sorted(Path(run_dir).glob("*.lyrdb"))
+    if len(found) != 1:
+        raise ViaCheckError(f"expected one result database in {run_dir}, found {len(found)}")
+    database = rdb.ReportDatabase("")
+    try:
+        database.load(str(found[0]))
+    except RuntimeError as error:
+        raise ViaCheckError(f"cannot read {found[0]}: {error}") from None
+    if database.num_items() == 0 and not any(True for _ in database.each_category()):
+        raise ViaCheckError(f"{found[0]} holds no rule categories, so the deck did not run")
+    items = []
+    for item in database.each_item():
+        rule = database.category_by_id(item.category_id()).name()
+        box = db.DBox()
+        for value in item.each_value():
+            if value.is_polygon():
+                box += value.polygon().bbox()
+            elif value.is_edge_pair():
+                box += value.edge_pair().bbox()
+            elif value.is_box():
+                box += value.box()
+            elif value.is_edge():
+                box += value.edge().bbox()
+        if box.empty():
+            raise ViaCheckError(f"the report of {rule} in {found[0]} has no shape")
+        items.append((rule, box))
+    return items
+
+
+def drawn_library(modules, rules):
+    drawn = {}
+    for name in modules:
+        module = importlib.import_module(name)
+        drawn[module.CIRCUIT.name] = (module, draw.draw(module.CIRCUIT, module.STICK, rules))
+    return drawn
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ssvbb.viacheck")
+    parser.add_argument("--out", default="build/viacheck")
+    parser.add_argument("cells", nargs="*", help="cell modules, default every one in cells/")
+    args = parser.parse_args(argv)
+    sys.path.insert(0, str(ROOT))
+    from .netlist import cell_modules
+
+    rules = template.load()
+    library = drawn_library(args.cells or cell_modules(), rules)
+    found = {}
+    for name, (module, drawn) in library.items():
+        found[name] = access.require(access.sites(drawn, module.CIRCUIT, rules), module.CIRCUIT)
+        print(f"{name}: Via1 sites {access.summary(found[name]) or 'none, no signal pins'}")
+    cells = {name: drawn for name, (_, drawn) in library.items()}
+    refusals = {name: refused(drawn, module.CIRCUIT, rules, found[name]) for name, (module, drawn) in library.items()}
+    try:
+        layout, _, rows, count = proof_layout(cells, found, rules)
+        counts = run_drc(layout, Path(args.out) / "sites")
+        single, _, listed = single_layout(cells, refusals, rules)
+        reported = rows_reported(run_drc_items(single, Path(args.out) / "refused", flat=True), rules, len(listed))
+    except ViaCheckError as error:
+        print(f"FAIL  cannot run: {error}")
+        return 1
+    failed = 0
+    if counts:
+        print(f"FAIL  {count} vias on the sites in {rows} rows: " + ", ".join(f"{rule} {number}" for rule, number in sorted(counts.items())))
+        failed = 1
+    else:
+        print(f"PASS  {count} vias on the sites in {rows} rows: the kit's DRC deck reports nothing")
+    quiet = [listed[index] for index in range(len(listed)) if index not in reported]
+    if quiet:
+        print(f"FAIL  {len(quiet)} of {len(listed)} refused vias pass the kit's DRC deck: "
+              + ", ".join(f"{name} {site.pin} ({site.x}, {site.y}) {orientation}" for name, site, orientation in quiet))
+        failed = 1
+    else:
+        rules_seen = ", ".join(sorted(set().union(*reported.values()))) if reported else "nothing"
+        print(f"PASS  {len(listed)} refused vias, one per row: the kit's DRC deck reports each ({rules_seen})")
+    return failed
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,192 @@
+import copy
+
+import klayout.db as db
+import pytest
+
+from ssvbb import access, template, viacheck
+from ssvbb.netlist import cell_modules
+from ssvbb.template import Template
+from ssvbb.viacheck import ViaCheckError
+
+FINISHED = "INFO | Total DRC Run time: 20 seconds"
+
+
+@pytest.fixture(scope="module")
+def library(rules):
+    return viacheck.drawn_library(cell_modules(), rules)
+
+
+@pytest.fixture(scope="module")
+def found(rules, library):
+    return {name: access.require(access.sites(drawn, module.CIRCUIT, rules), module.CIRCUIT)
+            for name, (module, drawn) in library.items()}
+
+
+def drawn_only(library):
+    return {name: drawn for name, (_, drawn) in library.items()}
+
+
+def old_clearance(rules):
+    values = copy.deepcopy(rules.values)
+    values["bands"]["metal_from_sleep_track"] = 0.26
+    return Template(values, rules.path)
+
+
+# kit deck on every site
+
+def test_every_site_clean(rules, library, found, tmp_path):
+    layout, _, rows, count = viacheck.proof_layout(drawn_only(library), found, rules)
+
+    assert count == sum(len(viacheck.placements(sites)) for sites in found.values()) == 29
+    assert rows > 0
+    assert viacheck.run_drc(layout, tmp_path) == {}
+
+
+def test_old_clearance_breaks_m1b(rules, found, tmp_path):
+    old = viacheck.drawn_library(cell_modules(), old_clearance(rules))
+    sleep = {name: {pin: listed for pin, listed in sites.items() if pin in ("S", "SB")} for name, sites in found.items()}
+    layout, _, _, _ = viacheck.proof_layout(drawn_only(old), sleep, rules)
+
+    counts = viacheck.run_drc(layout, tmp_path)
+
+    assert set(counts) == {"M1.b"}
+
+
+def test_every_refused_crossing_breaks_m1b(rules, library, found, tmp_path):
+    refusals = {name: viacheck.refused(drawn, module.CIRCUIT, rules, found[name]) for name, (module, drawn) in library.items()}
+    layout, _, rows = viacheck.single_layout(drawn_only(library), refusals, rules)
+
+    reported = viacheck.rows_reported(viacheck.run_drc_items(layout, tmp_path, flat=True), rules, len(rows))
+
+    assert len(rows) == 37
+    assert [rows[index] for index in range(len(rows)) if index not in reported] == []
+    assert set().union(*reported.values()) == {"M1.b"}
+
+
+# the proof layout
+
+def test_refused_complements_sites(rules, library, found):
+    module, drawn = library["SSK_INV_X1"]
+    refusals = viacheck.refused(drawn, module.CIRCUIT, rules, found["SSK_INV_X1"])
+    on_s = sorted((site.x, orientation) for site, orientation in refusals if site.pin == "S")
+
+    assert on_s == [(240, "vertical"), (720, "horizontal"), (720, "vertical"), (1200, "horizontal"),
+                    (1200, "vertical"), (1680, "vertical"), (2160, "vertical")]
+
+
+@pytest.mark.parametrize("y, row", [(0.0, 0), (7.5, 0), (11.4, 1), (-3.9, None), (30.3, None)])
+def test_rows_reported_by_height(rules, y, row):
+    items = [("M1.b", db.DBox(1, y - 0.1, 2, y + 0.1))]
+
+    if row is None:
+        with pytest.raises(ViaCheckError, match="lies in no row"):
+            viacheck.rows_reported(items, rules, 2)
+    else:
+        assert viacheck.rows_reported(items, rules, 2) == {row: {"M1.b"}}
+
+def test_sets_keep_vias_apart(rules, found):
+    placed = viacheck.placements(found["VBB_INV_X1"])
+    sets = viacheck.site_sets(placed, rules)
+
+    assert sorted(one for group in sets for one in group) == sorted(placed)
+    for group in sets:
+        for index, (site, _) in enumerate(group):
+            for other, _ in group[index + 1:]:
+                assert abs(site.x - other.x) >= 960 or abs(site.y - other.y) >= 1260
+
+
+def test_via_shapes(rules):
+    layout = db.Layout()
+    cell = layout.create_cell("V")
+    viacheck.add_via(cell, layout, 240, 6720, "horizontal")
+
+    def boxes(layer):
+        return [shape.box for shape in cell.shapes(layout.layer(*layer)).each()]
+
+    assert boxes(viacheck.VIA1) == [db.Box(145, 6625, 335, 6815)]
+    assert boxes((8, 0)) == [db.Box(95, 6615, 385, 6825)]
+    # Metal2 of the least area, 0.20 x 0.72 um
+    assert boxes(viacheck.METAL2) == [db.Box(140, 6360, 340, 7080)]
+
+
+def test_rows_need_tap(rules, library, found):
+    cells = {name: drawn for name, drawn in drawn_only(library).items() if name != "TAP"}
+
+    with pytest.raises(ViaCheckError, match="need TAP"):
+        viacheck.proof_layout(cells, found, rules)
+
+
+def test_sites_of_an_undrawn_cell(rules, library, found):
+    with pytest.raises(ViaCheckError, match="NOCELL, which is not drawn"):
+        viacheck.proof_layout(drawn_only(library), {**found, "NOCELL": {}}, rules)
+
+
+# the deck's results
+
+def write_rdb(folder, items):
+    import klayout.rdb as rdb
+
+    database = rdb.ReportDatabase("vias")
+    cell = database.create_cell("VIAS")
+    category = database.create_category("M1.b")
+    database.create_category("V1.b")
+    for _ in range(items):
+        database.create_item(cell.rdb_id(), category.rdb_id()).add_value(db.DBox(0, 0, 1, 1))
+    folder.mkdir(parents=True, exist_ok=True)
+    database.save(str(folder / "vias_VIAS_full.lyrdb"))
+
+
+def test_results_counted(tmp_path):
+    write_rdb(tmp_path, 3)
+
+    assert viacheck.read_results(tmp_path, 1, FINISHED) == {"M1.b": 3}
+
+
+def test_results_clean(tmp_path):
+    write_rdb(tmp_path, 0)
+
+    assert viacheck.read_results(tmp_path, 0, FINISHED) == {}
+
+
+@pytest.mark.parametrize("status, log", [(2, FINISHED), (1, "ERROR | deck stopped"), (0, "")])
+def test_deck_that_did_not_finish(tmp_path, status, log):
+    write_rdb(tmp_path, 0)
+
+    with pytest.raises(ViaCheckError, match="did not finish"):
+        viacheck.read_results(tmp_path, status, log)
+
+
+def test_report_without_shape(tmp_path):
+    import klayout.rdb as rdb
+
+    database = rdb.ReportDatabase("vias")
+    cell = database.create_cell("VIAS")
+    category = database.create_category("M1.b")
+    database.create_item(cell.rdb_id(), category.rdb_id())
+    database.save(str(tmp_path / "vias_VIAS_full.lyrdb"))
+
+    with pytest.raises(ViaCheckError, match="has no shape"):
+        viacheck.read_results(tmp_path, 1, FINISHED)
+
+
+def test_missing_database(tmp_path):
+    with pytest.raises(ViaCheckError, match="found 0"):
+        viacheck.read_results(tmp_path, 0, FINISHED)
+
+
+def test_garbled_database(tmp_path):
+    (tmp_path / "vias_VIAS_full.lyrdb").write_text("<report-database><categories>")
+
+    with pytest.raises(ViaCheckError, match="cannot read|holds no rule categories"):
+        viacheck.read_results(tmp_path, 0, FINISHED)
+
+
+def test_missing_deck(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+
+    with pytest.raises(ViaCheckError, match="no DRC runner"):
+        viacheck.deck()
+
+
+def test_template_loads(rules):
+    assert template.load().values == rules.values

@@ -8,8 +8,8 @@ Two commands are used from the repository root.
 
 | Command | Action |
 | --- | --- |
-| `make` | Builds the library, checks the body ties of an abutted row, characterises the cells and runs sign-off. |
-| `make test` | Runs the build, the characterisation, the comparison with the kit's inverter, the tests and sign-off in the same way as CI. |
+| `make` | Builds the library, checks the body ties of an abutted row and the Via1 sites of every pin, characterises the cells and runs sign-off. |
+| `make test` | Runs the build, the characterisation, the comparison with the kit's inverter, the tests, the row and Via1 checks and sign-off in the same way as CI. |
 
 Both commands do their own set-up on a fresh machine. The hdl21 environment is created in `build/venv-hdl21` on first use and reinstalled when `requirements-hdl21.txt` changes. The tests need pytest in the Python on the PATH, which is installed with `python3 -m pip install pytest`. Several tests read the extracted netlists and characterisation figures in `build/`, so `make test` runs them after `make characterise`. CI runs `.ci/run`, which installs pytest and any missing Debian tools before it calls `make test`.
 
@@ -19,6 +19,7 @@ Other targets are used while working on the cells.
 | --- | --- |
 | `make characterise` | Extracts the cells with `signoff extract`, characterises them at both corners and writes the Liberty files, Verilog models and datasheets into `build/` |
 | `make kitcompare` | Characterises the kit's `sg13g2_inv_1` in the same way and compares it with the kit's Liberty |
+| `make viacheck` | Places the kit's Via1 on every Via1 site of every cell, in abutted rows, and runs the kit's KLayout DRC deck on the result |
 | `make views` | Copies every generated view from `build/` to its committed place |
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/ssvbb.toml` means the library is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list `signoff/pending`, and no release is made while that list holds a row. The make targets print the pending list before sign-off. They fail on `SIGNOFF FAIL` and pass on `SIGNOFF OPEN`.
