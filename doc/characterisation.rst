@@ -64,7 +64,7 @@ Checks of the figures
 
 Sign-off's arcs check simulates every kind of figure above again, except ``max_capacitance``. For that, a test (``test_max_capacitance_against_a_second_simulation``) writes its own deck for SSK_INV_X1 at the slow corner with the largest input slew and the load of ``max_capacitance`` (99.9 fF). The slowest output transition of the four mode and edge combinations is 2.499 ns (sleep mode, rising output) against the 2.5074 ns that defines the limit. The Verilog delays are checked against the table entries they are taken from (cell_rise and cell_fall at 0.0966 ns and 0.0234 pF), and the datasheets and models against the committed Liberty files.
 
-Sign-off's energy items for S and SB each simulate one mode change in one input state. At the typical corner they gave 0.225 fJ for S and 0.023 fJ for SB (run ``signoff run signoff/ssvbb.toml --only arcs -v``), where Liberty gives 0.115 fJ per pin. The supply's share of a full sleep period is 0.23 fJ with A = 1 and 0.03 fJ with A = 0, so sign-off's two items are the two input states, and the Liberty split is half of the worse one. Both items pass, but neither confirms the pin figure within a factor of 1.35 (row K2 of the design review). The S and SB drivers spend about 3 fJ a period on the pin capacitances, which a power tool counts as switching power.
+Sign-off's energy items for S and SB each simulate one mode change in one input state. At the typical corner they gave 0.217 fJ for S and 0.022 fJ for SB (run ``signoff run signoff/ssvbb.toml --only arcs -v`` after the band Metal1 was cut back for pin access), where Liberty gives 0.111 fJ per pin. The supply's share of a full sleep period is 0.22 fJ with A = 1 and 0.02 fJ with A = 0, so sign-off's two items are the two input states, and the Liberty split is half of the worse one. Both items pass, but neither confirms the pin figure within a factor of 1.35 (row K2 of the design review). The S and SB drivers spend about 3 fJ a period on the pin capacitances, which a power tool counts as switching power.
 
 Use in a block
 --------------

@@ -100,7 +100,7 @@ Findings
      - ``make kitcompare``, pending ``plan:second_source:typ_1p20V_25C/delay/fall`` and ``plan:second_source:slow_1p08V_125C/delay/fall``
    * - K2
      - low
-     - The mode-change energy of S and SB is confirmed by no run within a factor of 1.35. Sign-off simulates one mode change in one input state for each pin (0.225 fJ for S and 0.023 fJ for SB at the typical corner), where Liberty gives each pin half of the worse cycle (0.115 fJ).
+     - The mode-change energy of S and SB is confirmed by no run within a factor of 1.35. Sign-off simulates one mode change in one input state for each pin (0.217 fJ for S and 0.022 fJ for SB at the typical corner, after the pin-access change), where Liberty gives each pin half of the worse cycle (0.111 fJ).
      - None. The figures are 4 % of one A toggle, and the split keeps a power tool that toggles both nets from counting the cycle twice.
      - arcs check (energy of S and SB), and the Mode change section of the SSK_INV_X1 datasheet
    * - K3
