@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table records the findings of the design review of the architecture (R1 to R11), two of the template and its checks (T1 and T2), two from a second review of the SSVBB architecture (C1 and C2), ten of the characterisation (K1 to K10) nine of VBB_INV_X1 (P1 to P9) and one of pin access (V1). P1 to P5 were found while it was drawn, and P6 to P9 come from a review of the change by a reviewer who had no part in it, in runs of the generator and the kit's DRC deck on altered copies. K4 to K10 come from a review of the characteriser and its views by a reviewer who had no part in them. Each row gives the failing case, the fix in the design or the reason there is none, and the check that will catch a regression. Checks named in the last column belong to ``signoff run signoff/ssvbb.toml`` unless stated otherwise. Parts that are not built yet are given by their row key in ``signoff/pending``.
+This table records the findings of the design review of the architecture (R1 to R11), two of the template and its checks (T1 and T2), two from a second review of the SSVBB architecture (C1 and C2), ten of the characterisation (K1 to K10), nine of VBB_INV_X1 (P1 to P9) and six of pin access (V1 and A1 to A5). A1 to A5 come from a review of the pin-access change by a reviewer who had no part in it, with runs of the kit's DRC deck on synthetic cells and a sweep of device widths. P1 to P5 were found while it was drawn, and P6 to P9 come from a review of the change by a reviewer who had no part in it, in runs of the generator and the kit's DRC deck on altered copies. K4 to K10 come from a review of the characteriser and its views by a reviewer who had no part in them. Each row gives the failing case, the fix in the design or the reason there is none, and the check that will catch a regression. Checks named in the last column belong to ``signoff run signoff/ssvbb.toml`` unless stated otherwise. Parts that are not built yet are given by their row key in ``signoff/pending``.
 
 Figures in the failing cases of R4 to R8 come from one-off schematic-level ngspice runs with the kit's PSP models, made for the design review of the architecture. None of them is from an extracted cell.
 
@@ -194,5 +194,30 @@ Findings
      - The kit's Via1 has a Metal1 pad of 0.29 x 0.21 um, wider than the 0.16 um track. A pad on the S track of SSK_INV_X1 (y = 6.72 um) spans 6.615 to 6.825 um, which left 0.155 um to the PMOS band Metal1 at 6.46 um and 0.17 um to the VDD zone stubs at 6.995 um, both under M1.b (0.18 um). SB was the mirror case. No crossing of either sleep pin took a via in either orientation, so no block of these cells could be routed clean.
      - Band Metal1 keeps 0.285 um (M1.b and half the pad) from each sleep-track centre, so it ends at 6.435 um and starts at 1.125 um, and the Activ bands stay. The loader rejects a smaller clearance. The generator finds the crossings of every pin where the pad fits in either orientation and stops on a pin without one. On SSK_INV_X1 a pad now fits between the zone stubs on three of the five crossings of each sleep pin.
      - ``make viacheck``, ``test_every_site_clean`` (the kit's DRC deck on every site of every cell, abutted on both sides) and ``test_every_refused_crossing_breaks_m1b``, ``test_old_clearance_breaks_m1b``, ``test_old_clearance_refused``, ``test_band_metal_leaves_room_for_via``, ``test_site_counts``. Routed part pending ``ssvbb:routed``.
+   * - A1
+     - medium
+     - Each site was checked alone. Two legal sites of different pins could not be used together: a vertical pad one track below S stands 0.17 um from a horizontal pad on S, and two vias 0.42 um apart on one Metal2 track overlap in Metal2. No committed cell had such a pair, but nothing stopped a later cell from having only such pairs.
+     - The generator also finds a pattern, one site and orientation on each pin, whose pads keep M1.b, cuts V1.b and Metal2 stubs M2.b, and stops on a cell without one. The proof places each cell's pattern as well.
+     - ``test_no_pattern_on_one_track``, ``test_pattern_refuses_close_pads``, ``test_pattern_on_another_track``, ``make viacheck``
+   * - A2
+     - medium
+     - Below 0.30 um the PCell moves its contacts out of the columns that the generator assumes, and the widened rail stub of a 0.15 or 0.20 um NMOS gave M1.a and M1.b errors in the kit's deck with no complaint from the generator.
+     - The generator refuses devices narrower than 0.30 um (Cnt.a and twice Cnt.c). The rail stub grows away from the track before it widens, and the generator stops on a stub under M1.a or within M1.b of its neighbours.
+     - ``test_narrowest_device``, ``test_rail_stub_height``, ``test_rail_stub_width``
+   * - A3
+     - low
+     - A gate pin was a 0.64 um piece centred on one track, so A of both inverters and Y of SSK_INV_X1 offered the router a single site.
+     - The gate pin reaches the next free crossing, and a diffusion net's stub is filled out to a second crossing where there is room. A and Y now have two sites on SSK_INV_X1 and A has two on VBB_INV_X1. The generator still requires only one.
+     - ``test_site_counts``
+   * - A4
+     - low
+     - The site counts hold for Metal2 tracks at 0.24 um plus a multiple of 0.48 um. The kit's own track files put Metal2 at an offset of 0, where every crossing falls on a cell side.
+     - None here. The platform of the first block must write the template's offset.
+     - pending ``ssvbb:routed``
+   * - A5
+     - low
+     - The old-clearance test passed on one M1.b error anywhere, the result reader did not check that the via rules had run, the proof never abutted rows or flipped the cell with the vias, and the deck ran on every core.
+     - The old-clearance test places one via to a row and requires the deck to report exactly the vias that the old cells refuse. The reader requires the deck's categories of the Metal1, Via1 and Metal2 rules. Proof rows abut with every second row flipped, the copy is mirrored as well, and the deck runs on one thread.
+     - ``test_old_clearance_breaks_m1b``, ``test_rule_not_run``, ``test_every_site_clean``
 
 The design review of the architecture also estimated the template height at about 6.06 um. T1 replaces that estimate.

@@ -38,6 +38,8 @@ The row is 7.56 um high, which is 18 Metal1 pitches and twice the 3.78 um row of
      - 0.51 um
    * - Folding
      - PMOS wider than 0.80 um and NMOS wider than 0.50 um must be split into fingers in the schematic, and the generator refuses a wider device
+   * - Narrowest device
+     - 0.30 um (one contact with Cnt.c)
 
 The rails are kept at 0.30 um because M1.e (0.22 um) applies only to lines wider than 0.30 um. At this width the first track keeps 0.19 um from the rail edge, which meets M1.b (0.18 um).
 
@@ -203,11 +205,15 @@ Pin access
 
 The router lands on a Metal1 pin with the kit's Via1. The cut is 0.19 um square (V1.a), and its Metal1 pad is 0.29 x 0.21 um, with the V1.c1 endcaps (0.05 um) on two opposite sides and V1.c (0.01 um) on the others. The pad may be turned either way. On a sleep track it stands 0.025 um past each edge of the 0.16 um wire, so band Metal1 keeps 0.285 um (M1.b and half the pad's short side) from each sleep-track centre. It ends at 6.435 um below S and starts at 1.125 um above SB. The Activ bands do not move, so the generator cuts the Metal1 of the device PCells and its own column wires back to these lines.
 
-The cut takes the endcap of a contact that sits 0.07 um (Cnt.c) from the band edge, which is the outer contact of every device with two contacts (0.74 um and wider). Such a contact gets its M1.c1 endcaps to the left and right instead. The Metal1 stub over a rail column of a 0.37 um NMOS is 0.345 um tall after the cut, so it is widened to 0.27 um for M1.d (0.09 um2).
+The cut takes the endcap of any contact that the PCell places 0.07 um (Cnt.c) from the band edge, as it does with the outer contact of every device with two contacts. Such a contact gets its M1.c1 endcaps to the left and right instead. The Metal1 stub over a rail column first grows away from the track as far as the row's diffusion reaches and is then widened for M1.d (0.09 um2). Over a 0.37 um NMOS it is 0.345 um tall after the cut and 0.27 um wide. The generator stops on a stub under M1.a or one that would come within M1.b of its neighbours, and on any device narrower than 0.30 um (Cnt.a and twice Cnt.c), for which the PCell moves its contacts out of the column positions that the generator assumes.
 
-The zone stubs stay where they are, and a horizontal pad on a sleep track fits between two of them. The vertical pad reaches 0.145 um from the track centre, so it fits on a sleep track only where neither band Metal1 nor a zone stub stands beside it, as over the pocket of VBB_INV_X1.
+The zone stubs stay where they are, and a horizontal pad on a sleep track fits between two of them. The vertical pad reaches 0.145 um from the track centre, so it fits on a sleep track only where neither band Metal1 nor a zone stub stands beside it. In VBB_INV_X1 that is the case at both ends of the cell, beyond the PMOS row.
 
 A Via1 site is a crossing of a Metal1 and a Metal2 track that lies on a pin, where the pad in at least one orientation keeps M1.b from all other Metal1 of the cell and leaves no notch under M1.b with its own net. The pad also keeps 0.09 um from each cell side. Every Metal1 of a cell other than the rails keeps the same 0.09 um (the sleep pin end), so a pad and the Metal1 of an abutted cell are at least M1.b apart. ``ssvbb.access`` finds the sites of every pin except the rails, which the power grid reaches. The build prints their number per pin and stops on a cell with a pin that has none. The datasheets give the same numbers.
+
+Sites are found one at a time, but the router must reach every pin of a cell at once. The generator therefore also looks for a pattern, one site and orientation on each pin, in which the pads keep M1.b from each other, the cuts keep V1.b (0.22 um) and the Metal2 stubs keep M2.b (0.21 um). It stops on a cell without one. A vertical pad one track below S, for example, stands 0.17 um from a horizontal pad on S, and two vias on one Metal2 track 0.42 um apart overlap in Metal2. The search stops after 20000 combinations.
+
+The Metal1 piece of a gate pin reaches from its contact to the next track crossing above or below where that is free, and the stub from a diffusion net to its track crossing is filled out to a second crossing where there is room, so that most signal pins offer two sites.
 
 .. list-table::
    :header-rows: 1
@@ -219,19 +225,21 @@ A Via1 site is a crossing of a Metal1 and a Metal2 track that lies on a pin, whe
      - SB
      - Y
    * - SSK_INV_X1
-     - 1
+     - 2
      - 3 of 5
      - 3 of 5
-     - 1
+     - 2
    * - VBB_INV_X1
-     - 1
+     - 2
      - 7 of 8
      - 4 of 8
      - 3
 
-The counts are those printed by ``make build`` and held by ``tests/test_access.py``. On a sleep pin the second figure is the number of Metal2 tracks that cross it. A signal pin is a short vertical Metal1 piece, so it covers one or a few crossings. TAP has only rails.
+The counts are those printed by ``make build`` and held by ``tests/test_access.py``. On a sleep pin the second figure is the number of Metal2 tracks that cross it. TAP has only rails. The counts hold for Metal2 tracks at 0.24 um plus a multiple of 0.48 um from each row's origin, as the template sets them. The kit's own track files put Metal2 at an offset of 0, where every crossing falls on a cell side, so the platform of the first block must write the template's offset (pending ``ssvbb:routed``).
 
-``make viacheck`` (``ssvbb.viacheck``) checks the sites with the kit's KLayout DRC deck. It places the kit's Via1, with its pad and a vertical Metal2 stub of 0.20 x 0.72 um (the least Metal2 area, Mn.d), on every site in every orientation that fits. The vias of one cell copy stand at least two Metal2 or three Metal1 pitches apart, and further copies take the rest. Each copy stands in a row of TAP, neighbour, copy, neighbour and TAP, once for every cell of the library as the neighbour, as drawn and mirrored. The deck runs with its density rules off, since density is a block figure. The check then turns round and places one via on each crossing of a pin in each orientation that the generator refused, one via to a row of TAP, the cell, the copy, the cell mirrored and TAP, and the deck must report every row. So the deck confirms the site counts in both directions. ``tests/test_viacheck.py`` runs the same two layouts and requires the same results. It also draws the cells with the band Metal1 reaching 0.26 um from the track centres, as it did before the cut, and there the same vias on S and SB must give M1.b errors.
+``make viacheck`` (``ssvbb.viacheck``) checks the sites with the kit's KLayout DRC deck. It places the kit's Via1, with its pad and a vertical Metal2 stub of 0.20 x 0.72 um (the least Metal2 area, Mn.d), on every site in every orientation that fits. The vias of one cell copy stand at least two Metal2 or three Metal1 pitches apart, further copies take the rest, and one more copy holds the cell's pattern. Each copy stands in a row of TAP, neighbour, copy, neighbour and TAP, once for every cell of the library as the neighbour, with the neighbours and the copy each as drawn and mirrored. The rows abut, and every second one is flipped about its rails as in a block. The deck runs with its density rules off, since density is a block figure, and the check requires the deck's result to list the Metal1, Via1 and Metal2 rules that a via can break.
+
+The check then places one via on each crossing of a pin in each orientation that the generator refused, one via to a row of TAP, the cell, the copy, the cell mirrored and TAP, and the deck must report every row. For each via taken alone, the deck and the generator thus agree on every crossing. ``tests/test_viacheck.py`` runs the same two layouts and requires the same results. It also draws the cells with the band Metal1 reaching 0.26 um from the track centres, as it did before the cut, and places the sites of the committed cells on them one via to a row. The deck must then report exactly the rows whose via those cells refuse, which are vias on S and SB.
 
 Ties and taps
 -------------

@@ -14,7 +14,7 @@ MACRO SSK_INV_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.12 3.46 1.28 4.1 ;
+        RECT 1.12 3.65 1.28 4.33 ;
     END
   END A
   PIN S
@@ -39,7 +39,7 @@ MACRO SSK_INV_X1
     PORT
       LAYER Metal1 ;
         RECT 1.885 1.125 2.045 6.435 ;
-        RECT 2.045 3.7 2.24 3.86 ;
+        RECT 2.045 3.7 2.24 4.28 ;
     END
   END Y
   PIN VDD

@@ -14,7 +14,7 @@ MACRO VBB_INV_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.64 4.3 0.8 4.94 ;
+        RECT 0.64 4.49 0.8 5.17 ;
     END
   END A
   PIN S

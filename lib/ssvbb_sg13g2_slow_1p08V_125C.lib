@@ -96,27 +96,27 @@ library (ssvbb_sg13g2_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00346935;
-      rise_capacitance : 0.00346935;
-      fall_capacitance : 0.00346929;
+      capacitance : 0.00347884;
+      rise_capacitance : 0.00347884;
+      fall_capacitance : 0.00347878;
       max_transition : 2.5074;
     }
     pin (S) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00102458;
-      rise_capacitance : 0.00101694;
-      fall_capacitance : 0.00102458;
+      capacitance : 0.00102472;
+      rise_capacitance : 0.00101708;
+      fall_capacitance : 0.00102472;
       max_transition : 2.5074;
       internal_power () {
         rise_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.000446858, -0.000470613, -0.000476837, -0.000482233, -0.00048684, -0.000490785, -0.000494316");
+          values ("-0.000446846, -0.000470603, -0.000476828, -0.000482226, -0.000486833, -0.000490779, -0.000494311");
         }
         fall_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.000536579, 0.000536999, 0.000536929, 0.000536847, 0.000536849, 0.000536857, 0.000536885");
+          values ("0.000536582, 0.000537003, 0.000536933, 0.000536851, 0.000536853, 0.00053686, 0.000536889");
         }
       }
     }
@@ -124,18 +124,18 @@ library (ssvbb_sg13g2_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.000985472;
-      rise_capacitance : 0.000985472;
-      fall_capacitance : 0.000976472;
+      capacitance : 0.000985426;
+      rise_capacitance : 0.000985426;
+      fall_capacitance : 0.000976426;
       max_transition : 2.5074;
       internal_power () {
         fall_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.000446858, -0.000470613, -0.000476837, -0.000482233, -0.00048684, -0.000490785, -0.000494316");
+          values ("-0.000446846, -0.000470603, -0.000476828, -0.000482226, -0.000486833, -0.000490779, -0.000494311");
         }
         rise_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.000536579, 0.000536999, 0.000536929, 0.000536847, 0.000536849, 0.000536857, 0.000536885");
+          values ("0.000536582, 0.000537003, 0.000536933, 0.000536851, 0.000536853, 0.00053686, 0.000536889");
         }
       }
     }
@@ -144,7 +144,7 @@ library (ssvbb_sg13g2_slow_1p08V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       function : "!A";
-      max_capacitance : 0.0998852;
+      max_capacitance : 0.0998802;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
@@ -155,52 +155,52 @@ library (ssvbb_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0520401, 0.349241, 0.554746, 0.894506, 1.46334, 2.41137, 3.99138", \
-            "0.0843849, 0.383182, 0.588975, 0.928933, 1.4979, 2.446, 4.02606", \
-            "0.111952, 0.417023, 0.622987, 0.963088, 1.53216, 2.48033, 4.06043", \
-            "0.14969, 0.485436, 0.691503, 1.03175, 1.60096, 2.54923, 4.12941", \
-            "0.197953, 0.623839, 0.82963, 1.16981, 1.73906, 2.68742, 4.26767", \
-            "0.256076, 0.883377, 1.10762, 1.44714, 2.01593, 2.96406, 4.54423", \
-            "0.321842, 1.2472, 1.58649, 2.00179, 2.57233, 3.51918, 5.09848" \
+            "0.05219, 0.349398, 0.554904, 0.894665, 1.4635, 2.41153, 3.99154", \
+            "0.0845156, 0.383334, 0.589129, 0.929089, 1.49805, 2.44616, 4.02622", \
+            "0.112122, 0.417171, 0.623139, 0.963241, 1.53231, 2.48048, 4.06059", \
+            "0.149927, 0.485578, 0.69165, 1.0319, 1.60111, 2.54939, 4.12956", \
+            "0.198264, 0.623975, 0.829771, 1.16996, 1.73921, 2.68757, 4.26782", \
+            "0.256482, 0.883531, 1.10775, 1.44728, 2.01608, 2.96421, 4.54438", \
+            "0.322378, 1.24741, 1.58666, 2.00193, 2.57247, 3.51933, 5.09863" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0449989, 0.454261, 0.739495, 1.21122, 2.00112, 3.31761, 5.51177", \
-            "0.0509226, 0.454249, 0.739497, 1.21122, 2.00112, 3.31761, 5.51177", \
-            "0.0701922, 0.454239, 0.739497, 1.21123, 2.00112, 3.31761, 5.51177", \
-            "0.104809, 0.454243, 0.739497, 1.21123, 2.00112, 3.31761, 5.51177", \
-            "0.159384, 0.478476, 0.741358, 1.21123, 2.00112, 3.31761, 5.51177", \
-            "0.241928, 0.6082, 0.816228, 1.22816, 2.00112, 3.31761, 5.51177", \
-            "0.369373, 0.918402, 1.11167, 1.42564, 2.07381, 3.31827, 5.51177" \
+            "0.0450788, 0.454357, 0.739589, 1.21131, 2.00121, 3.3177, 5.51187", \
+            "0.0509778, 0.454346, 0.739591, 1.21132, 2.00121, 3.3177, 5.51186", \
+            "0.0702295, 0.454337, 0.739592, 1.21132, 2.00122, 3.3177, 5.51186", \
+            "0.104886, 0.454335, 0.739592, 1.21132, 2.00122, 3.31771, 5.51186", \
+            "0.159502, 0.478539, 0.741445, 1.21133, 2.00122, 3.31771, 5.51186", \
+            "0.242124, 0.608235, 0.816286, 1.22824, 2.00122, 3.31771, 5.51186", \
+            "0.369674, 0.918454, 1.1117, 1.42568, 2.07388, 3.31837, 5.51186" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0449592, 0.288526, 0.457112, 0.735853, 1.20253, 1.98031, 3.27658", \
-            "0.079454, 0.324705, 0.493505, 0.772387, 1.23916, 2.01699, 3.3133", \
-            "0.106958, 0.36034, 0.529267, 0.80825, 1.27509, 2.05297, 3.34931", \
-            "0.146602, 0.432206, 0.601188, 0.88026, 1.34719, 2.12513, 3.42151", \
-            "0.201015, 0.577438, 0.746029, 1.02495, 1.49184, 2.2698, 3.5662", \
-            "0.27342, 0.838909, 1.03748, 1.31556, 1.78178, 2.55937, 3.85559", \
-            "0.369089, 1.21122, 1.5156, 1.8865, 2.36481, 3.14054, 4.4356" \
+            "0.0450768, 0.288653, 0.45724, 0.735981, 1.20266, 1.98044, 3.27671", \
+            "0.0795729, 0.324829, 0.493631, 0.772514, 1.23929, 2.01712, 3.31343", \
+            "0.107111, 0.360462, 0.529391, 0.808376, 1.27522, 2.0531, 3.34944", \
+            "0.146805, 0.432323, 0.601309, 0.880384, 1.34732, 2.12526, 3.42164", \
+            "0.201283, 0.577548, 0.746144, 1.02507, 1.49197, 2.26992, 3.56633", \
+            "0.273786, 0.839044, 1.0376, 1.31568, 1.7819, 2.5595, 3.85571", \
+            "0.369585, 1.2114, 1.51575, 1.88662, 2.36493, 3.14066, 4.43573" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0358273, 0.360792, 0.587446, 0.962311, 1.59003, 2.63621, 4.37986", \
-            "0.0426229, 0.360792, 0.587443, 0.962303, 1.59002, 2.63621, 4.37986", \
-            "0.0616056, 0.360789, 0.587434, 0.962308, 1.59002, 2.63621, 4.37986", \
-            "0.0942201, 0.361138, 0.587427, 0.962318, 1.59002, 2.63621, 4.37986", \
-            "0.146624, 0.392832, 0.593279, 0.962308, 1.59002, 2.63621, 4.37986", \
-            "0.227858, 0.53143, 0.681033, 0.991572, 1.59002, 2.63621, 4.37986", \
-            "0.355207, 0.826872, 0.985173, 1.21127, 1.69277, 2.64569, 4.37986" \
+            "0.0359062, 0.360868, 0.587521, 0.962386, 1.5901, 2.63628, 4.37994", \
+            "0.0426683, 0.360867, 0.587518, 0.962378, 1.5901, 2.63629, 4.37994", \
+            "0.0616407, 0.360863, 0.587508, 0.962384, 1.59009, 2.63629, 4.37993", \
+            "0.0942721, 0.361206, 0.587504, 0.962393, 1.5901, 2.63628, 4.37993", \
+            "0.146725, 0.392874, 0.593344, 0.962383, 1.5901, 2.63629, 4.37994", \
+            "0.228016, 0.531444, 0.681066, 0.991628, 1.5901, 2.63629, 4.37994", \
+            "0.355466, 0.826907, 0.985191, 1.21129, 1.69282, 2.64575, 4.37993" \
           );
         }
       }
@@ -214,52 +214,52 @@ library (ssvbb_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.073737, 0.478698, 0.758791, 1.22189, 1.99722, 3.28935, 5.44283", \
-            "0.10856, 0.517015, 0.797436, 1.26072, 2.03614, 3.32829, 5.48173", \
-            "0.144645, 0.553881, 0.834577, 1.29806, 2.0736, 3.36582, 5.51931", \
-            "0.201897, 0.627759, 0.908829, 1.37263, 2.14839, 3.44076, 5.59434", \
-            "0.281341, 0.776366, 1.05773, 1.52188, 2.29797, 3.59059, 5.74433", \
-            "0.383674, 1.07493, 1.35628, 1.82056, 2.59693, 3.88983, 6.04381", \
-            "0.507526, 1.58225, 1.94703, 2.41966, 3.19585, 4.48877, 6.64287" \
+            "0.0739464, 0.47892, 0.759013, 1.22211, 1.99744, 3.28957, 5.44306", \
+            "0.108751, 0.517233, 0.797656, 1.26095, 2.03636, 3.32851, 5.48196", \
+            "0.144847, 0.554095, 0.834795, 1.29828, 2.07382, 3.36604, 5.51953", \
+            "0.202164, 0.627966, 0.909042, 1.37284, 2.14861, 3.44098, 5.59456", \
+            "0.281715, 0.776565, 1.05793, 1.52209, 2.29819, 3.59081, 5.74455", \
+            "0.384207, 1.07512, 1.35648, 1.82077, 2.59714, 3.89005, 6.04402", \
+            "0.508268, 1.5825, 1.94723, 2.41985, 3.19605, 4.48897, 6.64308" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0611517, 0.611124, 0.994069, 1.6274, 2.68784, 4.45517, 7.40067", \
-            "0.0612351, 0.611022, 0.993958, 1.62724, 2.68762, 4.4549, 7.40036", \
-            "0.0702144, 0.611033, 0.993951, 1.62722, 2.68758, 4.45486, 7.4003", \
-            "0.104004, 0.611029, 0.993926, 1.62721, 2.68757, 4.45483, 7.40025", \
-            "0.162301, 0.613166, 0.993923, 1.6272, 2.68755, 4.45481, 7.40022", \
-            "0.257917, 0.686953, 1.01364, 1.62719, 2.68754, 4.45479, 7.4002", \
-            "0.405219, 0.971527, 1.21171, 1.71078, 2.69165, 4.45478, 7.40018" \
+            "0.0612599, 0.61125, 0.994195, 1.62753, 2.68796, 4.4553, 7.4008", \
+            "0.0613434, 0.611153, 0.994087, 1.62737, 2.68775, 4.45503, 7.40049", \
+            "0.0702405, 0.611163, 0.994079, 1.62735, 2.68771, 4.45498, 7.40042", \
+            "0.104042, 0.611156, 0.994051, 1.62734, 2.68769, 4.45496, 7.40038", \
+            "0.162407, 0.613282, 0.994049, 1.62733, 2.68768, 4.45493, 7.40035", \
+            "0.258112, 0.687015, 1.01374, 1.62732, 2.68767, 4.45492, 7.40032", \
+            "0.405543, 0.971552, 1.21176, 1.71086, 2.69177, 4.4549, 7.4003" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0628222, 0.388601, 0.614083, 0.986894, 1.61106, 2.65126, 4.38484", \
-            "0.100511, 0.429361, 0.655062, 1.02799, 1.65219, 2.69236, 4.42589", \
-            "0.138, 0.468506, 0.694422, 1.06749, 1.69177, 2.73199, 4.46554", \
-            "0.197538, 0.546859, 0.773073, 1.14637, 1.77082, 2.81114, 4.54475", \
-            "0.28449, 0.704156, 0.930623, 1.30421, 1.92891, 2.96941, 4.70312", \
-            "0.405875, 1.0186, 1.24619, 1.61985, 2.24474, 3.28544, 5.0193", \
-            "0.571559, 1.53596, 1.85737, 2.25268, 2.87722, 3.91783, 5.65173" \
+            "0.0629836, 0.388771, 0.614255, 0.987067, 1.61123, 2.65143, 4.38502", \
+            "0.100654, 0.429529, 0.655232, 1.02816, 1.65236, 2.69253, 4.42606", \
+            "0.138163, 0.468671, 0.69459, 1.06766, 1.69194, 2.73217, 4.46571", \
+            "0.19776, 0.547019, 0.773238, 1.14654, 1.77099, 2.81132, 4.54492", \
+            "0.284802, 0.70431, 0.930782, 1.30438, 1.92908, 2.96958, 4.70329", \
+            "0.406331, 1.01876, 1.24634, 1.62001, 2.24491, 3.28561, 5.01947", \
+            "0.572224, 1.53617, 1.85754, 2.25283, 2.87737, 3.91799, 5.6519" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0473273, 0.476762, 0.775893, 1.27062, 2.09896, 3.47948, 5.78029", \
-            "0.0476337, 0.476647, 0.775755, 1.27043, 2.09873, 3.47921, 5.78", \
-            "0.0579562, 0.476657, 0.775747, 1.27041, 2.0987, 3.47917, 5.77995", \
-            "0.0892483, 0.47665, 0.775734, 1.2704, 2.09868, 3.47914, 5.7799", \
-            "0.143245, 0.482224, 0.775713, 1.27038, 2.09866, 3.47911, 5.77987", \
-            "0.232631, 0.565352, 0.806223, 1.27082, 2.09864, 3.4791, 5.77985", \
-            "0.37343, 0.847118, 1.01928, 1.37956, 2.11442, 3.47908, 5.77983" \
+            "0.0474051, 0.476862, 0.775994, 1.27072, 2.09906, 3.47958, 5.78039", \
+            "0.0477413, 0.476748, 0.775853, 1.27053, 2.09883, 3.47931, 5.7801", \
+            "0.0579929, 0.476756, 0.775847, 1.27051, 2.0988, 3.47927, 5.78005", \
+            "0.0892836, 0.47675, 0.775834, 1.2705, 2.09878, 3.47924, 5.78", \
+            "0.143338, 0.482305, 0.775814, 1.27048, 2.09876, 3.47921, 5.77997", \
+            "0.232792, 0.565383, 0.806288, 1.27092, 2.09874, 3.4792, 5.77995", \
+            "0.373711, 0.847132, 1.0193, 1.37961, 2.11451, 3.47918, 5.77993" \
           );
         }
       }
@@ -270,26 +270,26 @@ library (ssvbb_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00284839, 0.00295089, 0.00295499, 0.00295719, 0.00295781, 0.00295687, 0.00295459", \
-            "0.00272087, 0.00291306, 0.0029312, 0.00294268, 0.00294914, 0.00295252, 0.00295239", \
-            "0.00271108, 0.00288657, 0.00291368, 0.0029325, 0.00294479, 0.00295141, 0.00295344", \
-            "0.00273783, 0.00284893, 0.00288413, 0.00291181, 0.00293177, 0.00294379, 0.00294906", \
-            "0.00285248, 0.00282624, 0.00285507, 0.00288555, 0.00291113, 0.00292963, 0.00294138", \
-            "0.00315901, 0.0028936, 0.00288118, 0.00288682, 0.00290225, 0.00291967, 0.0029325", \
-            "0.00388327, 0.00321593, 0.00310792, 0.00302901, 0.00298168, 0.00296022, 0.00295254" \
+            "0.00285832, 0.00296126, 0.00296547, 0.00296755, 0.00296861, 0.00296767, 0.00296539", \
+            "0.00273008, 0.00292332, 0.00294146, 0.00295305, 0.00295994, 0.00296332, 0.00296319", \
+            "0.00271993, 0.00289651, 0.00292383, 0.00294276, 0.00295451, 0.00296113, 0.00296424", \
+            "0.00274656, 0.00285865, 0.00289407, 0.00292196, 0.00294149, 0.00295351, 0.00295986", \
+            "0.00286099, 0.00283563, 0.00286468, 0.00289538, 0.00292193, 0.00294043, 0.0029511", \
+            "0.00316729, 0.00290267, 0.00289046, 0.00289644, 0.00291197, 0.00292939, 0.0029433", \
+            "0.00389122, 0.00322478, 0.00311689, 0.00303819, 0.0029914, 0.00296994, 0.00296226" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000682675, -0.000592449, -0.000588565, -0.00058586, -0.000583676, -0.000581343, -0.000578576", \
-            "-0.000811273, -0.000613553, -0.000596846, -0.000585667, -0.000578048, -0.000572353, -0.000567488", \
-            "-0.000832208, -0.000638812, -0.000613365, -0.000595663, -0.000583514, -0.000574881, -0.000568168", \
-            "-0.000810146, -0.000674622, -0.000640271, -0.000613988, -0.000595075, -0.000581695, -0.000571865", \
-            "-0.000690772, -0.000697538, -0.000666209, -0.000636029, -0.000611135, -0.000592345, -0.000578476", \
-            "-0.000369527, -0.000629371, -0.000636964, -0.000628637, -0.000612844, -0.000596307, -0.000582016", \
-            "0.000381594, -0.000289223, -0.00039755, -0.000474599, -0.000520567, -0.00054288, -0.000551208" \
+            "-0.000683425, -0.000592753, -0.000588848, -0.00058613, -0.000583938, -0.0005816, -0.000578829", \
+            "-0.000812818, -0.000614041, -0.00059724, -0.000585999, -0.000578341, -0.000572623, -0.000567743", \
+            "-0.00083407, -0.000639467, -0.000613873, -0.000596068, -0.000583852, -0.000575177, -0.000568437", \
+            "-0.00081225, -0.000675551, -0.000640978, -0.000614529, -0.000595501, -0.000582046, -0.000572168", \
+            "-0.000693103, -0.00069884, -0.000667228, -0.000636805, -0.000611722, -0.000592801, -0.000578846", \
+            "-0.000372098, -0.000631062, -0.000638377, -0.000629757, -0.000613699, -0.000596951, -0.000582511", \
+            "0.000378725, -0.000291237, -0.000399344, -0.000476125, -0.000521794, -0.000543822, -0.000551919" \
           );
         }
       }
@@ -300,26 +300,26 @@ library (ssvbb_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00295417, 0.00304882, 0.00305623, 0.00306325, 0.00307055, 0.00307732, 0.00308428", \
-            "0.00281335, 0.00303538, 0.00305255, 0.00306458, 0.00307368, 0.00308162, 0.0030875", \
-            "0.00276705, 0.00301631, 0.00304261, 0.00306154, 0.00307474, 0.0030829, 0.00309073", \
-            "0.00274018, 0.00297783, 0.0030174, 0.00304644, 0.00306715, 0.0030807, 0.00309177", \
-            "0.00274228, 0.00292245, 0.00297337, 0.0030158, 0.00304871, 0.00306982, 0.00308737", \
-            "0.00281219, 0.00287683, 0.00292289, 0.00297147, 0.00301499, 0.00304915, 0.00307426", \
-            "0.00303397, 0.00290612, 0.00291654, 0.00294395, 0.00298121, 0.00302077, 0.00305128" \
+            "0.00296415, 0.00305919, 0.00306649, 0.00307361, 0.00308135, 0.00308812, 0.003094", \
+            "0.00282267, 0.00304553, 0.00306281, 0.00307484, 0.0030834, 0.00309242, 0.0030983", \
+            "0.00277611, 0.00302636, 0.00305287, 0.0030718, 0.00308446, 0.0030937, 0.00310153", \
+            "0.00274898, 0.00298765, 0.00302745, 0.00305659, 0.00307795, 0.0030915, 0.00310257", \
+            "0.00275088, 0.00293207, 0.0029832, 0.00302573, 0.00305843, 0.00308062, 0.00309709", \
+            "0.00282058, 0.00288601, 0.00293229, 0.00298108, 0.00302471, 0.00305887, 0.00308506", \
+            "0.00304213, 0.00291498, 0.00292561, 0.00295335, 0.00299093, 0.00303049, 0.003061" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000476195, -0.000415586, -0.000414232, -0.000414178, -0.000415134, -0.00041683, -0.000419", \
-            "-0.000648018, -0.000445275, -0.000432213, -0.000423989, -0.00041895, -0.000415988, -0.000414363", \
-            "-0.00072029, -0.000472193, -0.000449827, -0.000435155, -0.000425726, -0.000419819, -0.000416143", \
-            "-0.000777762, -0.000517817, -0.000481362, -0.000455932, -0.000438853, -0.000427786, -0.00042067", \
-            "-0.000799081, -0.000583284, -0.000531843, -0.000491521, -0.000462388, -0.000442678, -0.000429688", \
-            "-0.000745594, -0.000645768, -0.000592641, -0.000541466, -0.000498855, -0.000467313, -0.000445407", \
-            "-0.000531811, -0.000636843, -0.000615849, -0.000579371, -0.000536736, -0.00049776, -0.000467008" \
+            "-0.000476473, -0.000415573, -0.000414212, -0.000414157, -0.000415117, -0.000416823, -0.000419", \
+            "-0.000649014, -0.000445392, -0.000432267, -0.000424005, -0.000418942, -0.000415971, -0.000414344", \
+            "-0.000721612, -0.000472435, -0.000449963, -0.000435221, -0.00042575, -0.000419818, -0.000416131", \
+            "-0.000779406, -0.000518276, -0.000481648, -0.000456097, -0.00043894, -0.000427824, -0.000420678", \
+            "-0.000800977, -0.00058407, -0.00053238, -0.000491863, -0.00046259, -0.000442789, -0.000429742", \
+            "-0.000747668, -0.000646955, -0.000593539, -0.000542093, -0.000499261, -0.00046756, -0.000445547", \
+            "-0.000534035, -0.0006384, -0.00061715, -0.000580381, -0.000537457, -0.000498239, -0.000467308" \
           );
         }
       }
@@ -386,23 +386,23 @@ library (ssvbb_sg13g2_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00433634;
-      rise_capacitance : 0.00431994;
-      fall_capacitance : 0.00433634;
+      capacitance : 0.00434101;
+      rise_capacitance : 0.00432442;
+      fall_capacitance : 0.00434101;
       max_transition : 2.5074;
     }
     pin (S) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0011289;
-      rise_capacitance : 0.00112814;
-      fall_capacitance : 0.0011289;
+      capacitance : 0.00112906;
+      rise_capacitance : 0.0011283;
+      fall_capacitance : 0.00112906;
       max_transition : 2.5074;
       internal_power () {
         rise_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.000406208, -0.000406216, -0.000406226, -0.000406248, -0.000406259, -0.000406274, -0.000406309");
+          values ("-0.000406208, -0.000406216, -0.000406226, -0.000406247, -0.000406259, -0.000406274, -0.000406309");
         }
         fall_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
@@ -421,7 +421,7 @@ library (ssvbb_sg13g2_slow_1p08V_125C) {
       internal_power () {
         fall_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.000406208, -0.000406216, -0.000406226, -0.000406248, -0.000406259, -0.000406274, -0.000406309");
+          values ("-0.000406208, -0.000406216, -0.000406226, -0.000406247, -0.000406259, -0.000406274, -0.000406309");
         }
         rise_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
@@ -445,52 +445,52 @@ library (ssvbb_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.10342, 0.40958, 0.620163, 0.96799, 1.55003, 2.51981, 4.13589", \
-            "0.135477, 0.445265, 0.656328, 1.00448, 1.58674, 2.55666, 4.17282", \
-            "0.16862, 0.479187, 0.690605, 1.03904, 1.62149, 2.59154, 4.20778", \
-            "0.227337, 0.545608, 0.757477, 1.10633, 1.68913, 2.65941, 4.27582", \
-            "0.305953, 0.677993, 0.890249, 1.2396, 1.82289, 2.79357, 4.41026", \
-            "0.402892, 0.932859, 1.1557, 1.50559, 2.08943, 3.06065, 4.67778", \
-            "0.508685, 1.30014, 1.62375, 2.03649, 2.62297, 3.59486, 5.21257" \
+            "0.103442, 0.409603, 0.620187, 0.968013, 1.55006, 2.51983, 4.13591", \
+            "0.135498, 0.445289, 0.656353, 1.00451, 1.58677, 2.55668, 4.17284", \
+            "0.168642, 0.479213, 0.690632, 1.03906, 1.62152, 2.59157, 4.20781", \
+            "0.227367, 0.545634, 0.757505, 1.10636, 1.68916, 2.65944, 4.27584", \
+            "0.305993, 0.67802, 0.890277, 1.23963, 1.82292, 2.7936, 4.41029", \
+            "0.402944, 0.932889, 1.15573, 1.50562, 2.08946, 3.06068, 4.67781", \
+            "0.508746, 1.30017, 1.62378, 2.03652, 2.62299, 3.59489, 5.2126" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.071806, 0.481523, 0.766168, 1.23673, 2.02437, 3.33683, 5.52398", \
-            "0.0718009, 0.481528, 0.766169, 1.23673, 2.02437, 3.33683, 5.52398", \
-            "0.0738975, 0.481524, 0.766167, 1.23673, 2.02437, 3.33683, 5.52398", \
-            "0.0978628, 0.481502, 0.766181, 1.23673, 2.02437, 3.33682, 5.52398", \
-            "0.144832, 0.492186, 0.766201, 1.23672, 2.02437, 3.33682, 5.52398", \
-            "0.225026, 0.591282, 0.819004, 1.24593, 2.02437, 3.33682, 5.52398", \
-            "0.3603, 0.857173, 1.06747, 1.40974, 2.08076, 3.33685, 5.52398" \
+            "0.0718084, 0.481524, 0.766169, 1.23673, 2.02437, 3.33683, 5.52398", \
+            "0.0717999, 0.481529, 0.76617, 1.23673, 2.02437, 3.33683, 5.52398", \
+            "0.0738933, 0.481525, 0.766168, 1.23673, 2.02437, 3.33683, 5.52398", \
+            "0.0978543, 0.481503, 0.766182, 1.23673, 2.02437, 3.33683, 5.52398", \
+            "0.144816, 0.492182, 0.766202, 1.23672, 2.02437, 3.33682, 5.52398", \
+            "0.225003, 0.591269, 0.818997, 1.24593, 2.02437, 3.33683, 5.52398", \
+            "0.360272, 0.857156, 1.06746, 1.40973, 2.08076, 3.33685, 5.52398" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0907197, 0.347925, 0.524475, 0.816033, 1.30388, 2.11668, 3.47114", \
-            "0.124303, 0.384752, 0.56166, 0.853457, 1.34146, 2.15436, 3.50888", \
-            "0.159117, 0.420505, 0.5977, 0.889709, 1.37786, 2.19085, 3.54544", \
-            "0.220228, 0.491686, 0.669284, 0.961643, 1.45005, 2.26322, 3.61792", \
-            "0.30592, 0.634393, 0.81242, 1.10524, 1.59405, 2.40753, 3.76244", \
-            "0.420506, 0.904685, 1.09889, 1.39228, 1.88161, 2.69554, 4.0508", \
-            "0.567776, 1.30271, 1.59405, 1.96077, 2.45725, 3.27177, 4.62749" \
+            "0.0907452, 0.347954, 0.524504, 0.816062, 1.30391, 2.11671, 3.47117", \
+            "0.124324, 0.384779, 0.561688, 0.853485, 1.34149, 2.15439, 3.50891", \
+            "0.159136, 0.42053, 0.597726, 0.889736, 1.37788, 2.19088, 3.54547", \
+            "0.220249, 0.49171, 0.66931, 0.96167, 1.45008, 2.26325, 3.61795", \
+            "0.305944, 0.634416, 0.812445, 1.10526, 1.59408, 2.40756, 3.76247", \
+            "0.420535, 0.904708, 1.09892, 1.39231, 1.88163, 2.69557, 4.05082", \
+            "0.567811, 1.30273, 1.59407, 1.96079, 2.45728, 3.27179, 4.62751" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0580125, 0.388375, 0.617949, 0.997455, 1.63268, 2.69115, 4.45503", \
-            "0.0579843, 0.38838, 0.617957, 0.997447, 1.63268, 2.69115, 4.45504", \
-            "0.0609034, 0.388377, 0.617957, 0.99744, 1.63268, 2.69116, 4.45503", \
-            "0.0856701, 0.388373, 0.617948, 0.997452, 1.63267, 2.69115, 4.45504", \
-            "0.132668, 0.402675, 0.618597, 0.997454, 1.63268, 2.69115, 4.45504", \
-            "0.213688, 0.507402, 0.679378, 1.01225, 1.63268, 2.69115, 4.45504", \
-            "0.349983, 0.765901, 0.934313, 1.18817, 1.70418, 2.69371, 4.45504" \
+            "0.0580182, 0.388378, 0.617952, 0.997458, 1.63268, 2.69115, 4.45503", \
+            "0.0579846, 0.388382, 0.617959, 0.99745, 1.63268, 2.69116, 4.45504", \
+            "0.0608993, 0.388379, 0.617959, 0.997443, 1.63268, 2.69116, 4.45504", \
+            "0.085666, 0.388375, 0.61795, 0.997455, 1.63267, 2.69116, 4.45504", \
+            "0.132664, 0.402674, 0.618599, 0.997457, 1.63268, 2.69116, 4.45504", \
+            "0.213684, 0.507395, 0.679375, 1.01225, 1.63268, 2.69116, 4.45504", \
+            "0.349981, 0.765894, 0.934305, 1.18816, 1.70418, 2.69371, 4.45504" \
           );
         }
       }
@@ -504,52 +504,52 @@ library (ssvbb_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0947132, 0.47769, 0.743214, 1.18225, 1.9173, 3.14236, 5.18408", \
-            "0.129045, 0.5157, 0.781599, 1.22087, 1.95606, 3.18119, 5.22293", \
-            "0.164751, 0.552464, 0.818656, 1.25814, 1.99349, 3.2187, 5.26049", \
-            "0.230603, 0.626193, 0.892804, 1.33264, 2.06824, 3.29363, 5.33553", \
-            "0.323696, 0.774554, 1.04152, 1.48178, 2.21776, 3.44343, 5.48553", \
-            "0.446207, 1.07262, 1.33977, 1.78026, 2.51658, 3.74261, 5.785", \
-            "0.595138, 1.57633, 1.92713, 2.37886, 3.11526, 4.34143, 6.38405" \
+            "0.0947359, 0.477714, 0.743238, 1.18227, 1.91733, 3.14238, 5.18411", \
+            "0.129066, 0.515724, 0.781623, 1.22089, 1.95609, 3.18121, 5.22295", \
+            "0.164771, 0.552487, 0.81868, 1.25817, 1.99351, 3.21873, 5.26052", \
+            "0.230627, 0.626216, 0.892828, 1.33266, 2.06826, 3.29365, 5.33555", \
+            "0.323728, 0.774576, 1.04155, 1.4818, 2.21778, 3.44345, 5.48555", \
+            "0.446248, 1.07264, 1.33979, 1.78028, 2.51661, 3.74264, 5.78503", \
+            "0.595181, 1.57636, 1.92715, 2.37889, 3.11529, 4.34146, 6.38407" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0816848, 0.608212, 0.97478, 1.58102, 2.59613, 4.28798, 7.10773", \
-            "0.0817094, 0.608165, 0.974736, 1.58099, 2.59609, 4.28792, 7.10766", \
-            "0.0858787, 0.608166, 0.974737, 1.58098, 2.59607, 4.28791, 7.10765", \
-            "0.116133, 0.608175, 0.974738, 1.58098, 2.59607, 4.2879, 7.10764", \
-            "0.18113, 0.610316, 0.974735, 1.58097, 2.59607, 4.2879, 7.10764", \
-            "0.287829, 0.684587, 0.996377, 1.58097, 2.59606, 4.28789, 7.10763", \
-            "0.455208, 0.969228, 1.19923, 1.6726, 2.60323, 4.28789, 7.10763" \
+            "0.0816876, 0.608212, 0.974781, 1.58102, 2.59613, 4.28798, 7.10773", \
+            "0.0817083, 0.608165, 0.974737, 1.58099, 2.59609, 4.28792, 7.10766", \
+            "0.0858751, 0.608167, 0.974738, 1.58098, 2.59607, 4.28791, 7.10765", \
+            "0.116119, 0.608175, 0.974738, 1.58098, 2.59607, 4.2879, 7.10765", \
+            "0.181112, 0.610315, 0.974735, 1.58097, 2.59607, 4.2879, 7.10764", \
+            "0.287802, 0.684577, 0.996372, 1.58097, 2.59606, 4.28789, 7.10763", \
+            "0.455182, 0.969211, 1.19922, 1.67259, 2.60323, 4.28789, 7.10763" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0827494, 0.407627, 0.633061, 1.00582, 1.62993, 2.67007, 4.40359", \
-            "0.119741, 0.447812, 0.673506, 1.04642, 1.6706, 2.71075, 4.44424", \
-            "0.157505, 0.486769, 0.712696, 1.08577, 1.71006, 2.75027, 4.48379", \
-            "0.225944, 0.564866, 0.791139, 1.16449, 1.78896, 2.8293, 4.5629", \
-            "0.32699, 0.721795, 0.948401, 1.3221, 1.94687, 2.98742, 4.72115", \
-            "0.470306, 1.03662, 1.26356, 1.63741, 2.26245, 3.30325, 5.03719", \
-            "0.667972, 1.56256, 1.87753, 2.26979, 2.89456, 3.93536, 5.6694" \
+            "0.0827624, 0.407642, 0.633076, 1.00584, 1.62994, 2.67008, 4.40361", \
+            "0.119752, 0.447827, 0.673521, 1.04644, 1.67062, 2.71077, 4.44425", \
+            "0.157515, 0.486783, 0.712711, 1.08579, 1.71007, 2.75029, 4.48381", \
+            "0.225955, 0.56488, 0.791154, 1.1645, 1.78898, 2.82932, 4.56291", \
+            "0.327004, 0.721808, 0.948415, 1.32212, 1.94688, 2.98743, 4.72117", \
+            "0.470323, 1.03663, 1.26357, 1.63742, 2.26247, 3.30327, 5.03721", \
+            "0.667993, 1.56257, 1.87754, 2.2698, 2.89457, 3.93538, 5.66942" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0666073, 0.49606, 0.795139, 1.2898, 2.11807, 3.49851, 5.79925", \
-            "0.0665431, 0.496015, 0.795131, 1.28979, 2.11804, 3.49847, 5.79921", \
-            "0.0716949, 0.496049, 0.795126, 1.28978, 2.11804, 3.49846, 5.7992", \
-            "0.101844, 0.496044, 0.795119, 1.28978, 2.11803, 3.49846, 5.79919", \
-            "0.163428, 0.500112, 0.795125, 1.28978, 2.11803, 3.49846, 5.79919", \
-            "0.265656, 0.578773, 0.822829, 1.28997, 2.11804, 3.49846, 5.79919", \
-            "0.427466, 0.858766, 1.03093, 1.39483, 2.13259, 3.49846, 5.79919" \
+            "0.066607, 0.496061, 0.79514, 1.2898, 2.11807, 3.49851, 5.79925", \
+            "0.0665449, 0.496016, 0.795132, 1.28979, 2.11804, 3.49847, 5.79921", \
+            "0.0716928, 0.496049, 0.795126, 1.28978, 2.11804, 3.49846, 5.7992", \
+            "0.101839, 0.496045, 0.79512, 1.28978, 2.11804, 3.49846, 5.7992", \
+            "0.163422, 0.500111, 0.795125, 1.28978, 2.11803, 3.49846, 5.79919", \
+            "0.265649, 0.578767, 0.822826, 1.28997, 2.11804, 3.49846, 5.79919", \
+            "0.42746, 0.858757, 1.03092, 1.39483, 2.13259, 3.49846, 5.79919" \
           );
         }
       }
@@ -560,26 +560,26 @@ library (ssvbb_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.005849, 0.00597439, 0.00599434, 0.00601351, 0.00603156, 0.00604914, 0.00606655", \
-            "0.00560793, 0.00590059, 0.00594224, 0.00597621, 0.00600452, 0.00602858, 0.00604815", \
-            "0.00551985, 0.00584817, 0.00590581, 0.0059523, 0.00598936, 0.00601882, 0.00604271", \
-            "0.00545934, 0.00576817, 0.0058446, 0.00590924, 0.0059612, 0.00600038, 0.00603183", \
-            "0.00545248, 0.00567556, 0.00576042, 0.00584212, 0.00591244, 0.0059689, 0.00601115", \
-            "0.00555506, 0.0056247, 0.00568882, 0.00576653, 0.00584733, 0.0059189, 0.00597627", \
-            "0.00592879, 0.00573747, 0.005737, 0.00576416, 0.00581321, 0.00587723, 0.00593892" \
+            "0.00585115, 0.00597666, 0.00599661, 0.00601567, 0.00603372, 0.0060513, 0.00606871", \
+            "0.00560998, 0.00590275, 0.0059444, 0.00597837, 0.00600668, 0.00603074, 0.00605031", \
+            "0.00552188, 0.00585033, 0.00590797, 0.00595446, 0.00599152, 0.00602098, 0.00604487", \
+            "0.00546133, 0.00577033, 0.00584676, 0.0059114, 0.00596336, 0.00600362, 0.00603399", \
+            "0.00545445, 0.00567772, 0.00576258, 0.00584428, 0.0059146, 0.00597106, 0.00601331", \
+            "0.00555701, 0.00562675, 0.00569087, 0.00576858, 0.00584949, 0.00592106, 0.00597843", \
+            "0.00593061, 0.00573941, 0.00573895, 0.00576611, 0.00581537, 0.00587939, 0.00594108" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-3.36768e-05, 5.33694e-05, 6.27946e-05, 7.11077e-05, 7.89677e-05, 8.70308e-05, 9.55953e-05", \
-            "-0.000299004, -2.59284e-05, 3.30732e-06, 2.48819e-05, 4.13089e-05, 5.47712e-05, 6.67792e-05", \
-            "-0.00039953, -7.71432e-05, -3.26602e-05, 1.79229e-07, 2.43749e-05, 4.28826e-05, 5.80541e-05", \
-            "-0.000479, -0.000156206, -9.11196e-05, -4.04925e-05, -2.88093e-06, 2.4825e-05, 4.59956e-05", \
-            "-0.000499985, -0.000254506, -0.000174463, -0.000103723, -4.71283e-05, -4.63598e-06, 2.68491e-05", \
-            "-0.000399657, -0.000316845, -0.000250511, -0.000176512, -0.000105994, -4.7268e-05, -2.01151e-06", \
-            "6.23322e-06, -0.000197726, -0.00020067, -0.000175569, -0.000130385, -7.74575e-05, -2.78848e-05" \
+            "-3.43356e-05, 5.28067e-05, 6.22374e-05, 7.05527e-05, 7.84151e-05, 8.64796e-05, 9.50445e-05", \
+            "-0.000299921, -2.65805e-05, 2.67798e-06, 2.42676e-05, 4.07042e-05, 5.41728e-05, 6.61848e-05", \
+            "-0.000400536, -7.78455e-05, -3.33255e-05, -4.60544e-07, 2.3752e-05, 4.22705e-05, 5.74489e-05", \
+            "-0.000480085, -0.000156985, -9.18412e-05, -4.11719e-05, -3.53077e-06, 2.41945e-05, 4.53775e-05", \
+            "-0.000501129, -0.000255386, -0.000175268, -0.000104466, -4.78222e-05, -5.29592e-06, 2.62116e-05", \
+            "-0.000400834, -0.000317833, -0.000251421, -0.000177345, -0.000106758, -4.79773e-05, -2.68203e-06", \
+            "5.04167e-06, -0.000198801, -0.000201689, -0.000176509, -0.000131246, -7.82439e-05, -2.8612e-05" \
           );
         }
       }
@@ -590,26 +590,26 @@ library (ssvbb_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00407747, 0.0041498, 0.00415363, 0.00415619, 0.00415791, 0.00415965, 0.00415881", \
-            "0.00392189, 0.00412861, 0.00414572, 0.00415682, 0.00416329, 0.00416719, 0.00416743", \
-            "0.00385516, 0.00410289, 0.00413102, 0.00414989, 0.00416111, 0.00416933, 0.00417065", \
-            "0.00380056, 0.00405447, 0.00409804, 0.00412976, 0.00415135, 0.00416497, 0.00417061", \
-            "0.00377923, 0.00398495, 0.00404245, 0.00409027, 0.00412535, 0.00414978, 0.00416298", \
-            "0.00381999, 0.00392161, 0.00397609, 0.00403287, 0.00408308, 0.00412154, 0.00414662", \
-            "0.00399434, 0.003932, 0.0039517, 0.00398872, 0.00403525, 0.00408235, 0.00411823" \
+            "0.00407938, 0.00415174, 0.00415568, 0.00415814, 0.00416007, 0.00416181, 0.00416097", \
+            "0.00392373, 0.00413056, 0.00414778, 0.00415876, 0.00416545, 0.00416935, 0.00416959", \
+            "0.00385696, 0.00410483, 0.00413296, 0.00415194, 0.00416327, 0.00417149, 0.00417281", \
+            "0.00380232, 0.00405641, 0.00409998, 0.00413171, 0.00415243, 0.00416713, 0.00417277", \
+            "0.00378097, 0.00398678, 0.00404429, 0.00409221, 0.00412751, 0.00415194, 0.00416514", \
+            "0.00382169, 0.00392345, 0.00397793, 0.00403471, 0.00408416, 0.0041237, 0.0041477", \
+            "0.00399596, 0.00393373, 0.00395343, 0.00399055, 0.00403741, 0.00408451, 0.00412039" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000271579, -0.00021523, -0.000212702, -0.000211579, -0.00021156, -0.000212382, -0.000213918", \
-            "-0.000485489, -0.000292553, -0.000277578, -0.000267725, -0.000261154, -0.00025678, -0.000253636", \
-            "-0.000578591, -0.000332655, -0.00030772, -0.000290868, -0.000279533, -0.000272003, -0.000266696", \
-            "-0.000661445, -0.000392298, -0.0003522, -0.00032357, -0.000303853, -0.00029068, -0.000281647", \
-            "-0.000702187, -0.000472968, -0.000416607, -0.000371753, -0.000338783, -0.000316082, -0.000300587", \
-            "-0.000657781, -0.000550409, -0.000492165, -0.0004354, -0.000387477, -0.000351586, -0.000326137", \
-            "-0.000437382, -0.000550244, -0.000527381, -0.000486714, -0.000438497, -0.000393979, -0.000358336" \
+            "-0.000272529, -0.000216121, -0.000213597, -0.000212485, -0.000212481, -0.000213327, -0.00021489", \
+            "-0.000486628, -0.00029353, -0.000278544, -0.000268687, -0.000262114, -0.000257743, -0.000254605", \
+            "-0.000579799, -0.000333671, -0.000308719, -0.000291855, -0.000280515, -0.000272984, -0.000267678", \
+            "-0.000662714, -0.000393367, -0.000353241, -0.00032459, -0.000304862, -0.000291682, -0.000282647", \
+            "-0.000703501, -0.000474107, -0.000417705, -0.000372819, -0.000339828, -0.000317111, -0.000301609", \
+            "-0.000659122, -0.000551627, -0.000493335, -0.000436527, -0.000388569, -0.000352652, -0.000327188", \
+            "-0.000438739, -0.000551531, -0.000528628, -0.000487915, -0.000439653, -0.000395096, -0.000359425" \
           );
         }
       }

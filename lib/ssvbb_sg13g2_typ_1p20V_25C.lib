@@ -96,27 +96,27 @@ library (ssvbb_sg13g2_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00358413;
-      rise_capacitance : 0.00358368;
-      fall_capacitance : 0.00358413;
+      capacitance : 0.00359362;
+      rise_capacitance : 0.00359317;
+      fall_capacitance : 0.00359362;
       max_transition : 2.5074;
     }
     pin (S) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00105162;
-      rise_capacitance : 0.00104401;
-      fall_capacitance : 0.00105162;
+      capacitance : 0.00105176;
+      rise_capacitance : 0.00104415;
+      fall_capacitance : 0.00105176;
       max_transition : 2.5074;
       internal_power () {
         rise_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.000571718, -0.000601709, -0.000608683, -0.000614682, -0.000619757, -0.000624025, -0.000627791");
+          values ("-0.000571702, -0.000601697, -0.000608677, -0.00061467, -0.000619751, -0.000624019, -0.000627785");
         }
         fall_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.000682635, 0.000681992, 0.000681937, 0.000681828, 0.000681806, 0.0006818, 0.000681822");
+          values ("0.000682635, 0.000681992, 0.000681943, 0.000681834, 0.000681806, 0.000681806, 0.000681828");
         }
       }
     }
@@ -124,18 +124,18 @@ library (ssvbb_sg13g2_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00101133;
-      rise_capacitance : 0.00101133;
-      fall_capacitance : 0.0010039;
+      capacitance : 0.00101128;
+      rise_capacitance : 0.00101128;
+      fall_capacitance : 0.00100385;
       max_transition : 2.5074;
       internal_power () {
         fall_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.000571718, -0.000601709, -0.000608683, -0.000614682, -0.000619757, -0.000624025, -0.000627791");
+          values ("-0.000571702, -0.000601697, -0.000608677, -0.00061467, -0.000619751, -0.000624019, -0.000627785");
         }
         rise_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.000682635, 0.000681992, 0.000681937, 0.000681828, 0.000681806, 0.0006818, 0.000681822");
+          values ("0.000682635, 0.000681992, 0.000681943, 0.000681834, 0.000681806, 0.000681806, 0.000681828");
         }
       }
     }
@@ -144,7 +144,7 @@ library (ssvbb_sg13g2_typ_1p20V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       function : "!A";
-      max_capacitance : 0.0998852;
+      max_capacitance : 0.0998802;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
@@ -155,52 +155,52 @@ library (ssvbb_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0349782, 0.22328, 0.353171, 0.567878, 0.927317, 1.52634, 2.52468", \
-            "0.0638812, 0.255741, 0.385903, 0.600815, 0.960389, 1.5595, 2.55789", \
-            "0.0822557, 0.288169, 0.418406, 0.633412, 0.993072, 1.59224, 2.59068", \
-            "0.106539, 0.353947, 0.484062, 0.699056, 1.05877, 1.658, 2.65649", \
-            "0.137187, 0.483449, 0.616729, 0.831383, 1.19089, 1.79003, 2.7885", \
-            "0.174353, 0.672494, 0.86163, 1.09745, 1.4563, 2.05481, 3.05286", \
-            "0.216386, 0.917138, 1.1971, 1.54731, 1.98596, 2.58703, 3.58357" \
+            "0.0350653, 0.223379, 0.35327, 0.567978, 0.927417, 1.52644, 2.52478", \
+            "0.0639919, 0.255835, 0.385999, 0.600912, 0.960487, 1.55959, 2.55799", \
+            "0.0823848, 0.288259, 0.418498, 0.633507, 0.993168, 1.59234, 2.59078", \
+            "0.10671, 0.354033, 0.484151, 0.699148, 1.05886, 1.6581, 2.65659", \
+            "0.137406, 0.483539, 0.616814, 0.831472, 1.19098, 1.79013, 2.7886", \
+            "0.174631, 0.672609, 0.861727, 1.09754, 1.45639, 2.0549, 3.05296", \
+            "0.216746, 0.917288, 1.19722, 1.54742, 1.98604, 2.58711, 3.58366" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0285714, 0.29073, 0.4734, 0.775599, 1.28157, 2.12489, 3.53041", \
-            "0.0421674, 0.290735, 0.473422, 0.77559, 1.28158, 2.12488, 3.53041", \
-            "0.0595552, 0.290717, 0.47343, 0.775576, 1.28158, 2.12489, 3.53042", \
-            "0.0866294, 0.298485, 0.473409, 0.7756, 1.28157, 2.12489, 3.53042", \
-            "0.127154, 0.355031, 0.500614, 0.778273, 1.28158, 2.12489, 3.53042", \
-            "0.190276, 0.510152, 0.632489, 0.856907, 1.30022, 2.12489, 3.53041", \
-            "0.292352, 0.758999, 0.932892, 1.15143, 1.50108, 2.2007, 3.53131" \
+            "0.0286619, 0.29079, 0.473459, 0.77566, 1.28163, 2.12495, 3.53047", \
+            "0.0421777, 0.290796, 0.473482, 0.775652, 1.28164, 2.12494, 3.53047", \
+            "0.0595783, 0.290779, 0.47349, 0.775637, 1.28164, 2.12495, 3.53048", \
+            "0.0867032, 0.298529, 0.473471, 0.775661, 1.28163, 2.12495, 3.53048", \
+            "0.127282, 0.355066, 0.500659, 0.778327, 1.28164, 2.12495, 3.53048", \
+            "0.190445, 0.510189, 0.632521, 0.856946, 1.30028, 2.12495, 3.53048", \
+            "0.29258, 0.759059, 0.932934, 1.15146, 1.50111, 2.20075, 3.53137" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0292749, 0.172789, 0.271853, 0.435635, 0.709822, 1.16678, 1.92837", \
-            "0.0587543, 0.207665, 0.306898, 0.470799, 0.745065, 1.20208, 1.96369", \
-            "0.0773479, 0.24212, 0.341405, 0.505363, 0.779677, 1.23672, 1.99836", \
-            "0.102946, 0.311765, 0.410931, 0.57486, 0.849184, 1.30625, 2.06791", \
-            "0.136954, 0.441428, 0.551201, 0.714731, 0.988816, 1.44576, 2.20735", \
-            "0.181186, 0.62618, 0.790849, 0.993568, 1.26912, 1.72534, 2.48648", \
-            "0.237236, 0.875172, 1.12197, 1.42799, 1.80786, 2.28725, 3.04662" \
+            "0.0293393, 0.172864, 0.271929, 0.43571, 0.709898, 1.16686, 1.92844", \
+            "0.0588403, 0.207737, 0.306971, 0.470873, 0.74514, 1.20215, 1.96377", \
+            "0.0774636, 0.242189, 0.341476, 0.505436, 0.779751, 1.2368, 1.99844", \
+            "0.103091, 0.311831, 0.411, 0.574931, 0.849257, 1.30633, 2.06798", \
+            "0.13715, 0.441503, 0.551266, 0.714798, 0.988886, 1.44583, 2.20742", \
+            "0.181447, 0.626278, 0.790931, 0.993636, 1.26919, 1.72541, 2.48655", \
+            "0.237577, 0.875303, 1.12208, 1.42807, 1.80794, 2.28732, 3.04669" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0210536, 0.213425, 0.347626, 0.56959, 0.941242, 1.56067, 2.59307", \
-            "0.0356936, 0.213427, 0.347627, 0.569589, 0.941243, 1.56067, 2.59307", \
-            "0.0514282, 0.213438, 0.347627, 0.569589, 0.941243, 1.56067, 2.59307", \
-            "0.0771776, 0.226909, 0.349206, 0.569589, 0.941243, 1.56067, 2.59307", \
-            "0.117078, 0.291561, 0.387639, 0.579528, 0.941243, 1.56067, 2.59307", \
-            "0.180215, 0.441063, 0.533329, 0.678069, 0.979993, 1.56161, 2.59307", \
-            "0.282688, 0.675313, 0.814145, 0.984451, 1.21648, 1.68425, 2.61093" \
+            "0.0211314, 0.213467, 0.347672, 0.569634, 0.941287, 1.56071, 2.59312", \
+            "0.0357259, 0.213469, 0.347673, 0.569633, 0.941287, 1.56071, 2.59312", \
+            "0.0514439, 0.21348, 0.347673, 0.569633, 0.941287, 1.56071, 2.59312", \
+            "0.077224, 0.226937, 0.349248, 0.569633, 0.941287, 1.56071, 2.59312", \
+            "0.117161, 0.291577, 0.387665, 0.579563, 0.941287, 1.56071, 2.59312", \
+            "0.180354, 0.441088, 0.533341, 0.678088, 0.980025, 1.56165, 2.59312", \
+            "0.28289, 0.675356, 0.814172, 0.984466, 1.2165, 1.68428, 2.61097" \
           );
         }
       }
@@ -214,52 +214,52 @@ library (ssvbb_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0489439, 0.305308, 0.481966, 0.774003, 1.2629, 2.07768, 3.43561", \
-            "0.0829635, 0.341369, 0.518399, 0.810682, 1.29974, 2.1146, 3.47256", \
-            "0.11109, 0.376502, 0.553772, 0.84625, 1.33545, 2.1504, 3.50842", \
-            "0.15026, 0.447279, 0.624766, 0.917487, 1.4069, 2.22201, 3.58014", \
-            "0.201211, 0.590069, 0.767568, 1.06043, 1.55004, 2.36536, 3.72364", \
-            "0.264508, 0.848464, 1.05405, 1.34699, 1.83657, 2.65196, 4.01037", \
-            "0.343101, 1.21151, 1.52595, 1.90987, 2.4112, 3.22628, 4.58443" \
+            "0.0490655, 0.305447, 0.482106, 0.774143, 1.26304, 2.07782, 3.43575", \
+            "0.0830777, 0.341503, 0.518536, 0.81082, 1.29988, 2.11474, 3.4727", \
+            "0.111245, 0.376633, 0.553907, 0.846386, 1.33558, 2.15054, 3.50856", \
+            "0.150479, 0.447405, 0.624896, 0.917621, 1.40703, 2.22215, 3.58028", \
+            "0.201494, 0.590189, 0.767692, 1.06055, 1.55018, 2.36549, 3.72378", \
+            "0.264892, 0.848608, 1.05417, 1.34712, 1.8367, 2.65209, 4.0105", \
+            "0.343616, 1.2117, 1.5261, 1.91, 2.41132, 3.22641, 4.58456" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0388411, 0.390488, 0.635344, 1.04031, 1.7184, 2.84855, 4.73212", \
-            "0.0435335, 0.390478, 0.635314, 1.04028, 1.71835, 2.84848, 4.73203", \
-            "0.0605506, 0.390476, 0.635304, 1.04027, 1.71835, 2.84847, 4.73201", \
-            "0.0898706, 0.390485, 0.635298, 1.04026, 1.71834, 2.84847, 4.73201", \
-            "0.137556, 0.418302, 0.639312, 1.04027, 1.71834, 2.84846, 4.732", \
-            "0.209527, 0.548836, 0.720947, 1.06471, 1.71834, 2.84846, 4.732", \
-            "0.315045, 0.830639, 1.00989, 1.27318, 1.81041, 2.85426, 4.732" \
+            "0.0389535, 0.39057, 0.635424, 1.04039, 1.71848, 2.84863, 4.7322", \
+            "0.0435486, 0.390559, 0.635394, 1.04036, 1.71843, 2.84856, 4.73211", \
+            "0.0605612, 0.390558, 0.635384, 1.04035, 1.71843, 2.84855, 4.7321", \
+            "0.0899647, 0.390566, 0.635382, 1.04034, 1.71842, 2.84855, 4.73209", \
+            "0.137657, 0.418349, 0.639385, 1.04035, 1.71842, 2.84855, 4.73208", \
+            "0.20973, 0.548863, 0.720991, 1.06478, 1.71842, 2.84854, 4.73208", \
+            "0.315335, 0.830687, 1.00992, 1.27322, 1.81047, 2.85433, 4.73208" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0402055, 0.232065, 0.364461, 0.583333, 0.949765, 1.56045, 2.57823", \
-            "0.076485, 0.270703, 0.403325, 0.622347, 0.988866, 1.59959, 2.61738", \
-            "0.104409, 0.308237, 0.441029, 0.660178, 1.02679, 1.63757, 2.65539", \
-            "0.145153, 0.383646, 0.516615, 0.735936, 1.10268, 1.71356, 2.73144", \
-            "0.201167, 0.5353, 0.668332, 0.887774, 1.25467, 1.86568, 2.88365", \
-            "0.275486, 0.790609, 0.966575, 1.19178, 1.55864, 2.16968, 3.18772", \
-            "0.376086, 1.1579, 1.43174, 1.76219, 2.16773, 2.77846, 3.79626" \
+            "0.0402932, 0.232166, 0.364561, 0.583434, 0.949866, 1.56055, 2.57834", \
+            "0.0765781, 0.270801, 0.403424, 0.622448, 0.988967, 1.59969, 2.61748", \
+            "0.104533, 0.308332, 0.441127, 0.660277, 1.02689, 1.63767, 2.65549", \
+            "0.145325, 0.383738, 0.516709, 0.736033, 1.10278, 1.71366, 2.73154", \
+            "0.201406, 0.535386, 0.668422, 0.887868, 1.25477, 1.86577, 2.88375", \
+            "0.27583, 0.790726, 0.96667, 1.19187, 1.55873, 2.16978, 3.18781", \
+            "0.376558, 1.15806, 1.43186, 1.76229, 2.16782, 2.77855, 3.79635" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0284044, 0.28192, 0.458901, 0.751629, 1.24182, 2.05878, 3.42039", \
-            "0.0343076, 0.281871, 0.458874, 0.751604, 1.24176, 2.0587, 3.42028", \
-            "0.0502472, 0.281875, 0.458847, 0.75159, 1.24175, 2.0587, 3.42028", \
-            "0.0770551, 0.283631, 0.458874, 0.751599, 1.24175, 2.05869, 3.42027", \
-            "0.121569, 0.321309, 0.470276, 0.751594, 1.24174, 2.05869, 3.42026", \
-            "0.191015, 0.460448, 0.569095, 0.796022, 1.24513, 2.05868, 3.42026", \
-            "0.295537, 0.719727, 0.857672, 1.03444, 1.3799, 2.0877, 3.42026" \
+            "0.0284568, 0.281979, 0.458961, 0.751689, 1.24188, 2.05884, 3.42044", \
+            "0.0343293, 0.281928, 0.458932, 0.751663, 1.24182, 2.05876, 3.42034", \
+            "0.0502635, 0.281937, 0.458908, 0.751647, 1.24181, 2.05876, 3.42033", \
+            "0.0771042, 0.283682, 0.458932, 0.751658, 1.24181, 2.05875, 3.42033", \
+            "0.121679, 0.321333, 0.470318, 0.751652, 1.2418, 2.05875, 3.42032", \
+            "0.19118, 0.460461, 0.569115, 0.796059, 1.24518, 2.05874, 3.42032", \
+            "0.295786, 0.719759, 0.857686, 1.03446, 1.37992, 2.08775, 3.42032" \
           );
         }
       }
@@ -270,26 +270,26 @@ library (ssvbb_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0035316, 0.00372796, 0.00373821, 0.00374457, 0.00374821, 0.00375147, 0.00375211", \
-            "0.00341112, 0.0036424, 0.00367821, 0.00370316, 0.0037194, 0.00372987, 0.0037365", \
-            "0.00345765, 0.00360147, 0.00364688, 0.00368252, 0.0037074, 0.00372506, 0.0037353", \
-            "0.00360559, 0.00357542, 0.00361435, 0.00365383, 0.00368699, 0.00371185, 0.00372809", \
-            "0.00399785, 0.00365952, 0.00364709, 0.00365729, 0.00367857, 0.00370223, 0.00372087", \
-            "0.00491523, 0.00406892, 0.00393193, 0.00383461, 0.00377813, 0.00375499, 0.00374723", \
-            "0.00693531, 0.00526848, 0.00489953, 0.00456401, 0.00428685, 0.00408491, 0.00395235" \
+            "0.00354353, 0.0037408, 0.00375105, 0.00375741, 0.00376141, 0.00376347, 0.00376531", \
+            "0.0034219, 0.00365476, 0.00369069, 0.00371588, 0.0037326, 0.00374307, 0.0037497", \
+            "0.00346837, 0.00361347, 0.00365912, 0.003695, 0.0037206, 0.00373826, 0.0037485", \
+            "0.00361604, 0.00358706, 0.00362623, 0.00366607, 0.00370019, 0.00372385, 0.00374129", \
+            "0.00400802, 0.00367068, 0.00365861, 0.00366917, 0.00369057, 0.00371423, 0.00373287", \
+            "0.00492501, 0.00407972, 0.00394297, 0.00384601, 0.00379013, 0.00376699, 0.00376043", \
+            "0.00694461, 0.00527904, 0.00491021, 0.00457505, 0.00429765, 0.00409571, 0.00396435" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000982957, -0.000815914, -0.000808313, -0.000803595, -0.000800675, -0.00079881, -0.000797642", \
-            "-0.00111913, -0.000870657, -0.000840513, -0.0008201, -0.000806785, -0.000798398, -0.00079306", \
-            "-0.0010962, -0.000909786, -0.000869083, -0.000839145, -0.000818525, -0.000805118, -0.000796518", \
-            "-0.000957933, -0.000939202, -0.000898828, -0.000862988, -0.000835258, -0.000815873, -0.000802971", \
-            "-0.000571898, -0.000872827, -0.000872854, -0.000857665, -0.0008377, -0.000819827, -0.000806247", \
-            "0.000347286, -0.000494464, -0.00061401, -0.000693977, -0.00073964, -0.000762227, -0.000772428", \
-            "0.00237737, 0.0006692, 0.000309673, -5.74776e-06, -0.000258686, -0.000441945, -0.000566039" \
+            "-0.000984079, -0.000816316, -0.000808673, -0.000803928, -0.000800992, -0.000799116, -0.000797942", \
+            "-0.00112143, -0.000871425, -0.000841108, -0.000820577, -0.000807184, -0.000798749, -0.000793382", \
+            "-0.00109878, -0.000910848, -0.000869888, -0.000839763, -0.000819016, -0.000805525, -0.000796874", \
+            "-0.000960781, -0.000940689, -0.000899976, -0.000863858, -0.000835918, -0.00081639, -0.000803396", \
+            "-0.000575076, -0.000874803, -0.000874468, -0.000858923, -0.00083865, -0.000820543, -0.000806802", \
+            "0.000343698, -0.000496873, -0.000616119, -0.00069573, -0.00074102, -0.000763273, -0.000773214", \
+            "0.0023733, 0.000666452, 0.000307159, -7.98204e-06, -0.000260573, -0.000443454, -0.000567194" \
           );
         }
       }
@@ -300,26 +300,26 @@ library (ssvbb_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00367262, 0.00386038, 0.00387086, 0.00387917, 0.0038854, 0.00389249, 0.0039007", \
-            "0.0034692, 0.00380765, 0.00384195, 0.00386531, 0.0038806, 0.00389249, 0.0039007", \
-            "0.00344917, 0.00376373, 0.00381459, 0.00385103, 0.0038758, 0.00389369, 0.0039055", \
-            "0.00345009, 0.00369581, 0.00376214, 0.00381598, 0.0038554, 0.00388288, 0.0039019", \
-            "0.00353939, 0.00363424, 0.00369722, 0.00376126, 0.00381699, 0.00385888, 0.00388869", \
-            "0.00382763, 0.00366591, 0.00368388, 0.00372392, 0.00377498, 0.00382526, 0.00386467", \
-            "0.00455104, 0.00397632, 0.00388798, 0.00383442, 0.00381815, 0.00383244, 0.00385985" \
+            "0.00368469, 0.0038731, 0.00388358, 0.00389189, 0.0038986, 0.00390569, 0.0039127", \
+            "0.00348036, 0.00382013, 0.00385455, 0.00387791, 0.0038938, 0.00390449, 0.0039139", \
+            "0.00345991, 0.00377597, 0.00382695, 0.00386363, 0.003889, 0.00390569, 0.0039175", \
+            "0.00346065, 0.00370769, 0.00377426, 0.00382822, 0.0038686, 0.00389608, 0.0039151", \
+            "0.00354971, 0.00364564, 0.00370898, 0.00377326, 0.00382899, 0.00387088, 0.00390069", \
+            "0.00383766, 0.00367683, 0.00369516, 0.00373544, 0.00378698, 0.00383726, 0.00387787", \
+            "0.00456074, 0.00398688, 0.00389878, 0.00384546, 0.00383015, 0.00384444, 0.00387185" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000705723, -0.000583019, -0.000578207, -0.000575573, -0.000574527, -0.000574648, -0.000575996", \
-            "-0.000970671, -0.000650333, -0.000623466, -0.000605998, -0.000594976, -0.000588287, -0.000584437", \
-            "-0.00104075, -0.000702139, -0.000659213, -0.000629834, -0.000610562, -0.00059848, -0.000591152", \
-            "-0.00107183, -0.000778955, -0.000716931, -0.000670141, -0.000637388, -0.000615924, -0.000602421", \
-            "-0.00100599, -0.000859006, -0.000790242, -0.000728063, -0.000678833, -0.000643891, -0.000620694", \
-            "-0.000732982, -0.000857729, -0.000824439, -0.000774958, -0.000722486, -0.000677815, -0.000644625", \
-            "-1.83047e-05, -0.000582986, -0.000655028, -0.000690306, -0.000692027, -0.000673654, -0.000649739" \
+            "-0.000706227, -0.000582996, -0.000578161, -0.000575516, -0.000574465, -0.000574591, -0.000575947", \
+            "-0.000972261, -0.00065059, -0.000623598, -0.00060605, -0.000594976, -0.000588256, -0.00058439", \
+            "-0.0010427, -0.000702628, -0.000659505, -0.000629991, -0.000610628, -0.000598491, -0.00059113", \
+            "-0.00107411, -0.000779813, -0.000717498, -0.000670488, -0.00063758, -0.000616015, -0.000602448", \
+            "-0.00100851, -0.000860347, -0.000791223, -0.000728727, -0.000679247, -0.000644129, -0.000620814", \
+            "-0.000735706, -0.000859552, -0.000825923, -0.000776072, -0.000723258, -0.000678306, -0.000644916", \
+            "-2.12901e-05, -0.000585174, -0.000656967, -0.000691925, -0.000693275, -0.000674538, -0.00065032" \
           );
         }
       }
@@ -386,18 +386,18 @@ library (ssvbb_sg13g2_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00447227;
-      rise_capacitance : 0.00444237;
-      fall_capacitance : 0.00447227;
+      capacitance : 0.00447699;
+      rise_capacitance : 0.00444685;
+      fall_capacitance : 0.00447699;
       max_transition : 2.5074;
     }
     pin (S) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00115622;
-      rise_capacitance : 0.0011552;
-      fall_capacitance : 0.00115622;
+      capacitance : 0.00115638;
+      rise_capacitance : 0.00115536;
+      fall_capacitance : 0.00115638;
       max_transition : 2.5074;
       internal_power () {
         rise_power (energy_7) {
@@ -445,52 +445,52 @@ library (ssvbb_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0676498, 0.261396, 0.394171, 0.613411, 0.980253, 1.59147, 2.61002", \
-            "0.0986502, 0.29451, 0.427765, 0.647358, 1.01444, 1.62582, 2.64447", \
-            "0.127162, 0.325657, 0.459176, 0.679025, 1.04631, 1.65783, 2.67657", \
-            "0.16567, 0.387742, 0.521495, 0.741646, 1.10922, 1.72097, 2.73989", \
-            "0.21325, 0.511403, 0.64652, 0.866908, 1.2348, 1.84685, 2.86602", \
-            "0.266428, 0.697406, 0.880258, 1.11789, 1.48618, 2.09851, 3.11795", \
-            "0.327255, 0.940047, 1.20305, 1.5439, 1.98611, 2.60293, 3.62258" \
+            "0.0676632, 0.261411, 0.394186, 0.613425, 0.980268, 1.59148, 2.61004", \
+            "0.0986647, 0.294526, 0.427781, 0.647375, 1.01446, 1.62583, 2.64449", \
+            "0.12718, 0.325674, 0.459193, 0.679043, 1.04633, 1.65785, 2.67659", \
+            "0.165693, 0.387759, 0.521512, 0.741664, 1.10924, 1.72099, 2.7399", \
+            "0.213279, 0.511421, 0.646538, 0.866926, 1.23481, 1.84687, 2.86604", \
+            "0.266459, 0.697427, 0.880276, 1.11791, 1.4862, 2.09853, 3.11797", \
+            "0.327277, 0.940069, 1.20307, 1.54392, 1.98613, 2.60295, 3.6226" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.046443, 0.308061, 0.490067, 0.790902, 1.29452, 2.13374, 3.5323", \
-            "0.0470396, 0.308048, 0.490065, 0.790894, 1.29452, 2.13374, 3.5323", \
-            "0.0584581, 0.308093, 0.490039, 0.790904, 1.29452, 2.13374, 3.5323", \
-            "0.0832542, 0.310658, 0.490064, 0.790896, 1.29452, 2.13374, 3.5323", \
-            "0.123788, 0.352969, 0.50784, 0.79178, 1.29452, 2.13374, 3.5323", \
-            "0.190979, 0.485781, 0.618651, 0.856383, 1.30853, 2.13374, 3.5323", \
-            "0.297813, 0.703978, 0.879805, 1.11415, 1.48543, 2.2, 3.53285" \
+            "0.0464447, 0.308061, 0.490068, 0.790902, 1.29452, 2.13374, 3.5323", \
+            "0.0470364, 0.308048, 0.490066, 0.790894, 1.29452, 2.13374, 3.5323", \
+            "0.0584527, 0.308093, 0.49004, 0.790904, 1.29452, 2.13374, 3.5323", \
+            "0.0832496, 0.310656, 0.490065, 0.790897, 1.29452, 2.13374, 3.5323", \
+            "0.123777, 0.352963, 0.507836, 0.79178, 1.29452, 2.13374, 3.5323", \
+            "0.190966, 0.485773, 0.618643, 0.856378, 1.30852, 2.13374, 3.5323", \
+            "0.297809, 0.70397, 0.879797, 1.11414, 1.48542, 2.19999, 3.53285" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0562477, 0.207701, 0.311297, 0.482349, 0.768532, 1.24533, 2.03988", \
-            "0.0890237, 0.242531, 0.346454, 0.517733, 0.804067, 1.28097, 2.07557", \
-            "0.117616, 0.276158, 0.380303, 0.551766, 0.838235, 1.31522, 2.10989", \
-            "0.157567, 0.343564, 0.447974, 0.619697, 0.906387, 1.38354, 2.17831", \
-            "0.210107, 0.473879, 0.58374, 0.755784, 1.04277, 1.52016, 2.31511", \
-            "0.275978, 0.665701, 0.824785, 1.02739, 1.31552, 1.79323, 2.58842", \
-            "0.363595, 0.928849, 1.163, 1.46153, 1.84304, 2.33986, 3.13541" \
+            "0.0562615, 0.207717, 0.311314, 0.482365, 0.768548, 1.24535, 2.0399", \
+            "0.0890348, 0.242547, 0.34647, 0.517749, 0.804083, 1.28098, 2.07559", \
+            "0.117628, 0.276172, 0.380318, 0.551782, 0.838251, 1.31524, 2.1099", \
+            "0.15758, 0.343577, 0.447989, 0.619712, 0.906402, 1.38355, 2.17832", \
+            "0.210122, 0.473893, 0.583753, 0.755799, 1.04278, 1.52018, 2.31513", \
+            "0.275996, 0.665715, 0.824799, 1.0274, 1.31553, 1.79324, 2.58843", \
+            "0.363618, 0.928865, 1.16301, 1.46154, 1.84305, 2.33987, 3.13543" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0351679, 0.229687, 0.365452, 0.5898, 0.965386, 1.59124, 2.63422", \
-            "0.0367992, 0.229693, 0.365451, 0.589798, 0.965385, 1.59123, 2.63422", \
-            "0.0489677, 0.229719, 0.365455, 0.589801, 0.965386, 1.59123, 2.63422", \
-            "0.0728678, 0.235452, 0.365507, 0.589808, 0.965386, 1.59124, 2.63422", \
-            "0.113386, 0.284616, 0.391729, 0.594479, 0.965376, 1.59124, 2.63422", \
-            "0.181087, 0.415513, 0.514237, 0.674324, 0.992635, 1.59125, 2.63422", \
-            "0.28808, 0.624397, 0.762431, 0.942255, 1.19611, 1.69068, 2.64491" \
+            "0.0351698, 0.229688, 0.365454, 0.589802, 0.965387, 1.59124, 2.63422", \
+            "0.0368003, 0.229694, 0.365453, 0.589799, 0.965386, 1.59124, 2.63422", \
+            "0.0489683, 0.22972, 0.365457, 0.589802, 0.965387, 1.59124, 2.63422", \
+            "0.0728653, 0.235452, 0.365508, 0.589809, 0.965387, 1.59124, 2.63422", \
+            "0.113385, 0.284614, 0.391728, 0.59448, 0.965378, 1.59124, 2.63422", \
+            "0.181086, 0.41551, 0.514234, 0.674322, 0.992635, 1.59125, 2.63422", \
+            "0.28808, 0.624394, 0.762428, 0.942252, 1.19611, 1.69067, 2.64491" \
           );
         }
       }
@@ -504,52 +504,52 @@ library (ssvbb_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0615048, 0.303963, 0.47149, 0.748442, 1.21209, 1.98479, 3.2726", \
-            "0.0949323, 0.33985, 0.507775, 0.784997, 1.24883, 2.02164, 3.30951", \
-            "0.127015, 0.374902, 0.54309, 0.820525, 1.28452, 2.05743, 3.34537", \
-            "0.172832, 0.445564, 0.614007, 0.891721, 1.35595, 2.12904, 3.4171", \
-            "0.233481, 0.588148, 0.756695, 1.03461, 1.49908, 2.27241, 3.56066", \
-            "0.308442, 0.844797, 1.04265, 1.32106, 1.78561, 2.55908, 3.8475", \
-            "0.399279, 1.20402, 1.50688, 1.87907, 2.36004, 3.1335, 4.42179" \
+            "0.0615191, 0.303978, 0.471505, 0.748457, 1.21211, 1.98481, 3.27261", \
+            "0.0949444, 0.339865, 0.50779, 0.785013, 1.24885, 2.02166, 3.30953", \
+            "0.12703, 0.374917, 0.543105, 0.820541, 1.28453, 2.05745, 3.34539", \
+            "0.17285, 0.445578, 0.614022, 0.891736, 1.35596, 2.12906, 3.41712", \
+            "0.233503, 0.588162, 0.756709, 1.03462, 1.4991, 2.27243, 3.56068", \
+            "0.308463, 0.844811, 1.04267, 1.32108, 1.78563, 2.5591, 3.84752", \
+            "0.399295, 1.20404, 1.5069, 1.87908, 2.36006, 3.13351, 4.4218" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.051616, 0.388707, 0.623426, 1.01163, 1.66164, 2.74499, 4.55059", \
-            "0.0538489, 0.388704, 0.623423, 1.01161, 1.66162, 2.74498, 4.55058", \
-            "0.0681562, 0.388704, 0.623422, 1.0116, 1.66162, 2.74498, 4.55057", \
-            "0.102164, 0.388714, 0.623419, 1.01161, 1.66162, 2.74498, 4.55057", \
-            "0.155955, 0.417055, 0.628126, 1.01161, 1.66162, 2.74497, 4.55057", \
-            "0.238089, 0.548159, 0.71262, 1.03957, 1.66162, 2.74497, 4.55056", \
-            "0.357042, 0.828895, 1.00267, 1.25496, 1.76409, 2.75482, 4.55056" \
+            "0.0516185, 0.388708, 0.623426, 1.01163, 1.66164, 2.74499, 4.55059", \
+            "0.0538443, 0.388705, 0.623424, 1.01161, 1.66162, 2.74498, 4.55058", \
+            "0.068149, 0.388705, 0.623423, 1.0116, 1.66162, 2.74498, 4.55057", \
+            "0.102153, 0.388714, 0.623419, 1.01161, 1.66162, 2.74498, 4.55057", \
+            "0.155945, 0.417051, 0.628125, 1.01161, 1.66162, 2.74497, 4.55057", \
+            "0.238078, 0.548151, 0.712613, 1.03956, 1.66162, 2.74497, 4.55056", \
+            "0.357037, 0.828886, 1.00266, 1.25495, 1.76408, 2.75482, 4.55056" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0516103, 0.242822, 0.3752, 0.594058, 0.960472, 1.57114, 2.58889", \
-            "0.0877101, 0.281155, 0.413785, 0.632817, 0.999342, 1.61007, 2.62785", \
-            "0.12028, 0.318558, 0.451384, 0.670559, 1.03719, 1.64797, 2.6658", \
-            "0.167962, 0.39378, 0.52682, 0.746201, 1.11299, 1.72389, 2.74179", \
-            "0.234796, 0.545207, 0.678332, 0.897882, 1.26485, 1.8759, 2.89391", \
-            "0.324738, 0.80487, 0.977532, 1.20166, 1.56863, 2.17977, 3.19787", \
-            "0.446247, 1.17911, 1.44778, 1.77437, 2.17751, 2.78836, 3.80627" \
+            "0.0516178, 0.242831, 0.375209, 0.594067, 0.960481, 1.57115, 2.5889", \
+            "0.0877161, 0.281163, 0.413794, 0.632826, 0.999351, 1.61007, 2.62786", \
+            "0.120287, 0.318566, 0.451393, 0.670568, 1.0372, 1.64798, 2.66581", \
+            "0.16797, 0.393788, 0.526828, 0.746209, 1.113, 1.7239, 2.7418", \
+            "0.234805, 0.545214, 0.67834, 0.89789, 1.26486, 1.87591, 2.89392", \
+            "0.324749, 0.804878, 0.977539, 1.20166, 1.56864, 2.17978, 3.19788", \
+            "0.44626, 1.17912, 1.44779, 1.77438, 2.17751, 2.78837, 3.80628" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0392125, 0.29301, 0.469983, 0.762731, 1.25288, 2.06983, 3.4314", \
-            "0.0423795, 0.293036, 0.470012, 0.762727, 1.25289, 2.06982, 3.43139", \
-            "0.0573202, 0.293014, 0.47001, 0.762737, 1.25289, 2.06982, 3.43139", \
-            "0.0887607, 0.294162, 0.470007, 0.762723, 1.25289, 2.06982, 3.43139", \
-            "0.140066, 0.329627, 0.480199, 0.762735, 1.25289, 2.06982, 3.43139", \
-            "0.219951, 0.467209, 0.576491, 0.805264, 1.25584, 2.06983, 3.43139", \
-            "0.338239, 0.730081, 0.865317, 1.04103, 1.38847, 2.09791, 3.43139" \
+            "0.0392135, 0.293011, 0.469984, 0.762731, 1.25289, 2.06983, 3.4314", \
+            "0.0423785, 0.293037, 0.470012, 0.762728, 1.25289, 2.06982, 3.43139", \
+            "0.0573165, 0.293014, 0.47001, 0.762737, 1.25289, 2.06982, 3.43139", \
+            "0.088757, 0.294161, 0.470008, 0.762723, 1.25289, 2.06982, 3.43139", \
+            "0.140063, 0.329624, 0.480197, 0.762736, 1.25289, 2.06982, 3.43139", \
+            "0.219949, 0.467205, 0.576486, 0.805262, 1.25584, 2.06983, 3.43139", \
+            "0.338237, 0.730076, 0.865312, 1.04103, 1.38846, 2.09791, 3.43139" \
           );
         }
       }
@@ -560,26 +560,26 @@ library (ssvbb_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00730725, 0.00752891, 0.00755752, 0.00758236, 0.0076065, 0.00762874, 0.00764301", \
-            "0.00696328, 0.00738311, 0.00745407, 0.00750987, 0.0075537, 0.00759034, 0.0076166", \
-            "0.00689277, 0.00729094, 0.00738507, 0.00746247, 0.00752369, 0.00757233, 0.0076058", \
-            "0.00689493, 0.00717678, 0.0072839, 0.00738386, 0.00746849, 0.00753513, 0.00758299", \
-            "0.0070299, 0.00711004, 0.00719245, 0.00729073, 0.00739047, 0.00747751, 0.00754458", \
-            "0.00752669, 0.00725898, 0.00725638, 0.00728878, 0.00735205, 0.00742949, 0.00750255", \
-            "0.00900842, 0.00805356, 0.00785345, 0.00769733, 0.00759919, 0.00755567, 0.0075601" \
+            "0.00730986, 0.00753155, 0.00756016, 0.00758512, 0.0076101, 0.00763114, 0.00764541", \
+            "0.0069658, 0.00738575, 0.00745683, 0.00751263, 0.0075573, 0.00759274, 0.007619", \
+            "0.00689523, 0.00729358, 0.00738771, 0.00746523, 0.00752729, 0.00757473, 0.0076082", \
+            "0.00689738, 0.0071793, 0.00728654, 0.0073865, 0.00747089, 0.00753873, 0.00758659", \
+            "0.00703231, 0.00711256, 0.00719497, 0.00729337, 0.00739287, 0.00748111, 0.00754698", \
+            "0.00752895, 0.0072615, 0.00725878, 0.0072913, 0.00735445, 0.00743309, 0.00750615", \
+            "0.00901043, 0.00805584, 0.00785573, 0.00769973, 0.00760159, 0.00755807, 0.0075625" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000224978, -6.12377e-05, -4.72275e-05, -3.64698e-05, -2.79222e-05, -2.09552e-05, -1.50131e-05", \
-            "-0.000599659, -0.000192269, -0.000140705, -0.000103777, -7.78753e-05, -5.98854e-05, -4.68809e-05", \
-            "-0.000692369, -0.000280194, -0.000204739, -0.000148056, -0.000107581, -7.97602e-05, -6.04234e-05", \
-            "-0.000726318, -0.000397028, -0.000299911, -0.000218311, -0.000156064, -0.000111929, -8.14625e-05", \
-            "-0.000606835, -0.000482817, -0.000395075, -0.000303662, -0.000222146, -0.000158569, -0.000112602", \
-            "-9.10467e-05, -0.000353914, -0.000348733, -0.000309529, -0.000251537, -0.000190935, -0.000139169", \
-            "0.00143277, 0.00043448, 0.000233156, 8.04502e-05, -1.25323e-05, -5.49578e-05, -6.47372e-05" \
+            "-0.00022589, -6.1976e-05, -4.79571e-05, -3.71937e-05, -2.86424e-05, -2.16731e-05, -1.573e-05", \
+            "-0.000600903, -0.000193139, -0.000141532, -0.000104575, -7.86542e-05, -6.06522e-05, -4.764e-05", \
+            "-0.000693704, -0.000281145, -0.000205626, -0.000148896, -0.000108389, -8.05471e-05, -6.11971e-05", \
+            "-0.000727721, -0.000398095, -0.00030089, -0.000219218, -0.000156919, -0.000112747, -8.2257e-05", \
+            "-0.000608276, -0.000484015, -0.000396176, -0.000304671, -0.000223076, -0.00015944, -0.000113431", \
+            "-9.25071e-05, -0.000355222, -0.000349964, -0.000310665, -0.000252578, -0.00019189, -0.000140057", \
+            "0.0014313, 0.000433104, 0.000231828, 7.91864e-05, -1.37032e-05, -5.60304e-05, -6.57194e-05" \
           );
         }
       }
@@ -590,26 +590,26 @@ library (ssvbb_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00500143, 0.00515563, 0.00516449, 0.00517022, 0.00517425, 0.00517657, 0.00517883", \
-            "0.00475118, 0.00508339, 0.00512057, 0.00514562, 0.00516225, 0.00517297, 0.00517882", \
-            "0.00468723, 0.00502819, 0.00508409, 0.00512462, 0.00515265, 0.00517056, 0.00518122", \
-            "0.00466874, 0.00494371, 0.00501821, 0.00507878, 0.00512385, 0.00515496, 0.00517522", \
-            "0.00472649, 0.00486234, 0.0049354, 0.00500929, 0.00507344, 0.00512136, 0.00515482", \
-            "0.00496605, 0.00487505, 0.00490299, 0.00495384, 0.00501583, 0.00507575, 0.00512241", \
-            "0.00560518, 0.00516783, 0.00509161, 0.0050485, 0.00504341, 0.00506733, 0.00510439" \
+            "0.00500375, 0.00515803, 0.00516701, 0.00517262, 0.00517665, 0.00517897, 0.00518003", \
+            "0.00475338, 0.00508579, 0.00512297, 0.00514802, 0.00516465, 0.00517537, 0.00518122", \
+            "0.00468939, 0.00503059, 0.00508649, 0.00512702, 0.00515505, 0.00517296, 0.00518362", \
+            "0.00467085, 0.00494611, 0.00502049, 0.00508118, 0.00512625, 0.00515736, 0.00517762", \
+            "0.00472854, 0.0048645, 0.00493756, 0.00501157, 0.00507584, 0.00512376, 0.00515722", \
+            "0.00496798, 0.00487709, 0.00490515, 0.00495612, 0.00501823, 0.00507815, 0.00512481", \
+            "0.00560702, 0.00516987, 0.00509377, 0.00505054, 0.00504581, 0.00506973, 0.00510679" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.00049439, -0.000380508, -0.000374384, -0.000370757, -0.000368911, -0.000368271, -0.000368949", \
-            "-0.000812374, -0.000497598, -0.000467773, -0.00044799, -0.000435307, -0.000427373, -0.000422773", \
-            "-0.000912737, -0.000564296, -0.000517277, -0.000484535, -0.000462786, -0.000448897, -0.000440485", \
-            "-0.000965917, -0.00065761, -0.000589972, -0.000538275, -0.00050172, -0.000477453, -0.000462201", \
-            "-0.000910555, -0.000754393, -0.000679556, -0.000611031, -0.000556276, -0.000516961, -0.000490841", \
-            "-0.000629111, -0.000763337, -0.00072744, -0.000672742, -0.000614011, -0.000563393, -0.000525687", \
-            "0.000117951, -0.00047913, -0.000558114, -0.000595721, -0.000595301, -0.000571988, -0.000542662" \
+            "-0.000495625, -0.000381625, -0.000375499, -0.000371873, -0.000370034, -0.000369405, -0.0003701", \
+            "-0.000813854, -0.000498838, -0.000468991, -0.000449195, -0.000436503, -0.000428565, -0.000423963", \
+            "-0.000914285, -0.000565592, -0.000518539, -0.000485775, -0.000464011, -0.000450113, -0.000441697", \
+            "-0.000967519, -0.000658984, -0.000591298, -0.000539569, -0.000502984, -0.0004787, -0.000463441", \
+            "-0.00091219, -0.000755859, -0.000680965, -0.000612387, -0.000557591, -0.000518249, -0.00049211", \
+            "-0.000630765, -0.000764892, -0.000728942, -0.000674186, -0.000615399, -0.000564736, -0.000526997", \
+            "0.000116285, -0.000480749, -0.0005597, -0.000597258, -0.000596779, -0.000573407, -0.000544034" \
           );
         }
       }

@@ -1,5 +1,6 @@
 """Pin access: the track crossings of each pin where the kit's Via1 lands with its Metal1 pad clean."""
 
+import itertools
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -8,6 +9,7 @@ from .template import KIT, nm, via_pad
 
 ORIENTATIONS = ("horizontal", "vertical")
 RAIL_USES = ("power", "ground")
+PATTERN_LIMIT = 20000
 
 
 class AccessError(ValueError):
@@ -29,6 +31,18 @@ def pad(x, y, orientation):
         raise AccessError(f"no Via1 orientation {orientation!r}")
     across, up = (long, short) if orientation == "horizontal" else (short, long)
     return db.Box(x - across // 2, y - up // 2, x + across // 2, y + up // 2)
+
+
+def stub(x, y):
+    """The Metal2 of a via in the proof: vertical, M2.a wide and of the least Metal2 area."""
+    wide = nm(KIT["M2.a"])
+    tall = max(-(-nm(KIT["M2.d"]) * 1000 // wide) // 10 * 10, nm(KIT["V1.a"]) + 2 * nm(KIT["M2.c1"]))
+    return db.Box(x - wide // 2, y - tall // 2, x + wide // 2, y + tall // 2)
+
+
+def cut(x, y):
+    half = nm(KIT["V1.a"]) // 2
+    return db.Box(x - half, y - half, x + half, y + half)
 
 
 def crossings(template, width):
@@ -54,7 +68,7 @@ def _side_margin(metal, template, width):
     inside = (metal - _rails(template, width)) & strips
     if not inside.is_empty():
         raise AccessError(f"Metal1 other than the rails comes within {end} nm of a side at {inside.bbox()}")
-    return nm(KIT["M1.b"]) - end
+    return max(nm(KIT["M1.b"]) - end, 0)
 
 
 def pin_crossings(drawn, circuit, template):
@@ -97,11 +111,44 @@ def sites(drawn, circuit, template):
     return found
 
 
-def require(found, circuit):
-    """Refuse a cell with a pin that the router cannot reach."""
+def _apart(first, second, space):
+    """True when two boxes keep space between them, measured as the kit's deck does (Euclidean)."""
+    dx = max(first.left - second.right, second.left - first.right, 0)
+    dy = max(first.bottom - second.top, second.bottom - first.top, 0)
+    return dx * dx + dy * dy >= space * space and (dx > 0 or dy > 0)
+
+
+def pattern(drawn, found, limit=PATTERN_LIMIT):
+    """One (site, orientation) per pin whose vias stand together, or None.
+
+    The pads must keep M1.b with all Metal1 and with each other, the cuts V1.b and the
+    Metal2 stubs M2.b. The search stops after limit combinations."""
+    pins = [pin for pin, listed in found.items()]
+    choices = [[(site, orientation) for site in found[pin] for orientation in site.pads] for pin in pins]
+    if not pins or any(not options for options in choices):
+        return None
+    metal = db.Region(drawn.cell.begin_shapes_rec(drawn.layout.layer(8, 0))).merged()
+    m1, v1, m2 = nm(KIT["M1.b"]), nm(KIT["V1.b"]), nm(KIT["M2.b"])
+    for tried, chosen in enumerate(itertools.product(*choices)):
+        if tried >= limit:
+            raise AccessError(f"no Via1 pattern found in the first {limit} combinations")
+        boxes = [(pad(site.x, site.y, orientation), cut(site.x, site.y), stub(site.x, site.y)) for site, orientation in chosen]
+        pairs = itertools.combinations(boxes, 2)
+        if not all(_apart(a[0], b[0], m1) and _apart(a[1], b[1], v1) and _apart(a[2], b[2], m2) for a, b in pairs):
+            continue
+        pads = db.Region([box[0] for box in boxes])
+        if (metal + pads).merged().space_check(m1).is_empty():
+            return dict(zip(pins, chosen))
+    return None
+
+
+def require(found, circuit, drawn=None):
+    """Refuse a cell with a pin that the router cannot reach, or whose pins cannot all be reached at once."""
     bare = [pin for pin, listed in found.items() if not listed]
     if bare:
         raise AccessError(f"{circuit.name}: no legal Via1 site on {', '.join(bare)}")
+    if drawn is not None and found and pattern(drawn, found) is None:
+        raise AccessError(f"{circuit.name}: no set of Via1 sites, one on each pin, keeps the pads, cuts and Metal2 apart")
     return found
 
 
@@ -110,7 +157,7 @@ def cell_sites(module, template):
     from . import draw
 
     drawn = draw.draw(module.CIRCUIT, module.STICK, template)
-    return require(sites(drawn, module.CIRCUIT, template), module.CIRCUIT)
+    return require(sites(drawn, module.CIRCUIT, template), module.CIRCUIT, drawn)
 
 
 def summary(found):

@@ -17,7 +17,7 @@ def build_cell(module_name, out, rules, python):
     circuit = module.CIRCUIT
     netlist.write(module_name, out / "netlists", python)
     drawn = draw.draw(circuit, module.STICK, rules)
-    sites = access.require(access.sites(drawn, circuit, rules), circuit)
+    sites = access.require(access.sites(drawn, circuit, rules), circuit, drawn)
     draw.write_gds(drawn, out / "gds" / f"{circuit.name}.gds")
     text = lef.macro_text(drawn, circuit, rules, "ssvbb.build", CLASSES.get(circuit.name, "CORE"))
     (out / "lef" / f"{circuit.name}.lef").write_text(text)

@@ -140,10 +140,15 @@ def draw(circuit, stick, template, layout=None):
     width = max(_sites(content + left + right, site), stick.sites * site, site)
     x0 = (left + (width - content - left - right) // 2) // 5 * 5
 
+    # the PCell moves its contacts out of line below one contact with Cnt.c, which the columns do not follow
+    narrowest = KIT["Cnt.a"] + 2 * KIT["Cnt.c"]
     for device in circuit.devices:
         fold = template[f"devices.{device.kind}_fold_above"]
         if device.w > fold + 1e-9:
             raise DrawError(f"{circuit.name}: {device.name} is {device.w} um wide, above the {fold} um fold width; give it fingers")
+        if device.w < narrowest - 1e-9:
+            raise DrawError(f"{circuit.name}: {device.name} is {device.w} um wide, under the {narrowest:.2f} um "
+                            "of one contact with Cnt.c")
 
     columns, gates = _place_devices(canvas, dict(rows, pocket=pocket), template, x0, pitch)
     _wells(canvas, template, width)
@@ -169,7 +174,7 @@ def draw(circuit, stick, template, layout=None):
     for port in circuit.ports:
         if port not in pins and port not in ("VDD", "VSS") and port in canvas.metal:
             _reach_track(canvas, template, port, width, circuit)
-    _clear_sleep_tracks(canvas, template, circuit, width)
+    _clear_sleep_tracks(canvas, template, circuit, width, pins)
     _check_metal(canvas, circuit)
     for net in stick.labels:
         _label(canvas, net, canvas.metal.get(net), circuit)
@@ -285,12 +290,33 @@ def _rail_columns(canvas, template, columns):
             canvas.box("pSD", column.x - PSD_REACH, nm(template["wells.psd"][1]) - 10, column.x + PSD_REACH, high + PSD_ENCLOSURE)
         else:
             canvas.box("Activ", column.x - STRIP // 2, low, column.x + STRIP // 2, column.bottom)
-        # the PCell's own stub over this contact is too small for M1.d once nothing else joins it,
-        # and the cut at the sleep track shortens it, so it widens where it must
-        bottom, top = _band_metal(template, column.bottom, column.top)
-        half = max(RAIL_STUB // 2, -(-int(METAL_AREA) // (10 * (top - bottom))) * 5)
-        canvas.box("Metal1", column.x - half, bottom, column.x + half, top)
+        _rail_stub(canvas, template, columns, column)
         column.railed = True
+
+
+def _rail_stub(canvas, template, columns, column):
+    """Metal1 over a rail column's contacts, large enough for M1.d on its own.
+
+    The PCell's stub is too small once nothing else joins it, and the cut at the sleep track
+    shortens it further. It grows away from the track as far as the row's diffusion reaches,
+    where the channel wires keep their distance, and then widens."""
+    bottom, top = _band_metal(template, column.bottom, column.top)
+    row = [c for c in columns if c.row == column.row]
+    tall = -(-int(METAL_AREA) // (5 * RAIL_STUB)) * 5
+    if column.row == "pmos":
+        bottom = min(bottom, max(min(c.bottom for c in row), top - tall))
+    else:
+        top = max(top, min(max(c.top for c in row), bottom + tall))
+    if top - bottom < WIRE:
+        raise DrawError(f"the {column.net} column at {column.x} nm keeps {top - bottom} nm of Metal1 after the sleep-track cut, under M1.a")
+    half = max(RAIL_STUB // 2, -(-int(METAL_AREA) // (10 * (top - bottom))) * 5)
+    stub = db.Box(column.x - half, bottom, column.x + half, top)
+    metal = db.Region(canvas.cell.shapes(canvas.layer("Metal1")))
+    others = metal.not_interacting(db.Region(db.Box(column.x - 1, bottom, column.x + 1, top)))
+    if not others.interacting(db.Region(stub.enlarged(SPACE - 1, SPACE - 1))).is_empty():
+        raise DrawError(f"the {column.net} column at {column.x} nm needs a {2 * half} nm wide stub for M1.d, "
+                        "which comes within M1.b of its neighbours")
+    canvas.box("Metal1", stub.left, stub.bottom, stub.right, stub.top)
 
 
 def _band_metal(template, bottom, top):
@@ -429,7 +455,7 @@ def _gate_nets(canvas, template, stick, gates, columns, width, pins):
         pad = CONT // 2 + CONT_POLY
         canvas.box("GatPoly", px - pad, py - pad, px + pad, py + pad, net)
         canvas.contact(px, py)
-        shape = canvas.box("Metal1", px - WIRE // 2, py - 320, px + WIRE // 2, py + 320, net)
+        shape = _pin_piece(canvas, template, occupied, net, px, py)
         occupied.insert(shape)
         pins[net] = db.Region(shape)
 
@@ -460,6 +486,21 @@ def _pin_spot(template, width, occupied, xs, low, high, middle, poly=None):
     return x, y
 
 
+def _pin_piece(canvas, template, occupied, net, x, y):
+    """Metal1 of a gate pin over its contact, reaching the next track crossing above or below where it is free.
+
+    Two crossings give the router two Via1 sites. Where neither neighbour is free the piece covers
+    the contact's crossing alone, 0.64 um tall for M1.d."""
+    pitch, endcap = nm(template["tracks.pitch"]), CONT // 2 + nm(KIT["M1.c1"])
+    low, high = _band_metal(template, 0, nm(template.height))
+    for other in (y + pitch, y - pitch):
+        piece = db.Box(x - WIRE // 2, min(y, other) - endcap, x + WIRE // 2, max(y, other) + endcap)
+        inside = low <= piece.bottom and piece.top <= high
+        if inside and occupied.interacting(db.Region(piece.enlarged(SPACE - 1, SPACE - 1))).is_empty():
+            return canvas.box("Metal1", piece.left, piece.bottom, piece.right, piece.top, net)
+    return canvas.box("Metal1", x - WIRE // 2, y - 320, x + WIRE // 2, y + 320, net)
+
+
 def _reach_track(canvas, template, net, width, circuit):
     """A stub from a diffusion net's wire to the nearest track crossing, so that the router sees an on-grid pin."""
     own = canvas.metal[net].merged()
@@ -482,10 +523,24 @@ def _reach_track(canvas, template, net, width, circuit):
                     continue
                 cost = (abs(x - box.center().x), abs(y - nm(template.height) // 2))
                 if best is None or cost < best[0]:
-                    best = (cost, stub)
+                    best = (cost, stub, x, y)
     if best is None:
         raise DrawError(f"{circuit.name}: no free track crossing next to {net}")
-    canvas.box("Metal1", best[1].left, best[1].bottom, best[1].right, best[1].top, net)
+    _, stub, x, y = best
+    canvas.box("Metal1", stub.left, stub.bottom, stub.right, stub.top, net)
+
+    # a second crossing on the same Metal2 track gives the router a second Via1 site
+    pitch = nm(template["tracks.pitch"])
+    low, high = _band_metal(template, 0, nm(template.height))
+    for other in (y + pitch, y - pitch):
+        # filled back to the wire, because a lone strip beside it would leave a notch under M1.b
+        piece = db.Box(stub.left, min(y, other) - WIRE // 2, stub.right, max(y, other) + WIRE // 2)
+        if not (low <= piece.bottom and piece.top <= high):
+            continue
+        clear = others.interacting(db.Region(piece.enlarged(SPACE - 1, SPACE - 1))).is_empty()
+        if clear and (own + db.Region(stub) + db.Region(piece)).merged().space_check(SPACE).is_empty():
+            canvas.box("Metal1", piece.left, piece.bottom, piece.right, piece.top, net)
+            break
 
 
 def _tie(canvas, template, tie, width, x0, pitch, slots):
@@ -684,10 +739,10 @@ def _pocket_gate_nets(canvas, template, stick, gates, columns, width, pins, ring
     canvas.box("GatPoly", min(start, spot) - POLY // 2, y - POLY // 2, max(x, spot) + POLY // 2, y + POLY // 2, net)
     canvas.box("GatPoly", spot - pad, y - pad, spot + pad, y + pad, net)
     canvas.contact(spot, y)
-    pins[net] = db.Region(canvas.box("Metal1", spot - WIRE // 2, y - 320, spot + WIRE // 2, y + 320, net))
+    pins[net] = db.Region(_pin_piece(canvas, template, occupied, net, spot, y))
 
 
-def _clear_sleep_tracks(canvas, template, circuit, width):
+def _clear_sleep_tracks(canvas, template, circuit, width, pins):
     """Cut band Metal1 back from both sleep tracks, so that the kit's Via1 pad fits on a track."""
     clearance = nm(template["bands.metal_from_sleep_track"])
     windows = db.Region()
@@ -706,6 +761,8 @@ def _clear_sleep_tracks(canvas, template, circuit, width):
         canvas.metal[net] = region - windows
         if canvas.metal[net].merged().count() != pieces:
             raise DrawError(f"{circuit.name}: clearing the sleep tracks cuts the Metal1 of {net}")
+    for net, region in pins.items():
+        pins[net] = region - windows
 
     # a contact whose endcap the cut took keeps M1.c1 on its sides instead
     endcap = nm(KIT["M1.c1"])

@@ -11,11 +11,13 @@ import klayout.db as db
 import klayout.rdb as rdb
 
 from . import access, draw, template
-from .template import KIT, nm
+from .template import nm
 
 ROOT = Path(__file__).resolve().parent.parent
 VIA1, METAL2, BOUNDARY = (19, 0), (10, 0), (189, 4)
 TOP = "VIAS"
+# the rules that a via can break; the deck lists each that it ran, violated or not
+REQUIRED_RULES = ("M1.b", "M1.c1", "M1.d", "V1.a", "V1.b", "V1.c", "M2.b", "M2.c", "M2.c1", "M2.d")
 TAP = "TAP"
 
 
@@ -66,12 +68,9 @@ def refused(drawn, circuit, rules, found):
 
 def add_via(cell, layout, x, y, orientation):
     """The kit's Via1 with its Metal1 pad and a vertical Metal2 stub of the least Metal2 area."""
-    half = nm(KIT["V1.a"]) // 2
-    cell.shapes(layout.layer(*VIA1)).insert(db.Box(x - half, y - half, x + half, y + half))
+    cell.shapes(layout.layer(*VIA1)).insert(access.cut(x, y))
     cell.shapes(layout.layer(8, 0)).insert(access.pad(x, y, orientation))
-    wide = nm(KIT["M2.a"])
-    tall = max(-(-nm(KIT["M2.d"]) * 1000 // wide) // 10 * 10, nm(KIT["V1.a"]) + 2 * nm(KIT["M2.c1"]))
-    cell.shapes(layout.layer(*METAL2)).insert(db.Box(x - wide // 2, y - tall // 2, x + wide // 2, y + tall // 2))
+    cell.shapes(layout.layer(*METAL2)).insert(access.stub(x, y))
 
 
 def _copy(layout, drawn, name):
@@ -80,11 +79,23 @@ def _copy(layout, drawn, name):
     return cell
 
 
-def proof_layout(drawn_cells, found, rules):
-    """One row per site set and neighbour: TAP, neighbour, the cell with its vias, neighbour, TAP.
+def _place(top, cell, x, width, row, height, mirrored):
+    """Place a cell in the given row of abutted rows, every second row flipped about its rails."""
+    move = db.Trans(db.Trans.M90, x + width, 0) if mirrored else db.Trans(x, 0)
+    if row % 2:
+        move = db.Trans(db.Trans.M0, 0, (row + 1) * height) * move
+    else:
+        move = db.Trans(0, row * height) * move
+    top.insert(db.CellInstArray(cell.cell_index(), move))
 
-    drawn_cells maps each cell name to its Drawn, and found maps it to its sites. Every cell of
-    drawn_cells stands beside every set, both as drawn and mirrored."""
+
+def proof_layout(drawn_cells, found, rules, patterns=None):
+    """Abutted rows of TAP, neighbour, the cell with its vias, neighbour and TAP.
+
+    drawn_cells maps each cell name to its Drawn, and found maps it to its sites. The site sets
+    of a cell, and its pattern where patterns gives one, each take a copy of the cell. Every copy
+    stands beside every cell of drawn_cells, with the neighbours and the copy each as drawn and
+    mirrored, and every second row is flipped as in a block."""
     if TAP not in drawn_cells:
         raise ViaCheckError("the rows need TAP for their well ties")
     layout = db.Layout()
@@ -97,21 +108,22 @@ def proof_layout(drawn_cells, found, rules):
     for name in sorted(found):
         if name not in drawn_cells:
             raise ViaCheckError(f"sites are given for {name}, which is not drawn")
-        for index, group in enumerate(site_sets(placements(found[name]), rules)):
+        groups = site_sets(placements(found[name]), rules)
+        if patterns and patterns.get(name):
+            groups.append(list(patterns[name].values()))
+        for index, group in enumerate(groups):
             cell = _copy(layout, drawn_cells[name], f"{name}_VIAS{index}")
             for site, orientation in group:
                 add_via(cell, layout, site.x, site.y, orientation)
                 count += 1
             for neighbour in sorted(drawn_cells):
-                for mirrored in (False, True):
-                    row = [(TAP, False), (neighbour, mirrored), (cell.name, False), (neighbour, mirrored), (TAP, False)]
+                for flips in ((False, False), (True, False), (False, True), (True, True)):
+                    row = [(plain[TAP], TAP, False), (plain[neighbour], neighbour, flips[0]), (cell, name, flips[1]),
+                           (plain[neighbour], neighbour, flips[0]), (plain[TAP], TAP, False)]
                     x = 0
-                    for member, flip in row:
-                        target = plain.get(member) or cell
-                        width = widths.get(member, widths[name])
-                        move = db.Trans(db.Trans.M90, x + width, rows * 2 * height) if flip else db.Trans(x, rows * 2 * height)
-                        top.insert(db.CellInstArray(target.cell_index(), move))
-                        x += width
+                    for target, member, mirrored in row:
+                        _place(top, target, x, widths[member], rows, height, mirrored)
+                        x += widths[member]
                     rows += 1
     return layout, top, rows, count
 
@@ -177,7 +189,7 @@ def run_drc_items(layout, folder, python=None, timeout=1200, flat=False):
     gds = folder / "vias.gds"
     layout.write(str(gds))
     command = [python or os.environ.get("PYTHON_EXE") or sys.executable, str(deck()), f"--path={gds}",
-               f"--topcell={TOP}", f"--run_dir={folder / 'drc'}", "--no_density"]
+               f"--topcell={TOP}", f"--run_dir={folder / 'drc'}", "--no_density", "--density_thr=1"]
     if flat:
         command.append("--run_mode=flat")
     try:
@@ -210,8 +222,9 @@ def read_items(run_dir, status=0, log=""):
         database.load(str(found[0]))
     except RuntimeError as error:
         raise ViaCheckError(f"cannot read {found[0]}: {error}") from None
-    if database.num_items() == 0 and not any(True for _ in database.each_category()):
-        raise ViaCheckError(f"{found[0]} holds no rule categories, so the deck did not run")
+    ran = {category.name() for category in database.each_category()}
+    if missing := sorted(set(REQUIRED_RULES) - ran):
+        raise ViaCheckError(f"{found[0]} has no category for {', '.join(missing)}, so the deck did not check them")
     items = []
     for item in database.each_item():
         rule = database.category_by_id(item.category_id()).name()
@@ -249,14 +262,15 @@ def main(argv=None):
 
     rules = template.load()
     library = drawn_library(args.cells or cell_modules(), rules)
-    found = {}
+    found, patterns = {}, {}
     for name, (module, drawn) in library.items():
-        found[name] = access.require(access.sites(drawn, module.CIRCUIT, rules), module.CIRCUIT)
+        found[name] = access.require(access.sites(drawn, module.CIRCUIT, rules), module.CIRCUIT, drawn)
+        patterns[name] = access.pattern(drawn, found[name])
         print(f"{name}: Via1 sites {access.summary(found[name]) or 'none, no signal pins'}")
     cells = {name: drawn for name, (_, drawn) in library.items()}
     refusals = {name: refused(drawn, module.CIRCUIT, rules, found[name]) for name, (module, drawn) in library.items()}
     try:
-        layout, _, rows, count = proof_layout(cells, found, rules)
+        layout, _, rows, count = proof_layout(cells, found, rules, patterns)
         counts = run_drc(layout, Path(args.out) / "sites")
         single, _, listed = single_layout(cells, refusals, rules)
         reported = rows_reported(run_drc_items(single, Path(args.out) / "refused", flat=True), rules, len(listed))
@@ -265,10 +279,10 @@ def main(argv=None):
         return 1
     failed = 0
     if counts:
-        print(f"FAIL  {count} vias on the sites in {rows} rows: " + ", ".join(f"{rule} {number}" for rule, number in sorted(counts.items())))
+        print(f"FAIL  {count} vias on the sites and patterns in {rows} rows: " + ", ".join(f"{rule} {number}" for rule, number in sorted(counts.items())))
         failed = 1
     else:
-        print(f"PASS  {count} vias on the sites in {rows} rows: the kit's DRC deck reports nothing")
+        print(f"PASS  {count} vias on the sites and patterns in {rows} rows: the kit's DRC deck reports nothing")
     quiet = [listed[index] for index in range(len(listed)) if index not in reported]
     if quiet:
         print(f"FAIL  {len(quiet)} of {len(listed)} refused vias pass the kit's DRC deck: "

@@ -30,8 +30,8 @@ def kit_pad(via):
     return db.Box(*(round(float(value) * 1000) for value in rect.groups()))
 
 
-def track_cell(rules, other_bottom=None, others=(), width=2400):
-    """A cell with only the S track, and Metal1 of another net starting other_bottom nm up."""
+def track_cell(rules, other_bottom=None, others=(), width=2400, pins=None):
+    """A cell with the S track, Metal1 of another net starting other_bottom nm up, and more pins as {name: box}."""
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("T")
@@ -42,9 +42,10 @@ def track_cell(rules, other_bottom=None, others=(), width=2400):
     boxes = list(others)
     if other_bottom is not None:
         boxes.append(db.Box(200, other_bottom, width - 200, other_bottom + 300))
-    for box in boxes:
+    for box in boxes + list((pins or {}).values()):
         cell.shapes(metal).insert(box)
-    return Drawn(layout, cell, width, 7560, {"S": db.Region(track)}, {})
+    shapes = {"S": db.Region(track), **{name: db.Region(box) for name, box in (pins or {}).items()}}
+    return Drawn(layout, cell, width, 7560, shapes, {})
 
 
 # the kit's via
@@ -66,8 +67,8 @@ def test_site_counts(rules, drawn_inverter, drawn_pocket_inverter):
     pocket = access.sites(drawn_pocket_inverter, vbb_inv_x1.CIRCUIT, rules)
     drawn_tap = draw.draw(tap.CIRCUIT, tap.STICK, rules)
 
-    assert counts(inverter) == {"A": 1, "S": 3, "SB": 3, "Y": 1}
-    assert counts(pocket) == {"A": 1, "S": 7, "SB": 4, "Y": 3}
+    assert counts(inverter) == {"A": 2, "S": 3, "SB": 3, "Y": 2}
+    assert counts(pocket) == {"A": 2, "S": 7, "SB": 4, "Y": 3}
     assert access.sites(drawn_tap, tap.CIRCUIT, rules) == {}
 
 
@@ -93,7 +94,7 @@ def test_old_clearance_refused(rules):
     drawn = draw.draw(ssk_inv_x1.CIRCUIT, ssk_inv_x1.STICK, old)
     found = access.sites(drawn, ssk_inv_x1.CIRCUIT, old)
 
-    assert counts(found) == {"A": 1, "S": 0, "SB": 0, "Y": 1}
+    assert counts(found) == {"A": 2, "S": 0, "SB": 0, "Y": 2}
     with pytest.raises(AccessError, match="no legal Via1 site on S, SB"):
         access.require(found, ssk_inv_x1.CIRCUIT)
 
@@ -165,3 +166,71 @@ def test_require_names_every_bare_pin():
     with pytest.raises(AccessError, match="no legal Via1 site on A, C"):
         access.require(found, circuit)
     assert access.summary(found) == "A 0, B 1, C 0"
+
+
+# sites taken together
+
+def gate_pin_below_s(rules, width):
+    """Pin A on the Metal2 track at 0.24 um, over the crossing one track below S only."""
+    y = round(rules.s_y * 1000) - 420
+    return track_cell(rules, width=width, pins={"A": db.Box(160, y - 130, 320, y + 130)})
+
+
+@pytest.mark.parametrize("ports", [("A", "S", "VDD"), ("S", "A", "VDD")])
+def test_pattern_on_another_track(rules, ports):
+    circuit = Circuit("T", ports, (), {"A": "input", "S": "input", "VDD": "power"})
+    drawn = gate_pin_below_s(rules, 960)
+    found = access.sites(drawn, circuit, rules)
+
+    chosen = access.pattern(drawn, found)
+
+    assert set(chosen) == {"A", "S"}
+    assert chosen["A"][0].x == 240 and chosen["S"][0].x == 720
+
+
+@pytest.mark.parametrize("ports", [("A", "S", "VDD"), ("S", "A", "VDD")])
+def test_no_pattern_on_one_track(rules, ports):
+    circuit = Circuit("T", ports, (), {"A": "input", "S": "input", "VDD": "power"})
+    drawn = gate_pin_below_s(rules, 480)
+    found = access.sites(drawn, circuit, rules)
+
+    # both sites are legal alone, but their Metal2 stubs on the one track overlap
+    assert [(site.x, site.y) for site in found["A"]] == [(240, 6300)]
+    assert [(site.x, site.y) for site in found["S"]] == [(240, 6720)]
+    assert access.pattern(drawn, found) is None
+    with pytest.raises(AccessError, match="no set of Via1 sites"):
+        access.require(found, circuit, drawn)
+
+
+def test_pattern_refuses_close_pads(rules):
+    # a vertical pad one track below S reaches 6.445 um, 0.17 um from a horizontal pad on S
+    drawn = gate_pin_below_s(rules, 960)
+    below = access.Site("A", 240, 6300, ("vertical",))
+
+    assert access.pattern(drawn, {"A": [below], "S": [access.Site("S", 240, 6720, ("horizontal",))]}) is None
+    assert access.pattern(drawn, {"A": [below], "S": [access.Site("S", 720, 6720, ("horizontal",))]}) is not None
+
+
+def test_pattern_search_limit(rules):
+    drawn = gate_pin_below_s(rules, 480)
+    found = {"A": [access.Site("A", 240, 6300, ("vertical",))], "S": [access.Site("S", 240, 6720, ("horizontal",))]}
+
+    with pytest.raises(AccessError, match="first 0 combinations"):
+        access.pattern(drawn, found, limit=0)
+
+
+@pytest.mark.parametrize("gap, apart", [(210, True), (205, False)])
+def test_apart_across(gap, apart):
+    first = db.Box(0, 0, 200, 720)
+
+    assert access._apart(first, first.moved(200 + gap, 0), 210) == apart
+    assert access._apart(first.moved(200 + gap, 0), first, 210) == apart
+
+
+def test_apart_at_corners():
+    first = db.Box(0, 0, 100, 100)
+
+    # 150 nm each way is 212 nm across the corner
+    assert access._apart(first, first.moved(250, 250), 210)
+    assert not access._apart(first, first.moved(240, 240), 210)
+    assert not access._apart(first, first.moved(100, 0), 10)

@@ -53,7 +53,7 @@ def test_site_counts_on_the_page():
     text = (PAGES / "SSK_INV_X1.rst").read_text()
     rows = re.findall(r"\* - ``(\w+)``\n     - \w+\n     - [^\n]+\n     - (\d*)\n", text)
 
-    assert dict(rows) == {"A": "1", "S": "3", "SB": "3", "Y": "1", "VDD": "", "VSS": ""}
+    assert dict(rows) == {"A": "2", "S": "3", "SB": "3", "Y": "2", "VDD": "", "VSS": ""}
 
 
 # modes

@@ -235,3 +235,74 @@ def test_wide_devices_keep_contact_endcaps(rules):
         along_y = (db.Region(box.enlarged(0, 50)) - metal).is_empty()
         along_x = (db.Region(box.enlarged(50, 0)) - metal).is_empty()
         assert along_x or along_y, box
+
+
+@pytest.mark.parametrize("nmos, fails", [(0.30, False), (0.295, True)])
+def test_narrowest_device(rules, nmos, fails):
+    circuit, stick = inverter(nmos=nmos)
+
+    if fails:
+        with pytest.raises(DrawError, match="under the 0.30 um of one contact"):
+            draw.draw(circuit, stick, rules)
+    else:
+        draw.draw(circuit, stick, rules)
+
+
+def canvas_with(boxes, layer="Metal1", net="A"):
+    layout = db.Layout()
+    canvas = draw.Canvas(layout, layout.create_cell("T"))
+    for box in boxes:
+        canvas.box(layer, *box, net)
+    return canvas
+
+
+def test_clearing_that_cuts_a_net(rules):
+    # two wires joined only inside the band below the S track
+    canvas = canvas_with([(200, 5800, 360, 6600), (800, 5800, 960, 6600), (200, 6460, 960, 6600)])
+    circuit = Circuit("T", ("A",), (), {"A": "input"})
+
+    with pytest.raises(DrawError, match="cuts the Metal1 of A"):
+        draw._clear_sleep_tracks(canvas, rules, circuit, 1440, {})
+
+
+@pytest.mark.parametrize("top, fails", [(6435, False), (6440, True)])
+def test_contact_beside_the_cut(rules, top, fails):
+    canvas = canvas_with([(200, 5800, 360, 6600)])
+    canvas.contact(280, top - 80)
+    circuit = Circuit("T", ("A",), (), {"A": "input"})
+
+    if fails:
+        with pytest.raises(DrawError, match="too near a sleep track"):
+            draw._clear_sleep_tracks(canvas, rules, circuit, 1440, {})
+    else:
+        draw._clear_sleep_tracks(canvas, rules, circuit, 1440, {})
+        metal = db.Region(canvas.cell.shapes(canvas.layer("Metal1")))
+        assert (db.Region(db.Box(150, top - 160, 410, top)) - metal).is_empty()
+
+
+@pytest.mark.parametrize("top, fails", [(1285, False), (1280, True)])
+def test_rail_stub_height(rules, top, fails):
+    canvas = canvas_with([])
+    column = draw.Column("nmos", 600, "VSS", 1100, top)
+
+    if fails:
+        with pytest.raises(DrawError, match="under M1.a"):
+            draw._rail_stub(canvas, rules, [column], column)
+    else:
+        draw._rail_stub(canvas, rules, [column], column)
+
+
+@pytest.mark.parametrize("neighbour, fails", [(1040, False), (1035, True)])
+def test_rail_stub_width(rules, neighbour, fails):
+    # 1.125 to 1.30 um is 175 nm of stub, widened to 520 nm for M1.d
+    canvas = canvas_with([(neighbour, 1100, neighbour + 160, 1300)])
+    column = draw.Column("nmos", 600, "VSS", 1100, 1300)
+
+    if fails:
+        with pytest.raises(DrawError, match="comes within M1.b of its neighbours"):
+            draw._rail_stub(canvas, rules, [column], column)
+    else:
+        draw._rail_stub(canvas, rules, [column], column)
+        stub = db.Region(canvas.cell.shapes(canvas.layer("Metal1"))).interacting(db.Region(db.Box(599, 1200, 601, 1201)))
+        assert stub.bbox() == db.Box(340, 1125, 860, 1300)
+        assert stub.area() >= 90000

@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from cells import vbb_inv_x1
-from ssvbb import draw, template
+from ssvbb import access, draw, template
 from ssvbb.circuit import Mos
 from ssvbb.draw import Column, DrawError
 from ssvbb.stick import Tie
@@ -222,10 +222,13 @@ def test_labels(drawn):
 
 
 def test_gate_pin_on_track_crossing(drawn, rules):
-    centre = drawn.pins["A"].bbox().center()
+    contacts = db.Region(drawn.cell.begin_shapes_rec(drawn.layout.layer(*draw.LAYERS["Cont"]))) & drawn.pins["A"]
+    centre = contacts.bbox().center()
 
+    assert contacts.count() == 1
     assert centre.y % draw.nm(rules["tracks.pitch"]) == 0
     assert (centre.x - draw.nm(rules["tracks.vertical_offset"])) % draw.nm(rules["tracks.vertical_pitch"]) == 0
+    assert len(access.pin_crossings(drawn, CIRCUIT, rules)["A"]) == 2
 
 
 def test_second_gate_net_stops(rules):

@@ -35,21 +35,31 @@ def old_clearance(rules):
 # kit deck on every site
 
 def test_every_site_clean(rules, library, found, tmp_path):
-    layout, _, rows, count = viacheck.proof_layout(drawn_only(library), found, rules)
+    patterns = {name: access.pattern(drawn, found[name]) for name, (_, drawn) in library.items()}
+    layout, _, rows, count = viacheck.proof_layout(drawn_only(library), found, rules, patterns)
 
-    assert count == sum(len(viacheck.placements(sites)) for sites in found.values()) == 29
+    placed = sum(len(viacheck.placements(sites)) for sites in found.values())
+    assert (placed, count) == (34, 34 + 8)
     assert rows > 0
     assert viacheck.run_drc(layout, tmp_path) == {}
 
 
-def test_old_clearance_breaks_m1b(rules, found, tmp_path):
-    old = viacheck.drawn_library(cell_modules(), old_clearance(rules))
-    sleep = {name: {pin: listed for pin, listed in sites.items() if pin in ("S", "SB")} for name, sites in found.items()}
-    layout, _, _, _ = viacheck.proof_layout(drawn_only(old), sleep, rules)
+def test_old_clearance_breaks_m1b(rules, library, found, tmp_path):
+    """The sites of the committed cells, one via to a row, on the cells drawn as before the cut."""
+    old_rules = old_clearance(rules)
+    old = viacheck.drawn_library(cell_modules(), old_rules)
+    vias = {name: viacheck.placements(sites) for name, sites in found.items()}
+    layout, _, rows = viacheck.single_layout(drawn_only(old), vias, rules)
+    accepted = {(name, site.pin, site.x, site.y, orientation) for name, (module, drawn) in old.items()
+                for site, orientation in viacheck.placements(access.sites(drawn, module.CIRCUIT, old_rules))}
 
-    counts = viacheck.run_drc(layout, tmp_path)
+    reported = viacheck.rows_reported(viacheck.run_drc_items(layout, tmp_path, flat=True), rules, len(rows))
 
-    assert set(counts) == {"M1.b"}
+    refused = [index for index, (name, site, orientation) in enumerate(rows)
+               if (name, site.pin, site.x, site.y, orientation) not in accepted]
+    assert sorted(reported) == refused
+    assert {rows[index][1].pin for index in refused} == {"S", "SB"}
+    assert set().union(*reported.values()) == {"M1.b"}
 
 
 def test_every_refused_crossing_breaks_m1b(rules, library, found, tmp_path):
@@ -58,7 +68,7 @@ def test_every_refused_crossing_breaks_m1b(rules, library, found, tmp_path):
 
     reported = viacheck.rows_reported(viacheck.run_drc_items(layout, tmp_path, flat=True), rules, len(rows))
 
-    assert len(rows) == 37
+    assert len(rows) == 38
     assert [rows[index] for index in range(len(rows)) if index not in reported] == []
     assert set().union(*reported.values()) == {"M1.b"}
 
@@ -123,13 +133,15 @@ def test_sites_of_an_undrawn_cell(rules, library, found):
 
 # the deck's results
 
-def write_rdb(folder, items):
+def write_rdb(folder, items, leave_out=None):
     import klayout.rdb as rdb
 
     database = rdb.ReportDatabase("vias")
     cell = database.create_cell("VIAS")
     category = database.create_category("M1.b")
-    database.create_category("V1.b")
+    for rule in viacheck.REQUIRED_RULES:
+        if rule != "M1.b" and rule != leave_out:
+            database.create_category(rule)
     for _ in range(items):
         database.create_item(cell.rdb_id(), category.rdb_id()).add_value(db.DBox(0, 0, 1, 1))
     folder.mkdir(parents=True, exist_ok=True)
@@ -161,12 +173,19 @@ def test_report_without_shape(tmp_path):
 
     database = rdb.ReportDatabase("vias")
     cell = database.create_cell("VIAS")
-    category = database.create_category("M1.b")
-    database.create_item(cell.rdb_id(), category.rdb_id())
+    categories = {rule: database.create_category(rule) for rule in viacheck.REQUIRED_RULES}
+    database.create_item(cell.rdb_id(), categories["M1.b"].rdb_id())
     database.save(str(tmp_path / "vias_VIAS_full.lyrdb"))
 
     with pytest.raises(ViaCheckError, match="has no shape"):
         viacheck.read_results(tmp_path, 1, FINISHED)
+
+
+def test_rule_not_run(tmp_path):
+    write_rdb(tmp_path, 0, leave_out="M2.b")
+
+    with pytest.raises(ViaCheckError, match="no category for M2.b"):
+        viacheck.read_results(tmp_path, 0, FINISHED)
 
 
 def test_missing_database(tmp_path):
@@ -177,7 +196,7 @@ def test_missing_database(tmp_path):
 def test_garbled_database(tmp_path):
     (tmp_path / "vias_VIAS_full.lyrdb").write_text("<report-database><categories>")
 
-    with pytest.raises(ViaCheckError, match="cannot read|holds no rule categories"):
+    with pytest.raises(ViaCheckError, match="cannot read|has no category"):
         viacheck.read_results(tmp_path, 0, FINISHED)
 
 

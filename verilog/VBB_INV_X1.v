@@ -12,7 +12,7 @@ module VBB_INV_X1 (A, S, SB, Y);
 
   specify
     if (~S & SB) (A => Y) = (0.2945, 0.2425);
-    if (S & ~SB) (A => Y) = (0.3398, 0.2812);
+    if (S & ~SB) (A => Y) = (0.3399, 0.2812);
   endspecify
 endmodule
 `endcelldefine

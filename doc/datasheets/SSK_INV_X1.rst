@@ -23,9 +23,9 @@ Ports
    * - ``A``
      - input
      - logic input
-     - 1
-     - 3.58
-     - 3.47
+     - 2
+     - 3.59
+     - 3.48
    * - ``S``
      - input
      - sleep control, high in sleep mode
@@ -41,7 +41,7 @@ Ports
    * - ``Y``
      - output
      - logic output
-     - 1
+     - 2
      - 
      - 
    * - ``VDD``
@@ -94,67 +94,67 @@ At an input slew of 96.6 ps. The energy is ``rise_power`` plus ``fall_power``, t
    * - typ_1p20V_25C
      - active
      - 1
-     - 63.9
+     - 64.0
      - 58.8
      - 42.2
      - 35.7
-     - 2.29
+     - 2.3
    * - typ_1p20V_25C
      - active
      - 23.4
-     - 255.7
+     - 255.8
      - 207.7
-     - 290.7
-     - 213.4
-     - 2.77
+     - 290.8
+     - 213.5
+     - 2.78
    * - typ_1p20V_25C
      - sleep
      - 1
-     - 83.0
-     - 76.5
+     - 83.1
+     - 76.6
      - 43.5
      - 34.3
-     - 2.5
+     - 2.51
    * - typ_1p20V_25C
      - sleep
      - 23.4
-     - 341.4
-     - 270.7
-     - 390.5
+     - 341.5
+     - 270.8
+     - 390.6
      - 281.9
-     - 3.16
+     - 3.17
    * - slow_1p08V_125C
      - active
      - 1
-     - 84.4
-     - 79.5
-     - 50.9
-     - 42.6
-     - 1.91
+     - 84.5
+     - 79.6
+     - 51.0
+     - 42.7
+     - 1.92
    * - slow_1p08V_125C
      - active
      - 23.4
-     - 383.2
-     - 324.7
-     - 454.2
-     - 360.8
-     - 2.3
+     - 383.3
+     - 324.8
+     - 454.3
+     - 360.9
+     - 2.31
    * - slow_1p08V_125C
      - sleep
      - 1
-     - 108.6
-     - 100.5
-     - 61.2
-     - 47.6
+     - 108.8
+     - 100.7
+     - 61.3
+     - 47.7
      - 2.17
    * - slow_1p08V_125C
      - sleep
      - 23.4
-     - 517.0
-     - 429.4
-     - 611.0
-     - 476.6
-     - 2.59
+     - 517.2
+     - 429.5
+     - 611.2
+     - 476.7
+     - 2.6
 
 ``max_capacitance`` of ``Y`` is 99.9 fF, the load at which its transition at the slow_1p08V_125C corner reaches 2.5074 ns, the largest slew of the tables, taken over every mode, edge and input slew.
 

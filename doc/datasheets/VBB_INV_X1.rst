@@ -23,8 +23,8 @@ Ports
    * - ``A``
      - input
      - logic input
-     - 1
-     - 4.47
+     - 2
+     - 4.48
      - 4.34
    * - ``S``
      - input
@@ -118,7 +118,7 @@ At an input slew of 96.6 ps. The energy is ``rise_power`` plus ``fall_power``, t
    * - typ_1p20V_25C
      - sleep
      - 23.4
-     - 339.8
+     - 339.9
      - 281.2
      - 388.7
      - 293.0
@@ -138,12 +138,12 @@ At an input slew of 96.6 ps. The energy is ``rise_power`` plus ``fall_power``, t
      - 384.8
      - 481.5
      - 388.4
-     - 5.87
+     - 5.88
    * - slow_1p08V_125C
      - sleep
      - 1
-     - 129.0
-     - 119.7
+     - 129.1
+     - 119.8
      - 81.7
      - 66.5
      - 3.44
