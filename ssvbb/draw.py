@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
+from . import kit
 from . import stick as sticks
 from .template import KIT, nm
 
@@ -41,12 +42,10 @@ class DrawError(ValueError):
 
 
 def kit_path():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise DrawError("PDK_ROOT is not set")
-    python = os.path.join(root, "ihp-sg13g2", "libs.tech", "klayout", "python")
-    if not os.path.isdir(python):
-        raise DrawError(f"no SG13G2 PCell library under {python}")
+    try:
+        python = str(kit.path("libs.tech", "klayout", "python", what="SG13G2 PCell library", directory=True))
+    except kit.KitError as error:
+        raise DrawError(str(error)) from None
     return [python, os.path.join(python, "pycell4klayout-api", "source", "python")]
 
 

@@ -16,6 +16,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import kit
+
 ROOT = Path(__file__).resolve().parent.parent
 LABEL = (8, 25)
 
@@ -25,13 +27,10 @@ class RowError(RuntimeError):
 
 
 def deck():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RowError("PDK_ROOT is not set")
-    path = Path(root, "ihp-sg13g2", "libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
-    if not path.is_file():
-        raise RowError(f"no LVS runner at {path}")
-    return path
+    try:
+        return kit.path("libs.tech", "klayout", "tech", "lvs", "run_lvs.py", what="LVS runner")
+    except kit.KitError as error:
+        raise RowError(str(error)) from None
 
 
 def row_layout(cell_gds, tap_gds, cell, tap="TAP"):

@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 import klayout.rdb as rdb
 
-from . import access, draw, template
+from . import access, draw, kit, template
 from .template import nm
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,13 +26,10 @@ class ViaCheckError(RuntimeError):
 
 
 def deck():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ViaCheckError("PDK_ROOT is not set")
-    path = Path(root, "ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "run_drc.py")
-    if not path.is_file():
-        raise ViaCheckError(f"no DRC runner at {path}")
-    return path
+    try:
+        return kit.path("libs.tech", "klayout", "tech", "drc", "run_drc.py", what="DRC runner")
+    except kit.KitError as error:
+        raise ViaCheckError(str(error)) from None
 
 
 def placements(found):
@@ -79,6 +76,16 @@ def _copy(layout, drawn, name):
     return cell
 
 
+def _new_layout(drawn_cells):
+    """A layout with the top cell and a plain copy of every drawn cell."""
+    if TAP not in drawn_cells:
+        raise ViaCheckError("the rows need TAP for their well ties")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(TOP)
+    return layout, top, {name: _copy(layout, drawn, name) for name, drawn in drawn_cells.items()}
+
+
 def _place(top, cell, x, width, row, height, mirrored):
     """Place a cell in the given row of abutted rows, every second row flipped about its rails."""
     move = db.Trans(db.Trans.M90, x + width, 0) if mirrored else db.Trans(x, 0)
@@ -96,12 +103,7 @@ def proof_layout(drawn_cells, found, rules, patterns=None):
     of a cell, and its pattern where patterns gives one, each take a copy of the cell. Every copy
     stands beside every cell of drawn_cells, with the neighbours and the copy each as drawn and
     mirrored, and every second row is flipped as in a block."""
-    if TAP not in drawn_cells:
-        raise ViaCheckError("the rows need TAP for their well ties")
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell(TOP)
-    plain = {name: _copy(layout, drawn, name) for name, drawn in drawn_cells.items()}
+    layout, top, plain = _new_layout(drawn_cells)
     widths = {name: drawn.width for name, drawn in drawn_cells.items()}
     height = nm(rules.height)
     rows, count = 0, 0
@@ -134,12 +136,7 @@ def single_layout(drawn_cells, refusals, rules):
     refusals maps each cell name to its (site, orientation) list. Each row reads TAP, the cell,
     the cell with the via, the cell mirrored and TAP. Returns the layout, its top cell and
     (cell, site, orientation) for each row from the bottom up."""
-    if TAP not in drawn_cells:
-        raise ViaCheckError("the rows need TAP for their well ties")
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell(TOP)
-    plain = {name: _copy(layout, drawn, name) for name, drawn in drawn_cells.items()}
+    layout, top, plain = _new_layout(drawn_cells)
     height = nm(rules.height)
     rows = []
     for name in sorted(refusals):
