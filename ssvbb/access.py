@@ -123,7 +123,7 @@ def pattern(drawn, found, limit=PATTERN_LIMIT):
 
     The pads must keep M1.b with all Metal1 and with each other, the cuts V1.b and the
     Metal2 stubs M2.b. The search stops after limit combinations."""
-    pins = [pin for pin, listed in found.items()]
+    pins = list(found)
     choices = [[(site, orientation) for site in found[pin] for orientation in site.pads] for pin in pins]
     if not pins or any(not options for options in choices):
         return None

@@ -14,7 +14,7 @@ from . import access, draw, kit, template
 from .template import nm
 
 ROOT = Path(__file__).resolve().parent.parent
-VIA1, METAL2, BOUNDARY = (19, 0), (10, 0), (189, 4)
+VIA1, METAL2 = (19, 0), (10, 0)
 TOP = "VIAS"
 # the rules that a via can break; the deck lists each that it ran, violated or not
 REQUIRED_RULES = ("M1.b", "M1.c1", "M1.d", "V1.a", "V1.b", "V1.c", "M2.b", "M2.c", "M2.c1", "M2.d")
@@ -144,12 +144,11 @@ def single_layout(drawn_cells, refusals, rules):
         for site, orientation in refusals[name]:
             cell = _copy(layout, drawn_cells[name], f"{name}_ROW{len(rows)}")
             add_via(cell, layout, site.x, site.y, orientation)
-            y = len(rows) * 2 * height
+            # every second row stays empty, so the rows do not meet
             x = 0
             for target, flip in ((plain[TAP], False), (plain[name], False), (cell, False), (plain[name], True), (plain[TAP], False)):
                 size = drawn_cells[TAP].width if target is plain[TAP] else width
-                move = db.Trans(db.Trans.M90, x + size, y) if flip else db.Trans(x, y)
-                top.insert(db.CellInstArray(target.cell_index(), move))
+                _place(top, target, x, size, 2 * len(rows), height, flip)
                 x += size
             rows.append((name, site, orientation))
     return layout, top, rows
