@@ -1,5 +1,7 @@
 PYTHON ?= python3
 VENV = build/venv-hdl21
+KLAYOUT_VERSION = 0.30.12
+PYTEST_VERSION = 9.2.0
 
 # time one target, keep its exit status
 define timed
@@ -9,7 +11,7 @@ echo "step $(1): $$(( $$(date +%s) - start )) s"; \
 exit $$status
 endef
 
-.PHONY: all venv build extract characterise kitcompare views rowcheck viacheck signoff pytest test clean
+.PHONY: all venv modules testmodules build extract characterise kitcompare views rowcheck viacheck signoff pytest test clean
 
 # build before sign-off, also under -j
 .NOTPARALLEL: all
@@ -26,7 +28,14 @@ $(VENV)/.installed: requirements-hdl21.txt $(VENV)/bin/python
 	$(VENV)/bin/python -m pip install --quiet -r requirements-hdl21.txt
 	touch $@
 
-build: venv
+# python modules of the build and the tests, installed only where they are missing
+modules:
+	@$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet klayout==$(KLAYOUT_VERSION)
+
+testmodules: modules
+	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest==$(PYTEST_VERSION)
+
+build: venv modules
 	$(PYTHON) -m ssvbb.build --out build
 
 # the characteriser simulates only the netlists that signoff extract writes
@@ -53,11 +62,11 @@ views: characterise
 	cp build/datasheets/*.rst doc/datasheets/
 
 # body ties of an abutted row, through the kit's LVS deck
-rowcheck:
+rowcheck: modules
 	$(PYTHON) -m ssvbb.rowcheck cells.ssk_inv_x1 cells.vbb_inv_x1
 
 # the kit's Via1 on every legal pin site, through the kit's DRC deck
-viacheck:
+viacheck: modules
 	$(PYTHON) -m ssvbb.viacheck
 
 signoff:
@@ -65,7 +74,7 @@ signoff:
 	@cat signoff/pending
 	signoff run signoff/ssvbb.toml
 
-pytest:
+pytest: testmodules
 	$(PYTHON) -m pytest -q tests
 
 # pytest reads the extracted netlists and characterisation figures, so it follows them

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table records the findings of the design review of the architecture (R1 to R11), two of the template and its checks (T1 and T2), two from a second review of the SSVBB architecture (C1 and C2), ten of the characterisation (K1 to K10), nine of VBB_INV_X1 (P1 to P9) and six of pin access (V1 and A1 to A5). A1 to A5 come from a review of the pin-access change by a reviewer who had no part in it, with runs of the kit's DRC deck on synthetic cells and a sweep of device widths. P1 to P5 were found while it was drawn, and P6 to P9 come from a review of the change by a reviewer who had no part in it, in runs of the generator and the kit's DRC deck on altered copies. K4 to K10 come from a review of the characteriser and its views by a reviewer who had no part in them. Each row gives the failing case, the fix in the design or the reason there is none, and the check that will catch a regression. Checks named in the last column belong to ``signoff run signoff/ssvbb.toml`` unless stated otherwise. Parts that are not built yet are given by their row key in ``signoff/pending``.
+This table records the findings of the design review of the architecture (R1 to R11), two of the template and its checks (T1 and T2), two from a second review of the SSVBB architecture (C1 and C2), ten of the characterisation (K1 to K10), nine of VBB_INV_X1 (P1 to P9), six of pin access (V1 and A1 to A5) and one of the build (W1). A1 to A5 come from a review of the pin-access change by a reviewer who had no part in it, with runs of the kit's DRC deck on synthetic cells and a sweep of device widths. P1 to P5 were found while it was drawn, and P6 to P9 come from a review of the change by a reviewer who had no part in it, in runs of the generator and the kit's DRC deck on altered copies. K4 to K10 come from a review of the characteriser and its views by a reviewer who had no part in them. Each row gives the failing case, the fix in the design or the reason there is none, and the check that will catch a regression. Checks named in the last column belong to ``signoff run signoff/ssvbb.toml`` unless stated otherwise. Parts that are not built yet are given by their row key in ``signoff/pending``.
 
 Figures in the failing cases of R4 to R8 come from one-off schematic-level ngspice runs with the kit's PSP models, made for the design review of the architecture. None of them is from an extracted cell.
 
@@ -85,12 +85,12 @@ Findings
    * - C1
      - high
      - Liberty times only SB against CLK. S and SB reach each cell through separate buffer branches, so S can rise before a capturing edge while SB still enables it. The D and clock-to-Q tables (taken at S = 0) then no longer hold, and a wrong bit can be retained with no timing report.
-     - Not built yet. SSK_DFFR_X1 gets setup and hold of S to the rising CLK, sized so that the active-mode tables stay valid through a capture, and the block's timing run times both S and SB. The constraint tables grow from 10 to 14 per corner, which the characterisation budget of R10 must absorb.
+     - Not built yet. The first fix, setup and hold of S to the rising CLK, cannot be characterised, because a capture with S = 1 is 13 to 31 % slower however early S rose (finding X2 of the architecture's design review). S and SB therefore change one clock period apart: sleep entry lowers SB and raises S on the next edge, and wake lowers S and raises SB on the next edge, so S is 1 only while every flip-flop is disabled. Liberty has no S constraint. The project's sleep-timing bench shows the order holding and the capture with both pins high failing, and the block's timing run keeps the skew of S to SB under half a clock period.
      - pending ``plan:review:C1``
    * - C2
      - high
      - The block's ``sleep`` input drives the INV_X1 and BUF_X4 tree directly. When it changes near a rising CLK, flip-flops on early and late branches stop on different edges, and the PRBS register holds a mix of two states.
-     - Not built yet. Two SSK_DFFR_X1 held active (S = 0, SB = 1) synchronise ``sleep`` to CLK ahead of the tree, and the tree is timed from the second. The block description states how many clock edges must pass after ``sleep`` changes before CLK may stop.
+     - Not built yet. A sequencer of three SSK_DFFR_X1, held active through TIELO and TIEHI, synchronises ``sleep`` in two stages and delays it by one more. It gives SB = !(q2 | q3) and S = q2 & q3, so S and SB change one clock period apart, and the tree is timed from it. The sequencer is a hand-written netlist module that the pass connecting S and SB to the tree must skip (finding B2 of the architecture's design review). The block description states how many clock edges must pass after ``sleep`` changes before CLK may stop.
      - pending ``plan:review:C2``
 
    * - K1
@@ -219,5 +219,10 @@ Findings
      - The old-clearance test passed on one M1.b error anywhere, the result reader did not check that the via rules had run, the proof never abutted rows or flipped the cell with the vias, and the deck ran on every core.
      - The old-clearance test places one via to a row and requires the deck to report exactly the vias that the old cells refuse. The reader requires the deck's categories of the Metal1, Via1 and Metal2 rules. Proof rows abut with every second row flipped, the copy is mirrored as well, and the deck runs on one thread.
      - ``test_old_clearance_breaks_m1b``, ``test_rule_not_run``, ``test_every_site_clean``
+   * - W1
+     - high
+     - The kit's PyCell library, when imported, writes preprocessed modules under fixed names (``via_stack_code_pre.py``, ``bondpad_code_pre.py`` and others) into the temporary directory, imports them and removes them. Sign-off builds the two faults at the same time, so one build removed a file that the other was about to read, and the faults group failed with ``FileNotFoundError`` in a clean-clone CI run and in two of six reruns on one build.
+     - The project's one PCell helper (``draw.pcell_library``) imports the library with ``tempfile`` and ``TMPDIR`` pointed at a new folder of its own process. Afterwards it restores both and removes the folder. No other import of the library exists in the project. The other parallel runs were searched for the same pattern. Characterisation workers keep a run folder each with its own ``.spiceinit``, the kit's DRC and LVS runners write only into the run folder that the row and Via1 checks and their tests give each run, and the hdl21 export writes to standard output. None shares a file of a fixed name.
+     - ``tests/test_pcell_import.py``: eight processes on one shared ``TMPDIR`` import the library together for 10 rounds and none may fail or leave a file behind, and the helper must restore ``tempfile`` and ``TMPDIR`` and remove its folder, also when the import ends in an exit. The faults group of ``signoff run`` in CI.
 
 The design review of the architecture also estimated the template height at about 6.06 um. T1 replaces that estimate.

@@ -1,7 +1,10 @@
 """Layout generator: a cell's stick and schematic, drawn on the row template with klayout.db."""
 
+import contextlib
 import os
+import shutil
 import sys
+import tempfile
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -52,12 +55,35 @@ def kit_path():
 _LIBRARY = []
 
 
+@contextlib.contextmanager
+def private_tempdir():
+    """Point tempfile and TMPDIR at a new folder of this process, removed on leaving."""
+    saved_tempdir, saved_env = tempfile.tempdir, os.environ.get("TMPDIR")
+    folder = tempfile.mkdtemp(prefix="ssvbb-pcell-")
+    tempfile.tempdir = folder
+    os.environ["TMPDIR"] = folder
+    try:
+        yield folder
+    finally:
+        tempfile.tempdir = saved_tempdir
+        if saved_env is None:
+            os.environ.pop("TMPDIR", None)
+        else:
+            os.environ["TMPDIR"] = saved_env
+        shutil.rmtree(folder)
+
+
 def pcell_library():
     if not _LIBRARY:
         for path in reversed(kit_path()):
             if path not in sys.path:
                 sys.path.insert(0, path)
-        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+        # The kit's import writes preprocessed modules under fixed names into the temporary
+        # directory and deletes them again. Processes sharing that directory delete each
+        # other's files, so every import gets a directory of its own.
+        with private_tempdir():
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
         library = db.Library.library_by_name("SG13_dev")
         if library is None:

@@ -11,7 +11,7 @@ Two commands are used from the repository root.
 | `make` | Builds the library, checks the body ties of an abutted row and the Via1 sites of every pin, characterises the cells and runs sign-off. |
 | `make test` | Runs the build, the characterisation, the comparison with the kit's inverter, the tests, the row and Via1 checks and sign-off in the same way as CI. |
 
-Both commands do their own set-up on a fresh machine. The hdl21 environment is created in `build/venv-hdl21` on first use and reinstalled when `requirements-hdl21.txt` changes. The tests need pytest in the Python on the PATH, which is installed with `python3 -m pip install pytest`. Several tests read the extracted netlists and characterisation figures in `build/`, so `make test` runs them after `make characterise`. CI runs `.ci/run`, which installs pytest and any missing Debian tools before it calls `make test`.
+Both commands install the Python packages that they use. The hdl21 environment is created in `build/venv-hdl21` on first use and reinstalled when `requirements-hdl21.txt` changes. The KLayout module (for every target that draws or checks layout) and pytest (for `make test`) are installed into the Python that runs the build, `python3` unless `PYTHON` is set, at the versions pinned in the Makefile, when that Python lacks them. Magic, Netgen, ngspice, Icarus Verilog and the `klayout` command are not installed by make and must be on the PATH. Several tests read the extracted netlists and characterisation figures in `build/`, so `make test` runs them after `make characterise`. CI runs `.ci/run`, which installs any missing Debian tools and the hdl21 environment before it calls `make test`.
 
 Other targets are used while working on the cells.
 
@@ -29,7 +29,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/ssvbb.toml` means t
 | Tool | Use | Where it is found |
 | --- | --- | --- |
 | `signoff` | The project's sign-off command | On the PATH |
-| KLayout Python module (`klayout`) | Layout generation in `ssvbb.build` | Importable by `python3` |
+| KLayout Python module (`klayout`) | Layout generation in `ssvbb.build`, row and Via1 checks | Installed by make when missing |
+| pytest | The tests | Installed by `make test` when missing |
+| KLayout (`klayout`) | The kit's DRC and LVS decks in the row and Via1 checks | On the PATH |
 | Magic and Netgen | Extraction and LVS, run by `signoff` | On the PATH |
 | ngspice | Circuit simulation and characterisation | On the PATH |
 | Icarus Verilog (`iverilog`, `vvp`) | Tests of the Verilog models | On the PATH |
@@ -55,7 +57,7 @@ Sign-off compares the committed netlists, LEF views and Liberty files with the r
 
 ## Locked limits
 
-The limits of the specification are kept in `signoff/ssvbb.limits.toml`. This file is a copy of the locked file and is never edited here. It is refreshed by running the following command from the repository root.
+The limits of the specification are kept in `signoff/ssvbb.limits.toml` for the library and in `signoff/inverter_study.limits.toml` for the inverter study. Both are copies of the locked files and are never edited here. They are refreshed by running the following command from the repository root.
 
 ```
 rsync -rl --exclude pending ../shared/lock/ .
