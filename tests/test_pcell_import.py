@@ -48,14 +48,17 @@ def one_round(shared):
     processes = [start(shared) for _ in range(PROCESSES)]
     failures = []
     try:
+        ready = []
         for process in processes:
             line = process.stdout.readline().strip()
-            if line != "ready":
+            if line == "ready":
+                ready.append(process)
+            else:
                 failures.append(f"did not get ready: {line!r}")
-        for process in processes:
+        for process in ready:
             process.stdin.write("g")
             process.stdin.flush()
-        for process in processes:
+        for process in ready:
             out, err = process.communicate(timeout=TIMEOUT)
             if process.returncode != 0 or "imported" not in out:
                 last = (err.strip() or out.strip() or "no output").splitlines()[-1]
