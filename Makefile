@@ -2,6 +2,9 @@ PYTHON ?= python3
 VENV = build/venv-hdl21
 KLAYOUT_VERSION = 0.30.12
 PYTEST_VERSION = 9.2.0
+FLOW_CORES ?= $(shell nproc)
+BLOCK = build/block
+BLOCK_RESULTS = $(BLOCK)/results/ihp-sg13g2/sleep_chain/base
 
 # time one target, keep its exit status
 define timed
@@ -11,12 +14,12 @@ echo "step $(1): $$(( $$(date +%s) - start )) s"; \
 exit $$status
 endef
 
-.PHONY: all venv modules testmodules build extract characterise kitcompare views rowcheck viacheck signoff pytest test clean
+.PHONY: all venv modules testmodules build extract characterise kitcompare views platform block viacheck signoff pytest test clean
 
 # build before sign-off, also under -j
 .NOTPARALLEL: all
 
-all: build rowcheck viacheck characterise signoff
+all: build viacheck characterise block signoff
 
 # hdl21 export environment
 venv: $(VENV)/.installed
@@ -53,17 +56,33 @@ kitcompare:
 	signoff extract signoff/ssvbb.toml sg13g2_inv_1
 	$(PYTHON) -m ssvbb.kitcompare
 
-views: characterise
+views: characterise block
 	mkdir -p netlists lef lib verilog doc/datasheets
 	cp build/netlists/*.spice netlists/
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 	cp build/datasheets/*.rst doc/datasheets/
+	cp $(BLOCK)/sleep_chain.png doc/sleep_chain.png
 
-# body ties of an abutted row, through the kit's LVS deck
-rowcheck: modules
-	$(PYTHON) -m ssvbb.rowcheck cells.ssk_inv_x1 cells.vbb_inv_x1
+# OpenROAD-flow-scripts platform from the kit's one and our views
+platform: modules
+	$(PYTHON) -m ssvbb.platform
+
+# first routed block, from a fresh work folder; the flow's wall and CPU time are printed
+block: platform
+	@command -v openroad >/dev/null || { echo "openroad is not on the PATH"; exit 1; }
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "no OpenROAD-flow-scripts at FLOW_HOME=$(FLOW_HOME)"; exit 1; }
+	rm -rf $(BLOCK)
+	$(PYTHON) block/chain.py $(BLOCK)/sleep_chain.v
+	/usr/bin/time -f "block flow: %e s wall, %U s user, %S s system, $(FLOW_CORES) cores" \
+		$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+		BLOCK_ROOT=$(CURDIR) WORK_HOME=$(CURDIR)/$(BLOCK) NUM_CORES=$(FLOW_CORES) finish > $(BLOCK)/flow.txt 2>&1 \
+		|| { tail -40 $(BLOCK)/flow.txt; exit 1; }
+	@tail -1 $(BLOCK)/flow.txt
+	@grep -h "Design area" $(BLOCK)/logs/ihp-sg13g2/sleep_chain/base/6_report.log
+	$(PYTHON) -m ssvbb.tapcheck $(BLOCK_RESULTS)/3_place.odb
+	$(PYTHON) block/picture.py $(BLOCK_RESULTS)/6_final.gds $(BLOCK)/sleep_chain.png
 
 # the kit's Via1 on every legal pin site, through the kit's DRC deck
 viacheck: modules
@@ -84,8 +103,8 @@ test:
 	@+$(call timed,characterise)
 	@+$(call timed,kitcompare)
 	@+$(call timed,pytest)
-	@+$(call timed,rowcheck)
 	@+$(call timed,viacheck)
+	@+$(call timed,block)
 	@+$(call timed,signoff)
 
 # keep the venv, it is slow to rebuild

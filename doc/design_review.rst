@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table records the findings of the design review of the architecture (R1 to R11), two of the template and its checks (T1 and T2), two from a second review of the SSVBB architecture (C1 and C2), ten of the characterisation (K1 to K10), nine of VBB_INV_X1 (P1 to P9), six of pin access (V1 and A1 to A5) and one of the build (W1). A1 to A5 come from a review of the pin-access change by a reviewer who had no part in it, with runs of the kit's DRC deck on synthetic cells and a sweep of device widths. P1 to P5 were found while it was drawn, and P6 to P9 come from a review of the change by a reviewer who had no part in it, in runs of the generator and the kit's DRC deck on altered copies. K4 to K10 come from a review of the characteriser and its views by a reviewer who had no part in them. Each row gives the failing case, the fix in the design or the reason there is none, and the check that will catch a regression. Checks named in the last column belong to ``signoff run signoff/ssvbb.toml`` unless stated otherwise. Parts that are not built yet are given by their row key in ``signoff/pending``.
+This table records the findings of the design review of the architecture (R1 to R11), two of the template and its checks (T1 and T2), two from a second review of the SSVBB architecture (C1 and C2), ten of the characterisation (K1 to K10), nine of VBB_INV_X1 (P1 to P9), six of pin access (V1 and A1 to A5), two of the first block's flow (V2 and V5), one of the build (W1) and one of fill (W8). A1 to A5 come from a review of the pin-access change by a reviewer who had no part in it, with runs of the kit's DRC deck on synthetic cells and a sweep of device widths. P1 to P5 were found while it was drawn, and P6 to P9 come from a review of the change by a reviewer who had no part in it, in runs of the generator and the kit's DRC deck on altered copies. K4 to K10 come from a review of the characteriser and its views by a reviewer who had no part in them. Each row gives the failing case, the fix in the design or the reason there is none, and the check that will catch a regression. Checks named in the last column belong to ``signoff run signoff/ssvbb.toml`` unless stated otherwise. Parts that are not built yet are given by their row key in ``signoff/pending``.
 
 Figures in the failing cases of R4 to R8 come from one-off schematic-level ngspice runs with the kit's PSP models, made for the design review of the architecture. None of them is from an extracted cell.
 
@@ -21,7 +21,7 @@ Findings
      - high
      - Sleep pins drawn edge to edge join S and SB of abutted cells that hang on different buffer branches. Routing then reports shorts and the routed LVS merges the nets.
      - S and SB pins end 0.09 um (half of M1.b) inside each cell side, and the router makes every join.
-     - abutment and lef checks of TAP and SSK_INV_X1, and the pin ends in ``tests/test_lef.py`` and ``tests/test_draw.py``. Routed part pending ``ssvbb:routed``.
+     - abutment and lef checks of every row cell, the pin ends in ``tests/test_lef.py`` and ``tests/test_draw.py``, and the routed check of the first block, where S and SB each join 208 cells
    * - R2
      - high
      - ``signoff validate`` rejects an analog configuration with only the typical and slow corners, because it needs a typical corner and two process extremes. Every CI run would end in SIGNOFF ERROR.
@@ -70,8 +70,8 @@ Findings
    * - R11
      - medium
      - A platform that replaces only the cells keeps the ihp-sg13g2 ``make_tracks.tcl`` (Metal2 tracks at 0.42 um), ``pdn.tcl`` (0.44 um rails) and ``tapcell.tcl`` (no taps). Pins on the 0.48 um grid then block two tracks, and the block fails latch-up spacing.
-     - The block flow writes all three files from the rule file.
-     - pending ``ssvbb:routed``
+     - ``ssvbb.platform`` writes all three files from the rule file into the generated platform, with 0.30 um rails, Metal2 tracks 0.24 um into the row and TAPs at the row ends and at half the pitch.
+     - ``tests/test_platform.py`` (values from the rule file, tracks on the pin grid of the block's real core, TAPs within reach), the routed check (TAP used, DRC clean) and ``ssvbb.tapcheck`` in ``make block``
    * - T1
      - medium
      - The row is 7.56 um high where the SSVBB architecture expected 6.30 um. The S and SB tracks are the second Metal1 tracks from each rail, and the rail-side diffusion of sleep cells must pass under them to a contact zone beside the rail.
@@ -80,8 +80,8 @@ Findings
    * - T2
      - medium
      - Sign-off takes the bodies of a tapless cell as tied by the row's taps and does not judge the ties of TAP in its own cell, so a TAP whose tie misses its well passes every cell check until a routed block exists.
-     - ``ssvbb.rowcheck`` places TAP, the cell, the cell mirrored and TAP in one row and compares it with the kit's KLayout LVS deck against a flat schematic with the bodies of the cell's own schematic.
-     - ``make rowcheck`` in ``make test``, and ``tests/test_rowcheck.py``, where a TAP without its NWell tie and one without its substrate tie both fail
+     - The routed check of the first block runs LVS on rows of every cell between TAPs and compares the body of every transistor. The own row check (``ssvbb.rowcheck``), which stood in until a routed block existed, is retired. A TAP without its substrate tie is not caught in the first block, because the guard rings of its VBB_INV_X1 cells tie the same substrate to VSS within 20 um of every NMOS, so LVS matches and LU.b holds.
+     - routed check, planted fault ``tap_without_nwell_tie`` (routed LVS must fail). The planted fault ``tap_without_substrate_tie`` is not caught and is listed in ``signoff/pending``.
    * - C1
      - high
      - Liberty times only SB against CLK. S and SB reach each cell through separate buffer branches, so S can rise before a capturing edge while SB still enables it. The D and clock-to-Q tables (taken at S = 0) then no longer hold, and a wrong bit can be retained with no timing report.
@@ -162,8 +162,8 @@ Findings
    * - P4
      - high
      - sign-off names the row NWell of a tapless cell after its PMOS bodies only where all of them share one net. With MP2 on XP the row NWell of VBB_INV_X1 stayed unnamed and lvs failed, although a row with TAP matches in the kit's LVS deck.
-     - The row NWell of a pocket cell carries a VDD pin on NWell.pin, the net that a TAP ties it to. The kit's LVS deck, which the row check runs, reads no label on that layer, so there only the TAP's tie joins the well.
-     - lvs of VBB_INV_X1, row check of VBB_INV_X1 (``make rowcheck``), ``test_row_well_named_vdd``, ``test_pocket_row_needs_the_nwell_tie``
+     - The row NWell of a pocket cell carries a VDD pin on NWell.pin, the net that a TAP ties it to. In a routed block only the TAP's tie joins the well to VDD.
+     - lvs of VBB_INV_X1, ``test_row_well_named_vdd``, routed check and planted fault ``tap_without_nwell_tie``
    * - P5
      - medium
      - Metal1 from the ring cannot reach VSS, because the SB track spans the cell.
@@ -193,7 +193,7 @@ Findings
      - high
      - The kit's Via1 has a Metal1 pad of 0.29 x 0.21 um, wider than the 0.16 um track. A pad on the S track of SSK_INV_X1 (y = 6.72 um) spans 6.615 to 6.825 um, which left 0.155 um to the PMOS band Metal1 at 6.46 um and 0.17 um to the VDD zone stubs at 6.995 um, both under M1.b (0.18 um). SB was the mirror case. No crossing of either sleep pin took a via in either orientation, so no block of these cells could be routed clean.
      - Band Metal1 keeps 0.285 um (M1.b and half the pad) from each sleep-track centre, so it ends at 6.435 um and starts at 1.125 um, and the Activ bands stay. The loader rejects a smaller clearance. The generator finds the crossings of every pin where the pad fits in either orientation and stops on a pin without one. On SSK_INV_X1 a pad now fits between the zone stubs on three of the five crossings of each sleep pin.
-     - ``make viacheck``, ``test_every_site_clean`` (the kit's DRC deck on every site of every cell, abutted on both sides) and ``test_every_refused_crossing_breaks_m1b``, ``test_old_clearance_breaks_m1b``, ``test_old_clearance_refused``, ``test_band_metal_leaves_room_for_via``, ``test_site_counts``. Routed part pending ``ssvbb:routed``.
+     - ``make viacheck``, ``test_every_site_clean`` (the kit's DRC deck on every site of every cell, abutted on both sides) and ``test_every_refused_crossing_breaks_m1b``, ``test_old_clearance_breaks_m1b``, ``test_old_clearance_refused``, ``test_band_metal_leaves_room_for_via``, ``test_site_counts``, and the routed check of the first block (0 router violations, DRC clean)
    * - A1
      - medium
      - Each site was checked alone. Two legal sites of different pins could not be used together: a vertical pad one track below S stands 0.17 um from a horizontal pad on S, and two vias 0.42 um apart on one Metal2 track overlap in Metal2. No committed cell had such a pair, but nothing stopped a later cell from having only such pairs.
@@ -212,13 +212,28 @@ Findings
    * - A4
      - low
      - The site counts hold for Metal2 tracks at 0.24 um plus a multiple of 0.48 um. The kit's own track files put Metal2 at an offset of 0, where every crossing falls on a cell side.
-     - None here. The platform of the first block must write the template's offset.
-     - pending ``ssvbb:routed``
+     - The generated platform writes Metal2 tracks at 0.24 um plus a multiple of 0.48 um from the first row's origin.
+     - ``test_tracks_fall_on_the_pins`` on the block's real core, and the routed check
    * - A5
      - low
      - The old-clearance test passed on one M1.b error anywhere, the result reader did not check that the via rules had run, the proof never abutted rows or flipped the cell with the vias, and the deck ran on every core.
      - The old-clearance test places one via to a row and requires the deck to report exactly the vias that the old cells refuse. The reader requires the deck's categories of the Metal1, Via1 and Metal2 rules. Proof rows abut with every second row flipped, the copy is mirrored as well, and the deck runs on one thread.
      - ``test_old_clearance_breaks_m1b``, ``test_rule_not_run``, ``test_every_site_clean``
+   * - V2
+     - high
+     - OpenROAD's ``tapcell -distance D`` puts its first tap D from each row start and, in the checkerboard, a tap only every 2D in alternate rows. With D = 38 um a device at a row start lay 37 um from a tie and alternate rows had one tap in 76 um, against the 20 um of LU.a and LU.b.
+     - ``tapcell.tcl`` gives ``-distance`` as half the TAP pitch (19 um) and places a TAP at both ends of every row. ``signoff run --early`` cannot judge the distance (pending ``early/ssvbb:placement:taps``), so ``ssvbb.tapcheck`` reads the placed database and requires row-end TAPs, a pitch of at most 38 um and no row point more than 20 um from a tie.
+     - ``ssvbb.tapcheck`` in ``make block`` (farthest Activ 18.50 um), ``test_block_core_gets_taps_within_reach`` and ``test_stock_tap_distance_misses_the_latch_up_rule`` on the block's real core, ``tests/test_tapcheck.py``, routed check (TAP used, LU.a and LU.b clean)
+   * - V5
+     - medium
+     - The stock flow runs ``repair_tie_fanout``, buffers the ports, runs ``repair_design`` and builds a clock tree. Without TIELO, TIEHI or a buffer in the Liberty the installed OpenROAD stops at each of them (``get_lib_cell``, RSZ-0022, RSZ-0110).
+     - The first block has no constants, no buffers and no clock, so its flow leaves these steps out (``SKIP_REPAIR_TIE_FANOUT``, ``DONT_BUFFER_PORTS``, ``block/no_buffers.tcl``, ``block/no_clock.tcl``) and the block page says why. They return with TIEHI, TIELO and BUF_X4.
+     - ``make block`` in CI, pending ``plan:cell:TIEHI``, ``plan:cell:TIELO``, ``plan:cell:BUF_X4``
+   * - W8
+     - medium
+     - The cells end their NWell at the cell side with P+ Activ 0.285 um inside it, under NW.c (0.31 um), and a one-site gap leaves two NWells 0.48 um apart. A cell beside a gap or at a row end is therefore not clean.
+     - FILL1 and FILL2 carry the rails, the row NWell and the pSD band, the flow fills every gap with them, and a TAP stands at each row end.
+     - drc, abutment and lvs of FILL1 and FILL2, ``tests/test_fill.py``, routed check (DRC clean with 649 fill cells)
    * - W1
      - high
      - The kit's PyCell library, when imported, writes preprocessed modules under fixed names (``via_stack_code_pre.py``, ``bondpad_code_pre.py`` and others) into the temporary directory, imports them and removes them. Sign-off builds the two faults at the same time, so one build removed a file that the other was about to read, and the faults group failed with ``FileNotFoundError`` in a clean-clone CI run and in two of six reruns on one build.

@@ -235,7 +235,7 @@ The Metal1 piece of a gate pin reaches from its contact to the next track crossi
      - 4 of 8
      - 3
 
-The counts are those printed by ``make build`` and held by ``tests/test_access.py``. On a sleep pin the second figure is the number of Metal2 tracks that cross it. TAP has only rails. The counts hold for Metal2 tracks at 0.24 um plus a multiple of 0.48 um from each row's origin, as the template sets them. The kit's own track files put Metal2 at an offset of 0, where every crossing falls on a cell side, so the platform of the first block must write the template's offset (pending ``ssvbb:routed``).
+The counts are those printed by ``make build`` and held by ``tests/test_access.py``. On a sleep pin the second figure is the number of Metal2 tracks that cross it. TAP, FILL1 and FILL2 have only rails. The counts hold for Metal2 tracks at 0.24 um plus a multiple of 0.48 um from each row's origin, as the template sets them. The kit's own track files put Metal2 at an offset of 0, where every crossing falls on a cell side, so the generated OpenROAD platform (``ssvbb.platform``) writes the template's offset from the first row's origin.
 
 ``make viacheck`` (``ssvbb.viacheck``) checks the sites with the kit's KLayout DRC deck. It places the kit's Via1, with its pad and a vertical Metal2 stub of 0.20 x 0.72 um (the least Metal2 area, Mn.d), on every site in every orientation that fits. The vias of one cell copy stand at least two Metal2 or three Metal1 pitches apart, further copies take the rest, and one more copy holds the cell's pattern. Each copy stands in a row of TAP, neighbour, copy, neighbour and TAP, once for every cell of the library as the neighbour, with the neighbours and the copy each as drawn and mirrored. The rows abut, and every second one is flipped about its rails as in a block. The deck runs with its density rules off, since density is a block figure, and the check requires the deck's result to list the Metal1, Via1 and Metal2 rules that a via can break.
 
@@ -267,6 +267,8 @@ Cells are tapless. TAP is two sites (0.96 um) wide and ties the row NWell to VDD
    * - Guard ring (VBB cells, VSS)
      - P+ in pSD
      - NW.f 0.24 um to the pocket
+
+The row NWell and the pSD band run the full width of every cell, but PMOS Activ may stand 0.285 um from a cell side, which is less than NW.c (0.31 um). The cells therefore rely on their neighbours, or on FILL1 (one site) and FILL2 (two sites), for the continuity of the row NWell. Every gap of a placed row is filled with these cells, which carry the rails, the row NWell and the pSD band and contain no devices, and a TAP is placed at each row end.
 
 Pocket cells
 ------------
@@ -308,7 +310,7 @@ The ring is open at the top, because every wire that enters the pocket comes fro
 
 The NMOS row of VBB_INV_X1 reads Y, MNS, XN, MN1, VSS, a break, XN, MN2, Y from left to right. XN has three device ends and therefore two columns. With Y between them, as in SSK_INV_X1, XN could not be joined in Metal1, because Y must leave upward and the full-width SB track closes the way below. With Y at both ends, XN joins on the first channel above the row, over the VSS column, whose diffusion leaves downward under the SB track. Y joins on the second channel, into which the Y column of the pocket drops.
 
-A pocket cell has no tie of its own for the row NWell, and its PMOS bodies lie on two nets (VDD and XP). The row NWell therefore carries a pin on NWell.pin (31/2) labelled VDD, the net that a TAP ties it to in the row. The kit's LVS deck reads NWell labels from NWell.text (31/25) only, so in the row check (``ssvbb.rowcheck``) the pin names nothing and only the TAP's tie joins the well. A row whose TAP lacks its NWell tie fails there.
+A pocket cell has no tie of its own for the row NWell, and its PMOS bodies lie on two nets (VDD and XP). The row NWell therefore carries a pin on NWell.pin (31/2) labelled VDD, the net that a TAP ties it to in the row. The pin serves the LEF view and the cell's own LVS. In a routed block only the TAP's tie joins the well to VDD, and the routed LVS of sign-off fails on a block whose TAP lacks its NWell tie (planted fault ``tap_without_nwell_tie``).
 
 Loader checks
 -------------

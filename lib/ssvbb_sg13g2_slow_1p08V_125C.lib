@@ -49,6 +49,38 @@ library (ssvbb_sg13g2_slow_1p08V_125C) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
   }
+  cell (FILL1) {
+    area : 3.6288;
+    cell_footprint : "fill";
+    dont_touch : true;
+    dont_use : true;
+    is_filler_cell : true;
+    cell_leakage_power : 0;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+  }
+  cell (FILL2) {
+    area : 7.2576;
+    cell_footprint : "fill";
+    dont_touch : true;
+    dont_use : true;
+    is_filler_cell : true;
+    cell_leakage_power : 0;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+  }
   cell (SSK_INV_X1) {
     area : 18.144;
     cell_leakage_power : 238.353;

@@ -9,7 +9,7 @@ from pathlib import Path
 from . import access, draw, lef, netlist, template
 
 ROOT = Path(__file__).resolve().parent.parent
-CLASSES = {"TAP": "CORE WELLTAP"}
+CLASSES = {"TAP": "CORE WELLTAP", "FILL1": "CORE SPACER", "FILL2": "CORE SPACER"}
 
 
 def build_cell(module_name, out, rules, python):

@@ -27,7 +27,9 @@ def heading(text, mark):
     return [text, mark * len(text), ""]
 
 
-def port_role(port, direction, settings):
+def port_role(port, direction, settings, filler=False):
+    if filler:
+        return {"power": "supply", "ground": "ground"}[direction]
     if port in settings["library"]["sleep_pins"]:
         high = [mode for mode in settings["library"]["modes"] if characterise.high_in(port, mode, settings)]
         return f"sleep control, high in {high[0]} mode" if high else "sleep control"
@@ -111,6 +113,7 @@ def page(module_name, libraries, corners, settings, sites):
     for corner in corners[1:]:
         if abs(float(cells[corner.name].attribute("area")) - area) > 1e-6:
             raise DatasheetError(f"{name}: the area differs between the Liberty files")
+    filler = typical.attributes.get("is_filler_cell") == "true"
     summary = (module.__doc__ or name).strip().splitlines()[0]
     lines = [f".. {name}, written by {GENERATOR} from the Liberty files and the layout generator; do not edit", ""]
     lines += heading(name, "=")
@@ -130,7 +133,7 @@ def page(module_name, libraries, corners, settings, sites):
         if direction not in access.RAIL_USES and port not in sites:
             raise DatasheetError(f"{name}: no Via1 sites are given for {port}")
         count = str(len(sites[port])) if port in sites else ""
-        row = [f"``{port}``", direction, port_role(port, direction, settings), count]
+        row = [f"``{port}``", direction, port_role(port, direction, settings, filler), count]
         for corner in corners:
             if direction == "input":
                 row.append(femto(float(cells[corner.name].one("pin", port).attribute("capacitance"))))
@@ -146,6 +149,9 @@ def page(module_name, libraries, corners, settings, sites):
         for pin in outputs:
             lines.append(f"``{pin.args[0]} = {pin.attribute('function').strip(chr(34))}``")
             lines.append("")
+    elif filler:
+        lines += ["The cell has no logic and no devices. It carries the rails, the row NWell and the pSD band "
+                  "across a gap of the row and ties neither well, which the TAP cells of the row do.", ""]
     else:
         lines += ["The cell has no logic. It ties the row NWell to VDD and the substrate to VSS, and rows rely on "
                   "it for their well ties.", ""]
@@ -156,7 +162,11 @@ def page(module_name, libraries, corners, settings, sites):
         lines += [sleep_statement(circuit, settings), ""]
     else:
         lines += ["The cell has no sleep pins and behaves the same in both modes of the row.", ""]
-    lines += [body_statement(circuit, settings), ""]
+    if filler:
+        lines += ["The cell has no devices. Its piece of the row NWell is held on VDD, and the substrate under it "
+                  "on VSS, by the TAP cells of the row.", ""]
+    else:
+        lines += [body_statement(circuit, settings), ""]
 
     lines += heading("Area", "-")
     lines += [f"{area:.3f} um2. The cell's outline is taken from its LEF view and is the same at every corner.", ""]

@@ -14,7 +14,8 @@ GENERATOR = "ssvbb.liberty"
 DELAY_TEMPLATE = "delay_7x7"
 ENERGY_TEMPLATE = "energy_7x7"
 PASSIVE_TEMPLATE = "energy_7"
-CLASSES = {"TAP": ("dont_touch : true", "dont_use : true")}
+FILLER = ('cell_footprint : "fill"', "dont_touch : true", "dont_use : true", "is_filler_cell : true")
+CLASSES = {"TAP": ("dont_touch : true", "dont_use : true"), "FILL1": FILLER, "FILL2": FILLER}
 
 
 class LibertyError(ValueError):

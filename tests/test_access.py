@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from cells import ssk_inv_x1, tap, vbb_inv_x1
+from cells import fill1, fill2, ssk_inv_x1, tap, vbb_inv_x1
 from ssvbb import access, draw
 from ssvbb.access import AccessError
 from ssvbb.circuit import Circuit
@@ -70,6 +70,8 @@ def test_site_counts(rules, drawn_inverter, drawn_pocket_inverter):
     assert counts(inverter) == {"A": 2, "S": 3, "SB": 3, "Y": 2}
     assert counts(pocket) == {"A": 2, "S": 7, "SB": 4, "Y": 3}
     assert access.sites(drawn_tap, tap.CIRCUIT, rules) == {}
+    for filler in (fill1, fill2):
+        assert access.sites(draw.draw(filler.CIRCUIT, filler.STICK, rules), filler.CIRCUIT, rules) == {}
 
 
 def test_sleep_sites_between_stubs(rules, drawn_inverter):

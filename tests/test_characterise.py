@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from cells import ssk_inv_x1, tap
+from cells import fill1, fill2, ssk_inv_x1, tap
 from ssvbb import characterise, liberty
 from ssvbb.characterise import CharacteriseError, Cell, Corner
 
@@ -139,9 +139,10 @@ def test_inverter_arcs(settings, inverter):
     assert characterise.output_edge(arcs[0], "rise") == "fall"
 
 
-def test_tap_has_no_jobs(settings):
-    cell = characterise.cell_of("cells.tap")
-    assert characterise.jobs_of(cell, TYPICAL, Path("TAP.spice"), settings) == ([], [])
+@pytest.mark.parametrize("module", ["cells.tap", "cells.fill1", "cells.fill2"])
+def test_cell_without_inputs_has_no_jobs(settings, module):
+    cell = characterise.cell_of(module)
+    assert characterise.jobs_of(cell, TYPICAL, Path(f"{cell.name}.spice"), settings) == ([], [])
 
 
 def test_side_states_of_an_and(settings):
@@ -474,9 +475,9 @@ def test_max_capacitance_against_a_second_simulation(tmp_path, settings):
 
 
 def test_figures_exist_for_every_cell_with_inputs():
-    for module in (ssk_inv_x1, tap):
+    for module in (ssk_inv_x1, tap, fill1, fill2):
         path = ROOT / "build" / "char" / "typ_1p20V_25C" / f"{module.CIRCUIT.name}.json"
-        if module.CIRCUIT.name == "TAP":
+        if not characterise.cell_of(module.__name__).inputs:
             assert not path.exists()
         elif not path.exists():
             pytest.fail(f"{path} is missing: run make characterise first")

@@ -46,7 +46,7 @@ def test_reads_committed_liberty(path):
 
     assert library.kind == "library"
     assert library.args == [path.stem]
-    assert {cell.args[0] for cell in library.all("cell")} == {"SSK_INV_X1", "TAP", "VBB_INV_X1"}
+    assert {cell.args[0] for cell in library.all("cell")} == {"FILL1", "FILL2", "SSK_INV_X1", "TAP", "VBB_INV_X1"}
 
 
 def test_reads_kit_liberty():

@@ -3,7 +3,7 @@ import json
 
 import pytest
 
-from cells import ssk_inv_x1, tap, vbb_inv_x1
+from cells import fill1, fill2, ssk_inv_x1, tap, vbb_inv_x1
 from ssvbb import hdl21_export, netlist
 from ssvbb.circuit import spice
 from ssvbb.netlist import NetlistError, compare, devices_of, from_hdl21, write
@@ -76,7 +76,8 @@ def test_kit_style_lengths():
 
 # hdl21 route
 
-@pytest.mark.parametrize("cell", [ssk_inv_x1, tap, vbb_inv_x1], ids=["SSK_INV_X1", "TAP", "VBB_INV_X1"])
+@pytest.mark.parametrize("cell", [fill1, fill2, ssk_inv_x1, tap, vbb_inv_x1],
+                         ids=["FILL1", "FILL2", "SSK_INV_X1", "TAP", "VBB_INV_X1"])
 def test_hdl21_matches_circuit(cell, venv_python, tmp_path):
     exported = from_hdl21(cell.__name__, venv_python)
 
@@ -161,7 +162,7 @@ def test_compare_missing_device(inverter):
 # command line
 
 def test_cell_modules():
-    assert {"cells.ssk_inv_x1", "cells.tap"} <= set(netlist.cell_modules())
+    assert {"cells.fill1", "cells.fill2", "cells.ssk_inv_x1", "cells.tap"} <= set(netlist.cell_modules())
     assert not any(name.startswith("cells._") for name in netlist.cell_modules())
 
 

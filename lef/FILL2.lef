@@ -1,0 +1,31 @@
+# FILL2, written by ssvbb.build; do not edit
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO FILL2
+  CLASS CORE SPACER ;
+  ORIGIN 0 0 ;
+  FOREIGN FILL2 0 0 ;
+  SIZE 0.96 BY 7.56 ;
+  SYMMETRY X Y ;
+  SITE ssvbb_site ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 7.41 0.96 7.71 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.15 0.96 0.15 ;
+    END
+  END VSS
+END FILL2
+END LIBRARY

@@ -1,0 +1,6 @@
+// FILL1, written by ssvbb.verilog from ssvbb_sg13g2_typ_1p20V_25C; do not edit
+`timescale 1ns / 1ps
+`celldefine
+module FILL1 ();
+endmodule
+`endcelldefine

@@ -8,10 +8,10 @@ Two commands are used from the repository root.
 
 | Command | Action |
 | --- | --- |
-| `make` | Builds the library, checks the body ties of an abutted row and the Via1 sites of every pin, characterises the cells and runs sign-off. |
-| `make test` | Runs the build, the characterisation, the comparison with the kit's inverter, the tests, the row and Via1 checks and sign-off in the same way as CI. |
+| `make` | Builds the library, checks the Via1 sites of every pin, characterises the cells, places and routes the first block and runs sign-off. |
+| `make test` | Runs the build, the characterisation, the comparison with the kit's inverter, the tests, the Via1 check, the block flow and sign-off in the same way as CI. |
 
-Both commands install the Python packages that they use. The hdl21 environment is created in `build/venv-hdl21` on first use and reinstalled when `requirements-hdl21.txt` changes. The KLayout module (for every target that draws or checks layout) and pytest (for `make test`) are installed into the Python that runs the build, `python3` unless `PYTHON` is set, at the versions pinned in the Makefile, when that Python lacks them. Magic, Netgen, ngspice, Icarus Verilog and the `klayout` command are not installed by make and must be on the PATH. Several tests read the extracted netlists and characterisation figures in `build/`, so `make test` runs them after `make characterise`. CI runs `.ci/run`, which installs any missing Debian tools and the hdl21 environment before it calls `make test`.
+Both commands install the Python packages that they use. The hdl21 environment is created in `build/venv-hdl21` on first use and reinstalled when `requirements-hdl21.txt` changes. The KLayout module (for every target that draws or checks layout) and pytest (for `make test`) are installed into the Python that runs the build, `python3` unless `PYTHON` is set, at the versions pinned in the Makefile, when that Python lacks them. Magic, Netgen, ngspice, Icarus Verilog, OpenROAD, GNU time (`/usr/bin/time`) and the `klayout` command are not installed by make and must be on the PATH, and `FLOW_HOME` must point at the `flow` folder of OpenROAD-flow-scripts. Several tests read the extracted netlists and characterisation figures in `build/`, so `make test` runs them after `make characterise`. CI runs `.ci/run`, which installs any missing Debian tools and the hdl21 environment before it calls `make test`.
 
 Other targets are used while working on the cells.
 
@@ -20,7 +20,9 @@ Other targets are used while working on the cells.
 | `make characterise` | Extracts the cells with `signoff extract`, characterises them at both corners and writes the Liberty files, Verilog models and datasheets into `build/` |
 | `make kitcompare` | Characterises the kit's `sg13g2_inv_1` in the same way and compares it with the kit's Liberty |
 | `make viacheck` | Places the kit's Via1 on every Via1 site of every cell, in abutted rows, and runs the kit's KLayout DRC deck on the result |
-| `make views` | Copies every generated view from `build/` to its committed place |
+| `make platform` | Writes the OpenROAD-flow-scripts platform into `build/platform/ssvbb` from the kit's one, our views and the rule file |
+| `make block` | Places and routes the first block in `build/block`, checks its TAP distances and draws it; `FLOW_CORES` sets the flow's cores (default `nproc`) |
+| `make views` | Copies every generated view, and the picture of the first block, from `build/` to its committed place |
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/ssvbb.toml` means the library is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list `signoff/pending`, and no release is made while that list holds a row. The make targets print the pending list before sign-off. They fail on `SIGNOFF FAIL` and pass on `SIGNOFF OPEN`.
 
@@ -29,9 +31,11 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/ssvbb.toml` means t
 | Tool | Use | Where it is found |
 | --- | --- | --- |
 | `signoff` | The project's sign-off command | On the PATH |
-| KLayout Python module (`klayout`) | Layout generation in `ssvbb.build`, row and Via1 checks | Installed by make when missing |
+| KLayout Python module (`klayout`) | Layout generation in `ssvbb.build`, the Via1 check, the TAP check and the block picture | Installed by make when missing |
 | pytest | The tests | Installed by `make test` when missing |
-| KLayout (`klayout`) | The kit's DRC and LVS decks in the row and Via1 checks | On the PATH |
+| KLayout (`klayout`) | The kit's DRC deck in the Via1 check, and the GDS of the first block | On the PATH |
+| OpenROAD-flow-scripts and OpenROAD (`openroad`) | Place and route of the first block | `$FLOW_HOME` and the PATH |
+| GNU time (`/usr/bin/time`) | Wall and CPU time of the block flow | Installed by CI when missing |
 | Magic and Netgen | Extraction and LVS, run by `signoff` | On the PATH |
 | ngspice | Circuit simulation and characterisation | On the PATH |
 | Icarus Verilog (`iverilog`, `vvp`) | Tests of the Verilog models | On the PATH |
@@ -50,7 +54,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/ssvbb.toml` means t
 | `benches/` | The project's own ngspice testbenches, run by sign-off |
 | `signoff/` | Sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest tests, with `cases/`, `fixtures/` and `faults/` |
-| `doc/` | Reference pages for the template, the characterisation, the testbenches and the design review |
+| `block/` | Netlist generator, flow configuration and constraints of the first block, and its picture script |
+| `doc/` | Reference pages for the template, the characterisation, the testbenches, the blocks and the design review |
 | `doc/datasheets/` | One generated datasheet per cell |
 
 Sign-off compares the committed netlists, LEF views and Liberty files with the rebuilt ones. The tests compare the committed Verilog models and datasheets with those written from the committed Liberty files. After a cell is changed, `make views` must be run and its output committed.
