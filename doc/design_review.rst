@@ -229,11 +229,6 @@ Findings
      - The stock flow runs ``repair_tie_fanout``, buffers the ports, runs ``repair_design`` and builds a clock tree. Without TIELO, TIEHI or a buffer in the Liberty the installed OpenROAD stops at each of them (``get_lib_cell``, RSZ-0022, RSZ-0110).
      - The first block has no constants, no buffers and no clock, so its flow leaves these steps out (``SKIP_REPAIR_TIE_FANOUT``, ``DONT_BUFFER_PORTS``, ``block/no_buffers.tcl``, ``block/no_clock.tcl``) and the block page says why. They return with TIEHI, TIELO and BUF_X4.
      - ``make block`` in CI, pending ``plan:cell:TIEHI``, ``plan:cell:TIELO``, ``plan:cell:BUF_X4``
-   * - W8
-     - medium
-     - The cells end their NWell at the cell side with P+ Activ 0.285 um inside it, under NW.c (0.31 um), and a one-site gap leaves two NWells 0.48 um apart. A cell beside a gap or at a row end is therefore not clean.
-     - FILL1 and FILL2 carry the rails, the row NWell and the pSD band, the flow fills every gap with them, and a TAP stands at each row end.
-     - drc, abutment and lvs of FILL1 and FILL2, ``tests/test_fill.py``, routed check (DRC clean with 649 fill cells)
    * - W1
      - high
      - The kit's PyCell library, when imported, writes preprocessed modules under fixed names (``via_stack_code_pre.py``, ``bondpad_code_pre.py`` and others) into the temporary directory, imports them and removes them. Sign-off builds the two faults at the same time, so one build removed a file that the other was about to read, and the faults group failed with ``FileNotFoundError`` in a clean-clone CI run and in two of six reruns on one build.
@@ -241,3 +236,8 @@ Findings
      - ``tests/test_pcell_import.py``: eight processes on one shared ``TMPDIR`` import the library together for 10 rounds and none may fail or leave a file behind, and the helper must restore ``tempfile`` and ``TMPDIR`` and remove its folder, also when the import ends in an exit. The faults group of ``signoff run`` in CI.
 
 The design review of the architecture also estimated the template height at about 6.06 um. T1 replaces that estimate.
+   * - W8
+     - medium
+     - The cells end their NWell at the cell side with P+ Activ 0.285 um inside it, under NW.c (0.31 um), and a one-site gap leaves two NWells 0.48 um apart. A cell beside a gap or at a row end is therefore not clean.
+     - FILL1 and FILL2 carry the rails, the row NWell and the pSD band, the flow fills every gap with them, and a TAP stands at each row end.
+     - drc, abutment and lvs of FILL1 and FILL2, ``tests/test_fill.py``, routed check (DRC clean with 649 fill cells)
