@@ -1,6 +1,7 @@
 """OpenROAD-flow-scripts platform for the library, written into build/ from the kit's platform and our views."""
 
 import argparse
+import importlib
 import os
 import shutil
 import sys
@@ -20,7 +21,6 @@ CORNERS = {"typ": "typ_1p20V_25C", "slow": "slow_1p08V_125C"}
 LIBRARY = "ssvbb_sg13g2"
 TAP = "TAP"
 FILLS = ("FILL2", "FILL1")
-TECH_LEF_LAYERS = {"horizontal": "Metal1", "vertical": "Metal2"}
 
 # power grid: the kit's ring and upper straps, which the first block's 0.1 mm core holds
 RING = {"layers": "TopMetal1 TopMetal2", "width": 5.0, "spacing": 2.0, "core_offset": 4.5}
@@ -37,9 +37,8 @@ def um(value):
 
 
 def cell_names():
-    sys.path.insert(0, str(ROOT))
-    import importlib
-
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
     return [importlib.import_module(name).CIRCUIT.name for name in cell_modules()]
 
 
@@ -141,12 +140,12 @@ def merged_lef(site_lef, cell_lefs):
 
 
 def config_text(cells):
-    fills = " ".join(fill for fill in FILLS if fill in cells)
     missing = [fill for fill in FILLS if fill not in cells]
     if missing:
         raise PlatformError(f"the library has no {', '.join(missing)}, which the flow needs to fill every row gap")
     if TAP not in cells:
         raise PlatformError(f"the library has no {TAP}")
+    fills = " ".join(FILLS)
     return "\n".join([
         f"# config.mk, written by {GENERATOR}; do not edit",
         f"export PROCESS = {KIT_PLATFORM}",

@@ -186,3 +186,10 @@ def test_stock_tap_distance_misses_the_latch_up_rule(generated, tmp_path):
     failures = tap_result(odb, generated).failures
     assert any("no TAP at its left end" in failure for failure in failures)
     assert any("has points" in failure and "from the nearest TAP tie" in failure for failure in failures)
+
+
+@pytest.mark.parametrize("left_out, message", [("FILL1", "no FILL1"), ("TAP", "no TAP")])
+def test_library_without_fill_or_tap_fails(left_out, message):
+    cells = [cell for cell in ("TAP", "FILL1", "FILL2", "SSK_INV_X1") if cell != left_out]
+    with pytest.raises(platform.PlatformError, match=message):
+        platform.config_text(cells)
