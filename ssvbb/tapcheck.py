@@ -161,10 +161,11 @@ class Result:
 
 def _span(inst, spans, dbu):
     """Activ of an instance in database units, mirrored with the cell."""
-    left, right = spans[inst.master]
+    left, right = (edge * dbu for edge in spans[inst.master])
     if inst.orient in MIRRORED:
-        left, right = (inst.right - inst.left) / dbu - right, (inst.right - inst.left) / dbu - left
-    return inst.left + left * dbu, inst.left + right * dbu
+        width = inst.right - inst.left
+        left, right = width - right, width - left
+    return inst.left + left, inst.left + right
 
 
 def _farthest(low, high, ties):
@@ -181,9 +182,9 @@ def _farthest(low, high, ties):
 
 
 def check(dbu, rows, insts, spans, latch_up_distance, tap_pitch):
-    """Every row starts and ends with a TAP, neighbouring TAP centres are at most tap_pitch apart, no point
-    of a row lies further than latch_up_distance from a TAP's tie Activ, and all Activ of every other cell lies within latch_up_distance of a TAP's tie Activ in its row.
-    Ties of neighbouring rows and the guard rings inside pocket cells are not counted."""
+    """Every row starts and ends with a TAP, neighbouring TAP centres are at most tap_pitch apart, and no
+    point of a row and no Activ of another cell lies further than latch_up_distance from a TAP's tie Activ
+    in its row. Ties of neighbouring rows and the guard rings inside pocket cells are not counted."""
     failures = []
     worst, worst_row, widest, taps, cells = 0.0, 0.0, 0.0, 0, 0
     limit, pitch = latch_up_distance * dbu, tap_pitch * dbu
@@ -253,9 +254,9 @@ def main(argv=None):
         return 1
     for failure in result.failures:
         print(f"tapcheck: {failure}")
-    print(f"tapcheck: {result.taps} TAPs, {result.cells} cells, farthest Activ {result.worst_distance:.2f} um from a TAP tie, farthest row point {result.worst_row_distance:.2f} um "
-          f"(limit {rules['taps.latch_up_distance']:g}), widest TAP pitch {result.widest_pitch:.2f} um "
-          f"(limit {rules['taps.tap_pitch']:g})")
+    print(f"tapcheck: {result.taps} TAPs, {result.cells} cells, farthest Activ {result.worst_distance:.2f} um from a TAP tie, "
+          f"farthest row point {result.worst_row_distance:.2f} um (limit {rules['taps.latch_up_distance']:g}), "
+          f"widest TAP pitch {result.widest_pitch:.2f} um (limit {rules['taps.tap_pitch']:g})")
     print("tapcheck: FAIL" if result.failures else "tapcheck: PASS")
     return 1 if result.failures else 0
 
