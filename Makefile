@@ -96,6 +96,12 @@ signoff:
 pytest: testmodules
 	$(PYTHON) -m pytest -q tests
 
+# SSK_DFFR_X1 at both corners, from its device table unless BENCH_OPTIONS holds --netlist or --compare
+# with --second, benches/ssk_dffr_x1_clock_to_q.sp runs beside it as the second source of clock to Q
+.PHONY: schematic-bench
+schematic-bench:
+	$(PYTHON) -m ssvbb.schematic_bench $(BENCH_OPTIONS)
+
 # pytest reads the extracted netlists and characterisation figures, so it follows them
 test:
 	@echo "nproc: $$(nproc)"

@@ -6,13 +6,3 @@ from ssvbb.stick import Stick
 CIRCUIT = Circuit(name="FILL1", ports=("VDD", "VSS"), directions={"VDD": "power", "VSS": "ground"})
 
 STICK = Stick(sites=1)
-
-
-def schematic():
-    import hdl21 as h
-
-    @h.module
-    class FILL1:
-        VDD, VSS = h.Ports(2)
-
-    return FILL1

@@ -6,13 +6,3 @@ from ssvbb.stick import Stick, Tie
 CIRCUIT = Circuit(name="TAP", ports=("VDD", "VSS"), directions={"VDD": "power", "VSS": "ground"})
 
 STICK = Stick(ties=(Tie("VDD", "nwell"), Tie("VSS", "substrate")), sites=2)
-
-
-def schematic():
-    import hdl21 as h
-
-    @h.module
-    class TAP:
-        VDD, VSS = h.Ports(2)
-
-    return TAP

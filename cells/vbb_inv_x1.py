@@ -30,24 +30,3 @@ STICK = Stick(
     tracks={"S": "top", "SB": "bottom"},
     labels=("XP", "XN"),
 )
-
-
-def schematic():
-    import hdl21 as h
-
-    # ihp-hdl21 finds no device for hdl21's default family NONE, so ask for CORE (sg13_lv)
-    pmos = h.Mos(tp=h.MosType.PMOS, family=h.MosFamily.CORE, w=WP * h.prefix.µ, l=0.13 * h.prefix.µ)
-    nmos = h.Mos(tp=h.MosType.NMOS, family=h.MosFamily.CORE, w=WN * h.prefix.µ, l=0.13 * h.prefix.µ)
-
-    @h.module
-    class VBB_INV_X1:
-        A, S, SB, Y, VDD, VSS = h.Ports(6)
-        XP, XN = h.Signals(2)
-        MP1 = pmos(d=XP, g=A, s=VDD, b=VDD)
-        MP2 = pmos(d=Y, g=A, s=XP, b=XP)
-        MPS = pmos(d=Y, g=S, s=XP, b=VDD)
-        MN2 = nmos(d=Y, g=A, s=XN, b=VSS)
-        MNS = nmos(d=Y, g=SB, s=XN, b=VSS)
-        MN1 = nmos(d=XN, g=A, s=VSS, b=VSS)
-
-    return VBB_INV_X1

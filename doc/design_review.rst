@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table records the findings of the design review of the architecture (R1 to R11), two of the template and its checks (T1 and T2), two from a second review of the SSVBB architecture (C1 and C2), ten of the characterisation (K1 to K10), nine of VBB_INV_X1 (P1 to P9), six of pin access (V1 and A1 to A5), two of the first block's flow (V2 and V5), one of the build (W1) and one of fill (W8). A1 to A5 come from a review of the pin-access change by a reviewer who had no part in it, with runs of the kit's DRC deck on synthetic cells and a sweep of device widths. P1 to P5 were found while it was drawn, and P6 to P9 come from a review of the change by a reviewer who had no part in it, in runs of the generator and the kit's DRC deck on altered copies. K4 to K10 come from a review of the characteriser and its views by a reviewer who had no part in them. Each row gives the failing case, the fix in the design or the reason there is none, and the check that will catch a regression. Checks named in the last column belong to ``signoff run signoff/ssvbb.toml`` unless stated otherwise. Parts that are not built yet are given by their row key in ``signoff/pending``.
+This table records the findings of the design review of the architecture (R1 to R11), two of the template and its checks (T1 and T2), two from a second review of the SSVBB architecture (C1 and C2), ten of the characterisation (K1 to K10), nine of VBB_INV_X1 (P1 to P9), six of pin access (V1 and A1 to A5), two of the first block's flow (V2 and V5), one of the build (W1), one of fill (W8), six of the routing channel (G1 to G6) and eight found while SSK_DFFR_X1 was drawn and simulated (D1 to D8). A1 to A5 come from a review of the pin-access change by a reviewer who had no part in it, with runs of the kit's DRC deck on synthetic cells and a sweep of device widths. P1 to P5 were found while it was drawn, and P6 to P9 come from a review of the change by a reviewer who had no part in it, in runs of the generator and the kit's DRC deck on altered copies. K4 to K10 come from a review of the characteriser and its views by a reviewer who had no part in them. G1 to G6 come from a review of the routing channel by a reviewer who had no part in it, made while the router was written, with runs of the kit's DRC deck on small layouts. Each row gives the failing case, the fix in the design or the reason there is none, and the check that will catch a regression. Checks named in the last column belong to ``signoff run signoff/ssvbb.toml`` unless stated otherwise. Parts that are not built yet are given by their row key in ``signoff/pending``.
 
 Figures in the failing cases of R4 to R8 come from one-off schematic-level ngspice runs with the kit's PSP models, made for the design review of the architecture. None of them is from an extracted cell.
 
@@ -36,7 +36,7 @@ Findings
      - high
      - With the output-stage NMOS sleep gate of the flip-flop on S instead of SB, the state is still held. Sleep leakage moves by 3.9 pA at tt (26 pA at ss) and the falling clock-to-Q by about 7%, which no limit with normal margin catches.
      - The retention bench checks the state of every sleep device through the labelled stack nodes. A bypassed node lies within 5 mV of its rail in active mode, and the node of every off network rises above 5 mV in sleep.
-     - pending ``plan:fault:s_for_sb_gate`` and ``plan:bench:retention``
+     - ``test_stack_nodes_are_labelled`` (every stack node of SSK_DFFR_X1 carries a Metal1 label), pending ``plan:fault:s_for_sb_gate`` and ``plan:bench:retention``
    * - R5
      - high
      - After SB falls the stack node is kicked to about -46 mV and the stack current takes about 200 us to settle (28 pA at 1 us, 2.78 pA settled). A leakage read within 1 us of sleep exceeds the active figure of a good cell. A ``gmin`` check cannot fail, because the PSP models ignore ``gmin``.
@@ -51,7 +51,7 @@ Findings
      - medium
      - A clock made as CLK AND SB captures D whenever SB rises, so there is no setup or hold boundary to characterise. A wake with CLK high gives an extra capture that STA does not see.
      - The flip-flop latches SB while CLK is low, which makes SB a synchronous enable with setup and hold to the rising CLK.
-     - pending ``plan:cell:SSK_DFFR_X1`` (logic and arcs) and ``plan:bench:retention`` (wake with CLK high)
+     - ``make schematic-bench`` (wake with CLK high on the schematic at both corners, GCK held low until the next edge), pending ``ssvbb:logic:SSK_DFFR_X1``, ``ssvbb:arcs:SSK_DFFR_X1`` and ``plan:bench:retention``
    * - R8
      - medium
      - At ss and 125 C the drain current of a 0.56 um PMOS falls from 214 pA at 0 V to 102 pA at 0.6 V and turns up at 0.65 V. The source current changes sign near 0.48 V through junction leakage, so a sweep to 0.6 V read at the source fails the monotonic row.
@@ -207,7 +207,7 @@ Findings
    * - A3
      - low
      - A gate pin was a 0.64 um piece centred on one track, so A of both inverters and Y of SSK_INV_X1 offered the router a single site.
-     - The gate pin reaches the next free crossing, and a diffusion net's stub is filled out to a second crossing where there is room. A and Y now have two sites on SSK_INV_X1 and A has two on VBB_INV_X1. The generator still requires only one.
+     - The gate pin reaches the next free crossing, and a diffusion net's stub is filled out to a second crossing where there is room. A has two sites on VBB_INV_X1. The generator still requires only one. In the routing channel a pin bar covers one crossing, so A and Y of SSK_INV_X1 are back to one site each (D5).
      - ``test_site_counts``
    * - A4
      - low
@@ -235,9 +235,81 @@ Findings
      - The project's one PCell helper (``draw.pcell_library``) imports the library with ``tempfile`` and ``TMPDIR`` pointed at a new folder of its own process. Afterwards it restores both and removes the folder. No other import of the library exists in the project. The other parallel runs were searched for the same pattern. Characterisation workers keep a run folder each with its own ``.spiceinit``, the kit's DRC and LVS runners write only into the run folder that the row and Via1 checks and their tests give each run, and the hdl21 export writes to standard output. None shares a file of a fixed name.
      - ``tests/test_pcell_import.py``: eight processes on one shared ``TMPDIR`` import the library together for 10 rounds and none may fail or leave a file behind, and the helper must restore ``tempfile`` and ``TMPDIR`` and remove its folder, also when the import ends in an exit. The faults group of ``signoff run`` in CI.
 
-The design review of the architecture also estimated the template height at about 6.06 um. T1 replaces that estimate.
    * - W8
      - medium
      - The cells end their NWell at the cell side with P+ Activ 0.285 um inside it, under NW.c (0.31 um), and a one-site gap leaves two NWells 0.48 um apart. A cell beside a gap or at a row end is therefore not clean.
      - FILL1 and FILL2 carry the rails, the row NWell and the pSD band, the flow fills every gap with them, and a TAP stands at each row end.
      - drc, abutment and lvs of FILL1 and FILL2, ``tests/test_fill.py``, routed check (DRC clean with 649 fill cells)
+
+   * - G1
+     - high
+     - A layer change needs free Metal1 and free poly in both neighbouring columns, so a net can pass a Metal1 line and a poly line of other nets only where they stand four columns (1.02 um) apart. In the first stick of SSK_DFFR_X1 each stage left both rows with its output in one column, 0.255 um from its input gate, and 8 of 43 nets had no route even with only the straight lines in place (the clock gates of eni were shut in between the Metal1 line of ENB and the poly lines of SB and EN).
+     - Every stage leaves the PMOS row with its output at the left end and the NMOS row with its output at the right end, so no output is a straight line, and other nets change track in poly at the sleep devices. The Routing channel section of the Row template reference states the four-column rule, and a failed route names any cycle of vertical constraints.
+     - routing of SSK_DFFR_X1 in ``make build``, ``test_stage_outputs_leave_the_rows_at_opposite_ends``, ``test_cycle_in_one_layer_is_reported``
+   * - G2
+     - high
+     - The grid set aside the shapes of every terminal before the nets with a single column were dropped, so the Metal1 of 30 series nodes counted as free and tracks 3 and 15 inside the rows were offered. ENB was routed over the Metal1 of ``enf_n2`` at (7.44, 1.26) um.
+     - Only a routed terminal's own shape is set aside, and only for its own entry, which must lie outside its device. Every other node must clear all shapes of the rows.
+     - ``test_metal_and_poly_keep_their_spacing``, drc and lvs of SSK_DFFR_X1
+   * - G3
+     - medium
+     - Layer changes of two nets on the diagonal, at (c, t) and (c + 1, t + 1), leave their poly pads 0.12 um apart under Gat.b. The router counted only the four neighbours in line.
+     - The diagonal neighbours count as a conflict too.
+     - ``test_diagonal_layer_changes_of_two_nets_conflict``
+   * - G4
+     - medium
+     - A pad beside its own net's poly where that poly leaves the track in the next column leaves a notch of 0.04 um above or below the joint.
+     - The gap between the pad and the next column's wire is filled at the pad's height.
+     - ``test_metal_and_poly_keep_their_spacing``, drc of SSK_DFFR_X1
+   * - G5
+     - medium
+     - Pin pieces on the first and last channel track had no legal Via1 site next to the rows' Metal1, pin bars 0.29 um tall on neighbouring tracks stood 0.13 um apart, and a pin net with only gate terminals had 0.0744 um2 of Metal1, under M1.d.
+     - A pin is one bar round a Metal1 node, at least 0.31 um long and clear of the rows' Metal1 by M1.b, holding the upright pad over a Metal2 crossing within 0.25 um of the node. The net takes both neighbouring nodes, and bars of two nets on neighbouring tracks stand four columns apart.
+     - ``test_pin_bar_reach``, ``test_pin_bar_keeps_from_the_sides``, ``test_pin_bars_of_two_nets_keep_apart_on_neighbouring_tracks``, ``test_every_pin_offers_a_via_site``, ``make viacheck``
+   * - G6
+     - low
+     - The routing text looked only at Activ, promised tracks that the flip-flop's rail stubs closed, and said that SB never enters the channel, while the code joined the SB gates of the latch there and gave SB a channel pin piece as well.
+     - The text follows the code, and the sleep nets are left out of the pins that the channel must place.
+     - Row template reference, section Routing channel
+   * - D1
+     - high
+     - In the PMOS row of a sleepy NAND2 every unbroken order puts the output between two columns of the stack node, whose join then closes the output's way down.
+     - MP2B stands apart behind a diffusion break, so the output leaves the PMOS row at both ends of the stage. The NMOS row gets the same number of slots.
+     - lvs of SSK_DFFR_X1, routing in ``make build``
+   * - D2
+     - high
+     - Routing the failed net first and all others again did not converge on the flip-flop's 43 nets, nor did 20 seeded random orders. With the negotiated price past 1e15, the search compared ``total < total + 1``, which is false in floating point, and stopped relaxing every node.
+     - Nets are routed by negotiated congestion with a history price on nodes in conflict, and an unreached node costs infinity.
+     - ``tests/test_channel.py``, routing of SSK_DFFR_X1 in ``make build``
+   * - D3
+     - medium
+     - The node between two series devices kept the PCell's contacts and a lone Metal1 of 0.26 x 0.275 um (0.0715 um2), under M1.d.
+     - Its contacts and Metal1 are removed, and the node lives in the shared diffusion.
+     - ``test_series_nodes_have_no_contact``, ``test_every_metal_piece_meets_the_least_area``, drc of SSK_DFFR_X1
+   * - D4
+     - medium
+     - The Metal1 stub over a rail column grew to the tallest device of its row, so the 0.37 um output NMOS of the flip-flop lifted every VSS stub to 1.47 um and closed track 4 over the whole cell.
+     - A stub grows only as far as its neighbouring devices reach, and is widened for M1.d where that is short.
+     - drc of every cell, routing of SSK_DFFR_X1
+   * - D5
+     - low
+     - SSK_INV_X1 offers one Via1 site on A and one on Y, down from two each (A3), because a pin bar now covers one Metal2 crossing.
+     - None. One site meets the generator's requirement and the routed block.
+     - ``test_site_counts``, routed check
+   * - D6
+     - medium
+     - Two drawing tests now fail. A one-slot inverter finds no node for its gate pin that keeps three columns from its output line, and the three-slot cell with gate B between the two A gates has no room for the layer changes by which A passes B.
+     - None yet. Both stay as tests that must fail (``test_at_fold_width``, ``test_wide_devices_keep_contact_endcaps``, ``test_narrowest_device``, ``test_crossed_gates_through_the_channel``). INV_X1, a one-slot cell, will need the room for its pin.
+     - pending ``test:draw:one_slot_gate_pin`` and ``test:draw:crossed_gates``
+   * - D7
+     - high
+     - SSK_DFFR_X1 is 39.36 um wide. TAPs stand at most 38 um apart (37.44 um in the first block), which leaves at most 37.04 um between two TAPs, so no block can place the cell. Between two abutting TAPs it meets LU.a, but with any cell beside it the kit's deck reports LU.a at its middle, so ``make viacheck`` cannot put it beside another cell.
+     - Not fixed in this release. The cell must lose at least six slots (3.06 um) to fit between the TAPs of the first block. Feeding the SB latch back from GCK through a NOR2 clock gate removes the EN inverter and a diffusion break (four slots), and clocked NAND2 feedback in the master and the slave would remove the D inverter and two breaks. Narrower networks would not help, because every device takes one 0.51 um slot whatever its width.
+     - pending ``plan:cell:SSK_DFFR_X1:width`` and ``viacheck:SSK_DFFR_X1:neighbours``, ``make viacheck`` (which places the cell's vias between two TAPs and prints the miss)
+   * - D8
+     - high
+     - On the extracted layout the flip-flop was 1.77 to 1.90 times slower than its schematic (911 and 1059 ps at the typical corner), and at the slow corner Q and GCK settled after the testbench's sampling points, so three checks failed. The internal clock carries about 8.7 fF of channel wiring, driven by stacks of 0.30 um devices.
+     - The clock-gate stages gckb and gck use 0.45 um NMOS and 0.56 um PMOS halves. The extracted cell then passes every check at both corners (839 and 869 ps at the typical corner, 1.68 times the schematic).
+     - ``make schematic-bench`` with ``--netlist`` and ``--compare`` (not in CI, runs named on the SSK_DFFR_X1 page), ``tests/test_schematic_bench.py``
+
+The design review of the architecture also estimated the template height at about 6.06 um. T1 replaces that estimate.

@@ -237,9 +237,28 @@ The Metal1 piece of a gate pin reaches from its contact to the next track crossi
 
 The counts are those printed by ``make build`` and held by ``tests/test_access.py``. On a sleep pin the second figure is the number of Metal2 tracks that cross it. TAP, FILL1 and FILL2 have only rails. The counts hold for Metal2 tracks at 0.24 um plus a multiple of 0.48 um from each row's origin, as the template sets them. The kit's own track files put Metal2 at an offset of 0, where every crossing falls on a cell side, so the generated OpenROAD platform (``ssvbb.platform``) writes the template's offset from the first row's origin.
 
-``make viacheck`` (``ssvbb.viacheck``) checks the sites with the kit's KLayout DRC deck. It places the kit's Via1, with its pad and a vertical Metal2 stub of 0.20 x 0.72 um (the least Metal2 area, Mn.d), on every site in every orientation that fits. The vias of one cell copy stand at least two Metal2 or three Metal1 pitches apart, further copies take the rest, and one more copy holds the cell's pattern. Each copy stands in a row of TAP, neighbour, copy, neighbour and TAP, once for every cell of the library as the neighbour, with the neighbours and the copy each as drawn and mirrored. The rows abut, and every second one is flipped about its rails as in a block. The deck runs with its density rules off, since density is a block figure, and the check requires the deck's result to list the Metal1, Via1 and Metal2 rules that a via can break.
+``make viacheck`` (``ssvbb.viacheck``) checks the sites with the kit's KLayout DRC deck. It places the kit's Via1, with its pad and a vertical Metal2 stub of 0.20 x 0.72 um (the least Metal2 area, Mn.d), on every site in every orientation that fits. The vias of one cell copy stand at least two Metal2 or three Metal1 pitches apart, further copies take the rest, and one more copy holds the cell's pattern. Each copy stands in a row of TAP, neighbour, copy, neighbour and TAP, once for every cell of the library as the neighbour, with the neighbours and the copy each as drawn and mirrored. Where such a row would put its TAPs further apart than the TAP pitch, the neighbour stands on one side at a time, and two cells that are each wider than half the TAP pitch are never placed side by side, because a block puts a TAP between them. A via more than 1 um from both sides of its cell meets nothing of a neighbour, whose Metal1 keeps 0.09 um from its own side and which carries no via or Metal2, so such vias stand in one row of TAP, copy and TAP. The rows abut, and every second one is flipped about its rails as in a block. The deck runs with its density rules off, since density is a block figure, and the check requires the deck's result to list the Metal1, Via1 and Metal2 rules that a via can break.
 
-The check then places one via on each crossing of a pin in each orientation that the generator refused, one via to a row of TAP, the cell, the copy, the cell mirrored and TAP, and the deck must report every row. For each via taken alone, the deck and the generator thus agree on every crossing. ``tests/test_viacheck.py`` runs the same two layouts and requires the same results. It also draws the cells with the band Metal1 reaching 0.26 um from the track centres, as it did before the cut, and places the sites of the committed cells on them one via to a row. The deck must then report exactly the rows whose via those cells refuse, which are vias on S and SB.
+The check then places one via on each crossing of a pin in each orientation that the generator refused, one via to a row of TAP, the cell, the copy, the cell mirrored and TAP, and the deck must report a Metal1, Via1 or Metal2 rule in every row. A cell too wide for three copies within the TAP pitch stands alone between its TAPs. A report of any other rule in these rows stops the check, because a row that is not clean without its via would report for another reason. For each via taken alone, the deck and the generator thus agree on every crossing. ``tests/test_viacheck.py`` runs the same two layouts and requires the same results. It also draws the cells with the band Metal1 reaching 0.26 um from the track centres, as it did before the cut, and places the sites of the committed cells on them one via to a row. The deck must then report exactly the rows whose via those cells refuse, which are vias on S and SB.
+
+Routing channel
+---------------
+
+In a cell without a pocket, the band between the NMOS and PMOS rows is a routing channel for every net other than the rails. The cell is drawn in poly and Metal1 alone, as the kit's own flip-flop is, and leaves Metal2 to the router. ``ssvbb.channel`` routes the channel on a grid of two layers, and the generator draws the result.
+
+The grid columns are the contact columns and gate positions of the rows, 0.255 um apart (half the column pitch of 0.51 um), and reach into the cell's margins as far as a layer change still keeps 0.09 um from the cell side. The grid rows are the Metal1 tracks, 0.42 um apart. A node may carry a wire where Metal1 on it keeps M1.b from all Metal1 of the rows and poly keeps Gat.b from all poly and Gat.d from Activ. A layer change also needs its contact 0.14 um from Activ. Over the 0.30 um devices of SSK_DFFR_X1, Metal1 may use tracks 4 to 14 (1.68 to 5.88 um) and poly, which must keep Gat.b from the gate end caps, tracks 5 to 13. The Metal1 stub over a rail column grows only as far as its neighbouring devices reach, so that one wide device does not close a track across the whole cell.
+
+Every terminal enters the channel in its own column, a diffusion column in Metal1 and a gate in poly, straight from its row. Its entry is the first node outside its own device that clears every other shape, and no other net may use that column between the row and the entry or stand beside it. Wires run along the tracks and between tracks in the columns, in Metal1 (0.16 um) or poly (0.13 um). A layer change is a contact with a poly pad of 0.30 um (Cnt.d on each side) and a Metal1 piece of 0.26 x 0.16 um, whose M1.c1 endcaps lie along the track.
+
+A node or wire of one net closes the same layer to every other net at that node and at both neighbouring columns, because two wires 0.255 um apart leave 0.095 um of Metal1 or 0.125 um of poly. Layer changes of two nets may not stand on neighbouring tracks of one column or on the diagonal, where their pads would be 0.12 um apart, and no two layer changes stand in neighbouring columns (Cnt.b). Wires of different layers cross freely. Where two terminals of one net stand straight above each other, one line joins them before anything else is routed.
+
+The other nets are routed by negotiated congestion. Each net is grown from its first terminal by a shortest-path search, in which a poly step costs twice a Metal1 step and a layer change six steps. In the first pass nets may share a node at a price. After every pass the price rises by a factor of 1.2 and each node still shared becomes dearer for good, until no node is shared. A net that cannot reach a terminal at all, or that still shares a node after 100 passes, stops the generator with its name, its terminals and the channel's tracks. The stick analysis also lists the vertical constraints of the rows (a PMOS terminal over an NMOS terminal of another net in one column) and names any cycle among them in that message.
+
+With one metal, a net that joins the two rows closes its layer across the channel wherever its two halves stand in one column. Another net passes such a line only by changing layer, and a layer change needs free Metal1 and free poly in both neighbouring columns. A Metal1 line and a poly line that a net must cross therefore have to stand four columns (1.02 um) apart. The stages of SSK_DFFR_X1 leave the PMOS row with their output at the left end and the NMOS row with their output at the right end, so no output is a straight line, and other nets change track in poly at the sleep devices, whose gates leave the channel free.
+
+Pins lie on the track crossings of their Metal1, and every pin must offer a legal Via1 site (section Pin access). A pin net therefore holds a bar round one Metal1 node, 0.29 um tall and at least 0.31 um long for M1.d, which holds the upright Via1 pad over a Metal2 crossing. The bar keeps within 0.25 um of its node, and the net takes both neighbouring nodes of its track, so every other net stays three columns away. Bars of two nets on neighbouring tracks stand at least four columns apart, because they are taller than a wire. S and SB keep their tracks. Where SB also drives a gate in the PMOS row, as in the SB latch of SSK_DFFR_X1, those gates and the NMOS gates straight below them join in the channel, and the nearest other NMOS gate on SB runs both to the SB track and into the channel.
+
+A node between two series devices lives in their shared diffusion. Its contacts and Metal1 are removed, because the lone Metal1 would fall under M1.d. Vertical wires of one net in neighbouring columns are filled between, and so is the gap beside a pad whose own poly leaves the track in the next column, to leave no hole or notch under the spacing rules.
 
 Ties and taps
 -------------

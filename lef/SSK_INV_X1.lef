@@ -14,7 +14,7 @@ MACRO SSK_INV_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.12 3.65 1.28 4.33 ;
+        RECT 0.355 2.795 1.025 3.085 ;
     END
   END A
   PIN S
@@ -39,7 +39,7 @@ MACRO SSK_INV_X1
     PORT
       LAYER Metal1 ;
         RECT 1.885 1.125 2.045 6.435 ;
-        RECT 2.045 3.7 2.24 4.28 ;
+        RECT 1.375 2.795 1.885 3.085 ;
     END
   END Y
   PIN VDD
@@ -64,13 +64,13 @@ MACRO SSK_INV_X1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.355 1.125 0.515 1.65 ;
+      RECT 0.355 1.125 0.515 2.02 ;
       RECT 0.81 1.125 1.08 1.47 ;
-      RECT 1.375 1.125 1.535 1.81 ;
-      RECT 0.355 1.65 1.375 1.81 ;
-      RECT 0.355 5.56 1.375 5.72 ;
-      RECT 1.375 5.56 1.535 6.435 ;
-      RECT 0.355 5.72 0.515 6.435 ;
+      RECT 1.375 1.125 1.535 2.18 ;
+      RECT 0.355 2.02 1.375 2.18 ;
+      RECT 0.355 5.38 1.375 5.54 ;
+      RECT 1.375 5.38 1.535 6.435 ;
+      RECT 0.355 5.54 0.515 6.435 ;
       RECT 0.815 5.9 1.075 6.435 ;
   END
 END SSK_INV_X1

@@ -128,27 +128,27 @@ library (ssvbb_sg13g2_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00347884;
-      rise_capacitance : 0.00347884;
-      fall_capacitance : 0.00347878;
+      capacitance : 0.00355526;
+      rise_capacitance : 0.00355526;
+      fall_capacitance : 0.00355521;
       max_transition : 2.5074;
     }
     pin (S) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00102472;
-      rise_capacitance : 0.00101708;
-      fall_capacitance : 0.00102472;
+      capacitance : 0.00102116;
+      rise_capacitance : 0.00101362;
+      fall_capacitance : 0.00102116;
       max_transition : 2.5074;
       internal_power () {
         rise_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.000446846, -0.000470603, -0.000476828, -0.000482226, -0.000486833, -0.000490779, -0.000494311");
+          values ("-0.000444088, -0.000467949, -0.000474242, -0.000479709, -0.000484381, -0.000488387, -0.000491944");
         }
         fall_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.000536582, 0.000537003, 0.000536933, 0.000536851, 0.000536853, 0.00053686, 0.000536889");
+          values ("0.000535068, 0.000535503, 0.000535434, 0.000535358, 0.000535351, 0.000535356, 0.000535381");
         }
       }
     }
@@ -156,18 +156,18 @@ library (ssvbb_sg13g2_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.000985426;
-      rise_capacitance : 0.000985426;
-      fall_capacitance : 0.000976426;
+      capacitance : 0.000978231;
+      rise_capacitance : 0.000978231;
+      fall_capacitance : 0.000969556;
       max_transition : 2.5074;
       internal_power () {
         fall_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.000446846, -0.000470603, -0.000476828, -0.000482226, -0.000486833, -0.000490779, -0.000494311");
+          values ("-0.000444088, -0.000467949, -0.000474242, -0.000479709, -0.000484381, -0.000488387, -0.000491944");
         }
         rise_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.000536582, 0.000537003, 0.000536933, 0.000536851, 0.000536853, 0.00053686, 0.000536889");
+          values ("0.000535068, 0.000535503, 0.000535434, 0.000535358, 0.000535351, 0.000535356, 0.000535381");
         }
       }
     }
@@ -176,7 +176,7 @@ library (ssvbb_sg13g2_slow_1p08V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       function : "!A";
-      max_capacitance : 0.0998802;
+      max_capacitance : 0.0998289;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
@@ -187,52 +187,52 @@ library (ssvbb_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.05219, 0.349398, 0.554904, 0.894665, 1.4635, 2.41153, 3.99154", \
-            "0.0845156, 0.383334, 0.589129, 0.929089, 1.49805, 2.44616, 4.02622", \
-            "0.112122, 0.417171, 0.623139, 0.963241, 1.53231, 2.48048, 4.06059", \
-            "0.149927, 0.485578, 0.69165, 1.0319, 1.60111, 2.54939, 4.12956", \
-            "0.198264, 0.623975, 0.829771, 1.16996, 1.73921, 2.68757, 4.26782", \
-            "0.256482, 0.883531, 1.10775, 1.44728, 2.01608, 2.96421, 4.54438", \
-            "0.322378, 1.24741, 1.58666, 2.00193, 2.57247, 3.51933, 5.09863" \
+            "0.0533648, 0.350578, 0.55609, 0.895854, 1.46469, 2.41271, 3.99273", \
+            "0.0855985, 0.384499, 0.590308, 0.930275, 1.49925, 2.44735, 4.02742", \
+            "0.11365, 0.41832, 0.624307, 0.964421, 1.5335, 2.48168, 4.06179", \
+            "0.152131, 0.486702, 0.692798, 1.03307, 1.60229, 2.55057, 4.13076", \
+            "0.201489, 0.625067, 0.83089, 1.1711, 1.74038, 2.68875, 4.26901", \
+            "0.260953, 0.884853, 1.10884, 1.44839, 2.01721, 2.96537, 4.54555", \
+            "0.328455, 1.24933, 1.58813, 2.00307, 2.57357, 3.52045, 5.09978" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0450788, 0.454357, 0.739589, 1.21131, 2.00121, 3.3177, 5.51187", \
-            "0.0509778, 0.454346, 0.739591, 1.21132, 2.00121, 3.3177, 5.51186", \
-            "0.0702295, 0.454337, 0.739592, 1.21132, 2.00122, 3.3177, 5.51186", \
-            "0.104886, 0.454335, 0.739592, 1.21132, 2.00122, 3.31771, 5.51186", \
-            "0.159502, 0.478539, 0.741445, 1.21133, 2.00122, 3.31771, 5.51186", \
-            "0.242124, 0.608235, 0.816286, 1.22824, 2.00122, 3.31771, 5.51186", \
-            "0.369674, 0.918454, 1.1117, 1.42568, 2.07388, 3.31837, 5.51186" \
+            "0.0460732, 0.455534, 0.740745, 1.21249, 2.00237, 3.31887, 5.51303", \
+            "0.0517544, 0.455529, 0.74075, 1.21248, 2.00237, 3.31887, 5.51303", \
+            "0.070796, 0.455523, 0.740753, 1.21248, 2.00237, 3.31887, 5.51303", \
+            "0.105912, 0.455513, 0.740756, 1.21248, 2.00238, 3.31887, 5.51303", \
+            "0.161056, 0.479451, 0.742561, 1.21249, 2.00238, 3.31887, 5.51303", \
+            "0.24471, 0.608863, 0.817151, 1.22929, 2.00238, 3.31887, 5.51302", \
+            "0.373482, 0.91928, 1.11229, 1.42645, 2.07486, 3.31952, 5.51303" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0450768, 0.288653, 0.45724, 0.735981, 1.20266, 1.98044, 3.27671", \
-            "0.0795729, 0.324829, 0.493631, 0.772514, 1.23929, 2.01712, 3.31343", \
-            "0.107111, 0.360462, 0.529391, 0.808376, 1.27522, 2.0531, 3.34944", \
-            "0.146805, 0.432323, 0.601309, 0.880384, 1.34732, 2.12526, 3.42164", \
-            "0.201283, 0.577548, 0.746144, 1.02507, 1.49197, 2.26992, 3.56633", \
-            "0.273786, 0.839044, 1.0376, 1.31568, 1.7819, 2.5595, 3.85571", \
-            "0.369585, 1.2114, 1.51575, 1.88662, 2.36493, 3.14066, 4.43573" \
+            "0.0460249, 0.289625, 0.458216, 0.73696, 1.20364, 1.98142, 3.27769", \
+            "0.0806046, 0.32576, 0.494565, 0.773452, 1.24023, 2.01806, 3.31437", \
+            "0.108534, 0.36139, 0.53032, 0.809308, 1.27616, 2.05404, 3.35038", \
+            "0.148806, 0.433242, 0.602233, 0.881314, 1.34825, 2.12619, 3.42258", \
+            "0.204073, 0.578455, 0.747059, 1.02599, 1.49289, 2.27085, 3.56726", \
+            "0.277772, 0.840233, 1.03853, 1.31659, 1.78282, 2.56042, 3.85664", \
+            "0.375175, 1.21312, 1.51706, 1.88765, 2.36584, 3.14157, 4.43665" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0359062, 0.360868, 0.587521, 0.962386, 1.5901, 2.63628, 4.37994", \
-            "0.0426683, 0.360867, 0.587518, 0.962378, 1.5901, 2.63629, 4.37994", \
-            "0.0616407, 0.360863, 0.587508, 0.962384, 1.59009, 2.63629, 4.37993", \
-            "0.0942721, 0.361206, 0.587504, 0.962393, 1.5901, 2.63628, 4.37993", \
-            "0.146725, 0.392874, 0.593344, 0.962383, 1.5901, 2.63629, 4.37994", \
-            "0.228016, 0.531444, 0.681066, 0.991628, 1.5901, 2.63629, 4.37994", \
-            "0.355466, 0.826907, 0.985191, 1.21129, 1.69282, 2.64575, 4.37993" \
+            "0.0367108, 0.361695, 0.588344, 0.963206, 1.59093, 2.63711, 4.38076", \
+            "0.0432172, 0.361689, 0.588336, 0.963212, 1.59092, 2.63711, 4.38076", \
+            "0.0621187, 0.36168, 0.588322, 0.963219, 1.59092, 2.63711, 4.38076", \
+            "0.0949933, 0.361987, 0.588341, 0.963222, 1.59093, 2.63711, 4.38076", \
+            "0.148001, 0.393489, 0.594096, 0.963206, 1.59092, 2.63711, 4.38076", \
+            "0.230176, 0.5318, 0.681615, 0.992335, 1.59092, 2.63711, 4.38076", \
+            "0.358757, 0.827516, 0.985605, 1.21176, 1.69346, 2.64654, 4.38076" \
           );
         }
       }
@@ -246,52 +246,52 @@ library (ssvbb_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0739464, 0.47892, 0.759013, 1.22211, 1.99744, 3.28957, 5.44306", \
-            "0.108751, 0.517233, 0.797656, 1.26095, 2.03636, 3.32851, 5.48196", \
-            "0.144847, 0.554095, 0.834795, 1.29828, 2.07382, 3.36604, 5.51953", \
-            "0.202164, 0.627966, 0.909042, 1.37284, 2.14861, 3.44098, 5.59456", \
-            "0.281715, 0.776565, 1.05793, 1.52209, 2.29819, 3.59081, 5.74455", \
-            "0.384207, 1.07512, 1.35648, 1.82077, 2.59714, 3.89005, 6.04402", \
-            "0.508268, 1.5825, 1.94723, 2.41985, 3.19605, 4.48897, 6.64308" \
+            "0.0759858, 0.480953, 0.761051, 1.22416, 1.99949, 3.29163, 5.44511", \
+            "0.11061, 0.519263, 0.7997, 1.263, 2.03842, 3.33057, 5.48402", \
+            "0.146645, 0.556098, 0.836823, 1.30032, 2.07588, 3.36811, 5.5216", \
+            "0.20473, 0.629915, 0.911039, 1.37487, 2.15066, 3.44305, 5.59663", \
+            "0.285252, 0.778428, 1.05987, 1.52408, 2.30021, 3.59286, 5.74662", \
+            "0.389057, 1.07688, 1.35832, 1.82268, 2.59911, 3.89207, 6.04607", \
+            "0.514588, 1.58484, 1.94912, 2.42165, 3.19794, 4.49093, 6.64509" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0612599, 0.61125, 0.994195, 1.62753, 2.68796, 4.4553, 7.4008", \
-            "0.0613434, 0.611153, 0.994087, 1.62737, 2.68775, 4.45503, 7.40049", \
-            "0.0702405, 0.611163, 0.994079, 1.62735, 2.68771, 4.45498, 7.40042", \
-            "0.104042, 0.611156, 0.994051, 1.62734, 2.68769, 4.45496, 7.40038", \
-            "0.162407, 0.613282, 0.994049, 1.62733, 2.68768, 4.45493, 7.40035", \
-            "0.258112, 0.687015, 1.01374, 1.62732, 2.68767, 4.45492, 7.40032", \
-            "0.405543, 0.971552, 1.21176, 1.71086, 2.69177, 4.4549, 7.4003" \
+            "0.062499, 0.612543, 0.995506, 1.62883, 2.68925, 4.45657, 7.40204", \
+            "0.0625035, 0.612493, 0.995409, 1.62868, 2.68905, 4.45633, 7.40177", \
+            "0.0711456, 0.612487, 0.99539, 1.62866, 2.68902, 4.45629, 7.40172", \
+            "0.104779, 0.612453, 0.995382, 1.62865, 2.68901, 4.45626, 7.40168", \
+            "0.1636, 0.614478, 0.995373, 1.62864, 2.68899, 4.45624, 7.40165", \
+            "0.260072, 0.687703, 1.0148, 1.62864, 2.68898, 4.45623, 7.40163", \
+            "0.40852, 0.971916, 1.2123, 1.71175, 2.693, 4.45621, 7.40161" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0629836, 0.388771, 0.614255, 0.987067, 1.61123, 2.65143, 4.38502", \
-            "0.100654, 0.429529, 0.655232, 1.02816, 1.65236, 2.69253, 4.42606", \
-            "0.138163, 0.468671, 0.69459, 1.06766, 1.69194, 2.73217, 4.46571", \
-            "0.19776, 0.547019, 0.773238, 1.14654, 1.77099, 2.81132, 4.54492", \
-            "0.284802, 0.70431, 0.930782, 1.30438, 1.92908, 2.96958, 4.70329", \
-            "0.406331, 1.01876, 1.24634, 1.62001, 2.24491, 3.28561, 5.01947", \
-            "0.572224, 1.53617, 1.85754, 2.25283, 2.87737, 3.91799, 5.6519" \
+            "0.0647685, 0.390521, 0.616006, 0.988815, 1.61298, 2.65317, 4.38675", \
+            "0.102283, 0.431257, 0.656968, 1.0299, 1.6541, 2.69427, 4.4278", \
+            "0.140018, 0.470382, 0.696316, 1.06939, 1.69368, 2.73391, 4.46745", \
+            "0.200261, 0.5487, 0.774947, 1.14826, 1.77272, 2.81306, 4.54666", \
+            "0.288198, 0.705939, 0.932456, 1.30608, 1.9308, 2.97132, 4.70504", \
+            "0.410937, 1.02039, 1.24795, 1.62167, 2.2466, 3.28733, 5.02122", \
+            "0.578011, 1.53835, 1.85931, 2.2544, 2.87901, 3.91968, 5.65362" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0474051, 0.476862, 0.775994, 1.27072, 2.09906, 3.47958, 5.78039", \
-            "0.0477413, 0.476748, 0.775853, 1.27053, 2.09883, 3.47931, 5.7801", \
-            "0.0579929, 0.476756, 0.775847, 1.27051, 2.0988, 3.47927, 5.78005", \
-            "0.0892836, 0.47675, 0.775834, 1.2705, 2.09878, 3.47924, 5.78", \
-            "0.143338, 0.482305, 0.775814, 1.27048, 2.09876, 3.47921, 5.77997", \
-            "0.232792, 0.565383, 0.806288, 1.27092, 2.09874, 3.4792, 5.77995", \
-            "0.373711, 0.847132, 1.0193, 1.37961, 2.11451, 3.47918, 5.77993" \
+            "0.0481412, 0.477707, 0.776852, 1.27156, 2.0999, 3.48041, 5.78121", \
+            "0.0485447, 0.477628, 0.776711, 1.27139, 2.09968, 3.48016, 5.78094", \
+            "0.0579658, 0.477607, 0.776714, 1.27138, 2.09966, 3.48012, 5.78089", \
+            "0.0890734, 0.47761, 0.776705, 1.27136, 2.09964, 3.48009, 5.78085", \
+            "0.143448, 0.482955, 0.776694, 1.27135, 2.09962, 3.48007, 5.78083", \
+            "0.233424, 0.565536, 0.80677, 1.27174, 2.09961, 3.48006, 5.7808", \
+            "0.375402, 0.846911, 1.01923, 1.37995, 2.11521, 3.48005, 5.78079" \
           );
         }
       }
@@ -302,26 +302,26 @@ library (ssvbb_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00285832, 0.00296126, 0.00296547, 0.00296755, 0.00296861, 0.00296767, 0.00296539", \
-            "0.00273008, 0.00292332, 0.00294146, 0.00295305, 0.00295994, 0.00296332, 0.00296319", \
-            "0.00271993, 0.00289651, 0.00292383, 0.00294276, 0.00295451, 0.00296113, 0.00296424", \
-            "0.00274656, 0.00285865, 0.00289407, 0.00292196, 0.00294149, 0.00295351, 0.00295986", \
-            "0.00286099, 0.00283563, 0.00286468, 0.00289538, 0.00292193, 0.00294043, 0.0029511", \
-            "0.00316729, 0.00290267, 0.00289046, 0.00289644, 0.00291197, 0.00292939, 0.0029433", \
-            "0.00389122, 0.00322478, 0.00311689, 0.00303819, 0.0029914, 0.00296994, 0.00296226" \
+            "0.00293998, 0.00304367, 0.00304798, 0.00305017, 0.00305069, 0.00304975, 0.00304747", \
+            "0.00280871, 0.00300551, 0.00302408, 0.0030361, 0.0030431, 0.00304648, 0.00304635", \
+            "0.00279594, 0.00297805, 0.00300612, 0.0030256, 0.00303767, 0.00304429, 0.0030474", \
+            "0.00282152, 0.00293879, 0.00297528, 0.00300404, 0.00302465, 0.00303667, 0.00304302", \
+            "0.00293381, 0.00291404, 0.00294438, 0.00297627, 0.00300293, 0.00302251, 0.00303426", \
+            "0.00323705, 0.00297925, 0.00296833, 0.00297549, 0.00299297, 0.00301147, 0.00302538", \
+            "0.00395651, 0.00329974, 0.00319292, 0.00311541, 0.00307024, 0.00304986, 0.00304326" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000683425, -0.000592753, -0.000588848, -0.00058613, -0.000583938, -0.0005816, -0.000578829", \
-            "-0.000812818, -0.000614041, -0.00059724, -0.000585999, -0.000578341, -0.000572623, -0.000567743", \
-            "-0.00083407, -0.000639467, -0.000613873, -0.000596068, -0.000583852, -0.000575177, -0.000568437", \
-            "-0.00081225, -0.000675551, -0.000640978, -0.000614529, -0.000595501, -0.000582046, -0.000572168", \
-            "-0.000693103, -0.00069884, -0.000667228, -0.000636805, -0.000611722, -0.000592801, -0.000578846", \
-            "-0.000372098, -0.000631062, -0.000638377, -0.000629757, -0.000613699, -0.000596951, -0.000582511", \
-            "0.000378725, -0.000291237, -0.000399344, -0.000476125, -0.000521794, -0.000543822, -0.000551919" \
+            "-0.000669686, -0.000579187, -0.000575219, -0.000572461, -0.000570236, -0.000567877, -0.000565105", \
+            "-0.000800172, -0.000600664, -0.000583674, -0.000572298, -0.000564536, -0.000558758, -0.000553854", \
+            "-0.000823063, -0.000626396, -0.000600513, -0.000582494, -0.000570117, -0.000561344, -0.000554555", \
+            "-0.000802797, -0.000663046, -0.000628034, -0.000601239, -0.000581945, -0.000568319, -0.000558345", \
+            "-0.000685756, -0.000687205, -0.000654984, -0.000624033, -0.000598525, -0.000579314, -0.000565171", \
+            "-0.000367548, -0.000620576, -0.000627117, -0.000617785, -0.000601099, -0.000583886, -0.000569107", \
+            "0.000379439, -0.000282079, -0.000389283, -0.000465227, -0.000510108, -0.000531451, -0.000539007" \
           );
         }
       }
@@ -332,26 +332,26 @@ library (ssvbb_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00296415, 0.00305919, 0.00306649, 0.00307361, 0.00308135, 0.00308812, 0.003094", \
-            "0.00282267, 0.00304553, 0.00306281, 0.00307484, 0.0030834, 0.00309242, 0.0030983", \
-            "0.00277611, 0.00302636, 0.00305287, 0.0030718, 0.00308446, 0.0030937, 0.00310153", \
-            "0.00274898, 0.00298765, 0.00302745, 0.00305659, 0.00307795, 0.0030915, 0.00310257", \
-            "0.00275088, 0.00293207, 0.0029832, 0.00302573, 0.00305843, 0.00308062, 0.00309709", \
-            "0.00282058, 0.00288601, 0.00293229, 0.00298108, 0.00302471, 0.00305887, 0.00308506", \
-            "0.00304213, 0.00291498, 0.00292561, 0.00295335, 0.00299093, 0.00303049, 0.003061" \
+            "0.00305069, 0.00314696, 0.00315366, 0.00315996, 0.0031655, 0.00317344, 0.00317824", \
+            "0.00290628, 0.00313524, 0.00315257, 0.00316491, 0.00317304, 0.00317904, 0.00318578", \
+            "0.0028573, 0.00311578, 0.00314294, 0.00316139, 0.0031741, 0.00318226, 0.00319009", \
+            "0.00282688, 0.00307557, 0.00311676, 0.00314655, 0.00316759, 0.00318114, 0.00319113", \
+            "0.00282521, 0.00301728, 0.00307046, 0.00311462, 0.00314807, 0.00317026, 0.00318673", \
+            "0.00288995, 0.00296755, 0.00301642, 0.00306759, 0.00311219, 0.00314851, 0.0031747", \
+            "0.00310299, 0.00299231, 0.00300575, 0.00303618, 0.00307625, 0.00311797, 0.00314956" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000476473, -0.000415573, -0.000414212, -0.000414157, -0.000415117, -0.000416823, -0.000419", \
-            "-0.000649014, -0.000445392, -0.000432267, -0.000424005, -0.000418942, -0.000415971, -0.000414344", \
-            "-0.000721612, -0.000472435, -0.000449963, -0.000435221, -0.00042575, -0.000419818, -0.000416131", \
-            "-0.000779406, -0.000518276, -0.000481648, -0.000456097, -0.00043894, -0.000427824, -0.000420678", \
-            "-0.000800977, -0.00058407, -0.00053238, -0.000491863, -0.00046259, -0.000442789, -0.000429742", \
-            "-0.000747668, -0.000646955, -0.000593539, -0.000542093, -0.000499261, -0.00046756, -0.000445547", \
-            "-0.000534035, -0.0006384, -0.00061715, -0.000580381, -0.000537457, -0.000498239, -0.000467308" \
+            "-0.00046816, -0.000406672, -0.000405469, -0.000405672, -0.000406978, -0.000409108, -0.000411759", \
+            "-0.000646392, -0.000438556, -0.00042515, -0.000416769, -0.000411714, -0.00040887, -0.000407459", \
+            "-0.000721865, -0.000466771, -0.000443734, -0.000428655, -0.000419023, -0.000413087, -0.000409507", \
+            "-0.000783004, -0.000514397, -0.000476753, -0.000450512, -0.000432926, -0.000421609, -0.000414419", \
+            "-0.000808062, -0.00058284, -0.000529546, -0.000487797, -0.000457663, -0.000437337, -0.000424011", \
+            "-0.000758785, -0.000649278, -0.000593742, -0.000540413, -0.000496085, -0.000463341, -0.000440664", \
+            "-0.000550249, -0.000644916, -0.000621323, -0.000582172, -0.000537046, -0.000496058, -0.000463846" \
           );
         }
       }

@@ -128,27 +128,27 @@ library (ssvbb_sg13g2_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00359362;
-      rise_capacitance : 0.00359317;
-      fall_capacitance : 0.00359362;
+      capacitance : 0.00367005;
+      rise_capacitance : 0.00366958;
+      fall_capacitance : 0.00367005;
       max_transition : 2.5074;
     }
     pin (S) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00105176;
-      rise_capacitance : 0.00104415;
-      fall_capacitance : 0.00105176;
+      capacitance : 0.00104823;
+      rise_capacitance : 0.00104069;
+      fall_capacitance : 0.00104823;
       max_transition : 2.5074;
       internal_power () {
         rise_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.000571702, -0.000601697, -0.000608677, -0.00061467, -0.000619751, -0.000624019, -0.000627785");
+          values ("-0.000568056, -0.000598313, -0.000605395, -0.00061149, -0.000616655, -0.000620995, -0.000624827");
         }
         fall_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.000682635, 0.000681992, 0.000681943, 0.000681834, 0.000681806, 0.000681806, 0.000681828");
+          values ("0.000680763, 0.00068015, 0.000680077, 0.000679986, 0.000679934, 0.000679934, 0.00067995");
         }
       }
     }
@@ -156,18 +156,18 @@ library (ssvbb_sg13g2_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00101128;
-      rise_capacitance : 0.00101128;
-      fall_capacitance : 0.00100385;
+      capacitance : 0.00100423;
+      rise_capacitance : 0.00100423;
+      fall_capacitance : 0.000996992;
       max_transition : 2.5074;
       internal_power () {
         fall_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.000571702, -0.000601697, -0.000608677, -0.00061467, -0.000619751, -0.000624019, -0.000627785");
+          values ("-0.000568056, -0.000598313, -0.000605395, -0.00061149, -0.000616655, -0.000620995, -0.000624827");
         }
         rise_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.000682635, 0.000681992, 0.000681943, 0.000681834, 0.000681806, 0.000681806, 0.000681828");
+          values ("0.000680763, 0.00068015, 0.000680077, 0.000679986, 0.000679934, 0.000679934, 0.00067995");
         }
       }
     }
@@ -176,7 +176,7 @@ library (ssvbb_sg13g2_typ_1p20V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       function : "!A";
-      max_capacitance : 0.0998802;
+      max_capacitance : 0.0998289;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
@@ -187,52 +187,52 @@ library (ssvbb_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0350653, 0.223379, 0.35327, 0.567978, 0.927417, 1.52644, 2.52478", \
-            "0.0639919, 0.255835, 0.385999, 0.600912, 0.960487, 1.55959, 2.55799", \
-            "0.0823848, 0.288259, 0.418498, 0.633507, 0.993168, 1.59234, 2.59078", \
-            "0.10671, 0.354033, 0.484151, 0.699148, 1.05886, 1.6581, 2.65659", \
-            "0.137406, 0.483539, 0.616814, 0.831472, 1.19098, 1.79013, 2.7886", \
-            "0.174631, 0.672609, 0.861727, 1.09754, 1.45639, 2.0549, 3.05296", \
-            "0.216746, 0.917288, 1.19722, 1.54742, 1.98604, 2.58711, 3.58366" \
+            "0.0357728, 0.224139, 0.354033, 0.56874, 0.928181, 1.5272, 2.52554", \
+            "0.0649528, 0.256575, 0.386747, 0.601666, 0.961246, 1.56036, 2.55876", \
+            "0.0836344, 0.288974, 0.41923, 0.634253, 0.993923, 1.5931, 2.59154", \
+            "0.108483, 0.35473, 0.484866, 0.699878, 1.05961, 1.65885, 2.65735", \
+            "0.139788, 0.484302, 0.617504, 0.832181, 1.19171, 1.79087, 2.78935", \
+            "0.177752, 0.673678, 0.86257, 1.09823, 1.4571, 2.05562, 3.05369", \
+            "0.220898, 0.918798, 1.19841, 1.54834, 1.98677, 2.58781, 3.58438" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0286619, 0.29079, 0.473459, 0.77566, 1.28163, 2.12495, 3.53047", \
-            "0.0421777, 0.290796, 0.473482, 0.775652, 1.28164, 2.12494, 3.53047", \
-            "0.0595783, 0.290779, 0.47349, 0.775637, 1.28164, 2.12495, 3.53048", \
-            "0.0867032, 0.298529, 0.473471, 0.775661, 1.28163, 2.12495, 3.53048", \
-            "0.127282, 0.355066, 0.500659, 0.778327, 1.28164, 2.12495, 3.53048", \
-            "0.190445, 0.510189, 0.632521, 0.856946, 1.30028, 2.12495, 3.53048", \
-            "0.29258, 0.759059, 0.932934, 1.15146, 1.50111, 2.20075, 3.53137" \
+            "0.0296261, 0.291522, 0.474202, 0.776406, 1.28237, 2.12569, 3.53122", \
+            "0.0425552, 0.291542, 0.474217, 0.776402, 1.28238, 2.12569, 3.53122", \
+            "0.0602329, 0.291537, 0.474232, 0.776392, 1.28239, 2.12569, 3.53122", \
+            "0.0876188, 0.299141, 0.474227, 0.776401, 1.28238, 2.1257, 3.53122", \
+            "0.12882, 0.355565, 0.501263, 0.779023, 1.28239, 2.12569, 3.53122", \
+            "0.192522, 0.510708, 0.632976, 0.857496, 1.30095, 2.1257, 3.53122", \
+            "0.295409, 0.759857, 0.933515, 1.15189, 1.50162, 2.20137, 3.5321" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0293393, 0.172864, 0.271929, 0.43571, 0.709898, 1.16686, 1.92844", \
-            "0.0588403, 0.207737, 0.306971, 0.470873, 0.74514, 1.20215, 1.96377", \
-            "0.0774636, 0.242189, 0.341476, 0.505436, 0.779751, 1.2368, 1.99844", \
-            "0.103091, 0.311831, 0.411, 0.574931, 0.849257, 1.30633, 2.06798", \
-            "0.13715, 0.441503, 0.551266, 0.714798, 0.988886, 1.44583, 2.20742", \
-            "0.181447, 0.626278, 0.790931, 0.993636, 1.26919, 1.72541, 2.48655", \
-            "0.237577, 0.875303, 1.12208, 1.42807, 1.80794, 2.28732, 3.04669" \
+            "0.0298703, 0.173433, 0.272499, 0.43628, 0.710467, 1.16743, 1.92901", \
+            "0.0596409, 0.208289, 0.307526, 0.471428, 0.745697, 1.20271, 1.96433", \
+            "0.0786023, 0.242738, 0.342028, 0.505988, 0.780306, 1.23736, 1.99899", \
+            "0.104589, 0.312375, 0.411547, 0.57548, 0.849809, 1.30688, 2.06854", \
+            "0.139261, 0.44216, 0.551808, 0.715342, 0.989435, 1.44638, 2.20798", \
+            "0.184292, 0.627207, 0.791663, 0.994209, 1.26973, 1.72596, 2.4871", \
+            "0.241451, 0.876614, 1.12311, 1.42888, 1.80856, 2.28786, 3.04724" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0211314, 0.213467, 0.347672, 0.569634, 0.941287, 1.56071, 2.59312", \
-            "0.0357259, 0.213469, 0.347673, 0.569633, 0.941287, 1.56071, 2.59312", \
-            "0.0514439, 0.21348, 0.347673, 0.569633, 0.941287, 1.56071, 2.59312", \
-            "0.077224, 0.226937, 0.349248, 0.569633, 0.941287, 1.56071, 2.59312", \
-            "0.117161, 0.291577, 0.387665, 0.579563, 0.941287, 1.56071, 2.59312", \
-            "0.180354, 0.441088, 0.533341, 0.678088, 0.980025, 1.56165, 2.59312", \
-            "0.28289, 0.675356, 0.814172, 0.984466, 1.2165, 1.68428, 2.61097" \
+            "0.0218538, 0.213932, 0.34817, 0.570119, 0.941776, 1.5612, 2.59361", \
+            "0.0360942, 0.213936, 0.34817, 0.570118, 0.941776, 1.5612, 2.59361", \
+            "0.0519905, 0.213945, 0.34817, 0.570117, 0.941776, 1.5612, 2.59361", \
+            "0.0778297, 0.227307, 0.349722, 0.570117, 0.941776, 1.5612, 2.59361", \
+            "0.118195, 0.291852, 0.388024, 0.57999, 0.941776, 1.5612, 2.59361", \
+            "0.182035, 0.441461, 0.533582, 0.678407, 0.980429, 1.56213, 2.5936", \
+            "0.285331, 0.675948, 0.814588, 0.984753, 1.21678, 1.68465, 2.61142" \
           );
         }
       }
@@ -246,52 +246,52 @@ library (ssvbb_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0490655, 0.305447, 0.482106, 0.774143, 1.26304, 2.07782, 3.43575", \
-            "0.0830777, 0.341503, 0.518536, 0.81082, 1.29988, 2.11474, 3.4727", \
-            "0.111245, 0.376633, 0.553907, 0.846386, 1.33558, 2.15054, 3.50856", \
-            "0.150479, 0.447405, 0.624896, 0.917621, 1.40703, 2.22215, 3.58028", \
-            "0.201494, 0.590189, 0.767692, 1.06055, 1.55018, 2.36549, 3.72378", \
-            "0.264892, 0.848608, 1.05417, 1.34712, 1.8367, 2.65209, 4.0105", \
-            "0.343616, 1.2117, 1.5261, 1.91, 2.41132, 3.22641, 4.58456" \
+            "0.0502864, 0.306746, 0.48341, 0.775447, 1.26435, 2.07913, 3.43706", \
+            "0.0842079, 0.342776, 0.519829, 0.812123, 1.30119, 2.11605, 3.47402", \
+            "0.11274, 0.377873, 0.555178, 0.847677, 1.33689, 2.15186, 3.50988", \
+            "0.152441, 0.44859, 0.626127, 0.918884, 1.40832, 2.22346, 3.58159", \
+            "0.204081, 0.591315, 0.76886, 1.06177, 1.55143, 2.36678, 3.72508", \
+            "0.268147, 0.849949, 1.05528, 1.34827, 1.8379, 2.65334, 4.01178", \
+            "0.347604, 1.21344, 1.52754, 1.91119, 2.41245, 3.22759, 4.5858" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0389535, 0.39057, 0.635424, 1.04039, 1.71848, 2.84863, 4.7322", \
-            "0.0435486, 0.390559, 0.635394, 1.04036, 1.71843, 2.84856, 4.73211", \
-            "0.0605612, 0.390558, 0.635384, 1.04035, 1.71843, 2.84855, 4.7321", \
-            "0.0899647, 0.390566, 0.635382, 1.04034, 1.71842, 2.84855, 4.73209", \
-            "0.137657, 0.418349, 0.639385, 1.04035, 1.71842, 2.84855, 4.73208", \
-            "0.20973, 0.548863, 0.720991, 1.06478, 1.71842, 2.84854, 4.73208", \
-            "0.315335, 0.830687, 1.00992, 1.27322, 1.81047, 2.85433, 4.73208" \
+            "0.0400097, 0.391409, 0.636247, 1.04122, 1.71931, 2.84945, 4.73302", \
+            "0.044213, 0.391392, 0.636216, 1.04119, 1.71927, 2.84939, 4.73294", \
+            "0.0611202, 0.391387, 0.636222, 1.04118, 1.71926, 2.84939, 4.73293", \
+            "0.0909592, 0.391386, 0.636232, 1.04118, 1.71926, 2.84938, 4.73292", \
+            "0.139002, 0.418923, 0.640132, 1.04119, 1.71926, 2.84938, 4.73292", \
+            "0.211492, 0.549171, 0.721463, 1.06545, 1.71925, 2.84938, 4.73292", \
+            "0.317484, 0.831252, 1.01028, 1.2736, 1.81105, 2.85511, 4.73292" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0402932, 0.232166, 0.364561, 0.583434, 0.949866, 1.56055, 2.57834", \
-            "0.0765781, 0.270801, 0.403424, 0.622448, 0.988967, 1.59969, 2.61748", \
-            "0.104533, 0.308332, 0.441127, 0.660277, 1.02689, 1.63767, 2.65549", \
-            "0.145325, 0.383738, 0.516709, 0.736033, 1.10278, 1.71366, 2.73154", \
-            "0.201406, 0.535386, 0.668422, 0.887868, 1.25477, 1.86577, 2.88375", \
-            "0.27583, 0.790726, 0.96667, 1.19187, 1.55873, 2.16978, 3.18781", \
-            "0.376558, 1.15806, 1.43186, 1.76229, 2.16782, 2.77855, 3.79635" \
+            "0.0413795, 0.2332, 0.365593, 0.584466, 0.950897, 1.56158, 2.57936", \
+            "0.0776293, 0.27181, 0.40444, 0.62347, 0.989993, 1.60072, 2.61851", \
+            "0.105916, 0.309322, 0.442137, 0.661296, 1.02791, 1.63869, 2.65652", \
+            "0.147187, 0.384702, 0.517695, 0.737038, 1.1038, 1.71468, 2.73257", \
+            "0.203807, 0.536308, 0.669373, 0.888846, 1.25577, 1.86679, 2.88477", \
+            "0.278836, 0.791944, 0.967668, 1.1928, 1.5597, 2.17077, 3.18883", \
+            "0.380148, 1.15962, 1.43316, 1.76336, 2.16874, 2.77951, 3.79734" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0284568, 0.281979, 0.458961, 0.751689, 1.24188, 2.05884, 3.42044", \
-            "0.0343293, 0.281928, 0.458932, 0.751663, 1.24182, 2.05876, 3.42034", \
-            "0.0502635, 0.281937, 0.458908, 0.751647, 1.24181, 2.05876, 3.42033", \
-            "0.0771042, 0.283682, 0.458932, 0.751658, 1.24181, 2.05875, 3.42033", \
-            "0.121679, 0.321333, 0.470318, 0.751652, 1.2418, 2.05875, 3.42032", \
-            "0.19118, 0.460461, 0.569115, 0.796059, 1.24518, 2.05874, 3.42032", \
-            "0.295786, 0.719759, 0.857686, 1.03446, 1.37992, 2.08775, 3.42032" \
+            "0.0288486, 0.282481, 0.459471, 0.752201, 1.24238, 2.05933, 3.42094", \
+            "0.0343401, 0.282411, 0.45943, 0.752169, 1.24232, 2.05927, 3.42085", \
+            "0.0501124, 0.282462, 0.459432, 0.752147, 1.24233, 2.05927, 3.42084", \
+            "0.0772627, 0.284096, 0.459434, 0.752166, 1.24232, 2.05926, 3.42083", \
+            "0.122217, 0.321487, 0.470643, 0.752156, 1.24232, 2.05926, 3.42083", \
+            "0.192172, 0.460406, 0.569176, 0.796331, 1.24563, 2.05925, 3.42083", \
+            "0.297503, 0.71986, 0.857657, 1.03442, 1.3801, 2.08814, 3.42082" \
           );
         }
       }
@@ -302,26 +302,26 @@ library (ssvbb_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00354353, 0.0037408, 0.00375105, 0.00375741, 0.00376141, 0.00376347, 0.00376531", \
-            "0.0034219, 0.00365476, 0.00369069, 0.00371588, 0.0037326, 0.00374307, 0.0037497", \
-            "0.00346837, 0.00361347, 0.00365912, 0.003695, 0.0037206, 0.00373826, 0.0037485", \
-            "0.00361604, 0.00358706, 0.00362623, 0.00366607, 0.00370019, 0.00372385, 0.00374129", \
-            "0.00400802, 0.00367068, 0.00365861, 0.00366917, 0.00369057, 0.00371423, 0.00373287", \
-            "0.00492501, 0.00407972, 0.00394297, 0.00384601, 0.00379013, 0.00376699, 0.00376043", \
-            "0.00694461, 0.00527904, 0.00491021, 0.00457505, 0.00429765, 0.00409571, 0.00396435" \
+            "0.00364396, 0.00384352, 0.00385401, 0.00386049, 0.00386461, 0.00386667, 0.00386851", \
+            "0.00351458, 0.0037558, 0.00379269, 0.00381848, 0.0038358, 0.00384627, 0.0038541", \
+            "0.0035608, 0.00371283, 0.00375992, 0.00379688, 0.0038238, 0.00384146, 0.0038517", \
+            "0.00370552, 0.00368426, 0.00372511, 0.00376651, 0.00380099, 0.00382705, 0.00384449", \
+            "0.00409368, 0.00376548, 0.00375509, 0.00376745, 0.00379137, 0.00381623, 0.00383607", \
+            "0.00500502, 0.00417236, 0.00403705, 0.00394189, 0.00388853, 0.00386539, 0.00386123", \
+            "0.0070178, 0.00536928, 0.00500213, 0.00466841, 0.00439245, 0.00419291, 0.00406275" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000984079, -0.000816316, -0.000808673, -0.000803928, -0.000800992, -0.000799116, -0.000797942", \
-            "-0.00112143, -0.000871425, -0.000841108, -0.000820577, -0.000807184, -0.000798749, -0.000793382", \
-            "-0.00109878, -0.000910848, -0.000869888, -0.000839763, -0.000819016, -0.000805525, -0.000796874", \
-            "-0.000960781, -0.000940689, -0.000899976, -0.000863858, -0.000835918, -0.00081639, -0.000803396", \
-            "-0.000575076, -0.000874803, -0.000874468, -0.000858923, -0.00083865, -0.000820543, -0.000806802", \
-            "0.000343698, -0.000496873, -0.000616119, -0.00069573, -0.00074102, -0.000763273, -0.000773214", \
-            "0.0023733, 0.000666452, 0.000307159, -7.98204e-06, -0.000260573, -0.000443454, -0.000567194" \
+            "-0.000966448, -0.000799473, -0.000791716, -0.000786895, -0.000783907, -0.000781997, -0.000780794", \
+            "-0.00110816, -0.000855183, -0.000824513, -0.000803724, -0.000790155, -0.0007816, -0.000776158", \
+            "-0.00108729, -0.000895221, -0.000853734, -0.000823205, -0.000802168, -0.000788479, -0.000779706", \
+            "-0.000951849, -0.000926078, -0.000884604, -0.00084786, -0.000819447, -0.000799586, -0.000786372", \
+            "-0.000570152, -0.000861631, -0.000860301, -0.000843871, -0.000822868, -0.000804208, -0.000790083", \
+            "0.000343233, -0.000485461, -0.000603493, -0.000682003, -0.000726299, -0.00074772, -0.000757038", \
+            "0.0023666, 0.00067562, 0.000317926, 4.11041e-06, -0.000247292, -0.000429098, -0.000551921" \
           );
         }
       }
@@ -332,26 +332,26 @@ library (ssvbb_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00368469, 0.0038731, 0.00388358, 0.00389189, 0.0038986, 0.00390569, 0.0039127", \
-            "0.00348036, 0.00382013, 0.00385455, 0.00387791, 0.0038938, 0.00390449, 0.0039139", \
-            "0.00345991, 0.00377597, 0.00382695, 0.00386363, 0.003889, 0.00390569, 0.0039175", \
-            "0.00346065, 0.00370769, 0.00377426, 0.00382822, 0.0038686, 0.00389608, 0.0039151", \
-            "0.00354971, 0.00364564, 0.00370898, 0.00377326, 0.00382899, 0.00387088, 0.00390069", \
-            "0.00383766, 0.00367683, 0.00369516, 0.00373544, 0.00378698, 0.00383726, 0.00387787", \
-            "0.00456074, 0.00398688, 0.00389878, 0.00384546, 0.00383015, 0.00384444, 0.00387185" \
+            "0.00379204, 0.00398429, 0.00399435, 0.00400163, 0.0040078, 0.00401369, 0.0040207", \
+            "0.00358133, 0.00393161, 0.00396711, 0.00399095, 0.0040066, 0.00401729, 0.0040255", \
+            "0.00355551, 0.00388553, 0.00393831, 0.00397607, 0.0040018, 0.00401849, 0.0040303", \
+            "0.00355263, 0.00381365, 0.00388298, 0.0039391, 0.0039802, 0.00400888, 0.0040279", \
+            "0.00363586, 0.00374692, 0.00381362, 0.00388102, 0.00393939, 0.00398248, 0.00401349", \
+            "0.0039135, 0.00377295, 0.00379476, 0.00383864, 0.00389378, 0.00394646, 0.00398947", \
+            "0.00462149, 0.00407724, 0.00399298, 0.00394338, 0.00393215, 0.00395004, 0.00397985" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000706227, -0.000582996, -0.000578161, -0.000575516, -0.000574465, -0.000574591, -0.000575947", \
-            "-0.000972261, -0.00065059, -0.000623598, -0.00060605, -0.000594976, -0.000588256, -0.00058439", \
-            "-0.0010427, -0.000702628, -0.000659505, -0.000629991, -0.000610628, -0.000598491, -0.00059113", \
-            "-0.00107411, -0.000779813, -0.000717498, -0.000670488, -0.00063758, -0.000616015, -0.000602448", \
-            "-0.00100851, -0.000860347, -0.000791223, -0.000728727, -0.000679247, -0.000644129, -0.000620814", \
-            "-0.000735706, -0.000859552, -0.000825923, -0.000776072, -0.000723258, -0.000678306, -0.000644916", \
-            "-2.12901e-05, -0.000585174, -0.000656967, -0.000691925, -0.000693275, -0.000674538, -0.00065032" \
+            "-0.000698164, -0.000572924, -0.000568085, -0.000565546, -0.000564706, -0.000565132, -0.000566872", \
+            "-0.000973225, -0.00064393, -0.000616232, -0.000598246, -0.000586938, -0.000580134, -0.000576323", \
+            "-0.0010475, -0.000697995, -0.000653662, -0.000623329, -0.000603455, -0.000591033, -0.000583582", \
+            "-0.00108327, -0.000778256, -0.000714016, -0.00066557, -0.000631677, -0.000609487, -0.000595591", \
+            "-0.00102243, -0.000863063, -0.000791303, -0.000726549, -0.000675342, -0.000639022, -0.000614961", \
+            "-0.000755625, -0.000867355, -0.00083076, -0.000777948, -0.00072251, -0.000675499, -0.000640682", \
+            "-4.67483e-05, -0.000598484, -0.000667281, -0.000699028, -0.000697089, -0.000675355, -0.000648748" \
           );
         }
       }

@@ -839,12 +839,12 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cell modules, default every one in cells/")
     args = parser.parse_args(argv)
     sys.path.insert(0, str(ROOT))
-    from .netlist import cell_modules
+    from .netlist import characterised_modules
 
     try:
         settings = load_settings()
         corners = load_corners()
-        cells = [cell_of(name) for name in (args.cells or cell_modules())]
+        cells = [cell_of(name) for name in (args.cells or characterised_modules())]
         netlists = {}
         for cell in cells:
             path = Path(args.extracted) / f"{cell.name}.spice"

@@ -307,12 +307,12 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cell modules, default every one in cells/")
     args = parser.parse_args(argv)
     sys.path.insert(0, str(ROOT))
-    from .netlist import cell_modules
+    from .netlist import characterised_modules
 
     try:
         settings = characterise.load_settings()
         corners = characterise.load_corners()
-        for path in write_all(args.lib, args.out, args.cells or cell_modules(), settings, corners):
+        for path in write_all(args.lib, args.out, args.cells or characterised_modules(), settings, corners):
             print(f"wrote {path}")
     except (DatasheetError, liberty.LibertyError, characterise.CharacteriseError, logic.LogicError,
             access.AccessError, template.TemplateError) as error:

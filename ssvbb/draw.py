@@ -9,9 +9,9 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from . import kit
+from . import channel, kit
 from . import stick as sticks
-from .template import KIT, nm
+from .template import KIT, nm, via_pad
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.pin": (8, 2),
@@ -38,6 +38,9 @@ ACTIV_SPACE, ACTIV_AREA, GATE_ACTIV = nm(KIT["Act.b"]), KIT["Act.d"] * 1e6, nm(K
 METAL_AREA = KIT["M1.d"] * 1e6
 # PCell geometry: Activ from 0 to 810 nm, gate from 340 to 470 nm, contacts centred 150 and 660 nm
 PCELL_GATE, PCELL_LEFT, PCELL_RIGHT, PCELL_LENGTH = 405, 150, 660, 810
+# channel grid: contact columns and gates alternate, and a layer change carries Metal1 with endcaps along the track
+PITCH_HALF = 255
+VIA_PIECE = CONT + 2 * 50
 
 
 class DrawError(ValueError):
@@ -184,12 +187,14 @@ def draw(circuit, stick, template, layout=None):
         ring = _pocket(canvas, template, stick, pocket, columns, width, x0, pitch)
         _row_well_pin(canvas, template, width)
     pins = {}
-    _track_gates(canvas, template, stick, gates, columns, width, pins)
-    _diffusion_nets(canvas, template, circuit, stick, columns, pins)
     if pocket:
+        _track_gates(canvas, template, stick, gates, columns, width, pins)
+        _diffusion_nets(canvas, template, circuit, stick, columns, pins)
         _pocket_gate_nets(canvas, template, stick, gates, columns, width, pins, ring)
     else:
-        _gate_nets(canvas, template, stick, gates, columns, width, pins)
+        bridges = _track_bridges(circuit, stick, gates)
+        _track_gates(canvas, template, stick, gates, columns, width, pins, bridges)
+        _channel(canvas, template, circuit, stick, columns, gates, width, x0, slots, bridges)
     for tie in stick.ties:
         if tie.well == "pocket":
             _pocket_tie(canvas, template, circuit, tie, columns, x0, pitch, ring)
@@ -197,7 +202,7 @@ def draw(circuit, stick, template, layout=None):
             _tie(canvas, template, tie, width, x0, pitch, slots)
     _boundary(canvas, width, height)
     for port in circuit.ports:
-        if port not in pins and port not in ("VDD", "VSS") and port in canvas.metal:
+        if pocket and port not in pins and port not in ("VDD", "VSS") and port in canvas.metal:
             _reach_track(canvas, template, port, width, circuit)
     _clear_sleep_tracks(canvas, template, circuit, width, pins)
     _check_metal(canvas, circuit)
@@ -326,7 +331,8 @@ def _rail_stub(canvas, template, columns, column):
     shortens it further. It grows away from the track as far as the row's diffusion reaches,
     where the channel wires keep their distance, and then widens."""
     bottom, top = _band_metal(template, column.bottom, column.top)
-    row = [c for c in columns if c.row == column.row]
+    # only the neighbouring devices count, so that one wide device does not lift every stub into the channel
+    row = [c for c in columns if c.row == column.row and abs(c.x - column.x) <= PCELL_RIGHT - PCELL_LEFT]
     tall = -(-int(METAL_AREA) // (5 * RAIL_STUB)) * 5
     if column.row == "pmos":
         bottom = min(bottom, max(min(c.bottom for c in row), top - tall))
@@ -355,15 +361,16 @@ def _strip_sides(columns, row, x):
     return [c - x for c in near]
 
 
-def _track_gates(canvas, template, stick, gates, columns, width, pins):
+def _track_gates(canvas, template, stick, gates, columns, width, pins, bridges=None):
     end = nm(template["tracks.pin_end"])
+    channel = bridges["channel"] if bridges else set()
     for net, side in stick.tracks.items():
         row = sticks.TRACK_SIDES[side]
         y = nm(template.s_y if side == "top" else template.sb_y)
         track = canvas.box("Metal1", end, y - WIRE // 2, width - end, y + WIRE // 2, net)
         pins[net] = db.Region(track)
         for gate_row, device, x, bottom, top in gates:
-            if device.g != net:
+            if device.g != net or (gate_row, x) in channel:
                 continue
             if gate_row != row:
                 raise DrawError(f"{device.name} has its gate on {net}, whose track is on the other side")
@@ -441,48 +448,266 @@ def _diffusion_nets(canvas, template, circuit, stick, columns, pins):
             canvas.box("Metal1", x - WIRE // 2, low, x + WIRE // 2, high, net)
 
 
+def _track_bridges(circuit, stick, gates):
+    """Gates of S or SB that the channel joins, where a sleep net also drives a gate in the other row.
+
+    An own-row gate straight below or above such a gate joins it in the channel only. One more
+    own-row gate, the one nearest to them, runs to the track as usual and into the channel as well."""
+    channel, bridge = set(), {}
+    for net, side in stick.tracks.items():
+        row = sticks.TRACK_SIDES[side]
+        other = [(g[0], g[2]) for g in gates if g[1].g == net and g[0] != row]
+        if not other:
+            continue
+        xs = {x for _, x in other}
+        own = [(g[0], g[2]) for g in gates if g[1].g == net and g[0] == row]
+        partners = [key for key in own if key[1] in xs]
+        rest = [key for key in own if key[1] not in xs]
+        if not rest:
+            raise DrawError(f"{circuit.name}: {net} drives gates in both rows but no gate of its own row is free "
+                            "to reach its track")
+        centre = sum(xs) / len(xs)
+        bridge[net] = min(rest, key=lambda key: (abs(key[1] - centre), key[1]))
+        channel |= set(other) | set(partners)
+    return {"channel": channel, "bridge": bridge}
+
+
+def _channel_terminals(circuit, stick, columns, gates, origin, bridges):
+    """Terminal groups of every net that the channel must join, with the shape each terminal leaves its row from."""
+    half = PITCH_HALF
+    groups, shapes = {}, {}
+
+    def column_of(x):
+        offset = x - origin
+        if offset % half:
+            raise DrawError(f"{circuit.name}: a terminal at {x} nm is off the channel grid")
+        return offset // half
+
+    for column in columns:
+        if column.net == sticks.RAILS.get(column.row):
+            continue
+        terminal = channel.Terminal(column.net, column_of(column.x), column.row, channel.METAL)
+        groups.setdefault(column.net, []).append([terminal])
+        shapes[terminal] = column
+    for row, device, x, bottom, top in gates:
+        net = device.g
+        bridge = bridges["bridge"].get(net)
+        if net in stick.tracks and (row, x) not in bridges["channel"] and bridge != (row, x):
+            continue
+        terminal = channel.Terminal(net, column_of(x), row, channel.POLY)
+        shapes[terminal] = (row, x, bottom, top)
+        if bridge == (row, x):
+            groups.setdefault(net, []).insert(0, [terminal])
+        else:
+            groups.setdefault(net, []).append([terminal])
+    for net in [net for net, found in groups.items() if len(found) == 1 and net not in circuit.ports]:
+        del groups[net]
+    shapes = {terminal: shape for terminal, shape in shapes.items() if terminal.net in groups}
+    return groups, shapes
+
+
+def _channel_grid(canvas, template, width, origin, count, shapes):
+    """Nodes of the channel that clear the rows, the shapes of the terminals aside."""
+    if nm(template["devices.column_pitch"]) != 2 * PITCH_HALF:
+        raise DrawError("the channel grid assumes the PCell's 0.51 um column pitch")
+    cell = canvas.cell
+    metal = db.Region(cell.begin_shapes_rec(canvas.layer("Metal1"))).merged()
+    poly = db.Region(cell.begin_shapes_rec(canvas.layer("GatPoly"))).merged()
+    activ = db.Region(cell.begin_shapes_rec(canvas.layer("Activ"))).merged()
+    own = {}
+    for terminal, shape in shapes.items():
+        if terminal.layer == channel.METAL:
+            probe = db.Box(shape.x - 1, shape.bottom + 1, shape.x + 1, shape.top - 1)
+            own[terminal] = metal - metal.interacting(db.Region(probe))
+        else:
+            _, x, bottom, top = shape
+            own[terminal] = poly - poly.interacting(db.Region(db.Box(x - 1, bottom + 1, x + 1, top - 1)))
+    pitch = nm(template["tracks.pitch"])
+    low, high = template["tracks.sb"] + 1, template["tracks.s"] - 1
+    usable, vias = set(), set()
+
+    def clear(region, box, space):
+        return region.interacting(db.Region(box.enlarged(space - 1, space - 1))).is_empty()
+
+    for column in range(count):
+        x = origin + column * PITCH_HALF
+        for track in range(low, high + 1):
+            y = track * pitch
+            wire = db.Box(x - WIRE // 2, y - WIRE // 2, x + WIRE // 2, y + WIRE // 2)
+            line = db.Box(x - POLY // 2, y - POLY // 2, x + POLY // 2, y + POLY // 2)
+            pad = db.Box(x - CONT // 2 - CONT_POLY, y - CONT // 2 - CONT_POLY, x + CONT // 2 + CONT_POLY, y + CONT // 2 + CONT_POLY)
+            piece = db.Box(x - VIA_PIECE // 2, y - WIRE // 2, x + VIA_PIECE // 2, y + WIRE // 2)
+            cut = db.Box(x - CONT // 2, y - CONT // 2, x + CONT // 2, y + CONT // 2)
+            inside = piece.left >= SIDE_METAL and piece.right <= width - SIDE_METAL
+            if inside and clear(metal, wire, SPACE):
+                usable.add((channel.METAL, column, track))
+            if inside and clear(poly, line, POLY_SPACE) and clear(activ, line, GATE_ACTIV):
+                usable.add((channel.POLY, column, track))
+            if (inside and pad.left >= POLY_SPACE // 2 and pad.right <= width - POLY_SPACE // 2
+                    and clear(poly, pad, POLY_SPACE) and clear(activ, pad, GATE_ACTIV)
+                    and clear(activ, cut, CONT_POLY_TO_ACTIV) and clear(metal, piece, SPACE)):
+                vias.add((column, track))
+
+    # a terminal may enter beside its own shape, where the grid is closed to every other net
+    private = {}
+    for terminal, others in own.items():
+        x = origin + terminal.column * PITCH_HALF
+        order = range(low, high + 1) if terminal.row == "nmos" else range(high, low - 1, -1)
+        for track in order:
+            state = (terminal.layer, terminal.column, track)
+            if state in usable:
+                break
+            y = track * pitch
+            if terminal.layer == channel.METAL:
+                fits = clear(others, db.Box(x - WIRE // 2, y - WIRE // 2, x + WIRE // 2, y + WIRE // 2), SPACE)
+            else:
+                line = db.Box(x - POLY // 2, y - POLY // 2, x + POLY // 2, y + POLY // 2)
+                fits = clear(others, line, POLY_SPACE) and clear(activ, line, GATE_ACTIV)
+            # the entry stays outside the row's band, so that a wire leaving it along the track meets no device
+            shape = shapes[terminal]
+            bottom, top = (shape.bottom, shape.top) if terminal.layer == channel.METAL else shape[2:]
+            inside = (terminal.row == "nmos" and y - WIRE // 2 < top) or (terminal.row == "pmos" and y + WIRE // 2 > bottom)
+            if fits and not inside:
+                private[state] = terminal
+                break
+
+    # a pin bar round a Metal1 node holds the whole upright Via1 pad over a Metal2 crossing
+    pin_nodes = set()
+    for column in range(count):
+        x = origin + column * PITCH_HALF
+        for track in range(low, high + 1):
+            bar = _pin_bar(template, width, x, track * pitch)
+            if bar is not None and clear(metal, bar, SPACE):
+                pin_nodes.add((column, track))
+    return channel.Grid(count, high + 1, usable, vias, pin_nodes, private)
+
+
+def _pin_bar(template, width, x, y):
+    """The Metal1 bar round the node at (x, y) that holds an upright Via1 pad over a Metal2 crossing, or None.
+
+    The bar keeps within 0.25 um of the node, so that it stays M1.b from a wire two columns away, and
+    is at least 0.31 um long for M1.d."""
+    vertical, offset = nm(template["tracks.vertical_pitch"]), nm(template["tracks.vertical_offset"])
+    short, long_side = (nm(side) for side in sorted(via_pad()))
+    reach = 2 * PITCH_HALF - WIRE // 2 - SPACE
+    least = -(-int(METAL_AREA) // (10 * long_side)) * 5
+    for crossing in range(offset, width, vertical):
+        half = max(least, abs(crossing - x) + short // 2, WIRE // 2)
+        if half <= reach and x - half >= SIDE_METAL and x + half <= width - SIDE_METAL:
+            return db.Box(x - half, y - long_side // 2, x + half, y + long_side // 2)
+    return None
+
+
+def _channel(canvas, template, circuit, stick, columns, gates, width, x0, slots, bridges):
+    """Join every net of the rows through the channel in poly and Metal1."""
+    # the node between two series devices lives in their shared diffusion and needs no contact, whose
+    # lone Metal1 would fall under M1.d
+    counts = {}
+    for column in columns:
+        counts[column.net] = counts.get(column.net, 0) + 1
+    gated = {gate[1].g for gate in gates}
+    inner = [c for c in columns if counts[c.net] == 1 and c.net not in circuit.ports and c.net not in gated
+             and c.net not in stick.labels and c.net != sticks.RAILS.get(c.row)]
+    for column in inner:
+        area = db.Region(db.Box(column.x - CONT, column.bottom - 1, column.x + CONT, column.top + 1))
+        for name in ("Cont", "Metal1"):
+            shapes = canvas.cell.shapes(canvas.layer(name))
+            for shape in list(shapes.each()):
+                if area.interacting(db.Region(shape.polygon)).count() and db.Region(shape.polygon).inside(area).count():
+                    shapes.erase(shape)
+    columns = [c for c in columns if c not in inner]
+    for column in columns:
+        if column.net != sticks.RAILS.get(column.row):
+            canvas.box("Metal1", column.x - WIRE // 2, column.bottom, column.x + WIRE // 2, column.top, column.net)
+    # the grid reaches past the devices into the cell's margins where a wire still keeps from the sides
+    reach = PITCH_HALF + VIA_PIECE // 2 + SIDE_METAL
+    left = max(0, (x0 + PCELL_LEFT - reach) // PITCH_HALF + 1)
+    right = max(0, (width - (x0 + PCELL_LEFT + 2 * slots * PITCH_HALF) - reach) // PITCH_HALF + 1)
+    origin = x0 + PCELL_LEFT - left * PITCH_HALF
+    groups, shapes = _channel_terminals(circuit, stick, columns, gates, origin, bridges)
+    if not groups:
+        return
+    grid = _channel_grid(canvas, template, width, origin, 2 * slots + 1 + left + right, shapes)
+    pins = [port for port in circuit.ports if port in groups and port not in stick.tracks]
+    try:
+        found = channel.route(grid, groups, pins)
+    except channel.ChannelError as error:
+        raise DrawError(f"{circuit.name}: {error}") from None
+    pitch = nm(template["tracks.pitch"])
+
+    def at(column, track):
+        return origin + column * PITCH_HALF, track * pitch
+
+    # terminal branches from the row to the entry node
+    for terminal, track in found.entries.items():
+        x, y = at(terminal.column, track)
+        shape = shapes[terminal]
+        if terminal.layer == channel.METAL:
+            low, high = (shape.top, y + WIRE // 2) if terminal.row == "nmos" else (y - WIRE // 2, shape.bottom)
+            canvas.box("Metal1", x - WIRE // 2, low, x + WIRE // 2, high, terminal.net)
+        else:
+            _, _, bottom, top = shape
+            low, high = (top, y + POLY // 2) if terminal.row == "nmos" else (y - POLY // 2, bottom)
+            canvas.box("GatPoly", x - POLY // 2, low, x + POLY // 2, high, terminal.net)
+
+    for net in found.order:
+        nodes = set(found.nodes[net])
+        for terminal, track in found.entries.items():
+            if terminal.net == net:
+                span = range(track + 1) if terminal.row == "nmos" else range(track, grid.tracks)
+                nodes |= {(terminal.layer, terminal.column, step) for step in span}
+        edges = set(found.edges[net])
+        # pieces of one net one column apart would leave a notch under the spacing rules, so they are joined
+        for layer, column, track in nodes:
+            if (layer, column + 1, track) in nodes:
+                edges.add(((layer, column, track), (layer, column + 1, track)))
+        # vertical pieces of one net in neighbouring columns are filled between, to leave no narrow hole
+        for before, after in list(edges):
+            if before[1] == after[1] and before[2] != after[2]:
+                low, high = sorted((before[2], after[2]))
+                pair = ((before[0], before[1] + 1, low), (before[0], before[1] + 1, high))
+                if pair in edges or pair[::-1] in edges:
+                    edges.add(((before[0], before[1], low), (before[0], before[1] + 1, high)))
+        for before, after in edges:
+            layer = before[0]
+            (x1, y1), (x2, y2) = at(*before[1:]), at(*after[1:])
+            half = WIRE // 2 if layer == channel.METAL else POLY // 2
+            name = "Metal1" if layer == channel.METAL else "GatPoly"
+            canvas.box(name, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half, net)
+        for column, track in found.vias[net]:
+            x, y = at(column, track)
+            pad = CONT // 2 + CONT_POLY
+            canvas.box("GatPoly", x - pad, y - pad, x + pad, y + pad, net)
+            canvas.box("Metal1", x - VIA_PIECE // 2, y - WIRE // 2, x + VIA_PIECE // 2, y + WIRE // 2, net)
+            canvas.contact(x, y)
+        # one bar is enough, and bars of one net on neighbouring tracks would leave a notch
+        if net in pins:
+            column, track = found.pins[net]
+            bar = _pin_bar(template, width, *at(column, track))
+            # the bar covers the net's wires in both neighbouring columns, to leave no notch beside them
+            left, right = at(column - 1, track)[0] - WIRE // 2, at(column + 1, track)[0] + WIRE // 2
+            canvas.box("Metal1", min(left, bar.left), bar.bottom, max(right, bar.right), bar.top, net)
+        # the gap between a pad and its own poly in the next column is filled, to leave no notch
+        pad = CONT // 2 + CONT_POLY
+        for column, track in found.vias[net]:
+            for step in (-1, 1):
+                if (channel.POLY, column + step, track) in nodes:
+                    x, y = at(column, track)
+                    edge = at(column + step, track)[0] - step * (POLY // 2)
+                    canvas.box("GatPoly", x + step * pad, y - pad, edge, y + pad, net)
+        for column, track in found.vias[net]:
+            if (column, track + 1) in found.vias[net]:
+                x, y = at(column, track)
+                pad = CONT // 2 + CONT_POLY
+                canvas.box("GatPoly", x - pad, y, x + pad, y + pitch, net)
+
+
 def _free_spots(template, width, low, high):
     pitch, vertical = nm(template["tracks.pitch"]), nm(template["tracks.vertical_pitch"])
     offset = nm(template["tracks.vertical_offset"])
     ys = [y for y in range(0, nm(template.height), pitch) if low <= y <= high]
     xs = list(range(offset, width, vertical))
     return xs, ys
-
-
-def _gate_nets(canvas, template, stick, gates, columns, width, pins):
-    """Poly for gates on ordinary nets, joined in the middle of the row, with a Metal1 pin over a track crossing."""
-    by_net = {}
-    for row, device, x, bottom, top in gates:
-        if device.g in stick.tracks:
-            continue
-        by_net.setdefault(device.g, []).append((row, device, x, bottom, top))
-    if not by_net:
-        return
-    p_low = min(g[3] for g in gates if g[0] == "pmos") - ENDCAP
-    n_high = max(g[4] for g in gates if g[0] == "nmos") + ENDCAP
-    middle = (p_low + n_high) // 2
-    occupied = db.Region()
-    for region in canvas.metal.values():
-        occupied += region
-    for net, found in sorted(by_net.items()):
-        xs = sorted({g[2] for g in found})
-        for x in xs:
-            rows_here = {g[0] for g in found if g[2] == x}
-            low = n_high if "nmos" in rows_here else middle
-            high = p_low if "pmos" in rows_here else middle
-            canvas.box("GatPoly", x - POLY // 2, min(low, middle), x + POLY // 2, max(high, middle), net)
-        spot = _pin_spot(template, width, occupied, xs, n_high + 2 * SPACE, p_low - 2 * SPACE, middle)
-        if spot is None:
-            raise DrawError(f"no free track crossing for the pin of {net}")
-        px, py = spot
-        left, right = min(xs + [px]), max(xs + [px])
-        canvas.box("GatPoly", left - POLY // 2, py - POLY // 2, right + POLY // 2, py + POLY // 2, net)
-        pad = CONT // 2 + CONT_POLY
-        canvas.box("GatPoly", px - pad, py - pad, px + pad, py + pad, net)
-        canvas.contact(px, py)
-        shape = _pin_piece(canvas, template, occupied, net, px, py)
-        occupied.insert(shape)
-        pins[net] = db.Region(shape)
 
 
 def _pin_spot(template, width, occupied, xs, low, high, middle, poly=None):

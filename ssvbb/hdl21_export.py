@@ -1,7 +1,9 @@
-"""hdl21 netlist of one cell as JSON, for the hdl21 venv only.
+"""hdl21 netlist of one cell's CIRCUIT as JSON, for the hdl21 venv only.
 
 Devices are read back from the SPICE text that hdl21 writes rather than from
 the Python objects, because that text is what a simulator would be given.
+The parser itself needs no hdl21, so the project's own Python reads back the
+plain writer's text with it too.
 """
 
 import contextlib
@@ -12,7 +14,7 @@ import re
 import sys
 from decimal import Decimal, InvalidOperation
 
-from ssvbb.circuit import MODELS
+from ssvbb.circuit import MODELS, Circuit, CircuitError, Mos
 
 # powers of ten from each SPICE suffix to um
 SUFFIX_EXPONENTS = {"": 6, "f": -9, "p": -6, "n": -3, "u": 0, "m": 3, "k": 9, "meg": 12, "g": 15, "t": 18}
@@ -119,16 +121,48 @@ def parse(text, top):
     return found[top]
 
 
-def export(module_name):
+def circuit_of(data):
+    """A Circuit from its dataclasses.asdict() form, as ssvbb.netlist sends it."""
+    try:
+        devices = [Mos(**device) for device in data["devices"]]
+        return Circuit(name=data["name"], ports=data["ports"], devices=devices,
+                       directions=data.get("directions", {}))
+    except (KeyError, TypeError) as error:
+        raise ExportError(f"cannot read the circuit table ({error!r})") from None
+    except CircuitError as error:
+        raise ExportError(str(error)) from None
+
+
+def module_of(circuit):
+    import hdl21 as h
+
+    module = h.Module(name=circuit.name)
+    nets = {}
+    for port in circuit.ports:
+        nets[port] = module.add(h.Port(name=port))
+    for net in circuit.nets:
+        if net not in nets:
+            nets[net] = module.add(h.Signal(name=net))
+
+    # ihp-hdl21 finds no device for hdl21's default family NONE, so ask for CORE (sg13_lv).
+    # Sizes go in as 3-place decimals, because a float such as 0.15 * 3 would be netlisted with all its digits.
+    kinds = {"nmos": h.MosType.NMOS, "pmos": h.MosType.PMOS}
+    for device in circuit.devices:
+        mos = h.Mos(tp=kinds[device.kind], family=h.MosFamily.CORE,
+                    w=Decimal(f"{device.w:.3f}") * h.prefix.µ, l=Decimal(f"{device.l:.3f}") * h.prefix.µ)
+        module.add(mos(d=nets[device.d], g=nets[device.g], s=nets[device.s], b=nets[device.b]),
+                   name=device.name)
+    return module
+
+
+def export(circuit):
     import hdl21 as h
     import ihp_hdl21
-
-    cell = importlib.import_module(module_name)
-    module = cell.schematic()
 
     # hdl21 and its libraries can print while compiling, which would corrupt the JSON
     buffer = io.StringIO()
     with contextlib.redirect_stdout(sys.stderr):
+        module = module_of(circuit)
         ihp_hdl21.compile(module)
         h.netlist(module, buffer, fmt="spice")
     text = buffer.getvalue()
@@ -142,12 +176,24 @@ def export(module_name):
 def main(argv=None):
     args = sys.argv[1:] if argv is None else argv
     if len(args) != 1:
-        print("usage: python -m ssvbb.hdl21_export MODULE", file=sys.stderr)
+        print("usage: python -m ssvbb.hdl21_export MODULE, or - for a circuit table as JSON on stdin",
+              file=sys.stderr)
         return 2
+    source = "stdin" if args[0] == "-" else args[0]
     try:
-        result = export(args[0])
-    except ExportError as error:
-        print(f"{args[0]}: {error}", file=sys.stderr)
+        if args[0] == "-":
+            try:
+                data = json.load(sys.stdin)
+            except json.JSONDecodeError as error:
+                raise ExportError(f"circuit table is not JSON ({error})") from None
+            circuit = circuit_of(data)
+        else:
+            circuit = getattr(importlib.import_module(args[0]), "CIRCUIT", None)
+            if circuit is None:
+                raise ExportError("module has no CIRCUIT")
+        result = export(circuit)
+    except (ExportError, ModuleNotFoundError) as error:
+        print(f"{source}: {error}", file=sys.stderr)
         return 1
     print(json.dumps(result))
     return 0

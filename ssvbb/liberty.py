@@ -413,12 +413,12 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cell modules, default every one in cells/")
     args = parser.parse_args(argv)
     sys.path.insert(0, str(ROOT))
-    from .netlist import cell_modules
+    from .netlist import characterised_modules
 
     try:
         settings = characterise.load_settings()
         corners = characterise.load_corners()
-        cells = [characterise.cell_of(name) for name in (args.cells or cell_modules())]
+        cells = [characterise.cell_of(name) for name in (args.cells or characterised_modules())]
         areas = {cell.name: area_of(Path(args.lef) / f"{cell.name}.lef") for cell in cells}
         out = Path(args.out)
         out.mkdir(parents=True, exist_ok=True)

@@ -1,6 +1,7 @@
-"""Cell netlists, written from CIRCUIT and checked against the hdl21 schematic."""
+"""Cell netlists from CIRCUIT, written by hdl21 and checked against the plain writer."""
 
 import argparse
+import dataclasses
 import importlib
 import json
 import os
@@ -9,6 +10,8 @@ import sys
 from pathlib import Path
 
 from .circuit import spice
+from .hdl21_export import ExportError
+from .hdl21_export import parse as read_spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
@@ -27,13 +30,24 @@ def cell_modules():
     return sorted(f"cells.{path.stem}" for path in CELLS.glob("*.py") if not path.stem.startswith("_"))
 
 
-def devices_of(circuit):
-    # circuit.spice writes every device with ng=1 m=1
-    devices = [{"name": device.name, "model": device.model,
-                "d": device.d, "g": device.g, "s": device.s, "b": device.b,
-                "w": device.w, "l": device.l, "ng": 1, "m": 1}
-               for device in circuit.devices]
-    return {"cell": circuit.name, "ports": list(circuit.ports), "devices": devices}
+def characterised_modules():
+    """Cells with Liberty views; a cell sets CHARACTERISED = False until its arcs can be characterised."""
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    return [name for name in cell_modules() if getattr(importlib.import_module(name), "CHARACTERISED", True)]
+
+
+def header(circuit):
+    return f"* {circuit.name}, written by {GENERATOR} through hdl21; do not edit\n"
+
+
+def plain(circuit):
+    """The plain writer's text of `circuit`, read back with the parser used for hdl21's text."""
+    try:
+        read = read_spice(spice(circuit, GENERATOR), circuit.name)
+    except ExportError as error:
+        raise NetlistError(f"{circuit.name}: plain writer's text does not read back ({error})") from None
+    return {"cell": circuit.name, **read}
 
 
 def tail(text, lines=20):
@@ -55,6 +69,8 @@ def parse(text, source):
     devices = data.get("devices")
     if not isinstance(devices, list):
         raise NetlistError(f"{source}: devices are not a list")
+    if not isinstance(data.get("spice"), str):
+        raise NetlistError(f"{source}: no SPICE text")
     for index, device in enumerate(devices):
         if not isinstance(device, dict):
             raise NetlistError(f"{source}: device {index} is not an object")
@@ -65,20 +81,21 @@ def parse(text, source):
     return data
 
 
-def from_hdl21(module_name, python):
-    """The structure that hdl21 netlists for `module_name`, run under the venv interpreter."""
+def from_hdl21(circuit, python):
+    """What hdl21 netlists for `circuit`, read back, with its SPICE text under "spice"."""
     # keep the venv path unresolved, because resolving its symlink would leave the venv
-    command = [os.path.abspath(python), "-m", "ssvbb.hdl21_export", module_name]
+    command = [os.path.abspath(python), "-m", "ssvbb.hdl21_export", "-"]
     env = dict(os.environ, PYTHONPATH=str(ROOT))
+    table = json.dumps(dataclasses.asdict(circuit))
     try:
-        done = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True,
+        done = subprocess.run(command, cwd=ROOT, env=env, input=table, capture_output=True, text=True,
                               timeout=EXPORT_TIMEOUT)
     except (OSError, subprocess.TimeoutExpired) as error:
-        raise NetlistError(f"{module_name}: hdl21 export did not run ({error})") from None
+        raise NetlistError(f"{circuit.name}: hdl21 export did not run ({error})") from None
     if done.returncode != 0:
-        raise NetlistError(f"{module_name}: hdl21 export failed with status {done.returncode}\n"
+        raise NetlistError(f"{circuit.name}: hdl21 export failed with status {done.returncode}\n"
                            f"{tail(done.stderr)}")
-    return parse(done.stdout, f"{module_name} hdl21 export")
+    return parse(done.stdout, f"{circuit.name} hdl21 export")
 
 
 def number(value):
@@ -115,20 +132,29 @@ def compare(a, b, labels=("first", "second")):
     return differences
 
 
+def text_of(circuit, python=None):
+    """hdl21's netlist of `circuit`, or the plain writer's where no venv python is given."""
+    if python is None:
+        return spice(circuit, GENERATOR)
+
+    exported = from_hdl21(circuit, python)
+    differences = compare(exported, plain(circuit), ("hdl21", "plain writer"))
+    if differences:
+        raise NetlistError(f"{circuit.name}: hdl21 netlist differs from the plain writer's\n  "
+                           + "\n  ".join(differences))
+    return header(circuit) + exported["spice"]
+
+
 def write(cell_module, out_dir, python=None):
     circuit = getattr(importlib.import_module(cell_module), "CIRCUIT", None)
     if circuit is None:
         raise NetlistError(f"{cell_module} has no CIRCUIT")
-    if python is not None:
-        differences = compare(from_hdl21(cell_module, python), devices_of(circuit), ("hdl21", "CIRCUIT"))
-        if differences:
-            raise NetlistError(f"{cell_module}: hdl21 schematic differs from CIRCUIT\n  "
-                               + "\n  ".join(differences))
+    text = text_of(circuit, python)
 
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
     path = out / f"{circuit.name}.spice"
-    path.write_text(spice(circuit, GENERATOR))
+    path.write_text(text)
     return path
 
 
@@ -144,7 +170,7 @@ def module_name(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ssvbb.netlist")
     parser.add_argument("--out", required=True, help="directory for CELL.spice files")
-    parser.add_argument("--venv", default="build/venv-hdl21", help="hdl21 venv used to check each schematic")
+    parser.add_argument("--venv", default="build/venv-hdl21", help="hdl21 venv that writes each netlist")
     parser.add_argument("cells", nargs="*", help="cell modules (default: every cell in cells/)")
     args = parser.parse_args(argv)
 
@@ -160,7 +186,7 @@ def main(argv=None):
             names = [name for name in cell_modules() if hasattr(importlib.import_module(name), "CIRCUIT")]
         for name in names:
             path = write(name, args.out, python)
-            print(f"{path} ({'matches hdl21' if python else 'plain'})")
+            print(f"{path} ({'hdl21, equal to the plain writer' if python else 'plain writer'})")
     except NetlistError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -19,6 +19,8 @@ TOP = "VIAS"
 # the rules that a via can break; the deck lists each that it ran, violated or not
 REQUIRED_RULES = ("M1.b", "M1.c1", "M1.d", "V1.a", "V1.b", "V1.c", "M2.b", "M2.c", "M2.c1", "M2.d")
 TAP = "TAP"
+# a pad needs M1.b to a neighbour's Metal1, which keeps 0.09 um from its side, and neighbours carry no via or Metal2
+NEIGHBOUR_REACH = 1000
 
 
 class ViaCheckError(RuntimeError):
@@ -102,10 +104,13 @@ def proof_layout(drawn_cells, found, rules, patterns=None):
     drawn_cells maps each cell name to its Drawn, and found maps it to its sites. The site sets
     of a cell, and its pattern where patterns gives one, each take a copy of the cell. Every copy
     stands beside every cell of drawn_cells, with the neighbours and the copy each as drawn and
-    mirrored, and every second row is flipped as in a block."""
+    mirrored, and every second row is flipped as in a block. A row whose TAPs would stand further
+    apart than the TAP pitch takes its neighbour on one side at a time."""
     layout, top, plain = _new_layout(drawn_cells)
     widths = {name: drawn.width for name, drawn in drawn_cells.items()}
     height = nm(rules.height)
+    pitch = nm(rules["taps.tap_pitch"])
+    alone = set(lone_cells(drawn_cells, rules))
     rows, count = 0, 0
     for name in sorted(found):
         if name not in drawn_cells:
@@ -113,21 +118,59 @@ def proof_layout(drawn_cells, found, rules, patterns=None):
         groups = site_sets(placements(found[name]), rules)
         if patterns and patterns.get(name):
             groups.append(list(patterns[name].values()))
+        width = widths[name]
         for index, group in enumerate(groups):
+            # a via further than NEIGHBOUR_REACH from both sides meets nothing of a neighbour, so it needs one row
+            inner = [one for one in group if min(one[0].x, width - one[0].x) > NEIGHBOUR_REACH or name in alone]
+            if inner:
+                cell = _copy(layout, drawn_cells[name], f"{name}_INNER{index}")
+                for site, orientation in inner:
+                    add_via(cell, layout, site.x, site.y, orientation)
+                    count += 1
+                x = 0
+                for target, member in ((plain[TAP], TAP), (cell, name), (plain[TAP], TAP)):
+                    _place(top, target, x, widths[member], rows, height, False)
+                    x += widths[member]
+                rows += 1
+            group = [one for one in group if one not in inner]
+            if not group:
+                continue
             cell = _copy(layout, drawn_cells[name], f"{name}_VIAS{index}")
             for site, orientation in group:
                 add_via(cell, layout, site.x, site.y, orientation)
                 count += 1
             for neighbour in sorted(drawn_cells):
+                # two cells each wider than half the TAP pitch never abut, because a TAP stands between them
+                if min(widths[neighbour], widths[name]) > pitch // 2 or neighbour in alone:
+                    continue
                 for flips in ((False, False), (True, False), (False, True), (True, True)):
-                    row = [(plain[TAP], TAP, False), (plain[neighbour], neighbour, flips[0]), (cell, name, flips[1]),
-                           (plain[neighbour], neighbour, flips[0]), (plain[TAP], TAP, False)]
-                    x = 0
-                    for target, member, mirrored in row:
-                        _place(top, target, x, widths[member], rows, height, mirrored)
-                        x += widths[member]
-                    rows += 1
+                    side = (plain[neighbour], neighbour, flips[0])
+                    middle = [side, (cell, name, flips[1]), side]
+                    # a row that would hold no TAP tie within the TAP pitch takes the neighbour on one side at a time
+                    if _span(widths, [TAP] + [member for _, member, _ in middle] + [TAP]) > pitch:
+                        middles = [middle[:2], middle[1:]]
+                    else:
+                        middles = [middle]
+                    for members in middles:
+                        x = 0
+                        for target, member, mirrored in [(plain[TAP], TAP, False)] + members + [(plain[TAP], TAP, False)]:
+                            _place(top, target, x, widths[member], rows, height, mirrored)
+                            x += widths[member]
+                        rows += 1
     return layout, top, rows, count
+
+
+def lone_cells(drawn_cells, rules):
+    """Cells so wide that TAPs on both sides already stand further apart than the TAP pitch.
+
+    No legal row puts a neighbour beside them, so their vias are placed between two TAPs only."""
+    pitch, tap = nm(rules["taps.tap_pitch"]), drawn_cells[TAP].width
+    return sorted(name for name, drawn in drawn_cells.items() if drawn.width + tap > pitch)
+
+
+def _span(widths, members):
+    """Distance between the centres of the first and the last cell of a row."""
+    return sum(widths[member] for member in members) - (widths[members[0]] + widths[members[-1]]) // 2
 
 
 def single_layout(drawn_cells, refusals, rules):
@@ -138,16 +181,22 @@ def single_layout(drawn_cells, refusals, rules):
     (cell, site, orientation) for each row from the bottom up."""
     layout, top, plain = _new_layout(drawn_cells)
     height = nm(rules.height)
+    pitch = nm(rules["taps.tap_pitch"])
     rows = []
     for name in sorted(refusals):
         width = drawn_cells[name].width
+        tap = drawn_cells[TAP].width
         for site, orientation in refusals[name]:
             cell = _copy(layout, drawn_cells[name], f"{name}_ROW{len(rows)}")
             add_via(cell, layout, site.x, site.y, orientation)
+            members = ((plain[TAP], False), (plain[name], False), (cell, False), (plain[name], True), (plain[TAP], False))
+            # a cell too wide for three copies within the TAP pitch stands alone between its TAPs
+            if 3 * width + tap > pitch:
+                members = ((plain[TAP], False), (cell, False), (plain[TAP], False))
             # every second row stays empty, so the rows do not meet
             x = 0
-            for target, flip in ((plain[TAP], False), (plain[name], False), (cell, False), (plain[name], True), (plain[TAP], False)):
-                size = drawn_cells[TAP].width if target is plain[TAP] else width
+            for target, flip in members:
+                size = tap if target is plain[TAP] else width
                 _place(top, target, x, size, 2 * len(rows), height, flip)
                 x += size
             rows.append((name, site, orientation))
@@ -155,9 +204,15 @@ def single_layout(drawn_cells, refusals, rules):
 
 
 def rows_reported(items, rules, rows):
-    """{row index: set of rules} from the deck's items of a flat run, by the height at which each lies."""
+    """{row index: set of rules} from the deck's items of a flat run, by the height at which each lies.
+
+    Only the rules that a via can break count. Any other report means that the rows themselves
+    are not clean, so that a via's row would report for another reason, and it is an error."""
     pitch = 2 * rules.height
     found = {}
+    others = sorted({rule for rule, _ in items if rule not in REQUIRED_RULES})
+    if others:
+        raise ViaCheckError(f"the rows of single vias break {', '.join(others)}, which no via causes")
     for rule, box in items:
         index = int((box.center().y + rules.height / 2) // pitch)
         if not 0 <= index < rows:
@@ -240,6 +295,14 @@ def read_items(run_dir, status=0, log=""):
     return items
 
 
+def pending_keys(path=ROOT / "signoff" / "pending"):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise ViaCheckError(f"no pending list at {path}") from None
+    return {line.split()[0] for line in lines if line.strip()}
+
+
 def drawn_library(modules, rules):
     drawn = {}
     for name in modules:
@@ -269,11 +332,19 @@ def main(argv=None):
         layout, _, rows, count = proof_layout(cells, found, rules, patterns)
         counts = run_drc(layout, Path(args.out) / "sites")
         single, _, listed = single_layout(cells, refusals, rules)
+        pending = pending_keys()
         reported = rows_reported(run_drc_items(single, Path(args.out) / "refused", flat=True), rules, len(listed))
     except ViaCheckError as error:
         print(f"FAIL  cannot run: {error}")
         return 1
     failed = 0
+    for name in lone_cells(cells, rules):
+        key = f"viacheck:{name}:neighbours"
+        if key in pending:
+            print(f"MISS  {name} is wider than the TAP pitch allows, so its vias meet no neighbour ({key} in signoff/pending)")
+        else:
+            print(f"FAIL  {name} is wider than the TAP pitch allows, so its vias meet no neighbour, and {key} is not in signoff/pending")
+            failed = 1
     if counts:
         print(f"FAIL  {count} vias on the sites and patterns in {rows} rows: " + ", ".join(f"{rule} {number}" for rule, number in sorted(counts.items())))
         failed = 1

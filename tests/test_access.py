@@ -67,7 +67,7 @@ def test_site_counts(rules, drawn_inverter, drawn_pocket_inverter):
     pocket = access.sites(drawn_pocket_inverter, vbb_inv_x1.CIRCUIT, rules)
     drawn_tap = draw.draw(tap.CIRCUIT, tap.STICK, rules)
 
-    assert counts(inverter) == {"A": 2, "S": 3, "SB": 3, "Y": 2}
+    assert counts(inverter) == {"A": 1, "S": 3, "SB": 3, "Y": 1}
     assert counts(pocket) == {"A": 2, "S": 7, "SB": 4, "Y": 3}
     assert access.sites(drawn_tap, tap.CIRCUIT, rules) == {}
     for filler in (fill1, fill2):
@@ -96,7 +96,7 @@ def test_old_clearance_refused(rules):
     drawn = draw.draw(ssk_inv_x1.CIRCUIT, ssk_inv_x1.STICK, old)
     found = access.sites(drawn, ssk_inv_x1.CIRCUIT, old)
 
-    assert counts(found) == {"A": 2, "S": 0, "SB": 0, "Y": 2}
+    assert counts(found) == {"A": 1, "S": 0, "SB": 0, "Y": 1}
     with pytest.raises(AccessError, match="no legal Via1 site on S, SB"):
         access.require(found, ssk_inv_x1.CIRCUIT)
 

@@ -6,7 +6,7 @@ from cells import ssk_inv_x1
 from ssvbb import characterise, datasheet, liberty
 from ssvbb.circuit import Circuit, Mos
 from ssvbb.datasheet import DatasheetError
-from ssvbb.netlist import cell_modules
+from ssvbb.netlist import characterised_modules
 
 ROOT = datasheet.ROOT
 SETTINGS = characterise.load_settings()
@@ -33,7 +33,7 @@ def without_state(text, when, cell="SSK_INV_X1"):
 # committed pages
 
 def test_committed_pages_match_liberty(tmp_path):
-    written = datasheet.write_all(ROOT / "lib", tmp_path, cell_modules(), SETTINGS, CORNERS)
+    written = datasheet.write_all(ROOT / "lib", tmp_path, characterised_modules(), SETTINGS, CORNERS)
     committed = sorted(path.name for path in PAGES.glob("*.rst"))
 
     assert sorted(path.name for path in written) == committed
@@ -53,7 +53,7 @@ def test_site_counts_on_the_page():
     text = (PAGES / "SSK_INV_X1.rst").read_text()
     rows = re.findall(r"\* - ``(\w+)``\n     - \w+\n     - [^\n]+\n     - (\d*)\n", text)
 
-    assert dict(rows) == {"A": "2", "S": "3", "SB": "3", "Y": "2", "VDD": "", "VSS": ""}
+    assert dict(rows) == {"A": "1", "S": "3", "SB": "3", "Y": "1", "VDD": "", "VSS": ""}
 
 
 # modes

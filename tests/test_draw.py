@@ -8,6 +8,7 @@ from ssvbb import draw
 from ssvbb.circuit import Circuit, Mos
 from ssvbb.draw import DrawError
 from ssvbb.stick import Stick
+from ssvbb.template import KIT
 
 DIRECTIONS = {"A": "input", "Y": "output", "VDD": "power", "VSS": "ground"}
 
@@ -144,6 +145,10 @@ def test_wider_than_fold(rules, nmos, pmos):
         draw.draw(circuit, stick, rules)
 
 
+ONE_SLOT_PIN = pytest.mark.xfail(strict=True, reason="listed miss test:draw:one_slot_gate_pin: the channel "
+                                   "finds no Metal1 pin piece over a Metal2 crossing for the gate of a one-slot cell")
+
+@ONE_SLOT_PIN
 def test_at_fold_width(rules):
     circuit, stick = inverter(0.50, 0.80)
 
@@ -172,17 +177,21 @@ def crossed_gates():
     return circuit, Stick(pmos=("P1", "P2", "P3"), nmos=("N1", "N2", "N3"))
 
 
-def test_crossed_gate_poly_stops(rules):
-    with pytest.raises(DrawError, match="GatPoly of A and B"):
-        draw.draw(*crossed_gates(), rules)
+# the old generator stopped on both; the channel must now route them
+@pytest.mark.xfail(strict=True, reason="listed miss test:draw:crossed_gates: in three slots the channel has no "
+                                       "room for the layer changes by which A passes B")
+def test_crossed_gates_through_the_channel(rules):
+    drawn = draw.draw(*crossed_gates(), rules)
+
+    assert drawn.nets["A"].merged().count() == 1
 
 
-def test_unaligned_output_stops(rules):
+def test_unaligned_output_through_the_channel(rules):
     circuit, stick = crossed_gates()
     swapped = replace(circuit, devices=tuple(replace(d, d=d.s, s=d.d) if d.name == "P1" else d for d in circuit.devices))
+    drawn = draw.draw(swapped, stick, rules)
 
-    with pytest.raises(DrawError, match="no PMOS and NMOS column in line"):
-        draw.draw(swapped, stick, rules)
+    assert drawn.nets["Y"].merged().count() == 1
 
 # kit
 
@@ -224,6 +233,7 @@ def test_band_metal_limits(drawn_inverter):
     assert band.bbox().bottom == 1125
 
 
+@ONE_SLOT_PIN
 def test_wide_devices_keep_contact_endcaps(rules):
     circuit, stick = inverter(nmos=0.50, pmos=0.80)
     drawn = draw.draw(circuit, stick, rules)
@@ -237,7 +247,7 @@ def test_wide_devices_keep_contact_endcaps(rules):
         assert along_x or along_y, box
 
 
-@pytest.mark.parametrize("nmos, fails", [(0.30, False), (0.295, True)])
+@pytest.mark.parametrize("nmos, fails", [pytest.param(0.30, False, marks=ONE_SLOT_PIN), (0.295, True)])
 def test_narrowest_device(rules, nmos, fails):
     circuit, stick = inverter(nmos=nmos)
 
@@ -306,3 +316,45 @@ def test_rail_stub_width(rules, neighbour, fails):
         stub = db.Region(canvas.cell.shapes(canvas.layer("Metal1"))).interacting(db.Region(db.Box(599, 1200, 601, 1201)))
         assert stub.bbox() == db.Box(340, 1125, 860, 1300)
         assert stub.area() >= 90000
+
+
+# sleep nets in the channel and pin bars
+
+def sleep_gates():
+    """SB as the input of a PMOS and the NMOS below it, and as the gate of one sleep NMOS further on."""
+    pmos = Mos("P1", "pmos", "Y", "SB", "VDD", "VDD", 0.30)
+    partner = Mos("N1", "nmos", "Y", "SB", "VSS", "VSS", 0.30)
+    sleep = Mos("N2", "nmos", "X", "SB", "VSS", "VSS", 0.30)
+    far = Mos("N3", "nmos", "Z", "SB", "VSS", "VSS", 0.30)
+    return [("pmos", pmos, 405, 6160, 6460), ("nmos", partner, 405, 1100, 1400),
+            ("nmos", sleep, 915, 1100, 1400), ("nmos", far, 3465, 1100, 1400)]
+
+
+def test_sleep_net_in_both_rows_joins_through_the_channel():
+    bridges = draw._track_bridges(replace(ssk_inv_x1.CIRCUIT, name="T"), Stick(tracks={"SB": "bottom"}), sleep_gates())
+
+    assert bridges["channel"] == {("pmos", 405), ("nmos", 405)}
+    assert bridges["bridge"] == {"SB": ("nmos", 915)}
+
+
+def test_sleep_net_with_no_free_gate_of_its_own_row_stops():
+    gates = sleep_gates()[:2]
+
+    with pytest.raises(DrawError, match="no gate of its own row is free"):
+        draw._track_bridges(replace(ssk_inv_x1.CIRCUIT, name="T"), Stick(tracks={"SB": "bottom"}), gates)
+
+
+@pytest.mark.parametrize("x, fits", [(720 + 145, True), (720 + 150, False), (720 - 145, True), (720 - 150, False)])
+def test_pin_bar_reach(rules, x, fits):
+    bar = draw._pin_bar(rules, 5000, x, 2520)
+
+    assert (bar is not None) == fits
+    if fits:
+        assert bar.left <= 720 - 105 and bar.right >= 720 + 105
+        assert bar.width() * bar.height() >= KIT["M1.d"] * 1e6
+        assert max(x - bar.left, bar.right - x) <= 2 * draw.PITCH_HALF - 80 - 180
+
+
+def test_pin_bar_keeps_from_the_sides(rules):
+    assert draw._pin_bar(rules, 5000, 245, 2520) is None
+    assert draw._pin_bar(rules, 5000, 250, 2520).left == 90

@@ -1,4 +1,5 @@
 import copy
+import importlib
 import json
 import os
 import re
@@ -7,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from ssvbb import characterise, liberty, logic
+from ssvbb import characterise, liberty, logic, netlist
 from ssvbb.characterise import CharacteriseError
 from ssvbb.liberty import LibertyError
 
@@ -189,9 +190,11 @@ def test_first_line_names_writer(path):
 def test_every_signoff_cell_present(path):
     cells = tomllib.loads((ROOT / "signoff" / "ssvbb.toml").read_text())["library"]["cells"]
     names = {cell.args[0] for cell in liberty.read(path).all("cell")}
+    waiting = {importlib.import_module(name).CIRCUIT.name for name in netlist.cell_modules()
+               if name not in netlist.characterised_modules()}
 
     assert cells
-    assert set(cells) <= names
+    assert set(cells) - names == waiting
 
 
 @pytest.mark.parametrize("path", LIBRARIES, ids=lambda path: path.stem)

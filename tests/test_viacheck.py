@@ -9,11 +9,13 @@ from ssvbb.template import Template
 from ssvbb.viacheck import ViaCheckError
 
 FINISHED = "INFO | Total DRC Run time: 20 seconds"
+# the flip-flop's rows take the deck several minutes, and make viacheck checks it in CI
+CELLS = [name for name in cell_modules() if name != "cells.ssk_dffr_x1"]
 
 
 @pytest.fixture(scope="module")
 def library(rules):
-    return viacheck.drawn_library(cell_modules(), rules)
+    return viacheck.drawn_library(CELLS, rules)
 
 
 @pytest.fixture(scope="module")
@@ -39,7 +41,7 @@ def test_every_site_clean(rules, library, found, tmp_path):
     layout, _, rows, count = viacheck.proof_layout(drawn_only(library), found, rules, patterns)
 
     placed = sum(len(viacheck.placements(sites)) for sites in found.values())
-    assert (placed, count) == (34, 34 + 8)
+    assert (placed, count) == (32, 32 + 8)
     assert rows > 0
     assert viacheck.run_drc(layout, tmp_path) == {}
 
@@ -47,7 +49,7 @@ def test_every_site_clean(rules, library, found, tmp_path):
 def test_old_clearance_breaks_m1b(rules, library, found, tmp_path):
     """The sites of the committed cells, one via to a row, on the cells drawn as before the cut."""
     old_rules = old_clearance(rules)
-    old = viacheck.drawn_library(cell_modules(), old_rules)
+    old = viacheck.drawn_library(CELLS, old_rules)
     vias = {name: viacheck.placements(sites) for name, sites in found.items()}
     layout, _, rows = viacheck.single_layout(drawn_only(old), vias, rules)
     accepted = {(name, site.pin, site.x, site.y, orientation) for name, (module, drawn) in old.items()
@@ -68,7 +70,7 @@ def test_every_refused_crossing_breaks_m1b(rules, library, found, tmp_path):
 
     reported = viacheck.rows_reported(viacheck.run_drc_items(layout, tmp_path, flat=True), rules, len(rows))
 
-    assert len(rows) == 38
+    assert len(rows) == 36
     assert [rows[index] for index in range(len(rows)) if index not in reported] == []
     assert set().union(*reported.values()) == {"M1.b"}
 
@@ -209,3 +211,28 @@ def test_missing_deck(monkeypatch, tmp_path):
 
 def test_template_loads(rules):
     assert template.load().values == rules.values
+
+
+# cells wider than the TAP pitch allows
+
+def test_lone_cells_by_width(rules, library):
+    drawn = drawn_only(library)
+    tap = drawn["TAP"].width
+    pitch = int(round(rules["taps.tap_pitch"] * 1000))
+
+    assert viacheck.lone_cells(drawn, rules) == []
+    drawn["WIDE"] = type(drawn["TAP"])(None, None, pitch - tap + 5, 7560)
+    drawn["EDGE"] = type(drawn["TAP"])(None, None, pitch - tap, 7560)
+    assert viacheck.lone_cells(drawn, rules) == ["WIDE"]
+
+
+def test_pending_keys(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("viacheck:X:neighbours   reason\n\nplan:cell:Y   other reason\n")
+
+    assert viacheck.pending_keys(path) == {"viacheck:X:neighbours", "plan:cell:Y"}
+
+
+def test_missing_pending_list(tmp_path):
+    with pytest.raises(ViaCheckError, match="no pending list"):
+        viacheck.pending_keys(tmp_path / "pending")

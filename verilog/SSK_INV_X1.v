@@ -11,8 +11,8 @@ module SSK_INV_X1 (A, S, SB, Y);
   assign Y = (S ^ SB) ? ~A : 1'bx;
 
   specify
-    if (~S & SB) (A => Y) = (0.2558, 0.2077);
-    if (S & ~SB) (A => Y) = (0.3415, 0.2708);
+    if (~S & SB) (A => Y) = (0.2566, 0.2083);
+    if (S & ~SB) (A => Y) = (0.3428, 0.2718);
   endspecify
 endmodule
 `endcelldefine

@@ -23,9 +23,9 @@ Ports
    * - ``A``
      - input
      - logic input
-     - 2
-     - 3.59
-     - 3.48
+     - 1
+     - 3.67
+     - 3.56
    * - ``S``
      - input
      - sleep control, high in sleep mode
@@ -36,12 +36,12 @@ Ports
      - input
      - sleep control, high in active mode
      - 3
-     - 1.01
-     - 0.985
+     - 1
+     - 0.978
    * - ``Y``
      - output
      - logic output
-     - 2
+     - 1
      - 
      - 
    * - ``VDD``
@@ -94,69 +94,69 @@ At an input slew of 96.6 ps. The energy is ``rise_power`` plus ``fall_power``, t
    * - typ_1p20V_25C
      - active
      - 1
-     - 64.0
-     - 58.8
-     - 42.2
-     - 35.7
-     - 2.3
+     - 65.0
+     - 59.6
+     - 42.6
+     - 36.1
+     - 2.41
    * - typ_1p20V_25C
      - active
      - 23.4
-     - 255.8
-     - 207.7
-     - 290.8
-     - 213.5
-     - 2.78
+     - 256.6
+     - 208.3
+     - 291.5
+     - 213.9
+     - 2.9
    * - typ_1p20V_25C
      - sleep
      - 1
-     - 83.1
-     - 76.6
-     - 43.5
+     - 84.2
+     - 77.6
+     - 44.2
      - 34.3
-     - 2.51
+     - 2.61
    * - typ_1p20V_25C
      - sleep
      - 23.4
-     - 341.5
-     - 270.8
-     - 390.6
-     - 281.9
-     - 3.17
+     - 342.8
+     - 271.8
+     - 391.4
+     - 282.4
+     - 3.29
    * - slow_1p08V_125C
      - active
      - 1
-     - 84.5
-     - 79.6
-     - 51.0
-     - 42.7
-     - 1.92
+     - 85.6
+     - 80.6
+     - 51.8
+     - 43.2
+     - 2.01
    * - slow_1p08V_125C
      - active
      - 23.4
-     - 383.3
-     - 324.8
-     - 454.3
-     - 360.9
-     - 2.31
+     - 384.5
+     - 325.8
+     - 455.5
+     - 361.7
+     - 2.4
    * - slow_1p08V_125C
      - sleep
      - 1
-     - 108.8
-     - 100.7
-     - 61.3
-     - 47.7
-     - 2.17
+     - 110.6
+     - 102.3
+     - 62.5
+     - 48.5
+     - 2.26
    * - slow_1p08V_125C
      - sleep
      - 23.4
-     - 517.2
-     - 429.5
-     - 611.2
-     - 476.7
-     - 2.6
+     - 519.3
+     - 431.3
+     - 612.5
+     - 477.6
+     - 2.7
 
-``max_capacitance`` of ``Y`` is 99.9 fF, the load at which its transition at the slow_1p08V_125C corner reaches 2.5074 ns, the largest slew of the tables, taken over every mode, edge and input slew.
+``max_capacitance`` of ``Y`` is 99.8 fF, the load at which its transition at the slow_1p08V_125C corner reaches 2.5074 ns, the largest slew of the tables, taken over every mode, edge and input slew.
 
 Leakage
 -------
@@ -220,5 +220,5 @@ Energy that the supply gives, beyond leakage, when S and SB switch together at a
      - -1.2
      - 1.36
    * - slow_1p08V_125C
-     - -0.941
+     - -0.936
      - 1.07

@@ -1,0 +1,34 @@
+SSK_DFFR_X1 clock to Q: one capture of 1 and one of 0 after an early reset
+* ssvbb.schematic_bench puts the models, .temp, vdd and the cell netlist after the title line.
+* This deck is the second source of the testbench's clock to Q, so it shares none of its stimulus.
+
+* supplies and load
+v_vdd vdd 0 {vdd}
+v_vss vss 0 0
+xdut clk d rb s sb q vdd vss SSK_DFFR_X1
+c_q q 0 5f
+
+* awake throughout
+v_s s 0 0
+v_sb sb 0 {vdd}
+
+* clock of 20 ns, rising edges cross VDD/2 at 10, 30 and 50 ns
+v_clk clk 0 pulse(0 {vdd} 9.95n 100p 100p 9.9n 20n)
+
+* reset released at 3 ns, ahead of the first edge
+v_rb rb 0 pwl(0 0 2.95n 0 3.05n {vdd})
+
+* D crosses VDD/2 5 ns before the edges at 30 ns (to 1) and 50 ns (to 0)
+v_d d 0 pwl(0 0 24.95n 0 25.05n {vdd} 44.95n {vdd} 45.05n 0)
+
+* clock to Q, 50 % to 50 %
+.meas tran clock_to_q_rise trig v(clk) val={vdd/2} rise=2 targ v(q) val={vdd/2} rise=1
+.meas tran clock_to_q_fall trig v(clk) val={vdd/2} rise=3 targ v(q) val={vdd/2} fall=1
+
+.control
+set num_threads=1
+tran 10p 60n 0 10p
+quit
+.endc
+
+.end

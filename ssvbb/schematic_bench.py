@@ -1,0 +1,626 @@
+"""SSK_DFFR_X1 in ngspice at both corners, from its device table or from an extracted netlist."""
+
+import argparse
+import hashlib
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from cells import ssk_dffr_x1
+from ssvbb.characterise import CharacteriseError, load_corners
+from ssvbb.circuit import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "ssk_dffr_x1_schematic.sp"
+SECOND_DECK = ROOT / "benches" / "ssk_dffr_x1_clock_to_q.sp"
+WORK = ROOT / "build" / "schematic_bench"
+EXTRACTED = ROOT / "build" / "extracted" / "SSK_DFFR_X1.spice"
+CELL = "SSK_DFFR_X1"
+NETLIST = "SSK_DFFR_X1.spice"
+TIMEOUT = 600
+POLL = 0.2
+
+# a level within this share of VDD of its rail counts as that rail
+LIMIT = 0.10
+LEAST_SLEEP = 200e-9
+
+# clock to Q of the testbench, and of the second deck
+EDGES = (("rise", "clk_q_rise"), ("fall", "clk_q_fall"))
+SECOND_EDGES = (("rise", "clock_to_q_rise"), ("fall", "clock_to_q_fall"))
+
+# layout cost: the extracted cell carries wiring capacitance on GCKB and GCK, so only a sense window applies
+LEAST_RATIO, MOST_RATIO = 1.0, 2.5
+
+# second source: each edge within this share of the testbench figure
+AGREEMENT = 0.05
+
+HEADER = "Measurements for Transient Analysis"
+MEASURE = re.compile(r"^([a-z]\w*)\s*=\s*(\S+)((?:\s+(?:at|targ|trig)=\s*\S+)*)\s*$")
+TROUBLE = re.compile(r"error|fail|abort|too small|singular|cannot|can't|not found|unknown", re.IGNORECASE)
+
+MEASURES = (
+    "q_before_reset", "q_in_reset", "q_reset_max",
+    "clk_q_rise", "q_after_rise", "clk_q_fall", "q_after_fall",
+    "zero_sb_fall", "zero_s_rise", "zero_s_fall", "zero_q_sleep_max", "zero_gck_sleep_max",
+    "zero_sb_rise", "zero_clk_at_wake", "zero_q_wake_max", "zero_gck_wake_max", "zero_clk_q_wake",
+    "zero_q_after_wake",
+    "one_sb_fall", "one_s_rise", "one_s_fall", "one_q_sleep_min", "one_gck_sleep_max",
+    "one_sb_rise", "one_clk_at_wake", "one_q_wake_min", "one_gck_wake_max", "one_clk_q_wake",
+    "one_q_after_wake",
+)
+SECOND_MEASURES = tuple(name for _, name in SECOND_EDGES)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Check:
+    label: str
+    text: str
+    passed: bool
+
+
+@dataclass(frozen=True)
+class Verdict:
+    name: str
+    checks: tuple
+
+    @property
+    def passed(self):
+        return all(check.passed for check in self.checks)
+
+
+@dataclass(frozen=True)
+class Netlist:
+    kind: str
+    source: str
+    text: str
+
+    @property
+    def digest(self):
+        return hashlib.sha256(self.text.encode()).hexdigest()[:12]
+
+
+def quotient(top, bottom):
+    """top / bottom, or None where a figure is missing or the bottom is not positive."""
+    if top is None or bottom is None or bottom <= 0:
+        return None
+    return top / bottom
+
+
+@dataclass(frozen=True)
+class Ratio:
+    corner: str
+    edge: str
+    schematic: float = None
+    extracted: float = None
+
+    @property
+    def value(self):
+        return quotient(self.extracted, self.schematic)
+
+    @property
+    def passed(self):
+        return self.value is not None and LEAST_RATIO <= self.value <= MOST_RATIO
+
+
+@dataclass(frozen=True)
+class Agreement:
+    corner: str
+    edge: str
+    testbench: float = None
+    second: float = None
+
+    @property
+    def difference(self):
+        ratio = quotient(self.second, self.testbench)
+        return None if ratio is None else ratio - 1
+
+    @property
+    def passed(self):
+        return self.difference is not None and abs(self.second - self.testbench) <= AGREEMENT * self.testbench
+
+
+@dataclass(frozen=True)
+class Deck:
+    name: str
+    path: Path
+    measures: tuple
+    edges: tuple
+
+
+TESTBENCH = Deck("testbench", DECK, MEASURES, EDGES)
+SECOND = Deck("clock_to_q", SECOND_DECK, SECOND_MEASURES, SECOND_EDGES)
+
+
+@dataclass
+class Outcome:
+    corner: object
+    folder: Path
+    kind: str = "schematic"
+    cpu: float = 0.0
+    wall: float = 0.0
+    measures: dict = None
+    error: str = ""
+    deck: Deck = TESTBENCH
+
+
+# reading ngspice output
+
+def measures_of(stdout, stderr="", status=0, expected=MEASURES):
+    """Every expected measure as a number; anything else in the measure block, or any error, raises."""
+    if status != 0:
+        raise BenchError(f"ngspice exited with status {status}")
+    for line in (stdout + "\n" + stderr).splitlines():
+        if TROUBLE.search(line):
+            raise BenchError(f"ngspice reported: {line.strip()}")
+
+    lines = stdout.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.strip() == HEADER]
+    if len(starts) != 1:
+        raise BenchError(f"expected one block of measures, found {len(starts)}")
+    index = starts[0] + 1
+    while index < len(lines) and not lines[index].strip():
+        index += 1
+
+    found = {}
+    while index < len(lines) and lines[index].strip():
+        line = lines[index].strip()
+        match = MEASURE.match(line)
+        if not match:
+            raise BenchError(f"unparsed line in the measures: {line!r}")
+        name, text = match.group(1), match.group(2)
+        try:
+            value = float(text)
+        except ValueError:
+            raise BenchError(f"measure {name} is not a number: {text!r}") from None
+        if not math.isfinite(value):
+            raise BenchError(f"measure {name} is {text}")
+        if name in found:
+            raise BenchError(f"measure {name} is given twice")
+        if name not in expected:
+            raise BenchError(f"unexpected measure {name}")
+        found[name] = value
+        index += 1
+
+    missing = [name for name in expected if name not in found]
+    if missing:
+        raise BenchError(f"{len(missing)} measures missing, first {missing[0]}")
+    return found
+
+
+# judging
+
+def volts(value):
+    return f"{value:.3f} V"
+
+
+def picoseconds(value):
+    return f"{value * 1e12:.0f} ps"
+
+
+def high(label, value, vdd):
+    return Check(label, volts(value), value >= (1 - LIMIT) * vdd)
+
+
+def low(label, value, vdd):
+    return Check(label, volts(value), value <= LIMIT * vdd)
+
+
+def delay(label, value):
+    return Check(label, picoseconds(value), value > 0)
+
+
+def level(label, value, vdd, state):
+    return high(label, value, vdd) if state else low(label, value, vdd)
+
+
+def order(label, first, second):
+    return Check(label, f"{(second - first) * 1e9:.1f} ns apart", first < second)
+
+
+def sleep_checks(measures, stretch, state, vdd):
+    """Entry in the legal order, at least LEAST_SLEEP of sleep, Q and GCK steady throughout."""
+    length = measures[f"{stretch}_s_fall"] - measures[f"{stretch}_s_rise"]
+    extreme = f"{stretch}_q_sleep_max" if state == 0 else f"{stretch}_q_sleep_min"
+    return (
+        order("SB falls before S rises", measures[f"{stretch}_sb_fall"], measures[f"{stretch}_s_rise"]),
+        # whole picoseconds, the resolution of the printed crossing times
+        Check("sleep", f"{length * 1e9:.1f} ns", round(length * 1e12) >= round(LEAST_SLEEP * 1e12)),
+        level("Q", measures[extreme], vdd, state),
+        low("GCK", measures[f"{stretch}_gck_sleep_max"], vdd),
+    )
+
+
+def wake_checks(measures, stretch, state, vdd):
+    """Wake in the legal order with SB rising while CLK is high, Q steady up to the next edge, which captures."""
+    extreme = f"{stretch}_q_wake_max" if state == 0 else f"{stretch}_q_wake_min"
+    return (
+        order("S falls before SB rises", measures[f"{stretch}_s_fall"], measures[f"{stretch}_sb_rise"]),
+        high("CLK as SB rises", measures[f"{stretch}_clk_at_wake"], vdd),
+        level("Q up to the next edge", measures[extreme], vdd, state),
+        low("GCK up to the next edge", measures[f"{stretch}_gck_wake_max"], vdd),
+        level("Q after it", measures[f"{stretch}_q_after_wake"], vdd, 1 - state),
+        delay("clock to Q", measures[f"{stretch}_clk_q_wake"]),
+    )
+
+
+def judge(measures, vdd):
+    return [
+        Verdict("reset", (
+            high("Q before RB falls", measures["q_before_reset"], vdd),
+            low("Q in reset", measures["q_in_reset"], vdd),
+            low("Q through the edge with D = 1", measures["q_reset_max"], vdd),
+        )),
+        Verdict("capture", (
+            high("Q after D = 1", measures["q_after_rise"], vdd),
+            delay("clock to Q rise", measures["clk_q_rise"]),
+            low("Q after D = 0", measures["q_after_fall"], vdd),
+            delay("clock to Q fall", measures["clk_q_fall"]),
+        )),
+        Verdict("sleep holding 0", sleep_checks(measures, "zero", 0, vdd)),
+        Verdict("wake from 0 with CLK high", wake_checks(measures, "zero", 0, vdd)),
+        Verdict("sleep holding 1", sleep_checks(measures, "one", 1, vdd)),
+        Verdict("wake from 1 with CLK high", wake_checks(measures, "one", 1, vdd)),
+    ]
+
+
+def line_of(corner_name, verdict):
+    details = ", ".join(f"{check.label} {check.text}" + ("" if check.passed else " (out of limit)")
+                        for check in verdict.checks)
+    return f"{'PASS' if verdict.passed else 'FAIL'} {corner_name} {verdict.name}: {details}"
+
+
+# netlists
+
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:]
+        elif stripped and not stripped.startswith("*"):
+            lines.append(stripped)
+    return lines
+
+
+def subckt_of(text, name=CELL):
+    """Ports and every node of one subcircuit, lower case as ngspice sees them."""
+    ports, nodes, inside = None, set(), False
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+            ports = tuple(word.lower() for word in words[2:] if "=" not in word)
+            inside = True
+        elif keyword == ".ends":
+            inside = False
+        elif inside and not keyword.startswith("."):
+            if keyword[0] == "x":
+                # subcircuit name is the last word before the parameters
+                positional = [word for word in words if "=" not in word]
+                terminals = positional[1:-1]
+            elif keyword[0] == "m":
+                terminals = words[1:5]
+            else:
+                terminals = words[1:3]
+            nodes.update(word.lower() for word in terminals)
+    if ports is None:
+        raise BenchError(f"no .subckt {name}")
+    return ports, nodes | set(ports)
+
+
+def probes_of(deck):
+    return sorted(set(word.lower() for word in re.findall(r"\bxdut\.(\w+)", deck, re.IGNORECASE)))
+
+
+def check_netlist(netlist, ports, decks=(TESTBENCH,)):
+    """The decks connect by position and probe internal nodes by name, so both must hold."""
+    found, nodes = subckt_of(netlist.text)
+    if found != ports:
+        raise BenchError(f"{netlist.source}: ports of {CELL} are {' '.join(found)}, "
+                         f"the testbench expects {' '.join(ports)}")
+    for deck in decks:
+        for node in probes_of(deck.path.read_text()):
+            if node not in nodes:
+                raise BenchError(f"{netlist.source}: {deck.path.name} probes v(xdut.{node}), "
+                                 f"but {CELL} has no node {node}")
+
+
+def schematic_netlist():
+    return Netlist("schematic", "device table of cells/ssk_dffr_x1.py", spice(ssk_dffr_x1.CIRCUIT, "ssvbb.circuit"))
+
+
+def extracted_netlist(path):
+    # read once, so every corner simulates the same text even if the file is rewritten meanwhile
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"{path}: {error.strerror}") from None
+    return Netlist("extracted", str(path), text)
+
+
+# comparison
+
+def figures_of(outcomes):
+    return {outcome.corner.name: {edge: outcome.measures[name] for edge, name in outcome.deck.edges}
+            for outcome in outcomes if outcome.measures}
+
+
+def ratios(schematic, extracted, corners):
+    return [Ratio(corner, edge, schematic.get(corner, {}).get(edge), extracted.get(corner, {}).get(edge))
+            for corner in corners for edge, _ in EDGES]
+
+
+def order_checks(first, second, corners, sides=("the schematic", "the extracted cell")):
+    """A rise and fall swapped on one side can still fit the band, so the slower edge must agree too."""
+    checks = []
+    for corner in corners:
+        pairs = [first.get(corner, {}), second.get(corner, {})]
+        if any(pair.get(edge) is None for pair in pairs for edge, _ in EDGES):
+            checks.append(Check(corner, "a figure is missing", False))
+            continue
+        slower = ["fall" if pair["fall"] > pair["rise"] else "rise" for pair in pairs]
+        checks.append(Check(corner, f"{slower[0]} slower in {sides[0]}, {slower[1]} in {sides[1]}",
+                            slower[0] == slower[1]))
+    return checks
+
+
+def agreements(testbench, second, corners):
+    return [Agreement(corner, edge, testbench.get(corner, {}).get(edge), second.get(corner, {}).get(edge))
+            for corner in corners for edge, _ in EDGES]
+
+
+def shown(value):
+    return "missing" if value is None else picoseconds(value)
+
+
+def ratio_line(ratio):
+    value = "-" if ratio.value is None else f"{ratio.value:.3f}"
+    return (f"{ratio.corner:<18} {ratio.edge:<5} {shown(ratio.schematic):>10} {shown(ratio.extracted):>10} "
+            f"{value:>6}  {'PASS' if ratio.passed else 'FAIL'}")
+
+
+def agreement_line(agreement):
+    value = "-" if agreement.difference is None else f"{agreement.difference * 100:+.1f} %"
+    return (f"{agreement.corner:<18} {agreement.edge:<5} {shown(agreement.testbench):>10} "
+            f"{shown(agreement.second):>10} {value:>8}  {'PASS' if agreement.passed else 'FAIL'}")
+
+
+# running
+
+def model_library():
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    return root / ".spiceinit", root / "models" / "cornerMOSlv.lib"
+
+
+def deck_text(corner, library, kind="schematic", path=DECK):
+    title, _, body = path.read_text().partition("\n")
+    if kind != "schematic":
+        title += f" ({kind} netlist)"
+    section = f"mos_{corner.process}"
+    try:
+        text = library.read_text()
+    except FileNotFoundError:
+        raise BenchError(f"{library}: the kit's model library is missing") from None
+    if not re.search(rf"^\.lib\s+{section}\s*$", text, re.IGNORECASE | re.MULTILINE):
+        raise BenchError(f"{library} has no section {section}")
+    return "\n".join([title,
+                      f".lib {library} {section}",
+                      f".include {NETLIST}",
+                      f".param vdd={corner.vdd:g}",
+                      f".temp {corner.temp:g}",
+                      body])
+
+
+def prepare(corner, netlist, folder, deck=TESTBENCH):
+    spiceinit, library = model_library()
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    try:
+        shutil.copyfile(spiceinit, folder / ".spiceinit")
+    except FileNotFoundError:
+        raise BenchError(f"{spiceinit}: the kit's .spiceinit is missing") from None
+    (folder / NETLIST).write_text(netlist.text)
+    (folder / "bench.sp").write_text(deck_text(corner, library, netlist.kind, deck.path))
+    return folder
+
+
+def simulate(corner, folder, kind="schematic", timeout=TIMEOUT, deck=TESTBENCH):
+    """ngspice on the corner's deck in its own folder; its own CPU time comes from wait4."""
+    outcome = Outcome(corner, folder, kind, deck=deck)
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    env.setdefault("PDK_ROOT", "/opt/pdk")
+    start = time.monotonic()
+    with open(folder / "bench.log", "w") as stdout, open(folder / "bench.err", "w") as stderr:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", "bench.sp"], cwd=folder, env=env,
+                                       stdout=stdout, stderr=stderr)
+        except FileNotFoundError:
+            outcome.error = "ngspice is not on the PATH"
+            return outcome
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() - start > timeout:
+                process.kill()
+                _, status, usage = os.wait4(process.pid, 0)
+                outcome.error = f"ngspice did not finish in {timeout} s"
+                break
+            time.sleep(POLL)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    outcome.cpu = usage.ru_utime + usage.ru_stime
+    outcome.wall = time.monotonic() - start
+    if not outcome.error:
+        try:
+            outcome.measures = measures_of((folder / "bench.log").read_text(), (folder / "bench.err").read_text(),
+                                           process.returncode, deck.measures)
+        except BenchError as error:
+            outcome.error = str(error)
+    return outcome
+
+
+def run_corner(corner, netlist, folder, deck=TESTBENCH):
+    try:
+        prepare(corner, netlist, folder, deck)
+    except BenchError as error:
+        return Outcome(corner, folder, netlist.kind, error=str(error), deck=deck)
+    return simulate(corner, folder, netlist.kind, deck=deck)
+
+
+def chosen(corners, names):
+    if names is None:
+        return corners
+    known = {corner.name: corner for corner in corners}
+    wanted = [name.strip() for name in names.split(",") if name.strip()]
+    if not wanted:
+        raise BenchError("--corners names no corner")
+    unknown = [name for name in wanted if name not in known]
+    if unknown:
+        raise BenchError(f"unknown corner {unknown[0]}, known: {', '.join(known)}")
+    return [known[name] for name in dict.fromkeys(wanted)]
+
+
+def where(folder):
+    try:
+        return folder.relative_to(ROOT)
+    except ValueError:
+        return folder
+
+
+def report(outcomes):
+    failed = False
+    for outcome in outcomes:
+        name = f"{outcome.kind} {outcome.corner.name}"
+        if outcome.deck != TESTBENCH:
+            name += f" {outcome.deck.path.name}"
+        folder = where(outcome.folder)
+        print(f"{name}: ngspice {outcome.cpu:.1f} s CPU, {outcome.wall:.1f} s wall, in {folder}")
+        if outcome.error:
+            print(f"FAIL {name}: {outcome.error}, see {folder / 'bench.log'}")
+            failed = True
+            continue
+        if outcome.deck != TESTBENCH:
+            figures = ", ".join(f"{edge} {picoseconds(outcome.measures[measure])}"
+                                for edge, measure in outcome.deck.edges)
+            print(f"{name}: clock to Q {figures}")
+            continue
+        for verdict in judge(outcome.measures, outcome.corner.vdd):
+            print(line_of(name, verdict))
+            failed |= not verdict.passed
+    return failed
+
+
+def report_comparison(outcomes, corners):
+    figures = {kind: figures_of([outcome for outcome in outcomes if outcome.kind == kind])
+               for kind in ("schematic", "extracted")}
+    names = [corner.name for corner in corners]
+    rows = ratios(figures["schematic"], figures["extracted"], names)
+    orders = order_checks(figures["schematic"], figures["extracted"], names)
+
+    print(f"layout cost: clock to Q of the extracted cell over the schematic, sense window "
+          f"{LEAST_RATIO:g} to {MOST_RATIO:g}")
+    print("this reports what the wiring adds and is not a second source of the figures (see --second)")
+    print(f"{'corner':<18} {'edge':<5} {'schematic':>10} {'extracted':>10} {'ratio':>6}")
+    for row in rows:
+        print(ratio_line(row))
+    for check in orders:
+        print(f"{'PASS' if check.passed else 'FAIL'} {check.label} edge order: {check.text}")
+    return not all(row.passed for row in rows) or not all(check.passed for check in orders)
+
+
+def report_second(outcomes, corners):
+    figures = {deck.name: figures_of([outcome for outcome in outcomes if outcome.deck == deck])
+               for deck in (TESTBENCH, SECOND)}
+    names = [corner.name for corner in corners]
+    rows = agreements(figures[TESTBENCH.name], figures[SECOND.name], names)
+    orders = order_checks(figures[TESTBENCH.name], figures[SECOND.name], names,
+                          ("the testbench", SECOND_DECK.name))
+
+    print(f"second source: clock to Q of {SECOND_DECK.name} against the testbench, "
+          f"limit {AGREEMENT * 100:g} % an edge")
+    print(f"{'corner':<18} {'edge':<5} {'testbench':>10} {'second':>10} {'diff':>8}")
+    for row in rows:
+        print(agreement_line(row))
+    for check in orders:
+        print(f"{'PASS' if check.passed else 'FAIL'} {check.label} edge order: {check.text}")
+    return not all(row.passed for row in rows) or not all(check.passed for check in orders)
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m ssvbb.schematic_bench",
+                                     description="SSK_DFFR_X1 testbench in ngspice")
+    parser.add_argument("--netlist", metavar="PATH",
+                        help="extracted netlist to simulate instead of the schematic from the device table; "
+                             f"with --compare the default is {EXTRACTED.relative_to(ROOT)}")
+    parser.add_argument("--corners", metavar="NAME,...", help="corners to run, all of them by default")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--compare", action="store_true",
+                      help="run the schematic and the extracted netlist and report the layout's cost in clock to Q")
+    mode.add_argument("--second", action="store_true",
+                      help=f"run {SECOND_DECK.relative_to(ROOT)} beside the testbench on the same netlist "
+                           f"and require clock to Q to agree within {AGREEMENT * 100:g} %%")
+    parser.add_argument("--work", metavar="FOLDER",
+                        help=f"folder for the runs, {WORK.relative_to(ROOT)} by default")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    options = arguments(argv)
+    work = Path(options.work).resolve() if options.work else WORK
+    decks = (TESTBENCH, SECOND) if options.second else (TESTBENCH,)
+    try:
+        corners = chosen(load_corners(), options.corners)
+        schematic = schematic_netlist()
+        ports, _ = subckt_of(schematic.text)
+        netlists = []
+        if options.compare or options.netlist is None:
+            netlists.append(schematic)
+        if options.compare or options.netlist is not None:
+            netlists.append(extracted_netlist(options.netlist or EXTRACTED))
+        for netlist in netlists:
+            check_netlist(netlist, ports, decks)
+    except (CharacteriseError, BenchError) as error:
+        print(f"schematic bench: FAIL {error}", file=sys.stderr)
+        return 1
+
+    for netlist in netlists:
+        print(f"{netlist.kind} netlist: {netlist.source}, sha256 {netlist.digest}")
+
+    # every ngspice process on one thread, one per corner, or the two decks of one corner side by side
+    if options.second:
+        jobs = [(corner, netlist, work / "second" / netlist.kind / corner.name / deck.name, deck)
+                for netlist in netlists for corner in corners for deck in decks]
+        workers = len(decks)
+    else:
+        jobs = [(corner, netlist, work / netlist.kind / corner.name, TESTBENCH)
+                for netlist in netlists for corner in corners]
+        workers = len(corners)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        outcomes = list(pool.map(lambda job: run_corner(*job), jobs))
+
+    failed = report(outcomes)
+    for netlist in netlists:
+        for deck in decks:
+            cpu = sum(outcome.cpu for outcome in outcomes if outcome.kind == netlist.kind and outcome.deck == deck)
+            print(f"{netlist.kind} {deck.path.name}: {cpu:.1f} s ngspice CPU in all")
+    if options.compare:
+        failed |= report_comparison(outcomes, corners)
+    if options.second:
+        failed |= report_second(outcomes, corners)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
