@@ -89,7 +89,7 @@ Sign-off
 Results
 ~~~~~~~
 
-The figures are those of ``make block`` and ``signoff run signoff/ssvbb.toml`` in the clean-clone ``.ci/run`` of commit 2de5e5c on 8 cores. The flow's reports give the timing.
+The figures are those of ``make block`` and ``signoff run signoff/ssvbb.toml`` in the clean-clone ``.ci/run`` of commit 36b676b on 8 cores, in which SSK_INV_X1 is drawn through the routing channel. The flow's reports give the timing.
 
 .. list-table::
    :header-rows: 1
@@ -106,9 +106,9 @@ The figures are those of ``make block`` and ``signoff run signoff/ssvbb.toml`` i
    * - TAP
      - 63 (26 at row ends, 37 from ``tapcell``)
    * - Fill
-     - 577 FILL2, 72 FILL1
+     - 576 FILL2, 74 FILL1
    * - Instances
-     - 920
+     - 921
    * - Utilisation
      - 55 % (5363 um2 of cells and TAPs over the core)
    * - Farthest Activ from a TAP tie
@@ -116,17 +116,17 @@ The figures are those of ``make block`` and ``signoff run signoff/ssvbb.toml`` i
    * - Widest TAP pitch
      - 37.44 um (limit 38 um)
    * - Signal wire
-     - 2584 um (1706 um Metal2, 877 um Metal3), 1369 vias
+     - 2448 um (1475 um Metal2, 973 um Metal3), 1376 vias
    * - Detailed routing
      - 0 violations
    * - Routed check
      - DRC clean, LVS 1248 devices match
    * - Longest lane, typical corner, active mode
-     - 2.70 ns for 26 stages, slack 1.30 ns to the 5 ns virtual clock
+     - 2.66 ns for 26 stages, slack 1.34 ns to the 5 ns virtual clock
    * - Flow time
-     - 52 s wall, 63 s of CPU (1.1 CPU minutes, budget 10)
+     - 60 s wall, 79 s of CPU (1.3 CPU minutes, budget 10)
 
-The utilisation follows from the cell areas, 104 x 18.144 + 104 x 29.030 + 63 x 7.258 = 5363 um2 over 99.84 x 98.28 = 9812 um2. The farthest Activ lies midway between two TAPs 37.44 um apart, whose ties (0.44 um wide) leave 37.00 um between them, so it is 18.50 um from both. The longest lane averages 104 ps a stage. The typical tables give 66 to 85 ps for SSK_INV_X1 and 96 to 121 ps for VBB_INV_X1 at 3 fF and input slews of 80 to 110 ps, and each stage drives the next cell's input (3.6 or 4.5 fF) and its wire, so the figure lies where the tables put it.
+The utilisation follows from the cell areas, 104 x 18.144 + 104 x 29.030 + 63 x 7.258 = 5363 um2 over 99.84 x 98.28 = 9812 um2. The farthest Activ lies midway between two TAPs 37.44 um apart, whose ties (0.44 um wide) leave 37.00 um between them, so it is 18.50 um from both. The longest lane averages 102 ps a stage. The typical tables give 66 to 86 ps for SSK_INV_X1 and 96 to 121 ps for VBB_INV_X1 at 3 fF and input slews of 80 to 110 ps, and each stage drives the next cell's input (3.6 or 4.5 fF) and its wire, so the figure lies where the tables put it.
 
 .. figure:: sleep_chain.png
    :width: 100 %

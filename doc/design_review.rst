@@ -239,7 +239,7 @@ Findings
      - medium
      - The cells end their NWell at the cell side with P+ Activ 0.285 um inside it, under NW.c (0.31 um), and a one-site gap leaves two NWells 0.48 um apart. A cell beside a gap or at a row end is therefore not clean.
      - FILL1 and FILL2 carry the rails, the row NWell and the pSD band, the flow fills every gap with them, and a TAP stands at each row end.
-     - drc, abutment and lvs of FILL1 and FILL2, ``tests/test_fill.py``, routed check (DRC clean with 649 fill cells)
+     - drc, abutment and lvs of FILL1 and FILL2, ``tests/test_fill.py``, routed check (DRC clean with 650 fill cells)
 
    * - G1
      - high

@@ -611,10 +611,10 @@ def _channel(canvas, template, circuit, stick, columns, gates, width, x0, slots,
     for column in inner:
         area = db.Region(db.Box(column.x - CONT, column.bottom - 1, column.x + CONT, column.top + 1))
         for name in ("Cont", "Metal1"):
-            shapes = canvas.cell.shapes(canvas.layer(name))
-            for shape in list(shapes.each()):
+            layer_shapes = canvas.cell.shapes(canvas.layer(name))
+            for shape in list(layer_shapes.each()):
                 if area.interacting(db.Region(shape.polygon)).count() and db.Region(shape.polygon).inside(area).count():
-                    shapes.erase(shape)
+                    layer_shapes.erase(shape)
     columns = [c for c in columns if c not in inner]
     for column in columns:
         if column.net != sticks.RAILS.get(column.row):
