@@ -264,7 +264,7 @@ Findings
    * - G5
      - medium
      - Pin pieces on the first and last channel track had no legal Via1 site next to the rows' Metal1, pin bars 0.29 um tall on neighbouring tracks stood 0.13 um apart, and a pin net with only gate terminals had 0.0744 um2 of Metal1, under M1.d.
-     - A pin is one bar round a Metal1 node, at least 0.31 um long and clear of the rows' Metal1 by M1.b, holding the upright pad over a Metal2 crossing within 0.25 um of the node. The net takes both neighbouring nodes, and bars of two nets on neighbouring tracks stand four columns apart.
+     - A pin is one bar round a Metal1 node, at least 0.32 um long and clear of the rows' Metal1 by M1.b, holding the upright pad over a Metal2 crossing within 0.25 um of the node. The net takes both neighbouring nodes, and bars of two nets on neighbouring tracks stand four columns apart.
      - ``test_pin_bar_reach``, ``test_pin_bar_keeps_from_the_sides``, ``test_pin_bars_of_two_nets_keep_apart_on_neighbouring_tracks``, ``test_every_pin_offers_a_via_site``, ``make viacheck``
    * - G6
      - low

@@ -256,7 +256,7 @@ The other nets are routed by negotiated congestion. Each net is grown from its f
 
 With one metal, a net that joins the two rows closes its layer across the channel wherever its two halves stand in one column. Another net passes such a line only by changing layer, and a layer change needs free Metal1 and free poly in both neighbouring columns. A Metal1 line and a poly line that a net must cross therefore have to stand four columns (1.02 um) apart. The stages of SSK_DFFR_X1 leave the PMOS row with their output at the left end and the NMOS row with their output at the right end, so no output is a straight line, and other nets change track in poly at the sleep devices, whose gates leave the channel free.
 
-Pins lie on the track crossings of their Metal1, and every pin must offer a legal Via1 site (section Pin access). A pin net therefore holds a bar round one Metal1 node, 0.29 um tall and at least 0.31 um long for M1.d, which holds the upright Via1 pad over a Metal2 crossing. The bar keeps within 0.25 um of its node, and the net takes both neighbouring nodes of its track, so every other net stays three columns away. Bars of two nets on neighbouring tracks stand at least four columns apart, because they are taller than a wire. S and SB keep their tracks. Where SB also drives a gate in the PMOS row, as in the SB latch of SSK_DFFR_X1, those gates and the NMOS gates straight below them join in the channel, and the nearest other NMOS gate on SB runs both to the SB track and into the channel.
+Pins lie on the track crossings of their Metal1, and every pin must offer a legal Via1 site (section Pin access). A pin net therefore holds a bar round one Metal1 node, 0.29 um tall and at least 0.32 um long for M1.d, which holds the upright Via1 pad over a Metal2 crossing. The bar keeps within 0.25 um of its node, and the net takes both neighbouring nodes of its track, so every other net stays three columns away. Bars of two nets on neighbouring tracks stand at least four columns apart, because they are taller than a wire. S and SB keep their tracks. Where SB also drives a gate in the PMOS row, as in the SB latch of SSK_DFFR_X1, those gates and the NMOS gates straight below them join in the channel, and the nearest other NMOS gate on SB runs both to the SB track and into the channel.
 
 A node between two series devices lives in their shared diffusion. Its contacts and Metal1 are removed, because the lone Metal1 would fall under M1.d. Vertical wires of one net in neighbouring columns are filled between, and so is the gap beside a pad whose own poly leaves the track in the next column, to leave no hole or notch under the spacing rules.
 

@@ -586,7 +586,7 @@ def _pin_bar(template, width, x, y):
     """The Metal1 bar round the node at (x, y) that holds an upright Via1 pad over a Metal2 crossing, or None.
 
     The bar keeps within 0.25 um of the node, so that it stays M1.b from a wire two columns away, and
-    is at least 0.31 um long for M1.d."""
+    is at least 0.32 um long for M1.d."""
     vertical, offset = nm(template["tracks.vertical_pitch"]), nm(template["tracks.vertical_offset"])
     short, long_side = (nm(side) for side in sorted(via_pad()))
     reach = 2 * PITCH_HALF - WIRE // 2 - SPACE
