@@ -363,14 +363,14 @@ def _strip_sides(columns, row, x):
 
 def _track_gates(canvas, template, stick, gates, columns, width, pins, bridges=None):
     end = nm(template["tracks.pin_end"])
-    channel = bridges["channel"] if bridges else set()
+    joined = bridges["channel"] if bridges else set()
     for net, side in stick.tracks.items():
         row = sticks.TRACK_SIDES[side]
         y = nm(template.s_y if side == "top" else template.sb_y)
         track = canvas.box("Metal1", end, y - WIRE // 2, width - end, y + WIRE // 2, net)
         pins[net] = db.Region(track)
         for gate_row, device, x, bottom, top in gates:
-            if device.g != net or (gate_row, x) in channel:
+            if device.g != net or (gate_row, x) in joined:
                 continue
             if gate_row != row:
                 raise DrawError(f"{device.name} has its gate on {net}, whose track is on the other side")
@@ -533,8 +533,7 @@ def _channel_grid(canvas, template, width, origin, count, shapes):
         x = origin + column * PITCH_HALF
         for track in range(low, high + 1):
             y = track * pitch
-            wire = db.Box(x - WIRE // 2, y - WIRE // 2, x + WIRE // 2, y + WIRE // 2)
-            line = db.Box(x - POLY // 2, y - POLY // 2, x + POLY // 2, y + POLY // 2)
+            wire, line = _square(x, y, WIRE), _square(x, y, POLY)
             pad = db.Box(x - CONT // 2 - CONT_POLY, y - CONT // 2 - CONT_POLY, x + CONT // 2 + CONT_POLY, y + CONT // 2 + CONT_POLY)
             piece = db.Box(x - VIA_PIECE // 2, y - WIRE // 2, x + VIA_PIECE // 2, y + WIRE // 2)
             cut = db.Box(x - CONT // 2, y - CONT // 2, x + CONT // 2, y + CONT // 2)
@@ -559,9 +558,9 @@ def _channel_grid(canvas, template, width, origin, count, shapes):
                 break
             y = track * pitch
             if terminal.layer == channel.METAL:
-                fits = clear(others, db.Box(x - WIRE // 2, y - WIRE // 2, x + WIRE // 2, y + WIRE // 2), SPACE)
+                fits = clear(others, _square(x, y, WIRE), SPACE)
             else:
-                line = db.Box(x - POLY // 2, y - POLY // 2, x + POLY // 2, y + POLY // 2)
+                line = _square(x, y, POLY)
                 fits = clear(others, line, POLY_SPACE) and clear(activ, line, GATE_ACTIV)
             # the entry stays outside the row's band, so that a wire leaving it along the track meets no device
             shape = shapes[terminal]
@@ -580,6 +579,10 @@ def _channel_grid(canvas, template, width, origin, count, shapes):
             if bar is not None and clear(metal, bar, SPACE):
                 pin_nodes.add((column, track))
     return channel.Grid(count, high + 1, usable, vias, pin_nodes, private)
+
+
+def _square(x, y, side):
+    return db.Box(x - side // 2, y - side // 2, x + side // 2, y + side // 2)
 
 
 def _pin_bar(template, width, x, y):

@@ -127,10 +127,8 @@ def proof_layout(drawn_cells, found, rules, patterns=None):
                 for site, orientation in inner:
                     add_via(cell, layout, site.x, site.y, orientation)
                     count += 1
-                x = 0
-                for target, member in ((plain[TAP], TAP), (cell, name), (plain[TAP], TAP)):
-                    _place(top, target, x, widths[member], rows, height, False)
-                    x += widths[member]
+                _place_row(top, [(plain[TAP], TAP, False), (cell, name, False), (plain[TAP], TAP, False)],
+                           widths, rows, height)
                 rows += 1
             group = [one for one in group if one not in inner]
             if not group:
@@ -152,20 +150,27 @@ def proof_layout(drawn_cells, found, rules, patterns=None):
                     else:
                         middles = [middle]
                     for members in middles:
-                        x = 0
-                        for target, member, mirrored in [(plain[TAP], TAP, False)] + members + [(plain[TAP], TAP, False)]:
-                            _place(top, target, x, widths[member], rows, height, mirrored)
-                            x += widths[member]
+                        _place_row(top, [(plain[TAP], TAP, False)] + members + [(plain[TAP], TAP, False)],
+                                   widths, rows, height)
                         rows += 1
     return layout, top, rows, count
+
+
+def _place_row(top, members, widths, row, height):
+    """Place (cell, name, mirrored) members side by side from x = 0 in the given row."""
+    x = 0
+    for target, member, mirrored in members:
+        _place(top, target, x, widths[member], row, height, mirrored)
+        x += widths[member]
 
 
 def lone_cells(drawn_cells, rules):
     """Cells so wide that TAPs on both sides already stand further apart than the TAP pitch.
 
     No legal row puts a neighbour beside them, so their vias are placed between two TAPs only."""
-    pitch, tap = nm(rules["taps.tap_pitch"]), drawn_cells[TAP].width
-    return sorted(name for name, drawn in drawn_cells.items() if drawn.width + tap > pitch)
+    widths = {name: drawn.width for name, drawn in drawn_cells.items()}
+    pitch = nm(rules["taps.tap_pitch"])
+    return sorted(name for name in drawn_cells if _span(widths, [TAP, name, TAP]) > pitch)
 
 
 def _span(widths, members):
@@ -180,25 +185,22 @@ def single_layout(drawn_cells, refusals, rules):
     the cell with the via, the cell mirrored and TAP. Returns the layout, its top cell and
     (cell, site, orientation) for each row from the bottom up."""
     layout, top, plain = _new_layout(drawn_cells)
+    widths = {name: drawn.width for name, drawn in drawn_cells.items()}
     height = nm(rules.height)
     pitch = nm(rules["taps.tap_pitch"])
     rows = []
     for name in sorted(refusals):
-        width = drawn_cells[name].width
-        tap = drawn_cells[TAP].width
+        # a cell too wide for three copies within the TAP pitch stands alone between its TAPs
+        alone = _span(widths, [TAP, name, name, name, TAP]) > pitch
         for site, orientation in refusals[name]:
             cell = _copy(layout, drawn_cells[name], f"{name}_ROW{len(rows)}")
             add_via(cell, layout, site.x, site.y, orientation)
-            members = ((plain[TAP], False), (plain[name], False), (cell, False), (plain[name], True), (plain[TAP], False))
-            # a cell too wide for three copies within the TAP pitch stands alone between its TAPs
-            if 3 * width + tap > pitch:
-                members = ((plain[TAP], False), (cell, False), (plain[TAP], False))
+            members = [(plain[TAP], TAP, False), (plain[name], name, False), (cell, name, False),
+                       (plain[name], name, True), (plain[TAP], TAP, False)]
+            if alone:
+                members = [members[0], members[2], members[4]]
             # every second row stays empty, so the rows do not meet
-            x = 0
-            for target, flip in members:
-                size = tap if target is plain[TAP] else width
-                _place(top, target, x, size, 2 * len(rows), height, flip)
-                x += size
+            _place_row(top, members, widths, 2 * len(rows), height)
             rows.append((name, site, orientation))
     return layout, top, rows
 
