@@ -1,38 +1,60 @@
-"""SSK_DFFR_X1: positive-edge flip-flop with active-low reset RB, SB as clock enable, every network a sleepy stack."""
+"""SSK_DFFR_X1: positive-edge retention flip-flop with active-low reset RB and SB as clock enable.
+
+The slave, the output stage and the clock gate are sleepy stacks and hold their state through
+sleep. The data inverter and the master hold nothing through sleep and are power-gated.
+"""
 
 from ssvbb import stacks
 from ssvbb.circuit import Circuit
-from ssvbb.stick import Stick
+from ssvbb.stick import BREAK, Stick
 
 # halves of the internal stages at the narrowest device the generator draws; the output stage as SSK_INV_X1
 WN, WP = 0.30, 0.30
 WN_OUT, WP_OUT = 0.74 / 2, 1.12 / 2
 # the internal clock drives eight clock gates and the channel's longest wires
 WN_CLOCK, WP_CLOCK = 0.45, 0.56
+# the header and footer carry the current of the four gated stages
+WN_FOOTER, WP_HEADER = 0.45, 0.56
 
 # clock gate: SB is latched while CLK is low, and GCK = CLK & latched SB
-# master: transparent while GCK is low, MB = !D; slave: transparent while GCK is high, SX = !Q
-STAGES = (
+CLOCK_GATE = (
     stacks.inverter("ckb", "CLK", "CLKB", WN, WP),
     stacks.clocked_inverter("eni", "SB", "ENB", "CLKB", "CLK", WN, WP),
     stacks.clocked_inverter("enf", "EN", "ENB", "CLK", "CLKB", WN, WP),
     stacks.inverter("en", "ENB", "EN", WN, WP),
     stacks.nand2("gckb", "CLK", "EN", "GCKB", WN_CLOCK, WP_CLOCK),
     stacks.inverter("gck", "GCKB", "GCK", WN_CLOCK, WP_CLOCK),
-    stacks.inverter("db", "D", "DB", WN, WP),
-    stacks.clocked_inverter("mi", "DB", "MA", "GCKB", "GCK", WN, WP),
-    stacks.clocked_inverter("mf", "MB", "MA", "GCK", "GCKB", WN, WP),
-    stacks.nand2("mb", "MA", "RB", "MB", WN, WP),
+)
+
+# master: transparent while GCK is low, MB = !D
+MASTER = (
+    stacks.gated_inverter("db", "D", "DB", WN, WP),
+    stacks.gated_clocked_inverter("mi", "DB", "MA", "GCKB", "GCK", WN, WP),
+    stacks.gated_clocked_inverter("mf", "MB", "MA", "GCK", "GCKB", WN, WP),
+    stacks.gated_nand2("mb", "MA", "RB", "MB", WN, WP),
+)
+
+# the footer takes the latched enable, which falls only while CLK is low and the slave is closed
+GATED = stacks.power_gate(
+    "pg", MASTER, "S", "EN", WN_FOOTER, WP_HEADER,
+    pmos=("pg_MPH", BREAK, "db_MP", "mi_MPA", "mi_MPC", BREAK, BREAK, "mf_MPC", "mf_MPA", "mb_MPA", "mb_MPB"),
+    nmos=("pg_MNF", BREAK, "db_MN", "mi_MNA", "mi_MNC", BREAK, BREAK, "mf_MNC", "mf_MNA", "mb_MNB", "mb_MNA"),
+)
+
+# slave: transparent while GCK is high, SX = !Q
+SLAVE = (
     stacks.clocked_inverter("si", "MB", "SA", "GCK", "GCKB", WN, WP),
     stacks.clocked_inverter("sf", "SX", "SA", "GCKB", "GCK", WN, WP),
     stacks.nand2("sx", "SA", "RB", "SX", WN, WP),
     stacks.inverter("out", "SX", "Q", WN_OUT, WP_OUT),
 )
 
+SLEEPY = CLOCK_GATE + SLAVE
+
 CIRCUIT = Circuit(
     name="SSK_DFFR_X1",
     ports=("CLK", "D", "RB", "S", "SB", "Q", "VDD", "VSS"),
-    devices=tuple(device for stage in STAGES for device in stage.devices),
+    devices=tuple(device for stage in CLOCK_GATE + (GATED,) + SLAVE for device in stage.devices),
     directions={"CLK": "input", "D": "input", "RB": "input", "S": "input", "SB": "input", "Q": "output",
                 "VDD": "power", "VSS": "ground"},
 )
@@ -40,11 +62,12 @@ CIRCUIT = Circuit(
 # Liberty arcs, the retention bench and the S-for-SB fault follow with the constraint characteriser
 CHARACTERISED = False
 
-ROWS = tuple((stage,) for stage in STAGES)
+ROWS = tuple((stage,) for stage in CLOCK_GATE + (GATED,) + SLAVE)
 
 STICK = Stick(
     pmos=stacks.row(ROWS, "pmos"),
     nmos=stacks.row(ROWS, "nmos"),
     tracks={"S": "top", "SB": "bottom"},
-    labels=stacks.stack_nodes(STAGES),
+    straps={stacks.VIRTUAL_VDD: "top", stacks.VIRTUAL_VSS: "bottom"},
+    labels=stacks.stack_nodes(SLEEPY) + (stacks.VIRTUAL_VDD, stacks.VIRTUAL_VSS),
 )

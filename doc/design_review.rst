@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table records the findings of the design review of the architecture (R1 to R11), two of the template and its checks (T1 and T2), two from a second review of the SSVBB architecture (C1 and C2), ten of the characterisation (K1 to K10), nine of VBB_INV_X1 (P1 to P9), six of pin access (V1 and A1 to A5), two of the first block's flow (V2 and V5), one of the build (W1), one of fill (W8), six of the routing channel (G1 to G6) and eight found while SSK_DFFR_X1 was drawn and simulated (D1 to D8). A1 to A5 come from a review of the pin-access change by a reviewer who had no part in it, with runs of the kit's DRC deck on synthetic cells and a sweep of device widths. P1 to P5 were found while it was drawn, and P6 to P9 come from a review of the change by a reviewer who had no part in it, in runs of the generator and the kit's DRC deck on altered copies. K4 to K10 come from a review of the characteriser and its views by a reviewer who had no part in them. G1 to G6 come from a review of the routing channel by a reviewer who had no part in it, made while the router was written, with runs of the kit's DRC deck on small layouts. Each row gives the failing case, the fix in the design or the reason there is none, and the check that will catch a regression. Checks named in the last column belong to ``signoff run signoff/ssvbb.toml`` unless stated otherwise. Parts that are not built yet are given by their row key in ``signoff/pending``.
+This table records the findings of the design review of the architecture (R1 to R11), two of the template and its checks (T1 and T2), two from a second review of the SSVBB architecture (C1 and C2), ten of the characterisation (K1 to K10), nine of VBB_INV_X1 (P1 to P9), six of pin access (V1 and A1 to A5), two of the first block's flow (V2 and V5), one of the build (W1), one of fill (W8), six of the routing channel (G1 to G6), eight found while SSK_DFFR_X1 was drawn and simulated (D1 to D8), two from the review of the retention flip-flop (F1 and F2) and nine found while the retention flip-flop was drawn and simulated (E1 to E9). A1 to A5 come from a review of the pin-access change by a reviewer who had no part in it, with runs of the kit's DRC deck on synthetic cells and a sweep of device widths. P1 to P5 were found while it was drawn, and P6 to P9 come from a review of the change by a reviewer who had no part in it, in runs of the generator and the kit's DRC deck on altered copies. K4 to K10 come from a review of the characteriser and its views by a reviewer who had no part in them. G1 to G6 come from a review of the routing channel by a reviewer who had no part in it, made while the router was written, with runs of the kit's DRC deck on small layouts. Each row gives the failing case, the fix in the design or the reason there is none, and the check that will catch a regression. Checks named in the last column belong to ``signoff run signoff/ssvbb.toml`` unless stated otherwise. Parts that are not built yet are given by their row key in ``signoff/pending``.
 
 Figures in the failing cases of R4 to R8 come from one-off schematic-level ngspice runs with the kit's PSP models, made for the design review of the architecture. None of them is from an extracted cell.
 
@@ -259,8 +259,8 @@ Findings
    * - G4
      - medium
      - A pad beside its own net's poly where that poly leaves the track in the next column leaves a notch of 0.04 um above or below the joint.
-     - The gap between the pad and the next column's wire is filled at the pad's height.
-     - ``test_metal_and_poly_keep_their_spacing``, drc of SSK_DFFR_X1
+     - The gap between the pad and the next column's wire is filled on the side of the turn (E5 replaced the fill at the pad's full height).
+     - ``test_pad_fill_only_on_the_side_of_the_turn``, ``test_metal_and_poly_keep_their_spacing``, drc of SSK_DFFR_X1
    * - G5
      - medium
      - Pin pieces on the first and last channel track had no legal Via1 site next to the rows' Metal1, pin bars 0.29 um tall on neighbouring tracks stood 0.13 um apart, and a pin net with only gate terminals had 0.0744 um2 of Metal1, under M1.d.
@@ -298,18 +298,73 @@ Findings
      - ``test_site_counts``, routed check
    * - D6
      - medium
-     - Two drawing tests now fail. A one-slot inverter finds no node for its gate pin that keeps three columns from its output line, and the three-slot cell with gate B between the two A gates has no room for the layer changes by which A passes B.
-     - None yet. Both stay as tests that must fail (``test_at_fold_width``, ``test_wide_devices_keep_contact_endcaps``, ``test_narrowest_device``, ``test_crossed_gates_through_the_channel``). INV_X1, a one-slot cell, will need the room for its pin.
-     - pending ``test:draw:one_slot_gate_pin`` and ``test:draw:crossed_gates``
+     - Two drawing tests failed. A one-slot inverter found no node for its gate pin that keeps three columns from its output line, and the three-slot cell with gate B between the two A gates had no room for the layer changes by which A passes B.
+     - Since straight lines are laid only where they wall no net in (E1), the three-slot cell and the one-slot inverter with 0.30 um devices route. The one-slot inverter at the fold widths (0.50 and 0.80 um) still finds no node for its pin, and its two tests stay as tests that must fail (``test_at_fold_width``, ``test_wide_devices_keep_contact_endcaps``). INV_X1, a one-slot cell, will need the room for its pin.
+     - pending ``test:draw:one_slot_gate_pin``, ``test_crossed_gates_through_the_channel``, ``test_narrowest_device``
    * - D7
      - high
-     - SSK_DFFR_X1 is 39.36 um wide. TAPs stand at most 38 um apart (37.44 um in the first block), which leaves at most 37.04 um between two TAPs, so no block can place the cell. Between two abutting TAPs it meets LU.a, but with any cell beside it the kit's deck reports LU.a at its middle, so ``make viacheck`` cannot put it beside another cell.
-     - Not fixed in this release. The cell must lose at least six slots (3.06 um) to fit between the TAPs of the first block. Feeding the SB latch back from GCK through a NOR2 clock gate removes the EN inverter and a diffusion break (four slots), and clocked NAND2 feedback in the master and the slave would remove the D inverter and two breaks. Narrower networks would not help, because every device takes one 0.51 um slot whatever its width.
-     - pending ``plan:cell:SSK_DFFR_X1:width`` and ``viacheck:SSK_DFFR_X1:neighbours``, ``make viacheck`` (which places the cell's vias between two TAPs and prints the miss)
+     - The all-sleepy-stack SSK_DFFR_X1 was 39.36 um wide. TAPs stand at most 38 um apart (37.44 um in the first block), which leaves at most 37.04 um between two TAPs, so no block could place the cell, and with any cell beside it the kit's deck reported LU.a at its middle.
+     - The data inverter and the master are power-gated behind one header and one footer (architecture, section Flip-flop), which leaves 100 devices in 65 slots. The cell is 34.08 um (71 sites) wide, inside the gap, and ``make viacheck`` places it beside every other cell. The aim of 31.2 um is not met yet.
+     - ``test_drawn_width_fits_between_two_taps``, ``test_width_just_past_the_tap_gap_is_lone``, ``make viacheck``, pending ``plan:cell:SSK_DFFR_X1:width_aim``
    * - D8
      - high
      - On the extracted layout the flip-flop was 1.77 to 1.90 times slower than its schematic (911 and 1059 ps at the typical corner), and at the slow corner Q and GCK settled after the testbench's sampling points, so three checks failed. The internal clock carries about 8.7 fF of channel wiring, driven by stacks of 0.30 um devices.
      - The clock-gate stages gckb and gck use 0.45 um NMOS and 0.56 um PMOS halves. The extracted cell then passes every check at both corners (839 and 869 ps at the typical corner, 1.68 times the schematic).
      - ``make schematic-bench`` with ``--netlist`` and ``--compare`` (not in CI, runs named on the SSK_DFFR_X1 page), ``tests/test_schematic_bench.py``
+   * - F1
+     - high
+     - SB falls 2 ns after an enabled edge and the clock stops high. The enable latch keeps EN = 1 until CLK falls, so the slave stays transparent, but a footer on SB is already off and the master's low node MB is held by charge alone. In the architecture's design review, MB rose to 0.65 V in 30 us at the slow corner and Q fell through VDD/2 at 23.0 us.
+     - The footer takes the latched enable EN, which falls only while CLK is low. With the footer on EN the stopped-clock deck holds Q at 1.080 V through 30 us at the slow corner, on the schematic and on the extracted cell, with MB at 0.000 V. A copy of the schematic with the footer on SB fails the same deck at the slow corner (Q at -3.0 mV at the end of the stop, MB at 0.590 V).
+     - stopped-clock deck of ``make schematic-bench`` (both netlists, both corners, not in CI), ``tests/test_schematic_bench.py``
+   * - F2
+     - low
+     - In the architecture's design review, a schematic of the gated cell missed the sleep-power aim of 0.25 times the kit's 2634 pW at the slow corner in one stored state (0.262 with Q = 0), though not on the mean (0.232).
+     - The aim is the mean over the stored states, as the kit's ``cell_leakage_power`` is.
+     - pending ``plan:cell:SSK_DFFR_X1:sleep_power``, not measured on the drawn cell yet
+   * - E1
+     - high
+     - A straight line of one net, laid before any other routing, walled gate columns in. In the gated master, the gate poly of D stood between the Metal1 line of DB on one side and the poly line of DB two columns on, and the router stopped with "net D finds no route".
+     - A straight line is laid only if every net with a terminal within four columns of it can still reach its other terminals, and a pin node where it needs one, past the lines and entries already held. Otherwise the two terminals are routed by negotiation with the rest. The cells drawn before are unchanged by it.
+     - ``test_line_that_walls_a_gate_in_is_seen``, ``test_sealed_gate_column_now_routes``, ``test_sealed_gate_column_without_room_fails_with_the_net_named``, routing of SSK_DFFR_X1 in ``make build``
+   * - E2
+     - high
+     - Routed in the channel, the virtual rails of the gated master must cross MA and MB beside the device rows, where the gate entries leave no room for a layer change.
+     - The virtual rails' columns run under the sleep tracks to contacts in the contact zones, where one Metal1 strap joins them (Row template reference, section Virtual rails), so they never enter the channel.
+     - ``test_virtual_rails_are_strapped_in_their_contact_zone``, ``test_rail_column_between_strap_columns_stops``, lvs of SSK_DFFR_X1
+   * - E3
+     - high
+     - The sleep header's gate on S stands between its VDD and VVDD strips. Its contact on the S track would need 0.14 um from both, which the 0.51 um column pitch does not leave.
+     - Such a gate joins the nearest free gate of its net through the channel, as the SB gates of the PMOS row already did.
+     - ``test_gate_between_two_rail_strips_joins_through_the_channel``, ``test_gate_beside_one_rail_strip_reaches_its_track``, ``test_only_gates_between_rail_strips_stop``, lvs of SSK_DFFR_X1
+   * - E4
+     - high
+     - The 0.56 um header shared its VVDD column with a 0.30 um device and the 0.45 um footer its VVSS column with another. The generator drew both, and the kit's deck reported CntB.a1, CntB.h1 and Gat.d twice each, because the PCells' contacts overlapped into a contact bar and the narrower gate came 0.04 um from the wider Activ.
+     - The generator stops on devices of unequal width in one diffusion column, and the header and footer stand behind a break (one slot in each row).
+     - ``test_devices_of_unequal_width_sharing_diffusion_stop``, drc of SSK_DFFR_X1
+   * - E5
+     - medium
+     - The fill beside a pad, drawn at the pad's full height (G4), came 0.177 um from the fill of another net's pad on the neighbouring track (GCK and GCKB), under Gat.b. The generator's own spacing check stopped the drawing.
+     - The fill is drawn only on the side where the next column's poly turns up or down, which is where the notch of G4 lies. The cells drawn before are unchanged by it.
+     - ``test_pad_fill_only_on_the_side_of_the_turn``, ``test_no_pad_fill_beside_straight_poly``, ``test_metal_and_poly_keep_their_spacing``
+   * - E6
+     - medium
+     - A pin bar, 0.29 um tall, left a notch of 0.095 um to a wire of its own net that turned up two columns away, under M1.b. The pin-access step of ``make build`` stopped on it.
+     - The gap between the bar's end and such a wire is filled on the side of the turn.
+     - ``test_bar_fill_beside_a_turn_two_columns_away``, ``test_no_bar_fill_beside_a_straight_wire``, ``test_every_pin_offers_a_via_site``
+   * - E7
+     - low
+     - Q offers one Via1 site, down from 13 on the all-sleepy-stack cell, because its only Metal1 over a track crossing is its pin bar. D offers four, up from one.
+     - None yet. One site meets the generator's requirement, and ``make viacheck`` passes with the cell beside every other cell. The block that places the flip-flop will show whether the router reaches it.
+     - ``make viacheck``, pending ``ssvbb:routed:uses/SSK_DFFR_X1``
+   * - E8
+     - low
+     - While asleep, VVDD stands above VDD: 1.243 and 1.249 V in the schematic at the typical corner, and 1.321 and 1.328 V (typical) and 1.166 and 1.182 V (slow) on the extracted cell. S rising couples into the floating rail through the header's overlap and, in the layout, through 1.26 fF between the S track and the VVDD strap. The master's PMOS sources then stand up to 0.13 V above their well.
+     - None. The forward bias stays far below a junction's turn-on, the master holds nothing through sleep, and every wake check passes on both netlists at both corners. The testbench prints the virtual rails, unjudged.
+     - INFO lines of ``make schematic-bench``
+   * - E9
+     - low
+     - ``make schematic-bench --compare`` fails its edge-order check at the typical corner. The rising and falling clock to Q differ by 2 ps on both netlists (489 and 491 ps on the schematic, 830 and 828 ps extracted), so the slower edge differs between them.
+     - None. The check stays as it is and its failure is listed.
+     - pending ``test:schematic_bench:edge_order``
 
 The design review of the architecture also estimated the template height at about 6.06 um. T1 replaces that estimate.

@@ -250,15 +250,22 @@ The grid columns are the contact columns and gate positions of the rows, 0.255 u
 
 Every terminal enters the channel in its own column, a diffusion column in Metal1 and a gate in poly, straight from its row. Its entry is the first node outside its own device that clears every other shape, and no other net may use that column between the row and the entry or stand beside it. Wires run along the tracks and between tracks in the columns, in Metal1 (0.16 um) or poly (0.13 um). A layer change is a contact with a poly pad of 0.30 um (Cnt.d on each side) and a Metal1 piece of 0.26 x 0.16 um, whose M1.c1 endcaps lie along the track.
 
-A node or wire of one net closes the same layer to every other net at that node and at both neighbouring columns, because two wires 0.255 um apart leave 0.095 um of Metal1 or 0.125 um of poly. Layer changes of two nets may not stand on neighbouring tracks of one column or on the diagonal, where their pads would be 0.12 um apart, and no two layer changes stand in neighbouring columns (Cnt.b). Wires of different layers cross freely. Where two terminals of one net stand straight above each other, one line joins them before anything else is routed.
+A node or wire of one net closes the same layer to every other net at that node and at both neighbouring columns, because two wires 0.255 um apart leave 0.095 um of Metal1 or 0.125 um of poly. Layer changes of two nets may not stand on neighbouring tracks of one column or on the diagonal, where their pads would be 0.12 um apart, and no two layer changes stand in neighbouring columns (Cnt.b). Wires of different layers cross freely. Where two terminals of one net stand straight above each other, one line joins them before anything else is routed, from left to right. A line is laid only if every net with a terminal within four columns of it can still reach its other terminals, and a pin node where it needs one, past the lines and entries already held. Otherwise the two terminals are routed with the rest, because a held line beside a gate column can wall the gate in between a Metal1 line on one side and a poly line on the other (design review, E1).
 
 The other nets are routed by negotiated congestion. Each net is grown from its first terminal by a shortest-path search, in which a poly step costs twice a Metal1 step and a layer change six steps. In the first pass nets may share a node at a price. After every pass the price rises by a factor of 1.2 and each node still shared becomes dearer for good, until no node is shared. A net that cannot reach a terminal at all, or that still shares a node after 100 passes, stops the generator with its name, its terminals and the channel's tracks. The stick analysis also lists the vertical constraints of the rows (a PMOS terminal over an NMOS terminal of another net in one column) and names any cycle among them in that message.
 
 With one metal, a net that joins the two rows closes its layer across the channel wherever its two halves stand in one column. Another net passes such a line only by changing layer, and a layer change needs free Metal1 and free poly in both neighbouring columns. A Metal1 line and a poly line that a net must cross therefore have to stand four columns (1.02 um) apart. The stages of SSK_DFFR_X1 leave the PMOS row with their output at the left end and the NMOS row with their output at the right end, so no output is a straight line, and other nets change track in poly at the sleep devices, whose gates leave the channel free.
 
-Pins lie on the track crossings of their Metal1, and every pin must offer a legal Via1 site (section Pin access). A pin net therefore holds a bar round one Metal1 node, 0.29 um tall and at least 0.32 um long for M1.d, which holds the upright Via1 pad over a Metal2 crossing. The bar keeps within 0.25 um of its node, and the net takes both neighbouring nodes of its track, so every other net stays three columns away. Bars of two nets on neighbouring tracks stand at least four columns apart, because they are taller than a wire. S and SB keep their tracks. Where SB also drives a gate in the PMOS row, as in the SB latch of SSK_DFFR_X1, those gates and the NMOS gates straight below them join in the channel, and the nearest other NMOS gate on SB runs both to the SB track and into the channel.
+Pins lie on the track crossings of their Metal1, and every pin must offer a legal Via1 site (section Pin access). A pin net therefore holds a bar round one Metal1 node, 0.29 um tall and at least 0.32 um long for M1.d, which holds the upright Via1 pad over a Metal2 crossing. The bar keeps within 0.25 um of its node, and the net takes both neighbouring nodes of its track, so every other net stays three columns away. Bars of two nets on neighbouring tracks stand at least four columns apart, because they are taller than a wire. Where a wire of the pin net turns up or down two columns from the bar, the gap between the bar's end and that wire is filled on the side of the turn. S and SB keep their tracks. Where SB also drives a gate in the PMOS row, as in the SB latch of SSK_DFFR_X1, those gates and the NMOS gates straight below them join in the channel, and the nearest other NMOS gate on SB runs both to the SB track and into the channel. A gate of S or SB between two rail strips, such as the sleep header of SSK_DFFR_X1 between its VDD and VVDD columns, has no room for its contact on the track, because the contact must keep 0.14 um from both strips. It joins the nearest free gate of its net in the same way.
 
-A node between two series devices lives in their shared diffusion. Its contacts and Metal1 are removed, because the lone Metal1 would fall under M1.d. Vertical wires of one net in neighbouring columns are filled between, and so is the gap beside a pad whose own poly leaves the track in the next column, to leave no hole or notch under the spacing rules.
+A node between two series devices lives in their shared diffusion. Its contacts and Metal1 are removed, because the lone Metal1 would fall under M1.d. Vertical wires of one net in neighbouring columns are filled between, to leave no hole under the spacing rules. Where a pad's own poly turns up or down in the next column, the gap between the pad and that wire is filled on the side of the turn only. A fill over the whole pad height would come 0.177 um from the fill of another net's pad on the neighbouring track (E5).
+
+Virtual rails
+-------------
+
+A cell with power-gated stages names its virtual rails in the stick (``straps``), VVDD beside the VDD rail and VVSS beside the VSS rail. Their diffusion columns are drawn as rail columns are, running under the sleep track to a contact in the contact zone, and one Metal1 strap joins the contacts along the zone, so the virtual rails never enter the channel. The strap stands M1.b from the rail and 0.285 um from the sleep track's centre, like the band Metal1, so that the track keeps its Via1 sites between the strap's contacts. The generator stops if Metal1 of another net, such as a rail column's contact, stands within M1.b of the strap, which happens when a rail column of the same row lies between two columns of the virtual rail.
+
+Devices of different widths cannot share a diffusion column. The PCells' contacts would overlap into a contact bar, and the narrower device's gate would come 0.04 um from the wider device's Activ (Gat.d). The generator stops on such a stick, and a break must separate the two devices (E4).
 
 Ties and taps
 -------------

@@ -379,21 +379,36 @@ def route(grid, nets, pins=()):
     order = sorted(nets, key=lambda net: (_span(nets[net]), net))
     routed, groups = {}, {}
 
-    # a net with terminals straight above each other joins them first in one line
+    # a net with terminals straight above each other joins them first in one line, unless the line
+    # would leave a net with no way to its other terminals or to a pin
+    merged = {net: [{(t.layer, t.column, entries[t]) for t in group} for group in nets[net]] for net in order}
     for net in order:
         routed[net] = _Net(net)
-        merged = [{(t.layer, t.column, entries[t]) for t in group} for group in nets[net]]
-        for upper, lower in _straight_pairs(nets[net]):
-            path = [(upper.layer, upper.column, track) for track in range(entries[upper], entries[lower] - 1, -1)]
-            if not all(state in grid.usable and not usage.blocked(state, net) for state in path[1:-1]):
-                continue
-            routed[net].fixed.append(path)
-            for state in path:
-                usage.held[state] = net
-            ends = [group for group in merged if path[0] in group or path[-1] in group]
-            joined = set(path).union(*ends)
-            merged = [group for group in merged if group not in ends] + [joined]
-        groups[net] = sorted(merged, key=min)
+    lines = sorted(((upper.column, net, upper, lower) for net in order for upper, lower in _straight_pairs(nets[net])),
+                   key=lambda line: (line[0], line[1]))
+    for column, net, upper, lower in lines:
+        path = [(upper.layer, upper.column, track) for track in range(entries[upper], entries[lower] - 1, -1)]
+        if not all(state in grid.usable and not usage.blocked(state, net) for state in path[1:-1]):
+            continue
+        before = {state: usage.held.get(state) for state in path}
+        for state in path:
+            usage.held[state] = net
+        ends = [group for group in merged[net] if path[0] in group or path[-1] in group]
+        joined = set(path).union(*ends)
+        trial = [group for group in merged[net] if group not in ends] + [joined]
+        nearby = [other for other in order if _near(nets[other], column)]
+        if not all(_reachable(grid, usage, other, trial if other == net else merged[other], other in pins)
+                   for other in nearby):
+            for state, owner in before.items():
+                if owner is None:
+                    usage.held.pop(state, None)
+                else:
+                    usage.held[state] = owner
+            continue
+        routed[net].fixed.append(path)
+        merged[net] = trial
+    for net in order:
+        groups[net] = sorted(merged[net], key=min)
         for path in routed[net].fixed:
             _place(usage, net, path)
 
@@ -415,6 +430,37 @@ def route(grid, nets, pins=()):
     worst = max(order, key=lambda net: sum(net in names for names in conflicts.values()))
     _fail(grid, nets, worst, f"still shares {sum(worst in names for names in conflicts.values())} nodes "
                              f"after {ITERATIONS} passes")
+
+
+def _near(groups, column, reach=4):
+    columns = [terminal.column for group in groups for terminal in group]
+    return min(columns) - reach <= column <= max(columns) + reach
+
+
+def _reachable(grid, usage, net, groups, pin):
+    """Whether one net's groups, and a pin node where it needs one, can still be joined past the held nodes.
+
+    Other nets' wires are left out, so this asks only whether a held line has walled a terminal in."""
+    start = set(groups[0])
+    seen, stack = set(start), list(start)
+    while stack:
+        layer, column, track = stack.pop()
+        moves = [(layer, column + step_column, track + step_track)
+                 for step_column, step_track in ((1, 0), (-1, 0), (0, 1), (0, -1))]
+        if (column, track) in grid.vias and not usage.blocked((layer, column, track), net):
+            moves.append((POLY if layer == METAL else METAL, column, track))
+        for after in moves:
+            if after not in seen and grid.open(after, net) and not usage.blocked(after, net):
+                seen.add(after)
+                stack.append(after)
+    if not all(seen & set(group) for group in groups[1:]):
+        return False
+    if not pin:
+        return True
+    return any((METAL, column, track) in seen
+               and all((METAL, column + step, track) in grid.usable and not usage.blocked((METAL, column + step, track), net)
+                       for step in (-1, 0, 1))
+               for column, track in grid.pin_nodes)
 
 
 def _fail(grid, nets, net, reason="finds no route"):

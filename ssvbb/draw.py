@@ -162,7 +162,7 @@ def draw(circuit, stick, template, layout=None):
 
     slots = max(len(rows["pmos"]), len(rows["nmos"]))
     content = (slots - 1) * pitch + PCELL_LENGTH if slots else 0
-    left, right = _margins(rows)
+    left, right = _margins(rows, stick)
     if pocket:
         left, right = _pocket_margins(template, stick, pocket, left, right, pitch)
     width = max(_sites(content + left + right, site), stick.sites * site, site)
@@ -181,7 +181,7 @@ def draw(circuit, stick, template, layout=None):
     columns, gates = _place_devices(canvas, dict(rows, pocket=pocket), template, x0, pitch)
     _wells(canvas, template, width)
     _rails(canvas, template, width)
-    _rail_columns(canvas, template, columns)
+    _rail_columns(canvas, template, columns, stick)
     ring = None
     if pocket:
         ring = _pocket(canvas, template, stick, pocket, columns, width, x0, pitch)
@@ -192,7 +192,7 @@ def draw(circuit, stick, template, layout=None):
         _diffusion_nets(canvas, template, circuit, stick, columns, pins)
         _pocket_gate_nets(canvas, template, stick, gates, columns, width, pins, ring)
     else:
-        bridges = _track_bridges(circuit, stick, gates)
+        bridges = _track_bridges(circuit, stick, gates, columns)
         _track_gates(canvas, template, stick, gates, columns, width, pins, bridges)
         _channel(canvas, template, circuit, stick, columns, gates, width, x0, slots, bridges)
     for tie in stick.ties:
@@ -218,16 +218,16 @@ def draw(circuit, stick, template, layout=None):
     return Drawn(layout, cell, width, height, pins, canvas.metal)
 
 
-def _margins(rows):
+def _margins(rows, stick):
     """Room from each cell side to the content, wider where rail diffusion stands at the end of a row."""
     # rail pSD patches keep half of pSD.b from the side, and rail Activ in the PWell keeps pSD.d from a TAP's pSD
     need = {"pmos": PSD_REACH - PCELL_LEFT + PSD_SPACE // 2, "nmos": CONT // 2 + CONT_ACTIV - PCELL_LEFT + PSD_SPACE_ACTIV}
-    rails = {"pmos": "VDD", "nmos": "VSS"}
     left = right = SIDE_ACTIV
     for row, slots in rows.items():
-        if slots and slots[0].device is not None and slots[0].left == rails[row]:
+        rails = sticks.rail_nets(stick, row)
+        if slots and slots[0].device is not None and slots[0].left in rails:
             left = max(left, need[row])
-        if slots and slots[-1].device is not None and slots[-1].right == rails[row]:
+        if slots and slots[-1].device is not None and slots[-1].right in rails:
             right = max(right, need[row])
     return left, right
 
@@ -265,6 +265,12 @@ def _place_devices(canvas, rows, template, x0, pitch):
         key = (column.row, column.x)
         if key in merged and merged[key].net != column.net:
             raise DrawError(f"diffusion at {column.x} nm in the {column.row} row joins {merged[key].net} and {column.net}")
+        # the PCells' contacts would overlap in the shared column, and the narrower gate would come within Gat.d
+        # of the wider Activ
+        if key in merged and (merged[key].bottom, merged[key].top) != (column.bottom, column.top):
+            raise DrawError(f"diffusion of {column.net} at {column.x} nm in the {column.row} row joins devices of "
+                            f"{(merged[key].top - merged[key].bottom) / 1000:g} and "
+                            f"{(column.top - column.bottom) / 1000:g} um; put a break between them")
         if key in merged:
             merged[key].bottom = min(merged[key].bottom, column.bottom)
             merged[key].top = max(merged[key].top, column.top)
@@ -291,30 +297,36 @@ def _zone(template, row):
     return nm(low), nm(high)
 
 
-def _zone_contact(canvas, template, row, x, net, activ=CONT + 2 * CONT_ACTIV):
-    """Contact in the zone beside the rail, with Metal1 up or down to the rail."""
+def _zone_contact(canvas, template, row, x, net, activ=CONT + 2 * CONT_ACTIV, to_rail=True):
+    """Contact in the zone beside the rail, with Metal1 up or down to the rail, or over the contact alone."""
     low, high = _zone(template, row)
     half_rail = nm(template["rails.width"]) // 2
     height = nm(template.height)
     canvas.box("Activ", x - activ // 2, low, x + activ // 2, high)
     if row == "pmos":
         y = low + CONT_ACTIV + CONT // 2
+        top = height - half_rail if to_rail else y + CONT // 2
         canvas.contact(x, y)
-        canvas.box("Metal1", x - CONT // 2 - 50, y - CONT // 2, x + CONT // 2 + 50, height - half_rail, net)
+        canvas.box("Metal1", x - CONT // 2 - 50, y - CONT // 2, x + CONT // 2 + 50, top, net)
     else:
         y = high - CONT_ACTIV - CONT // 2
+        bottom = half_rail if to_rail else y - CONT // 2
         canvas.contact(x, y)
-        canvas.box("Metal1", x - CONT // 2 - 50, half_rail, x + CONT // 2 + 50, y + CONT // 2, net)
+        canvas.box("Metal1", x - CONT // 2 - 50, bottom, x + CONT // 2 + 50, y + CONT // 2, net)
     return low, high
 
 
-def _rail_columns(canvas, template, columns):
-    """Rail-side diffusion runs under the sleep track to a contact beside the rail."""
-    rails = {"pmos": "VDD", "nmos": "VSS"}
+def _rail_columns(canvas, template, columns, stick):
+    """Rail-side diffusion runs under the sleep track to a contact beside the rail.
+
+    A virtual rail's columns run the same way to contacts that a Metal1 strap joins along the
+    contact zone, clear of the rail and of the sleep track's Via1 pads."""
+    strapped = {}
     for column in columns:
-        if column.net != rails.get(column.row):
+        if column.row not in sticks.RAILS or column.net not in sticks.rail_nets(stick, column.row):
             continue
-        low, high = _zone_contact(canvas, template, column.row, column.x, column.net)
+        real = column.net == sticks.RAILS[column.row]
+        low, high = _zone_contact(canvas, template, column.row, column.x, column.net, to_rail=real)
         if column.row == "pmos":
             canvas.box("Activ", column.x - STRIP // 2, column.top, column.x + STRIP // 2, high)
             canvas.box("pSD", column.x - PSD_REACH, nm(template["wells.psd"][1]) - 10, column.x + PSD_REACH, high + PSD_ENCLOSURE)
@@ -322,6 +334,29 @@ def _rail_columns(canvas, template, columns):
             canvas.box("Activ", column.x - STRIP // 2, low, column.x + STRIP // 2, column.bottom)
         _rail_stub(canvas, template, columns, column)
         column.railed = True
+        if not real:
+            strapped.setdefault((column.row, column.net), []).append(column.x)
+    for (row, net), xs in sorted(strapped.items()):
+        _strap(canvas, template, row, net, xs)
+
+
+def _strap(canvas, template, row, net, xs):
+    half_rail = nm(template["rails.width"]) // 2
+    clearance = nm(template["bands.metal_from_sleep_track"])
+    half = CONT // 2 + 50
+    if row == "pmos":
+        bottom, top = nm(template.s_y) + clearance, nm(template.height) - half_rail - SPACE
+    else:
+        bottom, top = half_rail + SPACE, nm(template.sb_y) - clearance
+    strap = db.Box(min(xs) - half, bottom, max(xs) + half, top)
+    others = db.Region()
+    for name, region in canvas.metal.items():
+        if name != net:
+            others += region
+    if not others.interacting(db.Region(strap.enlarged(SPACE - 1, SPACE - 1))).is_empty():
+        raise DrawError(f"the {net} strap from {strap.left} to {strap.right} nm comes within M1.b of other Metal1; "
+                        f"a rail column of the {row} row may stand between its columns")
+    canvas.box("Metal1", strap.left, strap.bottom, strap.right, strap.top, net)
 
 
 def _rail_stub(canvas, template, columns, column):
@@ -448,8 +483,9 @@ def _diffusion_nets(canvas, template, circuit, stick, columns, pins):
             canvas.box("Metal1", x - WIRE // 2, low, x + WIRE // 2, high, net)
 
 
-def _track_bridges(circuit, stick, gates):
-    """Gates of S or SB that the channel joins, where a sleep net also drives a gate in the other row.
+def _track_bridges(circuit, stick, gates, columns):
+    """Gates of S or SB that the channel joins, where a sleep net also drives a gate in the other row,
+    or an own-row gate stands between two rail strips that leave no room for its contact.
 
     An own-row gate straight below or above such a gate joins it in the channel only. One more
     own-row gate, the one nearest to them, runs to the track as usual and into the channel as well."""
@@ -457,19 +493,26 @@ def _track_bridges(circuit, stick, gates):
     for net, side in stick.tracks.items():
         row = sticks.TRACK_SIDES[side]
         other = [(g[0], g[2]) for g in gates if g[1].g == net and g[0] != row]
-        if not other:
+        own = [(g[0], g[2]) for g in gates if g[1].g == net and g[0] == row]
+        boxed = [key for key in own if _boxed(columns, row, key[1])]
+        if not other and not boxed:
             continue
         xs = {x for _, x in other}
-        own = [(g[0], g[2]) for g in gates if g[1].g == net and g[0] == row]
-        partners = [key for key in own if key[1] in xs]
-        rest = [key for key in own if key[1] not in xs]
+        partners = [key for key in own if key[1] in xs or key in boxed]
+        rest = [key for key in own if key not in partners]
         if not rest:
-            raise DrawError(f"{circuit.name}: {net} drives gates in both rows but no gate of its own row is free "
-                            "to reach its track")
-        centre = sum(xs) / len(xs)
+            raise DrawError(f"{circuit.name}: {net} drives gates that reach no track but no gate of its own row "
+                            "is free to reach its track")
+        joined = xs | {x for _, x in boxed}
+        centre = sum(joined) / len(joined)
         bridge[net] = min(rest, key=lambda key: (abs(key[1] - centre), key[1]))
         channel |= set(other) | set(partners)
     return {"channel": channel, "bridge": bridge}
+
+
+def _boxed(columns, row, x):
+    sides = _strip_sides(columns, row, x)
+    return any(offset < 0 for offset in sides) and any(offset > 0 for offset in sides)
 
 
 def _channel_terminals(circuit, stick, columns, gates, origin, bridges):
@@ -484,7 +527,7 @@ def _channel_terminals(circuit, stick, columns, gates, origin, bridges):
         return offset // half
 
     for column in columns:
-        if column.net == sticks.RAILS.get(column.row):
+        if column.net in sticks.rail_nets(stick, column.row):
             continue
         terminal = channel.Terminal(column.net, column_of(column.x), column.row, channel.METAL)
         groups.setdefault(column.net, []).append([terminal])
@@ -610,7 +653,7 @@ def _channel(canvas, template, circuit, stick, columns, gates, width, x0, slots,
         counts[column.net] = counts.get(column.net, 0) + 1
     gated = {gate[1].g for gate in gates}
     inner = [c for c in columns if counts[c.net] == 1 and c.net not in circuit.ports and c.net not in gated
-             and c.net not in stick.labels and c.net != sticks.RAILS.get(c.row)]
+             and c.net not in stick.labels and c.net not in sticks.rail_nets(stick, c.row)]
     for column in inner:
         area = db.Region(db.Box(column.x - CONT, column.bottom - 1, column.x + CONT, column.top + 1))
         for name in ("Cont", "Metal1"):
@@ -620,7 +663,7 @@ def _channel(canvas, template, circuit, stick, columns, gates, width, x0, slots,
                     layer_shapes.erase(shape)
     columns = [c for c in columns if c not in inner]
     for column in columns:
-        if column.net != sticks.RAILS.get(column.row):
+        if column.net not in sticks.rail_nets(stick, column.row):
             canvas.box("Metal1", column.x - WIRE // 2, column.bottom, column.x + WIRE // 2, column.top, column.net)
     # the grid reaches past the devices into the cell's margins where a wire still keeps from the sides
     reach = PITCH_HALF + VIA_PIECE // 2 + SIDE_METAL
@@ -655,10 +698,13 @@ def _channel(canvas, template, circuit, stick, columns, gates, width, x0, slots,
 
     for net in found.order:
         nodes = set(found.nodes[net])
+        risers = set()
         for terminal, track in found.entries.items():
             if terminal.net == net:
                 span = range(track + 1) if terminal.row == "nmos" else range(track, grid.tracks)
                 nodes |= {(terminal.layer, terminal.column, step) for step in span}
+                risers |= {((terminal.layer, terminal.column, step), (terminal.layer, terminal.column, step + 1))
+                           for step in span}
         edges = set(found.edges[net])
         # pieces of one net one column apart would leave a notch under the spacing rules, so they are joined
         for layer, column, track in nodes:
@@ -684,25 +730,63 @@ def _channel(canvas, template, circuit, stick, columns, gates, width, x0, slots,
             canvas.box("Metal1", x - VIA_PIECE // 2, y - WIRE // 2, x + VIA_PIECE // 2, y + WIRE // 2, net)
             canvas.contact(x, y)
         # one bar is enough, and bars of one net on neighbouring tracks would leave a notch
+        turns = edges | risers
         if net in pins:
             column, track = found.pins[net]
             bar = _pin_bar(template, width, *at(column, track))
             # the bar covers the net's wires in both neighbouring columns, to leave no notch beside them
             left, right = at(column - 1, track)[0] - WIRE // 2, at(column + 1, track)[0] + WIRE // 2
-            canvas.box("Metal1", min(left, bar.left), bar.bottom, max(right, bar.right), bar.top, net)
-        # the gap between a pad and its own poly in the next column is filled, to leave no notch
-        pad = CONT // 2 + CONT_POLY
-        for column, track in found.vias[net]:
-            for step in (-1, 1):
-                if (channel.POLY, column + step, track) in nodes:
-                    x, y = at(column, track)
-                    edge = at(column + step, track)[0] - step * (POLY // 2)
-                    canvas.box("GatPoly", x + step * pad, y - pad, edge, y + pad, net)
+            bar = db.Box(min(left, bar.left), bar.bottom, max(right, bar.right), bar.top)
+            for box in [bar] + _bar_fills(bar, column, track, turns, at):
+                canvas.box("Metal1", box.left, box.bottom, box.right, box.top, net)
+        for box in _pad_fills(found.vias[net], nodes, turns, at):
+            canvas.box("GatPoly", box.left, box.bottom, box.right, box.top, net)
         for column, track in found.vias[net]:
             if (column, track + 1) in found.vias[net]:
                 x, y = at(column, track)
                 pad = CONT // 2 + CONT_POLY
                 canvas.box("GatPoly", x - pad, y, x + pad, y + pitch, net)
+
+
+def _turns(turns, state, step):
+    """Whether the net's wire leaves state for the next track up (step 1) or down (step -1)."""
+    bend = (state, (state[0], state[1], state[2] + step))
+    return bool({bend, bend[::-1]} & turns)
+
+
+def _bar_fills(bar, column, track, turns, at):
+    """Metal1 between a pin bar and a wire of its net that turns up or down two columns away.
+
+    The bar is taller than a wire, so the turn would otherwise leave a notch beside its end."""
+    boxes = []
+    y = at(column, track)[1]
+    for step, edge in ((-2, bar.left), (2, bar.right)):
+        state = (channel.METAL, column + step, track)
+        x = at(column + step, track)[0] - (step // 2) * (WIRE // 2)
+        for turn, low, high in ((1, y + WIRE // 2, bar.top), (-1, bar.bottom, y - WIRE // 2)):
+            if _turns(turns, state, turn):
+                boxes.append(db.Box(min(x, edge), low, max(x, edge), high))
+    return boxes
+
+
+def _pad_fills(vias, nodes, turns, at):
+    """Poly between a layer change's pad and its own poly turning up or down in the next column.
+
+    Only the side of the turn is filled. The gap would be a notch there, and a fill on the other
+    side would come within Gat.b of a pad on the neighbouring track."""
+    pad = CONT // 2 + CONT_POLY
+    boxes = []
+    for column, track in vias:
+        for step in (-1, 1):
+            state = (channel.POLY, column + step, track)
+            if state not in nodes:
+                continue
+            x, y = at(column, track)
+            edge = at(column + step, track)[0] - step * (POLY // 2)
+            for turn, low, high in ((1, y - POLY // 2, y + pad), (-1, y - pad, y + POLY // 2)):
+                if _turns(turns, state, turn):
+                    boxes.append(db.Box(min(x + step * pad, edge), low, max(x + step * pad, edge), high))
+    return boxes
 
 
 def _free_spots(template, width, low, high):

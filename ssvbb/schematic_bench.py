@@ -20,6 +20,7 @@ from ssvbb.circuit import spice
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "ssk_dffr_x1_schematic.sp"
 SECOND_DECK = ROOT / "benches" / "ssk_dffr_x1_clock_to_q.sp"
+STOPPED_DECK = ROOT / "benches" / "ssk_dffr_x1_stopped_clock.sp"
 WORK = ROOT / "build" / "schematic_bench"
 EXTRACTED = ROOT / "build" / "extracted" / "SSK_DFFR_X1.spice"
 CELL = "SSK_DFFR_X1"
@@ -49,13 +50,29 @@ MEASURES = (
     "q_before_reset", "q_in_reset", "q_reset_max",
     "clk_q_rise", "q_after_rise", "clk_q_fall", "q_after_fall",
     "zero_sb_fall", "zero_s_rise", "zero_s_fall", "zero_q_sleep_max", "zero_gck_sleep_max",
+    "zero_vvdd_asleep", "zero_vvss_asleep", "zero_mb_asleep",
     "zero_sb_rise", "zero_clk_at_wake", "zero_q_wake_max", "zero_gck_wake_max", "zero_clk_q_wake",
     "zero_q_after_wake",
     "one_sb_fall", "one_s_rise", "one_s_fall", "one_q_sleep_min", "one_gck_sleep_max",
+    "one_vvdd_asleep", "one_vvss_asleep", "one_mb_asleep",
     "one_sb_rise", "one_clk_at_wake", "one_q_wake_min", "one_gck_wake_max", "one_clk_q_wake",
     "one_q_after_wake",
+    "asleep_sb_fall", "asleep_s_rise", "asleep_rb_fall", "asleep_q_before_reset", "asleep_q_in_reset",
+    "asleep_rb_rise", "asleep_q_after_max", "asleep_s_fall",
+    "asleep_wake_rb_fall", "asleep_wake_q_in_reset", "asleep_wake_rb_rise", "asleep_sb_rise", "asleep_clk_at_wake",
+    "asleep_q_wake_max", "asleep_gck_wake_max", "asleep_clk_q_wake", "asleep_q_after_wake",
+    "waking_sb_fall", "waking_s_rise", "waking_q_sleep_min", "waking_s_fall",
+    "waking_rb_fall", "waking_q_in_reset", "waking_rb_rise", "waking_sb_rise", "waking_clk_at_wake",
+    "waking_q_wake_max", "waking_gck_wake_max", "waking_clk_q_wake", "waking_q_after_wake",
 )
 SECOND_MEASURES = tuple(name for _, name in SECOND_EDGES)
+STOPPED_MEASURES = (
+    "high_clk_at_sb_fall", "high_clk_min", "high_gck_min", "high_q_min", "high_mb_end", "high_ma_end",
+    "high_en_fall", "high_clk_at_en_fall", "high_s_rise", "high_q_entry_min", "high_gck_entry_max",
+    "low_clk_at_sb_fall", "low_clk_min", "low_gck_min", "low_q_max", "low_mb_end", "low_ma_end",
+    "low_en_fall", "low_clk_at_en_fall", "low_s_rise", "low_q_entry_max", "low_gck_entry_max",
+    "low_q_end",
+)
 
 
 class BenchError(RuntimeError):
@@ -77,6 +94,12 @@ class Verdict:
     @property
     def passed(self):
         return all(check.passed for check in self.checks)
+
+
+@dataclass(frozen=True)
+class Reading:
+    name: str
+    figures: tuple
 
 
 @dataclass(frozen=True)
@@ -140,6 +163,7 @@ class Deck:
 
 TESTBENCH = Deck("testbench", DECK, MEASURES, EDGES)
 SECOND = Deck("clock_to_q", SECOND_DECK, SECOND_MEASURES, SECOND_EDGES)
+STOPPED = Deck("stopped_clock", STOPPED_DECK, STOPPED_MEASURES, ())
 
 
 @dataclass
@@ -254,6 +278,32 @@ def wake_checks(measures, stretch, state, vdd):
     )
 
 
+def reset_asleep_checks(measures, vdd):
+    """Q = 1 through the sleep entry, cleared by RB while asleep, and still 0 after RB rises."""
+    return (
+        order("SB falls before S rises", measures["asleep_sb_fall"], measures["asleep_s_rise"]),
+        order("S rises before RB falls", measures["asleep_s_rise"], measures["asleep_rb_fall"]),
+        order("RB rises before S falls", measures["asleep_rb_rise"], measures["asleep_s_fall"]),
+        high("Q before RB falls", measures["asleep_q_before_reset"], vdd),
+        low("Q in reset", measures["asleep_q_in_reset"], vdd),
+        low("Q after RB rises", measures["asleep_q_after_max"], vdd),
+    )
+
+
+def reset_wake_checks(measures, stretch, pulse, vdd):
+    """RB pulsed while S and SB are both low, the wake with CLK high, and a capture of D = 1 on the next edge."""
+    return (
+        order("S falls before RB falls", measures[f"{stretch}_s_fall"], measures[f"{pulse}_rb_fall"]),
+        order("RB rises before SB rises", measures[f"{pulse}_rb_rise"], measures[f"{stretch}_sb_rise"]),
+        low("Q in reset", measures[f"{pulse}_q_in_reset"], vdd),
+        high("CLK as SB rises", measures[f"{stretch}_clk_at_wake"], vdd),
+        low("Q up to the next edge", measures[f"{stretch}_q_wake_max"], vdd),
+        low("GCK up to the next edge", measures[f"{stretch}_gck_wake_max"], vdd),
+        high("Q after it", measures[f"{stretch}_q_after_wake"], vdd),
+        delay("clock to Q", measures[f"{stretch}_clk_q_wake"]),
+    )
+
+
 def judge(measures, vdd):
     return [
         Verdict("reset", (
@@ -271,13 +321,75 @@ def judge(measures, vdd):
         Verdict("wake from 0 with CLK high", wake_checks(measures, "zero", 0, vdd)),
         Verdict("sleep holding 1", sleep_checks(measures, "one", 1, vdd)),
         Verdict("wake from 1 with CLK high", wake_checks(measures, "one", 1, vdd)),
+        Verdict("RB pulse asleep", reset_asleep_checks(measures, vdd)),
+        Verdict("RB pulse with S and SB low and Q = 0", reset_wake_checks(measures, "asleep", "asleep_wake", vdd)),
+        Verdict("short sleep holding 1", (
+            order("SB falls before S rises", measures["waking_sb_fall"], measures["waking_s_rise"]),
+            high("Q", measures["waking_q_sleep_min"], vdd),
+        )),
+        Verdict("RB pulse with S and SB low and Q = 1", reset_wake_checks(measures, "waking", "waking", vdd)),
     ]
+
+
+def readings(measures):
+    return [Reading(f"late in the sleep holding {state}", (
+                ("VVDD", volts(measures[f"{stretch}_vvdd_asleep"])),
+                ("VVSS", volts(measures[f"{stretch}_vvss_asleep"])),
+                ("MB", volts(measures[f"{stretch}_mb_asleep"])),
+            )) for stretch, state in (("zero", 0), ("one", 1))]
+
+
+def stop_checks(measures, stretch, state, vdd):
+    """SB falls while CLK is high, CLK and GCK then stay high, and Q keeps its level throughout."""
+    extreme = f"{stretch}_q_min" if state else f"{stretch}_q_max"
+    return (
+        high("CLK as SB falls", measures[f"{stretch}_clk_at_sb_fall"], vdd),
+        high("CLK through the stop", measures[f"{stretch}_clk_min"], vdd),
+        high("GCK through the stop", measures[f"{stretch}_gck_min"], vdd),
+        level("Q through the stop", measures[extreme], vdd, state),
+    )
+
+
+def entry_checks(measures, stretch, state, vdd):
+    """Once CLK falls, EN falls while CLK is low before S rises, Q keeps its level and GCK stays low."""
+    extreme = f"{stretch}_q_entry_min" if state else f"{stretch}_q_entry_max"
+    return (
+        low("CLK as EN falls", measures[f"{stretch}_clk_at_en_fall"], vdd),
+        order("EN falls before S rises", measures[f"{stretch}_en_fall"], measures[f"{stretch}_s_rise"]),
+        level("Q", measures[extreme], vdd, state),
+        low("GCK", measures[f"{stretch}_gck_entry_max"], vdd),
+    )
+
+
+def judge_stopped(measures, vdd):
+    return [
+        Verdict("stopped clock holding 1", stop_checks(measures, "high", 1, vdd)),
+        Verdict("sleep entry after the stop holding 1", entry_checks(measures, "high", 1, vdd)),
+        Verdict("stopped clock holding 0", stop_checks(measures, "low", 0, vdd)),
+        Verdict("sleep entry after the stop holding 0", entry_checks(measures, "low", 0, vdd)
+                + (low("Q at the end", measures["low_q_end"], vdd),)),
+    ]
+
+
+def stopped_readings(measures):
+    return [Reading(f"end of the stop holding {state}", (("MB", volts(measures[f"{stretch}_mb_end"])),
+                                                         ("MA", volts(measures[f"{stretch}_ma_end"]))))
+            for stretch, state in (("high", 1), ("low", 0))]
+
+
+# verdicts and printed figures of the judged decks
+JUDGES = {TESTBENCH: (judge, readings), STOPPED: (judge_stopped, stopped_readings)}
 
 
 def line_of(corner_name, verdict):
     details = ", ".join(f"{check.label} {check.text}" + ("" if check.passed else " (out of limit)")
                         for check in verdict.checks)
     return f"{'PASS' if verdict.passed else 'FAIL'} {corner_name} {verdict.name}: {details}"
+
+
+def reading_line(corner_name, reading):
+    figures = ", ".join(f"{label} {text}" for label, text in reading.figures)
+    return f"INFO {corner_name} {reading.name}: {figures} (printed, not judged)"
 
 
 # netlists
@@ -323,7 +435,7 @@ def probes_of(deck):
     return sorted(set(word.lower() for word in re.findall(r"\bxdut\.(\w+)", deck, re.IGNORECASE)))
 
 
-def check_netlist(netlist, ports, decks=(TESTBENCH,)):
+def check_netlist(netlist, ports, decks=(TESTBENCH, STOPPED)):
     """The decks connect by position and probe internal nodes by name, so both must hold."""
     found, nodes = subckt_of(netlist.text)
     if found != ports:
@@ -511,19 +623,23 @@ def report(outcomes):
             print(f"FAIL {name}: {outcome.error}, see {folder / 'bench.log'}")
             failed = True
             continue
-        if outcome.deck != TESTBENCH:
+        if outcome.deck not in JUDGES:
             figures = ", ".join(f"{edge} {picoseconds(outcome.measures[measure])}"
                                 for edge, measure in outcome.deck.edges)
             print(f"{name}: clock to Q {figures}")
             continue
-        for verdict in judge(outcome.measures, outcome.corner.vdd):
+        verdicts_of, readings_of = JUDGES[outcome.deck]
+        for verdict in verdicts_of(outcome.measures, outcome.corner.vdd):
             print(line_of(name, verdict))
             failed |= not verdict.passed
+        for reading in readings_of(outcome.measures):
+            print(reading_line(name, reading))
     return failed
 
 
 def report_comparison(outcomes, corners):
-    figures = {kind: figures_of([outcome for outcome in outcomes if outcome.kind == kind])
+    figures = {kind: figures_of([outcome for outcome in outcomes
+                                 if outcome.kind == kind and outcome.deck == TESTBENCH])
                for kind in ("schematic", "extracted")}
     names = [corner.name for corner in corners]
     rows = ratios(figures["schematic"], figures["extracted"], names)
@@ -579,7 +695,7 @@ def arguments(argv):
 def main(argv=None):
     options = arguments(argv)
     work = Path(options.work).resolve() if options.work else WORK
-    decks = (TESTBENCH, SECOND) if options.second else (TESTBENCH,)
+    decks = (TESTBENCH, STOPPED, SECOND) if options.second else (TESTBENCH, STOPPED)
     try:
         corners = chosen(load_corners(), options.corners)
         schematic = schematic_netlist()
@@ -598,14 +714,14 @@ def main(argv=None):
     for netlist in netlists:
         print(f"{netlist.kind} netlist: {netlist.source}, sha256 {netlist.digest}")
 
-    # every ngspice process on one thread, one per corner, or the two decks of one corner side by side
+    # every ngspice process on one thread, one per corner, or the decks of one corner side by side
     if options.second:
         jobs = [(corner, netlist, work / "second" / netlist.kind / corner.name / deck.name, deck)
                 for netlist in netlists for corner in corners for deck in decks]
         workers = len(decks)
     else:
-        jobs = [(corner, netlist, work / netlist.kind / corner.name, TESTBENCH)
-                for netlist in netlists for corner in corners]
+        jobs = [(corner, netlist, work / netlist.kind / corner.name / deck.name, deck)
+                for netlist in netlists for corner in corners for deck in decks]
         workers = len(corners)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         outcomes = list(pool.map(lambda job: run_corner(*job), jobs))

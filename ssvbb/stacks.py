@@ -1,9 +1,12 @@
-"""Sleepy-stack gates as device rows, for cells built from several stages.
+"""Sleepy-stack and power-gated gates as device rows, for cells built from several stages.
 
-Every network is split into a rail-side and an output-side half, and one sleep device
-bypasses the rail-side half. Series networks copy the whole series chain into each half.
-Stack nodes are named STAGE_xp and STAGE_xn so that benches can probe them, and series
-nodes inside a half STAGE_p1, STAGE_p2, STAGE_n1 and STAGE_n2.
+In a sleepy stack every network is split into a rail-side and an output-side half, and one
+sleep device bypasses the rail-side half. Series networks copy the whole series chain into
+each half. Stack nodes are named STAGE_xp and STAGE_xn so that benches can probe them, and
+series nodes inside a half STAGE_p1, STAGE_p2, STAGE_n1 and STAGE_n2.
+
+A gated stage is plain static CMOS between the virtual rails VVDD and VVSS, which one sleep
+header and one sleep footer share among all gated stages of a cell.
 """
 
 from dataclasses import dataclass
@@ -84,6 +87,58 @@ def clocked_inverter(stage, a, y, clock_n, clock_p, wn, wp):
     return Stage(stage, y, devices,
                  _names(stage, ("MP2C", "MP2A", "MPS", "MP1A", "MP1C")),
                  _names(stage, ("MN1C", "MN1A", "MNS", "MN2A", "MN2C")))
+
+
+VIRTUAL_VDD, VIRTUAL_VSS = "VVDD", "VVSS"
+
+
+def gated_inverter(stage, a, y, wn, wp):
+    devices = (
+        Mos(f"{stage}_MP", "pmos", d=y, g=a, s=VIRTUAL_VDD, b="VDD", w=wp),
+        Mos(f"{stage}_MN", "nmos", d=y, g=a, s=VIRTUAL_VSS, b="VSS", w=wn),
+    )
+    return Stage(stage, y, devices, _names(stage, ("MP",)), _names(stage, ("MN",)))
+
+
+def gated_clocked_inverter(stage, a, y, clock_n, clock_p, wn, wp):
+    """y = !a while clock_n is high and clock_p low, held otherwise; the clock devices sit next to y."""
+    p1, n1 = f"{stage}_p1", f"{stage}_n1"
+    devices = (
+        Mos(f"{stage}_MPA", "pmos", d=p1, g=a, s=VIRTUAL_VDD, b="VDD", w=wp),
+        Mos(f"{stage}_MPC", "pmos", d=y, g=clock_p, s=p1, b="VDD", w=wp),
+        Mos(f"{stage}_MNC", "nmos", d=y, g=clock_n, s=n1, b="VSS", w=wn),
+        Mos(f"{stage}_MNA", "nmos", d=n1, g=a, s=VIRTUAL_VSS, b="VSS", w=wn),
+    )
+    return Stage(stage, y, devices, _names(stage, ("MPC", "MPA")), _names(stage, ("MNA", "MNC")))
+
+
+def gated_nand2(stage, a, b, y, wn, wp):
+    """y = !(a & b); a is the input nearer the output in the pull-down."""
+    n1 = f"{stage}_n1"
+    devices = (
+        Mos(f"{stage}_MPA", "pmos", d=y, g=a, s=VIRTUAL_VDD, b="VDD", w=wp),
+        Mos(f"{stage}_MPB", "pmos", d=y, g=b, s=VIRTUAL_VDD, b="VDD", w=wp),
+        Mos(f"{stage}_MNA", "nmos", d=y, g=a, s=n1, b="VSS", w=wn),
+        Mos(f"{stage}_MNB", "nmos", d=n1, g=b, s=VIRTUAL_VSS, b="VSS", w=wn),
+    )
+    return Stage(stage, y, devices, _names(stage, ("MPA", "MPB")), _names(stage, ("MNB", "MNA")))
+
+
+def power_gate(stage, stages, header_gate, footer_gate, wn, wp, pmos, nmos):
+    """Gated stages with their shared sleep header and footer, as one group of the rows.
+
+    pmos and nmos give the device order of the whole group, by name and with breaks, because
+    the stages share their virtual-rail diffusion across stage boundaries."""
+    devices = sum((gated.devices for gated in stages), ()) + (
+        Mos(f"{stage}_MPH", "pmos", d=VIRTUAL_VDD, g=header_gate, s="VDD", b="VDD", w=wp),
+        Mos(f"{stage}_MNF", "nmos", d=VIRTUAL_VSS, g=footer_gate, s="VSS", b="VSS", w=wn),
+    )
+    names = {device.name for device in devices}
+    for order in (pmos, nmos):
+        unknown = [name for name in order if name != BREAK and name not in names]
+        if unknown:
+            raise ValueError(f"{stage}: the row order names {unknown[0]}, which is no device of the group")
+    return Stage(stage, stages[-1].output, devices, tuple(pmos), tuple(nmos))
 
 
 def row(groups, kind):

@@ -31,6 +31,14 @@ class Stick:
     pockets: tuple = ()
     sites: int = 0
     labels: tuple = ()
+    # virtual rails, each joined by a Metal1 strap in the contact zone of its side
+    straps: dict = field(default_factory=dict)
+
+
+def rail_nets(stick, row):
+    """The rail of a row and the virtual rails strapped beside it."""
+    side = {row: side for side, row in TRACK_SIDES.items()}[row]
+    return {RAILS[row]} | {net for net, where in stick.straps.items() if where == side}
 
 
 @dataclass(frozen=True)
@@ -107,6 +115,15 @@ def validate(circuit: Circuit, stick: Stick):
             raise StickError(f"{circuit.name}: track net {net} is no port")
     if len(set(stick.tracks.values())) != len(stick.tracks):
         raise StickError(f"{circuit.name}: two nets on one sleep track")
+    for net, side in stick.straps.items():
+        if net not in nets:
+            raise StickError(f"{circuit.name}: strap net {net} is no net of the schematic")
+        if side not in TRACK_SIDES:
+            raise StickError(f"{circuit.name}: strap {net} is on {side!r}, not top or bottom")
+        if net in circuit.ports or net in stick.tracks:
+            raise StickError(f"{circuit.name}: strap net {net} is a port, and only an internal rail is strapped")
+    if len(set(stick.straps.values())) != len(stick.straps):
+        raise StickError(f"{circuit.name}: two straps on one side")
     wells = {"nwell", "substrate"} | ({"pocket"} if stick.pockets else set())
     pocket_ties = sum(tie.well == "pocket" for tie in stick.ties)
     if stick.pockets and pocket_ties != 1:

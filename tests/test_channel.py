@@ -210,3 +210,56 @@ def test_wire_beside_another_net_counts_once_per_net():
     assert usage.others((METAL, 5, 2), "A") == 2
     assert usage.others((POLY, 5, 2), "A") == 0
     assert usage.others((METAL, 5, 3), "A") == 0
+
+
+# same-net lines that would wall a gate in
+
+def sealed(columns=12):
+    """D's gate poly between a DB Metal1 line on its left and a DB poly line two columns to its right,
+    with the gate line of X beyond the Metal1 line."""
+    nets = {
+        "X": pair("X", 2, 2, ("pmos", "nmos"), POLY),
+        "DB": [[Terminal("DB", 4, "pmos", METAL)], [Terminal("DB", 4, "nmos", METAL)],
+               [Terminal("DB", 7, "pmos", POLY)], [Terminal("DB", 7, "nmos", POLY)]],
+        "D": pair("D", 5, 5, ("pmos", "nmos"), POLY),
+    }
+    layout = grid(columns, 8, (METAL, POLY), vias=True)
+    layout.pin_nodes = {(column, track) for column in range(1, columns - 1) for track in range(8)}
+    return layout, nets
+
+
+def held_lines(layout, nets, laid):
+    usage = channel._Usage()
+    for net, column, layer in laid:
+        for track in range(layout.tracks):
+            usage.held[(layer, column, track)] = net
+    return usage
+
+
+def test_line_that_walls_a_gate_in_is_seen():
+    layout, nets = sealed()
+    walled = held_lines(layout, nets, [("X", 2, POLY), ("DB", 4, METAL), ("DB", 7, POLY), ("D", 5, POLY)])
+    open_side = held_lines(layout, nets, [("X", 2, POLY), ("DB", 4, METAL), ("D", 5, POLY)])
+    groups = [{(POLY, 5, 7), (POLY, 5, 0)}]
+
+    assert not channel._reachable(layout, walled, "D", groups, True)
+    assert channel._reachable(layout, open_side, "D", groups, True)
+    assert channel._reachable(layout, walled, "D", groups, False)
+
+
+def test_sealed_gate_column_now_routes():
+    layout, nets = sealed()
+    found = channel.route(layout, nets, pins=["D"])
+
+    assert "D" in found.pins
+    assert found.vias["D"]
+    assert not {(POLY, 7, track) for track in range(1, 7)} <= found.nodes["DB"]
+
+
+def test_sealed_gate_column_without_room_fails_with_the_net_named():
+    _, nets = sealed()
+    layout = grid(12, 2, (METAL, POLY), vias=True)
+    layout.pin_nodes = {(column, track) for column in range(1, 11) for track in range(2)}
+
+    with pytest.raises(ChannelError, match=r"net D finds no route in a channel of 2 tracks"):
+        channel.route(layout, nets, pins=["D"])

@@ -146,7 +146,8 @@ def test_wider_than_fold(rules, nmos, pmos):
 
 
 ONE_SLOT_PIN = pytest.mark.xfail(strict=True, reason="listed miss test:draw:one_slot_gate_pin: the channel "
-                                   "finds no Metal1 pin piece over a Metal2 crossing for the gate of a one-slot cell")
+                                   "finds no Metal1 pin piece over a Metal2 crossing for the gate of a one-slot cell "
+                                   "at the fold widths")
 
 @ONE_SLOT_PIN
 def test_at_fold_width(rules):
@@ -178,8 +179,6 @@ def crossed_gates():
 
 
 # the old generator stopped on both; the channel must now route them
-@pytest.mark.xfail(strict=True, reason="listed miss test:draw:crossed_gates: in three slots the channel has no "
-                                       "room for the layer changes by which A passes B")
 def test_crossed_gates_through_the_channel(rules):
     drawn = draw.draw(*crossed_gates(), rules)
 
@@ -247,7 +246,7 @@ def test_wide_devices_keep_contact_endcaps(rules):
         assert along_x or along_y, box
 
 
-@pytest.mark.parametrize("nmos, fails", [pytest.param(0.30, False, marks=ONE_SLOT_PIN), (0.295, True)])
+@pytest.mark.parametrize("nmos, fails", [(0.30, False), (0.295, True)])
 def test_narrowest_device(rules, nmos, fails):
     circuit, stick = inverter(nmos=nmos)
 
@@ -331,7 +330,7 @@ def sleep_gates():
 
 
 def test_sleep_net_in_both_rows_joins_through_the_channel():
-    bridges = draw._track_bridges(replace(ssk_inv_x1.CIRCUIT, name="T"), Stick(tracks={"SB": "bottom"}), sleep_gates())
+    bridges = draw._track_bridges(replace(ssk_inv_x1.CIRCUIT, name="T"), Stick(tracks={"SB": "bottom"}), sleep_gates(), [])
 
     assert bridges["channel"] == {("pmos", 405), ("nmos", 405)}
     assert bridges["bridge"] == {"SB": ("nmos", 915)}
@@ -341,7 +340,36 @@ def test_sleep_net_with_no_free_gate_of_its_own_row_stops():
     gates = sleep_gates()[:2]
 
     with pytest.raises(DrawError, match="no gate of its own row is free"):
-        draw._track_bridges(replace(ssk_inv_x1.CIRCUIT, name="T"), Stick(tracks={"SB": "bottom"}), gates)
+        draw._track_bridges(replace(ssk_inv_x1.CIRCUIT, name="T"), Stick(tracks={"SB": "bottom"}), gates, [])
+
+
+def strips(row, *xs):
+    return [draw.Column(row, x, "VSS", 1100, 1400, railed=True) for x in xs]
+
+
+def test_gate_between_two_rail_strips_joins_through_the_channel():
+    gates = sleep_gates()[2:]
+    bridges = draw._track_bridges(replace(ssk_inv_x1.CIRCUIT, name="T"), Stick(tracks={"SB": "bottom"}), gates,
+                                  strips("nmos", 915 - 255, 915 + 255))
+
+    assert bridges["channel"] == {("nmos", 915)}
+    assert bridges["bridge"] == {"SB": ("nmos", 3465)}
+
+
+def test_gate_beside_one_rail_strip_reaches_its_track():
+    gates = sleep_gates()[2:]
+    bridges = draw._track_bridges(replace(ssk_inv_x1.CIRCUIT, name="T"), Stick(tracks={"SB": "bottom"}), gates,
+                                  strips("nmos", 915 - 255, 3465 + 255))
+
+    assert bridges == {"channel": set(), "bridge": {}}
+
+
+def test_only_gates_between_rail_strips_stop():
+    gates = sleep_gates()[2:3]
+
+    with pytest.raises(DrawError, match="no gate of its own row is free"):
+        draw._track_bridges(replace(ssk_inv_x1.CIRCUIT, name="T"), Stick(tracks={"SB": "bottom"}), gates,
+                            strips("nmos", 915 - 255, 915 + 255))
 
 
 @pytest.mark.parametrize("x, fits", [(720 + 145, True), (720 + 150, False), (720 - 145, True), (720 - 150, False)])
@@ -358,3 +386,93 @@ def test_pin_bar_reach(rules, x, fits):
 def test_pin_bar_keeps_from_the_sides(rules):
     assert draw._pin_bar(rules, 5000, 245, 2520) is None
     assert draw._pin_bar(rules, 5000, 250, 2520).left == 90
+
+
+# virtual rails
+
+def gated_inverter(rows=("MPH", "|", "MP"), nmos=("MNF", "|", "MN"), header=0.56, footer=0.45):
+    devices = (
+        Mos("MPH", "pmos", d="VV", g="S", s="VDD", b="VDD", w=header),
+        Mos("MP", "pmos", d="Y", g="A", s="VV", b="VDD", w=0.30),
+        Mos("MN", "nmos", d="Y", g="A", s="VG", b="VSS", w=0.30),
+        Mos("MNF", "nmos", d="VG", g="EN", s="VSS", b="VSS", w=footer),
+    )
+    directions = dict(DIRECTIONS, S="input", EN="input")
+    circuit = Circuit("GATED", ("A", "S", "EN", "Y", "VDD", "VSS"), devices, directions)
+    return circuit, Stick(pmos=tuple(rows), nmos=tuple(nmos), tracks={"S": "top"}, straps={"VV": "top", "VG": "bottom"})
+
+
+def test_devices_of_unequal_width_sharing_diffusion_stop(rules):
+    with pytest.raises(DrawError, match="joins devices of 0.56 and 0.3 um; put a break between them"):
+        draw.draw(*gated_inverter(rows=("MPH", "MP")), rules)
+
+
+def test_rail_column_between_strap_columns_stops(rules):
+    devices = (
+        Mos("MP1", "pmos", d="Y", g="A", s="VV", b="VDD", w=0.30),
+        Mos("MPH", "pmos", d="VV", g="S", s="VDD", b="VDD", w=0.30),
+        Mos("MP2", "pmos", d="VDD", g="A", s="VV", b="VDD", w=0.30),
+        Mos("MN", "nmos", d="Y", g="A", s="VSS", b="VSS", w=0.30),
+    )
+    circuit = Circuit("STRAPPED", ("A", "S", "Y", "VDD", "VSS"), devices, dict(DIRECTIONS, S="input"))
+    stick = Stick(pmos=("MP1", "MPH", "MP2"), nmos=("MN",), tracks={"S": "top"}, straps={"VV": "top"})
+
+    with pytest.raises(DrawError, match="the VV strap .* may stand between its columns"):
+        draw.draw(circuit, stick, rules)
+
+
+@pytest.mark.parametrize("net, side", [("VVDD", "middle"), ("S", "top"), ("A", "top")])
+def test_garbled_strap_stops(net, side):
+    from ssvbb.stick import StickError, validate
+    circuit, stick = gated_inverter()
+    straps = {net: side}
+
+    with pytest.raises(StickError, match="strap"):
+        validate(circuit, replace(stick, straps=straps))
+
+
+# fills beside pads and pin bars
+
+def at(column, track):
+    return column * draw.PITCH_HALF, track * 420
+
+
+@pytest.mark.parametrize("turn", [1, -1])
+def test_pad_fill_only_on_the_side_of_the_turn(turn):
+    nodes = {("poly", 6, 3), ("poly", 6, 3 + turn)}
+    turns = {(("poly", 6, 3), ("poly", 6, 3 + turn))}
+    boxes = draw._pad_fills({(5, 3)}, nodes, turns, at)
+    y = 3 * 420
+
+    assert len(boxes) == 1
+    box = boxes[0]
+    assert (box.left, box.right) == (5 * 255 + 150, 6 * 255 - 65)
+    assert (box.bottom, box.top) == ((y - 65, y + 150) if turn == 1 else (y - 150, y + 65))
+
+
+def test_no_pad_fill_beside_straight_poly():
+    nodes = {("poly", 6, 3), ("poly", 7, 3)}
+    turns = {(("poly", 6, 3), ("poly", 7, 3))}
+
+    assert draw._pad_fills({(5, 3)}, nodes, turns, at) == []
+
+
+@pytest.mark.parametrize("step, turn", [(-2, 1), (-2, -1), (2, 1), (2, -1)])
+def test_bar_fill_beside_a_turn_two_columns_away(step, turn):
+    y = 3 * 420
+    bar = db.Box(5 * 255 - 335, y - 145, 5 * 255 + 335, y + 145)
+    state = ("metal", 5 + step, 3)
+    boxes = draw._bar_fills(bar, 5, 3, {(state, ("metal", 5 + step, 3 + turn))}, at)
+
+    assert len(boxes) == 1
+    box = boxes[0]
+    wire = (5 + step) * 255 + (80 if step < 0 else -80)
+    assert (box.left, box.right) == ((wire, bar.left) if step < 0 else (bar.right, wire))
+    assert (box.bottom, box.top) == ((y + 80, y + 145) if turn == 1 else (y - 145, y - 80))
+
+
+def test_no_bar_fill_beside_a_straight_wire():
+    y = 3 * 420
+    bar = db.Box(5 * 255 - 335, y - 145, 5 * 255 + 335, y + 145)
+
+    assert draw._bar_fills(bar, 5, 3, {(("metal", 3, 3), ("metal", 2, 3))}, at) == []

@@ -42,6 +42,46 @@ one_clk_q_wake      =  5.807961e-10 targ=  4.956308e-07 trig=  4.950500e-07
 one_q_after_wake    =  1.022445e-07
 """.splitlines()
 
+# the rail readings and the RB stretches came later, so their lines are from a later run of the same corner
+TYPICAL += """\
+zero_vvdd_asleep    =  1.243173e+00
+zero_vvss_asleep    =  6.000245e-01
+zero_mb_asleep      =  6.000304e-01
+one_vvdd_asleep     =  1.249040e+00
+one_vvss_asleep     =  1.910381e-01
+one_mb_asleep       =  1.249040e+00
+asleep_sb_fall      =   5.07050e-07
+asleep_s_rise       =   5.17050e-07
+asleep_rb_fall      =   5.38050e-07
+asleep_q_before_reset=  1.199998e+00
+asleep_q_in_reset   =  5.362034e-06
+asleep_rb_rise      =   5.58050e-07
+asleep_q_after_max  =  1.818295e-03 at=  5.580350e-07
+asleep_s_fall       =   5.77050e-07
+asleep_wake_rb_fall =   5.79050e-07
+asleep_wake_q_in_reset=  1.349113e-07
+asleep_wake_rb_rise =   5.84050e-07
+asleep_sb_rise      =   5.87050e-07
+asleep_clk_at_wake  =  1.200000e+00
+asleep_q_wake_max   =  5.897463e-03 at=  5.870650e-07
+asleep_gck_wake_max =  7.397267e-03 at=  5.870450e-07
+asleep_clk_q_wake   =  4.887223e-10 targ=  5.955387e-07 trig=  5.950500e-07
+asleep_q_after_wake =  1.200000e+00
+waking_sb_fall      =   5.97050e-07
+waking_s_rise       =   6.07050e-07
+waking_q_sleep_min  =  1.198752e+00 at=  6.002250e-07
+waking_s_fall       =   6.47050e-07
+waking_rb_fall      =   6.49050e-07
+waking_q_in_reset   =  1.385022e-07
+waking_rb_rise      =   6.54050e-07
+waking_sb_rise      =   6.57050e-07
+waking_clk_at_wake  =  1.200000e+00
+waking_q_wake_max   =  5.899270e-03 at=  6.570650e-07
+waking_gck_wake_max =  7.396701e-03 at=  6.570450e-07
+waking_clk_q_wake   =  4.886738e-10 targ=  6.655387e-07 trig=  6.650500e-07
+waking_q_after_wake =  1.200000e+00
+""".splitlines()
+
 
 def output(lines=TYPICAL):
     return "\n".join(["", "Circuit: ssk_dffr_x1 schematic", "No. of Data Rows : 50680",
@@ -49,7 +89,8 @@ def output(lines=TYPICAL):
 
 
 def with_value(name, value, lines=TYPICAL):
-    edited = [f"{name:<20}=  {value:e}" if line.split()[0] == name else line for line in lines]
+    # names of 21 characters and more run into the equals sign
+    edited = [f"{name:<20}=  {value:e}" if line.split("=")[0].strip() == name else line for line in lines]
     assert edited != list(lines)
     return edited
 
@@ -66,7 +107,7 @@ def failing(lines):
 
 def test_typical_output_passes_every_line():
     found = verdicts()
-    assert len(found) == 6
+    assert len(found) == 10
     assert all(found.values())
 
 
@@ -77,6 +118,15 @@ def test_typical_output_passes_every_line():
     ("zero_q_wake_max", 0.1 * VDD - 1e-4, 0.1 * VDD + 1e-4, "wake from 0 with CLK high"),
     ("one_gck_wake_max", 0.1 * VDD - 1e-4, 0.1 * VDD + 1e-4, "wake from 1 with CLK high"),
     ("zero_clk_at_wake", 0.9 * VDD + 1e-4, 0.9 * VDD - 1e-4, "wake from 0 with CLK high"),
+    ("asleep_q_before_reset", 0.9 * VDD + 1e-4, 0.9 * VDD - 1e-4, "RB pulse asleep"),
+    ("asleep_q_in_reset", 0.1 * VDD - 1e-4, 0.1 * VDD + 1e-4, "RB pulse asleep"),
+    ("asleep_q_after_max", 0.1 * VDD - 1e-4, 0.1 * VDD + 1e-4, "RB pulse asleep"),
+    ("asleep_q_wake_max", 0.1 * VDD - 1e-4, 0.1 * VDD + 1e-4, "RB pulse with S and SB low and Q = 0"),
+    ("asleep_q_after_wake", 0.9 * VDD + 1e-4, 0.9 * VDD - 1e-4, "RB pulse with S and SB low and Q = 0"),
+    ("waking_q_sleep_min", 0.9 * VDD + 1e-4, 0.9 * VDD - 1e-4, "short sleep holding 1"),
+    ("waking_q_in_reset", 0.1 * VDD - 1e-4, 0.1 * VDD + 1e-4, "RB pulse with S and SB low and Q = 1"),
+    ("waking_gck_wake_max", 0.1 * VDD - 1e-4, 0.1 * VDD + 1e-4, "RB pulse with S and SB low and Q = 1"),
+    ("waking_q_after_wake", 0.9 * VDD + 1e-4, 0.9 * VDD - 1e-4, "RB pulse with S and SB low and Q = 1"),
 ])
 def test_level_just_past_the_limit_fails(name, inside, outside, line):
     assert failing(with_value(name, inside)) == []
@@ -89,6 +139,45 @@ def test_sleep_shorter_than_200_ns_fails():
 
 def test_sleep_entered_in_the_wrong_order_fails():
     assert failing(with_value("one_s_rise", 266.0e-9)) == ["sleep holding 1"]
+
+
+def test_reset_asleep_that_leaves_q_high_fails():
+    stuck = with_value("asleep_q_after_max", 1.199998, with_value("asleep_q_in_reset", 1.199998))
+    assert failing(stuck) == ["RB pulse asleep"]
+
+    # Q that falls in reset and comes back once RB rises
+    assert failing(with_value("asleep_q_after_max", 1.199998)) == ["RB pulse asleep"]
+
+
+@pytest.mark.parametrize("name, value, line", [
+    ("asleep_q_after_wake", 1.349113e-07, "RB pulse with S and SB low and Q = 0"),
+    ("waking_q_after_wake", 1.385022e-07, "RB pulse with S and SB low and Q = 1"),
+    ("asleep_clk_q_wake", -1.2e-10, "RB pulse with S and SB low and Q = 0"),
+    ("waking_clk_q_wake", -1.2e-10, "RB pulse with S and SB low and Q = 1"),
+])
+def test_wrong_capture_after_an_rb_pulse_fails(name, value, line):
+    assert failing(with_value(name, value)) == [line]
+
+
+@pytest.mark.parametrize("name, value, line", [
+    ("asleep_rb_fall", 516.0e-9, "RB pulse asleep"),
+    ("asleep_rb_rise", 578.0e-9, "RB pulse asleep"),
+    ("asleep_wake_rb_fall", 576.0e-9, "RB pulse with S and SB low and Q = 0"),
+    ("waking_rb_rise", 658.0e-9, "RB pulse with S and SB low and Q = 1"),
+    ("waking_s_rise", 596.0e-9, "short sleep holding 1"),
+])
+def test_rb_pulse_outside_its_step_fails(name, value, line):
+    assert failing(with_value(name, value)) == [line]
+
+
+def test_rails_are_printed_not_judged():
+    measures = bench.measures_of(output())
+    lines = [bench.reading_line("typ_1p20V_25C", reading) for reading in bench.readings(measures)]
+    assert lines == [
+        "INFO typ_1p20V_25C late in the sleep holding 0: VVDD 1.243 V, VVSS 0.600 V, MB 0.600 V (printed, not judged)",
+        "INFO typ_1p20V_25C late in the sleep holding 1: VVDD 1.249 V, VVSS 0.191 V, MB 1.249 V (printed, not judged)",
+    ]
+    assert failing(with_value("zero_vvdd_asleep", 0.0, with_value("one_vvss_asleep", 1.2))) == []
 
 
 def test_lines_are_decided_by_values_not_order():
@@ -371,6 +460,182 @@ def test_second_deck_measures_and_title():
     assert bench.probes_of(text) == []
 
 
+# stopped clock
+
+STOPPED_TYPICAL = """\
+high_clk_at_sb_fall =  1.200000e+00
+high_clk_min        =  1.200000e+00 at=  3.001872e-05
+high_gck_min        =  1.199777e+00 at=  2.093424e-08
+high_q_min          =  1.199990e+00 at=  2.093424e-08
+high_mb_end         =  4.160225e-06
+high_ma_end         =  1.199996e+00
+high_en_fall        =   3.00203e-05
+high_clk_at_en_fall =  0.000000e+00
+high_s_rise         =   3.00271e-05
+high_q_entry_min    =  1.198887e+00 at=  3.002022e-05
+high_gck_entry_max  =  3.309887e-02 at=  3.002255e-05
+low_clk_at_sb_fall  =  1.200000e+00
+low_clk_min         =  1.200000e+00 at=  6.007549e-05
+low_gck_min         =  1.199695e+00 at=  3.008180e-05
+low_q_max           =  2.042955e-05 at=  3.008549e-05
+low_mb_end          =  1.200000e+00
+low_ma_end          =  1.165789e-07
+low_en_fall         =   6.00803e-05
+low_clk_at_en_fall  =  0.000000e+00
+low_s_rise          =   6.00870e-05
+low_q_entry_max     =  1.113296e-03 at=  6.008035e-05
+low_gck_entry_max   =  2.086307e-02 at=  6.008245e-05
+low_q_end           =  6.509915e-07
+""".splitlines()
+
+# slow corner with the footer of the master on SB instead of EN
+FOOTER_ON_SB = """\
+high_clk_at_sb_fall =  1.080000e+00
+high_clk_min        =  1.080000e+00 at=  3.001827e-05
+high_gck_min        =  1.079531e+00 at=  2.074261e-08
+high_q_min          =  -2.955916e-03 at=  2.643327e-05
+high_mb_end         =  5.900037e-01
+high_ma_end         =  1.079999e+00
+high_en_fall        =   3.00205e-05
+high_clk_at_en_fall =  0.000000e+00
+high_s_rise         =   3.00271e-05
+high_q_entry_min    =  -9.554541e-04 at=  3.002022e-05
+high_gck_entry_max  =  6.389284e-02 at=  3.002214e-05
+low_clk_at_sb_fall  =  1.080000e+00
+low_clk_min         =  1.080000e+00 at=  6.007495e-05
+low_gck_min         =  1.078668e+00 at=  3.008156e-05
+low_q_max           =  9.763010e-06 at=  3.008156e-05
+low_mb_end          =  1.080312e+00
+low_ma_end          =  9.695859e-01
+low_en_fall         =   6.00805e-05
+low_clk_at_en_fall  =  0.000000e+00
+low_s_rise          =   6.00870e-05
+low_q_entry_max     =  1.042146e-03 at=  6.008707e-05
+low_gck_entry_max   =  6.561027e-02 at=  6.008212e-05
+low_q_end           =  5.470315e-06
+""".splitlines()
+
+
+def stopped_output(lines=STOPPED_TYPICAL):
+    return output(lines).replace("ssk_dffr_x1 schematic", "ssk_dffr_x1 stopped clock")
+
+
+def stopped_failing(lines, vdd=VDD):
+    measures = bench.measures_of(stopped_output(lines), expected=bench.STOPPED_MEASURES)
+    return sorted(verdict.name for verdict in bench.judge_stopped(measures, vdd) if not verdict.passed)
+
+
+def test_stopped_clock_output_passes_every_line():
+    measures = bench.measures_of(stopped_output(), expected=bench.STOPPED_MEASURES)
+    found = bench.judge_stopped(measures, VDD)
+    assert len(found) == 4
+    assert all(verdict.passed for verdict in found)
+
+
+@pytest.mark.parametrize("name, inside, outside, line", [
+    ("high_q_min", 0.9 * VDD + 1e-4, 0.9 * VDD - 1e-4, "stopped clock holding 1"),
+    ("low_q_max", 0.1 * VDD - 1e-4, 0.1 * VDD + 1e-4, "stopped clock holding 0"),
+    ("high_gck_min", 0.9 * VDD + 1e-4, 0.9 * VDD - 1e-4, "stopped clock holding 1"),
+    ("low_clk_min", 0.9 * VDD + 1e-4, 0.9 * VDD - 1e-4, "stopped clock holding 0"),
+    ("high_clk_at_en_fall", 0.1 * VDD - 1e-4, 0.1 * VDD + 1e-4, "sleep entry after the stop holding 1"),
+    ("high_q_entry_min", 0.9 * VDD + 1e-4, 0.9 * VDD - 1e-4, "sleep entry after the stop holding 1"),
+    ("low_gck_entry_max", 0.1 * VDD - 1e-4, 0.1 * VDD + 1e-4, "sleep entry after the stop holding 0"),
+    ("low_q_end", 0.1 * VDD - 1e-4, 0.1 * VDD + 1e-4, "sleep entry after the stop holding 0"),
+])
+def test_stopped_clock_level_just_past_the_limit_fails(name, inside, outside, line):
+    assert stopped_failing(with_value(name, inside, STOPPED_TYPICAL)) == []
+    assert stopped_failing(with_value(name, outside, STOPPED_TYPICAL)) == [line]
+
+
+def test_footer_on_sb_fails_the_stop_holding_1():
+    assert stopped_failing(FOOTER_ON_SB, 1.08) == ["sleep entry after the stop holding 1", "stopped clock holding 1"]
+
+
+def test_sleep_entry_before_en_falls_fails():
+    early = with_value("low_s_rise", 60.08e-6, STOPPED_TYPICAL)
+    assert stopped_failing(early) == ["sleep entry after the stop holding 0"]
+
+
+def test_master_is_printed_not_judged():
+    measures = bench.measures_of(stopped_output(), expected=bench.STOPPED_MEASURES)
+    lines = [bench.reading_line("typ_1p20V_25C", reading) for reading in bench.stopped_readings(measures)]
+    assert lines == [
+        "INFO typ_1p20V_25C end of the stop holding 1: MB 0.000 V, MA 1.200 V (printed, not judged)",
+        "INFO typ_1p20V_25C end of the stop holding 0: MB 1.200 V, MA 0.000 V (printed, not judged)",
+    ]
+    assert stopped_failing(with_value("high_mb_end", 0.6, STOPPED_TYPICAL)) == []
+
+
+def test_missing_stopped_clock_measure_fails():
+    lines = [line for line in STOPPED_TYPICAL if not line.startswith("high_q_min ")]
+    with pytest.raises(BenchError, match="missing, first high_q_min"):
+        bench.measures_of(stopped_output(lines), expected=bench.STOPPED_MEASURES)
+
+
+@pytest.mark.parametrize("lines, stderr, message", [
+    ([line.replace("1.199990e+00", "1.19999Oe+00") for line in STOPPED_TYPICAL], "", "not a number"),
+    ([line.replace("2.042955e-05", "failed") for line in STOPPED_TYPICAL], "", "failed"),
+    ([line if not line.startswith("low_q_max") else "low_q_max           =" for line in STOPPED_TYPICAL], "",
+     "unparsed line"),
+    ([*STOPPED_TYPICAL, TYPICAL[0]], "", "unexpected measure q_before_reset"),
+    ([*STOPPED_TYPICAL, STOPPED_TYPICAL[3]], "", "given twice"),
+    (STOPPED_TYPICAL, "Error: measure  low_q_end  find : out of interval", "out of interval"),
+])
+def test_garbled_stopped_clock_output_fails(lines, stderr, message):
+    with pytest.raises(BenchError, match=message):
+        bench.measures_of(stopped_output(lines), stderr, expected=bench.STOPPED_MEASURES)
+
+
+def test_stopped_clock_deck_measures_and_title():
+    text = bench.STOPPED_DECK.read_text()
+    names = re.findall(r"^\.measure tran (\w+)", text, re.MULTILINE)
+    assert sorted(names) == sorted(bench.STOPPED_MEASURES)
+    assert len(set(names)) == len(names)
+    assert text.splitlines()[0].startswith("SSK_DFFR_X1 stopped clock")
+    assert not re.search(r"^\.(lib|temp|include|param)\b", text, re.IGNORECASE | re.MULTILINE)
+    assert re.search(r"^set num_threads=1$", text, re.MULTILINE)
+
+
+def seconds(text):
+    return float(text.rstrip("pnu")) * {"p": 1e-12, "n": 1e-9, "u": 1e-6}.get(text[-1], 1)
+
+
+@pytest.mark.parametrize("deck", [bench.DECK, bench.STOPPED_DECK])
+def test_last_measure_is_a_find_after_every_window(deck):
+    measures = re.findall(r"^\.measure tran .*$", deck.read_text(), re.MULTILINE)
+    last = re.fullmatch(r"\.measure tran \w+ find v\(q\) at=(\S+)", measures[-1])
+    assert last
+    ends = [seconds(end) for measure in measures for end in re.findall(r"\b(?:to|at)=(\S+)", measure)]
+    stop = seconds(re.search(r"^tran \S+ (\S+)", deck.read_text(), re.MULTILINE).group(1))
+    assert max(ends) == seconds(last.group(1)) < stop
+
+
+def test_report_runs_both_judged_decks(capsys, tmp_path):
+    corner = Corner("typ_1p20V_25C", "tt", 1.2, 25)
+    testbench = bench.Outcome(corner, tmp_path, measures=bench.measures_of(output()))
+    stopped = bench.Outcome(corner, tmp_path, deck=bench.STOPPED,
+                            measures=bench.measures_of(stopped_output(), expected=bench.STOPPED_MEASURES))
+    assert not bench.report([testbench, stopped])
+    printed = capsys.readouterr().out
+    assert printed.count("\nPASS ") == 14
+    assert printed.count("\nINFO ") == 4
+    assert "FAIL" not in printed
+
+    failed = bench.Outcome(corner, tmp_path, error="3 measures missing, first high_q_min", deck=bench.STOPPED)
+    assert bench.report([testbench, failed])
+    assert "FAIL schematic typ_1p20V_25C ssk_dffr_x1_stopped_clock.sp: 3 measures missing" in capsys.readouterr().out
+
+
+def test_comparison_reads_the_testbench_only(capsys):
+    corner = Corner("typ_1p20V_25C", "tt", 1.2, 25)
+    stopped = bench.measures_of(stopped_output(), expected=bench.STOPPED_MEASURES)
+    outcomes = [bench.Outcome(corner, None, kind, measures=measures, deck=deck)
+                for kind in ("schematic", "extracted")
+                for measures, deck in ((bench.measures_of(output()), bench.TESTBENCH), (stopped, bench.STOPPED))]
+    assert not bench.report_comparison(outcomes, [corner])
+    assert "missing" not in capsys.readouterr().out
+
+
 # netlist checks
 
 EXTRACTED = """\
@@ -379,6 +644,8 @@ EXTRACTED = """\
 X0 gck gckb VDD VDD sg13_lv_pmos ad=57f pd=0.68u w=0.3u l=0.13u
 X1 Q sx
 + VSS VSS sg13_lv_nmos w=0.37u l=0.13u
+X2 MB MA VVDD VDD sg13_lv_pmos w=0.3u l=0.13u
+X3 VVSS EN VSS VSS sg13_lv_nmos w=0.45u l=0.13u
 Cw0 gck VSS 1.2e-15
 .ends SSK_DFFR_X1
 """
@@ -397,7 +664,8 @@ def test_nodes_and_ports_are_read_across_continuations():
 
 def test_schematic_and_extracted_pass_the_netlist_check():
     ports, _ = bench.subckt_of(bench.schematic_netlist().text)
-    for decks in [(bench.TESTBENCH,), (bench.TESTBENCH, bench.SECOND)]:
+    for decks in [(bench.TESTBENCH,), (bench.TESTBENCH, bench.STOPPED),
+                  (bench.TESTBENCH, bench.STOPPED, bench.SECOND)]:
         bench.check_netlist(bench.schematic_netlist(), ports, decks)
         bench.check_netlist(netlist(EXTRACTED), ports, decks)
 
@@ -408,6 +676,10 @@ def test_missing_probe_node_is_named():
     message = r"ssk_dffr_x1_schematic.sp probes v\(xdut.gck\), but SSK_DFFR_X1 has no node gck"
     with pytest.raises(BenchError, match=message):
         bench.check_netlist(netlist(renamed), ports)
+
+    message = r"ssk_dffr_x1_stopped_clock.sp probes v\(xdut.en\), but SSK_DFFR_X1 has no node en"
+    with pytest.raises(BenchError, match=message):
+        bench.check_netlist(netlist(EXTRACTED.replace(" EN ", " n7 ")), ports)
 
 
 def test_other_port_order_fails():

@@ -23,7 +23,7 @@ Other targets are used while working on the cells.
 | `make platform` | Writes the OpenROAD-flow-scripts platform into `build/platform/ssvbb` from the kit's one, our views and the rule file |
 | `make block` | Places and routes the first block in `build/block`, checks its TAP distances and draws it; `FLOW_CORES` sets the flow's cores (default `nproc`) |
 | `make views` | Copies every generated view, and the picture of the first block, from `build/` to its committed place |
-| `make schematic-bench` | Runs the SSK_DFFR_X1 testbench on the schematic at both corners; `BENCH_OPTIONS` selects the extracted netlist (`--netlist`), the comparison of both (`--compare`) or the second deck (`--second`). About two CPU minutes a corner, so `make test` leaves it out |
+| `make schematic-bench` | Runs the SSK_DFFR_X1 testbench and its stopped-clock deck on the schematic at both corners; `BENCH_OPTIONS` selects the extracted netlist (`--netlist`), the comparison of both (`--compare`) or the second deck (`--second`). About three and a half CPU minutes a corner, so `make test` leaves it out |
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/ssvbb.toml` means the library is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list `signoff/pending`, and no release is made while that list holds a row. The make targets print the pending list before sign-off. They fail on `SIGNOFF FAIL` and pass on `SIGNOFF OPEN`.
 
@@ -52,7 +52,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/ssvbb.toml` means t
 | `cells/` | One Python file per cell, holding its device table and stick diagram |
 | `ssvbb/` | Generators, among them the sleepy-stack stages (`stacks.py`) and the router of the in-cell channel (`channel.py`) |
 | `netlists/`, `lef/`, `lib/`, `verilog/` | Committed generated views |
-| `benches/` | The project's own ngspice testbenches, run by sign-off, and the schematic testbench of SSK_DFFR_X1 |
+| `benches/` | The project's own ngspice testbenches, run by sign-off, and the schematic testbenches of SSK_DFFR_X1 |
 | `signoff/` | Sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest tests, with `cases/`, `fixtures/` and `faults/` |
 | `block/` | Netlist generator, flow configuration and constraints of the first block, and its picture script |
