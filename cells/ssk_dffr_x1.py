@@ -49,12 +49,13 @@ SLAVE = (
     stacks.inverter("out", "SX", "Q", WN_OUT, WP_OUT),
 )
 
+STAGES = CLOCK_GATE + (GATED,) + SLAVE
 SLEEPY = CLOCK_GATE + SLAVE
 
 CIRCUIT = Circuit(
     name="SSK_DFFR_X1",
     ports=("CLK", "D", "RB", "S", "SB", "Q", "VDD", "VSS"),
-    devices=tuple(device for stage in CLOCK_GATE + (GATED,) + SLAVE for device in stage.devices),
+    devices=tuple(device for stage in STAGES for device in stage.devices),
     directions={"CLK": "input", "D": "input", "RB": "input", "S": "input", "SB": "input", "Q": "output",
                 "VDD": "power", "VSS": "ground"},
 )
@@ -62,7 +63,7 @@ CIRCUIT = Circuit(
 # Liberty arcs, the retention bench and the S-for-SB fault follow with the constraint characteriser
 CHARACTERISED = False
 
-ROWS = tuple((stage,) for stage in CLOCK_GATE + (GATED,) + SLAVE)
+ROWS = tuple((stage,) for stage in STAGES)
 
 STICK = Stick(
     pmos=stacks.row(ROWS, "pmos"),

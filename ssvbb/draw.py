@@ -729,8 +729,8 @@ def _channel(canvas, template, circuit, stick, columns, gates, width, x0, slots,
             canvas.box("GatPoly", x - pad, y - pad, x + pad, y + pad, net)
             canvas.box("Metal1", x - VIA_PIECE // 2, y - WIRE // 2, x + VIA_PIECE // 2, y + WIRE // 2, net)
             canvas.contact(x, y)
-        # one bar is enough, and bars of one net on neighbouring tracks would leave a notch
         turns = edges | risers
+        # one bar is enough, and bars of one net on neighbouring tracks would leave a notch
         if net in pins:
             column, track = found.pins[net]
             bar = _pin_bar(template, width, *at(column, track))
@@ -739,7 +739,7 @@ def _channel(canvas, template, circuit, stick, columns, gates, width, x0, slots,
             bar = db.Box(min(left, bar.left), bar.bottom, max(right, bar.right), bar.top)
             for box in [bar] + _bar_fills(bar, column, track, turns, at):
                 canvas.box("Metal1", box.left, box.bottom, box.right, box.top, net)
-        for box in _pad_fills(found.vias[net], nodes, turns, at):
+        for box in _pad_fills(found.vias[net], turns, at):
             canvas.box("GatPoly", box.left, box.bottom, box.right, box.top, net)
         for column, track in found.vias[net]:
             if (column, track + 1) in found.vias[net]:
@@ -769,7 +769,7 @@ def _bar_fills(bar, column, track, turns, at):
     return boxes
 
 
-def _pad_fills(vias, nodes, turns, at):
+def _pad_fills(vias, turns, at):
     """Poly between a layer change's pad and its own poly turning up or down in the next column.
 
     Only the side of the turn is filled. The gap would be a notch there, and a fill on the other
@@ -779,8 +779,6 @@ def _pad_fills(vias, nodes, turns, at):
     for column, track in vias:
         for step in (-1, 1):
             state = (channel.POLY, column + step, track)
-            if state not in nodes:
-                continue
             x, y = at(column, track)
             edge = at(column + step, track)[0] - step * (POLY // 2)
             for turn, low, high in ((1, y - POLY // 2, y + pad), (-1, y - pad, y + POLY // 2)):

@@ -439,9 +439,8 @@ def at(column, track):
 
 @pytest.mark.parametrize("turn", [1, -1])
 def test_pad_fill_only_on_the_side_of_the_turn(turn):
-    nodes = {("poly", 6, 3), ("poly", 6, 3 + turn)}
     turns = {(("poly", 6, 3), ("poly", 6, 3 + turn))}
-    boxes = draw._pad_fills({(5, 3)}, nodes, turns, at)
+    boxes = draw._pad_fills({(5, 3)}, turns, at)
     y = 3 * 420
 
     assert len(boxes) == 1
@@ -451,10 +450,9 @@ def test_pad_fill_only_on_the_side_of_the_turn(turn):
 
 
 def test_no_pad_fill_beside_straight_poly():
-    nodes = {("poly", 6, 3), ("poly", 7, 3)}
     turns = {(("poly", 6, 3), ("poly", 7, 3))}
 
-    assert draw._pad_fills({(5, 3)}, nodes, turns, at) == []
+    assert draw._pad_fills({(5, 3)}, turns, at) == []
 
 
 @pytest.mark.parametrize("step, turn", [(-2, 1), (-2, -1), (2, 1), (2, -1)])
