@@ -179,6 +179,21 @@ def _price(state, usage, history, pressure, net):
     return STEP_COST[state[0]] * (1 + history.get(state, 0)) + pressure * usage.others(state, net)
 
 
+def _moves(grid, usage, net, state):
+    """The states a net may step to from state, each with whether the step is a layer change."""
+    layer, column, track = state
+    found = []
+    for step_column, step_track in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+        after = (layer, column + step_column, track + step_track)
+        if grid.open(after, net) and not usage.blocked(after, net):
+            found.append((after, False))
+    after = (POLY if layer == METAL else METAL, column, track)
+    if (column, track) in grid.vias and grid.open(after, net) and not usage.blocked(after, net) \
+            and not usage.blocked(state, net):
+        found.append((after, True))
+    return found
+
+
 def _search(grid, usage, history, pressure, net, sources, targets, extra=None):
     """Cheapest path from any source state to any target state under the present congestion, or None.
 
@@ -198,19 +213,11 @@ def _search(grid, usage, history, pressure, net, sources, targets, extra=None):
             while path[-1] in came:
                 path.append(came[path[-1]])
             return path[::-1]
-        layer, column, track = state
-        moves = []
-        for step_column, step_track in ((1, 0), (-1, 0), (0, 1), (0, -1)):
-            after = (layer, column + step_column, track + step_track)
-            if grid.open(after, net) and not usage.blocked(after, net):
-                moves.append((after, _price(after, usage, history, pressure, net)))
-        other = POLY if layer == METAL else METAL
-        after = (other, column, track)
-        if (column, track) in grid.vias and grid.open(after, net) and not usage.blocked(after, net) \
-                and not usage.blocked(state, net):
-            price = VIA_COST * (1 + history.get(after, 0)) + pressure * usage.via_others((column, track), net)
-            moves.append((after, price))
-        for after, price in moves:
+        for after, change in _moves(grid, usage, net, state):
+            if change:
+                price = VIA_COST * (1 + history.get(after, 0)) + pressure * usage.via_others(after[1:], net)
+            else:
+                price = _price(after, usage, history, pressure, net)
             total = cost + price + extra.get(after, 0)
             if total < best.get(after, math.inf):
                 best[after] = total
@@ -444,23 +451,13 @@ def _reachable(grid, usage, net, groups, pin):
     start = set(groups[0])
     seen, stack = set(start), list(start)
     while stack:
-        layer, column, track = stack.pop()
-        moves = [(layer, column + step_column, track + step_track)
-                 for step_column, step_track in ((1, 0), (-1, 0), (0, 1), (0, -1))]
-        if (column, track) in grid.vias and not usage.blocked((layer, column, track), net):
-            moves.append((POLY if layer == METAL else METAL, column, track))
-        for after in moves:
-            if after not in seen and grid.open(after, net) and not usage.blocked(after, net):
+        for after, _ in _moves(grid, usage, net, stack.pop()):
+            if after not in seen:
                 seen.add(after)
                 stack.append(after)
     if not all(seen & set(group) for group in groups[1:]):
         return False
-    if not pin:
-        return True
-    return any((METAL, column, track) in seen
-               and all((METAL, column + step, track) in grid.usable and not usage.blocked((METAL, column + step, track), net)
-                       for step in (-1, 0, 1))
-               for column, track in grid.pin_nodes)
+    return not pin or bool(seen & _pin_targets(grid, usage, net))
 
 
 def _fail(grid, nets, net, reason="finds no route"):

@@ -340,6 +340,14 @@ def _rail_columns(canvas, template, columns, stick):
         _strap(canvas, template, row, net, xs)
 
 
+def _other_metal(canvas, net):
+    others = db.Region()
+    for name, region in canvas.metal.items():
+        if name != net:
+            others += region
+    return others
+
+
 def _strap(canvas, template, row, net, xs):
     half_rail = nm(template["rails.width"]) // 2
     clearance = nm(template["bands.metal_from_sleep_track"])
@@ -349,10 +357,7 @@ def _strap(canvas, template, row, net, xs):
     else:
         bottom, top = half_rail + SPACE, nm(template.sb_y) - clearance
     strap = db.Box(min(xs) - half, bottom, max(xs) + half, top)
-    others = db.Region()
-    for name, region in canvas.metal.items():
-        if name != net:
-            others += region
+    others = _other_metal(canvas, net)
     if not others.interacting(db.Region(strap.enlarged(SPACE - 1, SPACE - 1))).is_empty():
         raise DrawError(f"the {net} strap from {strap.left} to {strap.right} nm comes within M1.b of other Metal1; "
                         f"a rail column of the {row} row may stand between its columns")
@@ -839,10 +844,7 @@ def _pin_piece(canvas, template, occupied, net, x, y):
 def _reach_track(canvas, template, net, width, circuit):
     """A stub from a diffusion net's wire to the nearest track crossing, so that the router sees an on-grid pin."""
     own = canvas.metal[net].merged()
-    others = db.Region()
-    for name, region in canvas.metal.items():
-        if name != net:
-            others += region
+    others = _other_metal(canvas, net)
     xs, ys = _free_spots(template, width, 0, nm(template.height))
     best = None
     for piece in own.each():
