@@ -98,9 +98,13 @@ pytest: testmodules
 
 # SSK_DFFR_X1 at both corners, from its device table unless BENCH_OPTIONS holds --netlist or --compare
 # with --second, benches/ssk_dffr_x1_clock_to_q.sp runs beside it as the second source of clock to Q
-.PHONY: schematic-bench
+.PHONY: schematic-bench bench-netlists
 schematic-bench:
 	$(PYTHON) -m ssvbb.schematic_bench $(BENCH_OPTIONS)
+
+# extracted netlists of the flip-flop and of the kit's, for --netlist, --second and --power
+bench-netlists: build
+	signoff extract signoff/ssvbb.toml SSK_DFFR_X1 sg13g2_dfrbp_1
 
 # pytest reads the extracted netlists and characterisation figures, so it follows them
 test:

@@ -37,7 +37,7 @@ MASTER = (
 # the footer takes the latched enable, which falls only while CLK is low and the slave is closed
 GATED = stacks.power_gate(
     "pg", MASTER, "S", "EN", WN_FOOTER, WP_HEADER,
-    pmos=("pg_MPH", BREAK, "db_MP", "mi_MPA", "mi_MPC", BREAK, BREAK, "mf_MPC", "mf_MPA", "mb_MPA", "mb_MPB"),
+    pmos=("pg_MPH", BREAK, "db_MP", "mi_MPA", "mi_MPC", "mf_MPC", "mf_MPA", "mb_MPA", "mb_MPB"),
     nmos=("pg_MNF", BREAK, "db_MN", "mi_MNA", "mi_MNC", BREAK, BREAK, "mf_MNC", "mf_MNA", "mb_MNB", "mb_MNA"),
 )
 
@@ -63,7 +63,15 @@ CIRCUIT = Circuit(
 # Liberty arcs, the retention bench and the S-for-SB fault follow with the constraint characteriser
 CHARACTERISED = False
 
-ROWS = tuple((stage,) for stage in STAGES)
+# eni and enf drive ENB, si and sf drive SA; a clocked inverter reads the same gates backwards,
+# so each pair shares its output diffusion with one row of each reversed
+CKB, ENI, ENF, EN, GCKB, GCK = CLOCK_GATE
+SI, SF, SX, OUT = SLAVE
+ROWS = (
+    (CKB,), ((ENI, "pmos reversed"), (ENF, "nmos reversed")), (EN,), (GCKB,), (GCK,),
+    (GATED,),
+    ((SI, "pmos reversed"), (SF, "nmos reversed")), (SX,), (OUT,),
+)
 
 STICK = Stick(
     pmos=stacks.row(ROWS, "pmos"),

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table records the findings of the design review of the architecture (R1 to R11), two of the template and its checks (T1 and T2), two from a second review of the SSVBB architecture (C1 and C2), ten of the characterisation (K1 to K10), nine of VBB_INV_X1 (P1 to P9), six of pin access (V1 and A1 to A5), two of the first block's flow (V2 and V5), one of the build (W1), one of fill (W8), six of the routing channel (G1 to G6), eight found while SSK_DFFR_X1 was drawn and simulated (D1 to D8), two from the review of the retention flip-flop (F1 and F2) and nine found while the retention flip-flop was drawn and simulated (E1 to E9). A1 to A5 come from a review of the pin-access change by a reviewer who had no part in it, with runs of the kit's DRC deck on synthetic cells and a sweep of device widths. P1 to P5 were found while it was drawn, and P6 to P9 come from a review of the change by a reviewer who had no part in it, in runs of the generator and the kit's DRC deck on altered copies. K4 to K10 come from a review of the characteriser and its views by a reviewer who had no part in them. G1 to G6 come from a review of the routing channel by a reviewer who had no part in it, made while the router was written, with runs of the kit's DRC deck on small layouts. Each row gives the failing case, the fix in the design or the reason there is none, and the check that will catch a regression. Checks named in the last column belong to ``signoff run signoff/ssvbb.toml`` unless stated otherwise. Parts that are not built yet are given by their row key in ``signoff/pending``.
+This table records the findings of the design review of the architecture (R1 to R11), two of the template and its checks (T1 and T2), two from a second review of the SSVBB architecture (C1 and C2), ten of the characterisation (K1 to K10), nine of VBB_INV_X1 (P1 to P9), six of pin access (V1 and A1 to A5), two of the first block's flow (V2 and V5), one of the build (W1), one of fill (W8), six of the routing channel (G1 to G6), eight found while SSK_DFFR_X1 was drawn and simulated (D1 to D8), two from the review of the retention flip-flop (F1 and F2) nine found while the retention flip-flop was drawn and simulated (E1 to E9) and three found while it was measured beside the kit's flip-flop (H1 to H3). A1 to A5 come from a review of the pin-access change by a reviewer who had no part in it, with runs of the kit's DRC deck on synthetic cells and a sweep of device widths. P1 to P5 were found while it was drawn, and P6 to P9 come from a review of the change by a reviewer who had no part in it, in runs of the generator and the kit's DRC deck on altered copies. K4 to K10 come from a review of the characteriser and its views by a reviewer who had no part in them. G1 to G6 come from a review of the routing channel by a reviewer who had no part in it, made while the router was written, with runs of the kit's DRC deck on small layouts. Each row gives the failing case, the fix in the design or the reason there is none, and the check that will catch a regression. Checks named in the last column belong to ``signoff run signoff/ssvbb.toml`` unless stated otherwise. Parts that are not built yet are given by their row key in ``signoff/pending``.
 
 Figures in the failing cases of R4 to R8 come from one-off schematic-level ngspice runs with the kit's PSP models, made for the design review of the architecture. None of them is from an extracted cell.
 
@@ -304,7 +304,7 @@ Findings
    * - D7
      - high
      - The all-sleepy-stack SSK_DFFR_X1 was 39.36 um wide. TAPs stand at most 38 um apart (37.44 um in the first block), which leaves at most 37.04 um between two TAPs, so no block could place the cell, and with any cell beside it the kit's deck reported LU.a at its middle.
-     - The data inverter and the master are power-gated behind one header and one footer (architecture, section Flip-flop), which leaves 100 devices in 65 slots. The cell is 34.08 um (71 sites) wide, inside the gap, and ``make viacheck`` places it beside every other cell. The aim of 31.2 um is not met yet.
+     - The data inverter and the master are power-gated behind one header and one footer (architecture, section Flip-flop), which leaves 100 devices. With the stages that drive one net sharing its diffusion, they take 61 slots. The cell is 31.68 um (66 sites) wide, inside the gap, and ``make viacheck`` places it beside every other cell. The aim of 31.2 um is not met (H3).
      - ``test_drawn_width_fits_between_two_taps``, ``test_width_just_past_the_tap_gap_is_lone``, ``make viacheck``, pending ``plan:cell:SSK_DFFR_X1:width_aim``
    * - D8
      - high
@@ -319,8 +319,8 @@ Findings
    * - F2
      - low
      - In the architecture's design review, a schematic of the gated cell missed the sleep-power aim of 0.25 times the kit's 2634 pW at the slow corner in one stored state (0.262 with Q = 0), though not on the mean (0.232).
-     - The aim is the mean over the stored states, as the kit's ``cell_leakage_power`` is.
-     - pending ``plan:cell:SSK_DFFR_X1:sleep_power``, not measured on the drawn cell yet
+     - The aim is the mean over the stored states, as the kit's ``cell_leakage_power`` is. On the extracted cell the mean asleep is 626.5 pW, 0.239 of the extracted kit cell's 2626.7 pW, and the state Q = 0 alone is 0.268.
+     - ``make schematic-bench`` with ``--power`` (not in CI, run named on the SSK_DFFR_X1 page), ``tests/test_schematic_bench.py``
    * - E1
      - high
      - A straight line of one net, laid before any other routing, walled gate columns in. In the gated master, the gate poly of D stood between the Metal1 line of DB on one side and the poly line of DB two columns on, and the router stopped with "net D finds no route".
@@ -353,7 +353,7 @@ Findings
      - ``test_bar_fill_beside_a_turn_two_columns_away``, ``test_no_bar_fill_beside_a_straight_wire``, ``test_every_pin_offers_a_via_site``
    * - E7
      - low
-     - Q offers one Via1 site, down from 13 on the all-sleepy-stack cell, because its only Metal1 over a track crossing is its pin bar. D offers four, up from one.
+     - On the 65-slot cell Q offered one Via1 site, down from 13 on the all-sleepy-stack cell, because its only Metal1 over a track crossing was its pin bar. On the 61-slot cell Q offers 13 and D one.
      - None yet. One site meets the generator's requirement, and ``make viacheck`` passes with the cell beside every other cell. The block that places the flip-flop will show whether the router reaches it.
      - ``make viacheck``, pending ``ssvbb:routed:uses/SSK_DFFR_X1``
    * - E8
@@ -363,8 +363,23 @@ Findings
      - INFO lines of ``make schematic-bench``
    * - E9
      - low
-     - ``make schematic-bench --compare`` fails its edge-order check at the typical corner. The rising and falling clock to Q differ by 2 ps on both netlists (489 and 491 ps on the schematic, 830 and 828 ps extracted), so the slower edge differs between them.
+     - ``make schematic-bench --compare`` fails its edge-order check at the slow corner. The rising and falling clock to Q of the schematic differ by less than 1 ps (both 785 ps, the rise slower), so its slower edge differs from the extracted cell's (1246 and 1275 ps). On the 65-slot cell the check failed at the typical corner instead.
      - None. The check stays as it is and its failure is listed.
      - pending ``test:schematic_bench:edge_order``
+   * - H1
+     - medium
+     - Extracted, the cell's clock to Q is 754 / 774 ps at the typical corner and 1246 / 1275 ps at the slow corner, 4.03 and 4.34 times the extracted ``sg13g2_dfrbp_1`` (192 and 294 ps), against the aim of 2.5. On copies with wider slave, output and gated-clock stages it fell to 678 / 646 ps (3.53 times), and the mean sleep power at the slow corner rose from 0.239 to 0.375 of the kit cell's.
+     - None in this release. The narrow stages are kept, because no width reached the clock aim and every width that gained speed lost the sleep aim. A faster cell needs a shorter clock path than five sleepy-stack stages, or less wiring on GCKB and GCK.
+     - AIM lines of ``make schematic-bench`` with ``--second`` and ``--power``, pending ``plan:cell:SSK_DFFR_X1:clock_to_q``
+   * - H2
+     - high
+     - An operating point started from the node levels 1 us into the sleep did not converge directly in three of the four asleep cases, and ngspice fell back to gmin or source stepping, which starts from no stored state. At the slow corner asleep holding 1 it settled with Q = 0, and its power would have been reported for the wrong state. The floating VVSS was still far from its settled level (0.03 V at 1 us against 0.49 V at the typical corner holding 0).
+     - The power decks hold the state for 1 ms before the operating point. A point reached by stepping fails the run, and Q (and Q_N of the kit cell) must keep its state. On the 65-slot cell, 300 us transients with every source's power read out came to within 0.3 % of the operating point at the slow corner holding 1 (549.5 pW), and the reading after 1 us was 12 % high at that corner and 12 % low at the typical corner holding 0.
+     - ``test_garbled_or_doubtful_operating_point_fails``, ``test_settled_q_just_past_ten_percent_fails``, ``test_settled_state_lost_fails_the_power_run``, ``test_kit_q_n_must_hold_the_complement``
+   * - H3
+     - low
+     - The cell is 31.68 um (66 sites, 61 slots) wide against the aim of 31.2 um (65 sites, 60 slots). Both rows would have to lose one more break. The break beside the header or footer stays because their diffusion cannot step in width (E4). With one break between mi and mf in the NMOS row instead of two, GCK found no route in the channel.
+     - None in this release. The remaining breaks are forced by the nets except those named.
+     - ``test_area_against_the_kit``, ``test_rows_hold_61_slots``, pending ``plan:cell:SSK_DFFR_X1:width_aim``
 
 The design review of the architecture also estimated the template height at about 6.06 um. T1 replaces that estimate.

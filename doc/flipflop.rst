@@ -38,7 +38,7 @@ Pins
 Schematic
 ---------
 
-The cell is built in ``cells/ssk_dffr_x1.py`` from fourteen stages of ``ssvbb/stacks.py``, 100 devices in all. A sleepy-stack inverter has six devices and a sleepy-stack NAND2 or clocked inverter ten. A gated inverter has two devices and a gated NAND2 or clocked inverter four, between the virtual rails VVDD and VVSS. The header (``pg_MPH``, 0.56 um, gate S) joins VDD to VVDD and the footer (``pg_MNF``, 0.45 um, gate EN) joins VSS to VVSS for the four gated stages together. Other halves and sleep devices are 0.30 um wide, the narrowest device the generator draws. The clock-gate stages gckb and gck use 0.45 um (NMOS) and 0.56 um (PMOS), because the internal clock drives eight clock gates over the longest wires of the channel, and the output inverter uses the halves of SSK_INV_X1 (0.37 and 0.56 um).
+The cell is built in ``cells/ssk_dffr_x1.py`` from fourteen stages of ``ssvbb/stacks.py``, 100 devices in all. A sleepy-stack inverter has six devices and a sleepy-stack NAND2 or clocked inverter ten. A gated inverter has two devices and a gated NAND2 or clocked inverter four, between the virtual rails VVDD and VVSS. The header (``pg_MPH``, 0.56 um, gate S) joins VDD to VVDD and the footer (``pg_MNF``, 0.45 um, gate EN) joins VSS to VVSS for the four gated stages together. Other halves and sleep devices are 0.30 um wide, the narrowest device the generator draws. The clock-gate stages gckb and gck use 0.45 um (NMOS) and 0.56 um (PMOS), because the internal clock drives eight clock gates over the longest wires of the channel, and the output inverter uses the halves of SSK_INV_X1 (0.37 and 0.56 um). Wider slave, output or clock stages shorten clock to Q but cost sleep power (section Against sg13g2_dfrbp_1).
 
 .. list-table::
    :header-rows: 1
@@ -153,9 +153,11 @@ Testbenches
 
 ``make schematic-bench`` runs two decks on the schematic at both corners, one ngspice process each, with a clock of 10 ns, straight 100 ps edges and 5 fF on Q. ``benches/ssk_dffr_x1_schematic.sp`` resets the cell, captures a 1 and a 0, stores each state through 200 ns of sleep with the clock running and D at the other level, and wakes with SB rising while CLK is high. It then pulses RB while asleep with Q = 1, and pulses RB in the step with S and SB both low, once with Q = 0 and once with Q = 1, each followed by a wake with CLK high. Q must stay within 10 % of its rail through each stretch, RB must clear it, GCK must stay low until the first edge after each wake, and that edge must capture D. The virtual rails and MB are printed late in each sleep, unjudged. ``benches/ssk_dffr_x1_stopped_clock.sp`` captures a 1, lets SB fall 2 ns after the edge and holds CLK high for 30 us, then resumes the clock and enters sleep, and repeats this holding 0. Q must stay within 10 % of its rail through each stop, and EN must fall while CLK is low before S rises (F1).
 
-``BENCH_OPTIONS="--netlist PATH"`` runs the same decks on the extracted netlist that ``signoff extract`` writes, and ``--compare`` runs both netlists and reports the ratio of their clock to Q. ``--second`` runs an independent deck (``benches/ssk_dffr_x1_clock_to_q.sp``, a 20 ns clock with D set 5 ns before each edge and its own measurements) beside the others on one netlist, and fails unless each edge agrees within 5 % and the slower edge is the same in both. It is the second source of the clock-to-Q figures below.
+``BENCH_OPTIONS="--netlist PATH"`` runs the same decks on the extracted netlist that ``signoff extract`` writes (``make bench-netlists``), and ``--compare`` runs both netlists and reports the ratio of their clock to Q. ``--second`` runs an independent deck (``benches/ssk_dffr_x1_clock_to_q.sp``, a 20 ns clock with D set 5 ns before each edge and its own measurements) beside the others on one netlist, and fails unless each edge agrees within 5 % and the slower edge is the same in both. It is the second source of the clock-to-Q figures below. The same run simulates the extracted ``sg13g2_dfrbp_1`` under the same stimulus and load (``benches/sg13g2_dfrbp_1_clock_to_q.sp``) and prints the ratio of each edge.
 
-The figures come from the run of ``make schematic-bench BENCH_OPTIONS=--compare`` on the layout of this release (schematic netlist sha256 b5d1c5024871, extracted netlist sha256 b410db3aa59b). Every check of both decks passed on both netlists at both corners. The comparison's edge-order check failed at the typical corner, because the two edges differ by 2 ps (E9).
+``--power`` takes each cell into a stored state with CLK low and D equal to Q, through a transient that ends asleep or awake (``benches/ssk_dffr_x1_power.sp``, ``benches/sg13g2_dfrbp_1_power.sp``). It then sets every node of the cell to its level at 1 ms and finds the operating point in a second ngspice run, with every source at its final level. The static power is the sum of what every source delivers, supplies and inputs alike, because gate tunnelling enters through the inputs. Q must keep its state in the operating point, and a point that ngspice reached only by gmin or source stepping fails the run, because those start from no stored state. The mean of the kit cell over its two states must lie within 15 % of its Liberty ``cell_leakage_power``, which is the second source of the figures. The state is held for 1 ms before the operating point because the virtual rails of the sleeping cell settle over milliseconds. Started from the levels at 1 us, three of the four asleep points needed stepping, and one settled with the state lost (H2).
+
+The figures come from the runs of ``make schematic-bench`` with ``--compare``, ``--second`` and ``--power`` on the layout of this release (schematic netlist sha256 b5d1c5024871, extracted netlist sha256 92d8dad4753a, extracted ``sg13g2_dfrbp_1`` sha256 ae7cd5a6f47b). Every check of every deck passed on both netlists at both corners. The comparison's edge-order check failed at the slow corner, because the two edges of the schematic differ by less than 1 ps (E9).
 
 .. list-table::
    :header-rows: 1
@@ -175,12 +177,12 @@ The figures come from the run of ``make schematic-bench BENCH_OPTIONS=--compare`
      - 785 ps
    * - extracted
      - typ_1p20V_25C
-     - 830 ps
-     - 828 ps
+     - 754 ps
+     - 774 ps
    * - extracted
      - slow_1p08V_125C
-     - 1375 ps
-     - 1369 ps
+     - 1246 ps
+     - 1275 ps
 
 .. list-table::
    :header-rows: 1
@@ -201,20 +203,20 @@ The figures come from the run of ``make schematic-bench BENCH_OPTIONS=--compare`
    * - extracted
      - typ_1p20V_25C
      - 1.200 V
-     - 1.328 V, 0.092 V
+     - 1.318 V, 0.193 V
    * - extracted
      - slow_1p08V_125C
      - 1.080 V
-     - 1.182 V, 0.079 V
+     - 1.175 V, 0.167 V
 
-In the run of ``make schematic-bench BENCH_OPTIONS="--second --netlist build/extracted/SSK_DFFR_X1.spice"`` on the same extracted netlist, the second deck agreed with the testbench within 1 ps on both edges at both corners, and every check of the other decks passed again. The extracted cell is 1.69 to 1.75 times slower than the schematic, most of it in the wiring capacitance of the internal clock (D8). VVDD floats above VDD while asleep, because S rising couples into it through the header and along the strap beside the S track (E8).
+In the ``--second`` run on the extracted netlist, the second deck agreed with the testbench within 1 ps on both edges at both corners. The extracted cell is 1.54 to 1.63 times slower than the schematic, most of it in the wiring capacitance of the internal clock (D8). VVDD floats above VDD while asleep, because S rising couples into it through the header and along the strap beside the S track (E8).
 
 Each run of the main deck takes about 2.8 CPU minutes a corner and the stopped-clock deck about half a minute, so ``make test`` does not run them. Their parsing and judgement are covered by ``tests/test_schematic_bench.py``.
 
 Layout
 ------
 
-The PMOS and NMOS rows hold the stages from left to right in the order of the table. Each sleepy-stack stage is separated from the next by a diffusion break, leaves the PMOS row with its output at its left end and the NMOS row with its output at its right end, so that the output is no straight Metal1 line across the channel and other nets pass the stage by changing layer at its sleep devices. A sleepy-stack NAND2 has a second break in its PMOS row, because every unbroken order puts the output between two columns of the stack node. The gated stages share their virtual-rail diffusion in one group, with two breaks between mi and mf in each row, which the channel needs to route the group, and one break on each side of the header and footer, whose widths differ from their neighbours' (E4). The virtual rails are joined by Metal1 straps in the contact zones (Row template reference, section Virtual rails). The header's gate joins S through the channel, because its VDD and VVDD strips leave no room for a contact on the S track (E3). Every other internal net is joined in poly and Metal1 in the routing channel. The cell uses no Metal2.
+The PMOS and NMOS rows hold the stages from left to right in the order of the table. Each sleepy-stack stage leaves the PMOS row with its output at its left end and the NMOS row with its output at its right end, so that the output is no straight Metal1 line across the channel and other nets pass the stage by changing layer at its sleep devices. Stages are separated by diffusion breaks, except where two drive the same net. A clocked inverter reads the same gate nets in either direction, so eni and enf share their ENB diffusion with eni reversed in the PMOS row and enf reversed in the NMOS row, and si and sf share SA in the same way. These two pairs must therefore have equal widths. A sleepy-stack NAND2 has a break inside its PMOS row, because every unbroken order puts the output between two columns of the stack node, and none in its NMOS row. The gated stages share their virtual-rail diffusion in one group. Its PMOS row runs unbroken from db to mb. Its NMOS row has two breaks between mi and mf, which the channel needs to route the group. The header and footer stand behind a break each, because their widths differ from their neighbours' (E4). The virtual rails are joined by Metal1 straps in the contact zones (Row template reference, section Virtual rails). The header's gate joins S through the channel, because its VDD and VVDD strips leave no room for a contact on the S track (E3). Every other internal net is joined in poly and Metal1 in the routing channel. The cell uses no Metal2.
 
 .. list-table::
    :header-rows: 1
@@ -225,17 +227,110 @@ The PMOS and NMOS rows hold the stages from left to right in the order of the ta
    * - devices
      - 100
    * - slots
-     - 65, with 15 breaks in each row
+     - 61, with 11 breaks in each row
    * - width
-     - 34.08 um (71 sites)
+     - 31.68 um (66 sites)
    * - area
-     - 257.6 um2
+     - 239.5 um2
    * - area of ``sg13g2_dfrbp_1``
      - 52.6 um2
    * - ratio
-     - 4.90
+     - 4.55
+   * - Via1 sites
+     - CLK 26, D 1, RB 19, S 42, SB 48, Q 13
 
-The cell fits between two TAPs, which leave at most 37.04 um between them (design review, D7), and ``make viacheck`` places it beside every other cell. The width is now set by the channel. Of 14 device orders tried for the gated group, three routed, all at 65 slots, and the order without breaks inside the group (64 slots) did not. The architecture aims at 31.2 um (65 sites), which the next steps approach by removing breaks where neighbouring stages share a diffusion net. No network is narrowed to reach the figure.
+The cell fits between two TAPs, which leave at most 37.04 um between them (design review, D7), and ``make viacheck`` places it beside every other cell. The architecture aims at 31.2 um (65 sites, 60 slots), one site less. Each row would have to lose one more break, and every break left is forced by its nets except the one beside the header or footer (E4) and the two NMOS breaks between mi and mf. With one break there, GCK found no route in the channel (H3).
+
+Against sg13g2_dfrbp_1
+----------------------
+
+The kit's flip-flop was extracted by ``signoff extract`` and simulated in the same runs as the cell, with the same stimulus, 100 ps edges and 5 fF on Q (section Testbenches). The static power is taken with CLK low, D equal to Q and the reset released. The kit cell's figures lie 9.2 % (typical) and 0.3 % (slow) under its Liberty ``cell_leakage_power`` of 567.0 and 2633.7 pW.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Clock to Q, extracted
+     - SSK_DFFR_X1, rising
+     - SSK_DFFR_X1, falling
+     - ``sg13g2_dfrbp_1``, rising / falling
+     - Ratio of the slower edges
+   * - typ_1p20V_25C
+     - 754 ps
+     - 774 ps
+     - 192 / 190 ps
+     - 4.03
+   * - slow_1p08V_125C
+     - 1246 ps
+     - 1275 ps
+     - 292 / 294 ps
+     - 4.34
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Static power
+     - SSK_DFFR_X1 asleep
+     - SSK_DFFR_X1 active
+     - ``sg13g2_dfrbp_1``
+     - Kit Liberty, same state
+   * - typ_1p20V_25C, Q = 0
+     - 226.2 pW
+     - 527.0 pW
+     - 462.2 pW
+     - 517.6 pW
+   * - typ_1p20V_25C, Q = 1
+     - 213.3 pW
+     - 531.6 pW
+     - 567.9 pW
+     - 630.5 pW
+   * - typ_1p20V_25C, mean
+     - 219.8 pW (0.427)
+     - 529.3 pW (1.028)
+     - 515.0 pW
+     - 574.0 pW
+   * - slow_1p08V_125C, Q = 0
+     - 703.9 pW
+     - 1399.7 pW
+     - 2357.8 pW
+     - 2393.3 pW
+   * - slow_1p08V_125C, Q = 1
+     - 549.2 pW
+     - 1320.9 pW
+     - 2895.6 pW
+     - 2937.8 pW
+   * - slow_1p08V_125C, mean
+     - 626.5 pW (0.239)
+     - 1360.3 pW (0.518)
+     - 2626.7 pW
+     - 2665.6 pW
+
+The ratios in parentheses are to the kit cell's simulated mean. The sleep-power aim of 0.25 times the kit cell at the slow corner is met on the mean (0.239), though not with Q = 0 alone (0.268) (F2). Active, the cell draws about as much as the kit cell at the typical corner and about half as much at the slow corner.
+
+Clock to Q misses its aim of 2.5 times the kit cell by a wide margin. Five sleepy-stack stages lie between CLK and Q (gckb, gck, si, sx, out), each with two devices in series in every network. The extracted netlist holds 7.4 fF of capacitance on GCKB and 4.7 fF on GCK, and in a one-off probe of its internal crossings at the typical corner GCK crossed VDD/2 296 to 298 ps after CLK, more than the kit cell's whole clock to Q. The NAND2 sx then took another 204 to 236 ps. Wider stages were tried on copies of the cell that are not committed, each extracted and run through ``--second`` and ``--power``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Widths changed (NMOS / PMOS halves, um)
+     - Clock to Q, typical
+     - Sleep power, slow, over the kit's
+   * - none (this release)
+     - 754 / 774 ps
+     - 0.239
+   * - si and sf 0.45 / 0.56
+     - 701 / 799 ps
+     - 0.280
+   * - si and sf 0.45 / 0.56, out 0.50 / 0.80
+     - 692 / 799 ps
+     - 0.295
+   * - si and sf 0.45 / 0.56, gck, sx and out 0.50 / 0.80
+     - 678 / 646 ps
+     - 0.375
+
+With gckb at 0.50 / 0.80 as well, CLKB found no route in the channel, and with si and sf at 0.50 / 0.70, GCK found none. No width reaches the clock aim, and every width that gains speed loses the sleep aim, so the cell keeps the narrow stages (H1).
 
 Liberty and Verilog
 -------------------
@@ -288,6 +383,10 @@ Verification
      - ``test_drawn_width_fits_between_two_taps`` and ``make viacheck``
    * - testbenches
      - ``make schematic-bench``, capture, reset, hold through sleep, RB while asleep and in the step with S and SB low, wake with CLK high and the stopped clock at both corners, on the schematic and on the extracted netlist
+   * - against the kit cell
+     - ``make schematic-bench`` with ``--second`` and ``--power``, the kit cell's static power within 15 % of its Liberty. The aims are printed, not judged, and an unmet aim stands in ``signoff/pending``
+   * - datasheet
+     - pending, the datasheet is written from the Liberty view, which the cell does not have yet
    * - logic, liberty, arcs
      - pending, the cell has no Liberty view yet
    * - retention testbench

@@ -14,6 +14,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from cells import ssk_dffr_x1
+from ssvbb import liberty, logic
 from ssvbb.characterise import CharacteriseError, load_corners
 from ssvbb.circuit import spice
 
@@ -21,12 +22,19 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "ssk_dffr_x1_schematic.sp"
 SECOND_DECK = ROOT / "benches" / "ssk_dffr_x1_clock_to_q.sp"
 STOPPED_DECK = ROOT / "benches" / "ssk_dffr_x1_stopped_clock.sp"
+KIT_SECOND_DECK = ROOT / "benches" / "sg13g2_dfrbp_1_clock_to_q.sp"
+POWER_DECK = ROOT / "benches" / "ssk_dffr_x1_power.sp"
+KIT_POWER_DECK = ROOT / "benches" / "sg13g2_dfrbp_1_power.sp"
 WORK = ROOT / "build" / "schematic_bench"
 EXTRACTED = ROOT / "build" / "extracted" / "SSK_DFFR_X1.spice"
+KIT_EXTRACTED = ROOT / "build" / "extracted" / "sg13g2_dfrbp_1.spice"
 CELL = "SSK_DFFR_X1"
 NETLIST = "SSK_DFFR_X1.spice"
+KIT_CELL = "sg13g2_dfrbp_1"
+KIT_PORTS = ("q", "q_n", "clk", "d", "reset_b", "vdd", "vss")
 TIMEOUT = 600
 POLL = 0.2
+PROCESSES = 3
 
 # a level within this share of VDD of its rail counts as that rail
 LIMIT = 0.10
@@ -42,8 +50,19 @@ LEAST_RATIO, MOST_RATIO = 1.0, 2.5
 # second source: each edge within this share of the testbench figure
 AGREEMENT = 0.05
 
+# aims of the architecture against the kit flip-flop, printed and never judged
+KIT_AIM = 2.5
+SLEEP_AIM = 0.25
+
+# static power: node levels read this far into the power decks, the kit's mean against its Liberty
+SETTLED = 1e-3
+LIBERTY_AGREEMENT = 0.15
+STATES = (0, 1)
+
 HEADER = "Measurements for Transient Analysis"
 MEASURE = re.compile(r"^([a-z]\w*)\s*=\s*(\S+)((?:\s+(?:at|targ|trig)=\s*\S+)*)\s*$")
+STATIC = re.compile(r"^static (\w+) (\S+)$")
+FALLBACK = re.compile(r"gmin stepping|source stepping|transient op", re.IGNORECASE)
 TROUBLE = re.compile(r"error|fail|abort|too small|singular|cannot|can't|not found|unknown", re.IGNORECASE)
 
 MEASURES = (
@@ -107,10 +126,15 @@ class Netlist:
     kind: str
     source: str
     text: str
+    cell: str = CELL
 
     @property
     def digest(self):
         return hashlib.sha256(self.text.encode()).hexdigest()[:12]
+
+    @property
+    def file(self):
+        return f"{self.cell}.spice"
 
 
 def quotient(top, bottom):
@@ -118,6 +142,15 @@ def quotient(top, bottom):
     if top is None or bottom is None or bottom <= 0:
         return None
     return top / bottom
+
+
+def relative(figure, reference):
+    ratio = quotient(figure, reference)
+    return None if ratio is None else ratio - 1
+
+
+def within(figure, reference, share):
+    return relative(figure, reference) is not None and abs(figure - reference) <= share * reference
 
 
 @dataclass(frozen=True)
@@ -145,12 +178,38 @@ class Agreement:
 
     @property
     def difference(self):
-        ratio = quotient(self.second, self.testbench)
-        return None if ratio is None else ratio - 1
+        return relative(self.second, self.testbench)
 
     @property
     def passed(self):
-        return self.difference is not None and abs(self.second - self.testbench) <= AGREEMENT * self.testbench
+        return within(self.second, self.testbench, AGREEMENT)
+
+
+@dataclass(frozen=True)
+class KitRatio:
+    corner: str
+    edge: str
+    ours: float = None
+    kit: float = None
+
+    @property
+    def value(self):
+        return quotient(self.ours, self.kit)
+
+
+@dataclass(frozen=True)
+class LibertyAgreement:
+    corner: str
+    simulated: float = None
+    liberty: float = None
+
+    @property
+    def difference(self):
+        return relative(self.simulated, self.liberty)
+
+    @property
+    def passed(self):
+        return within(self.simulated, self.liberty, LIBERTY_AGREEMENT)
 
 
 @dataclass(frozen=True)
@@ -159,11 +218,33 @@ class Deck:
     path: Path
     measures: tuple
     edges: tuple
+    cell: str = CELL
 
 
 TESTBENCH = Deck("testbench", DECK, MEASURES, EDGES)
 SECOND = Deck("clock_to_q", SECOND_DECK, SECOND_MEASURES, SECOND_EDGES)
 STOPPED = Deck("stopped_clock", STOPPED_DECK, STOPPED_MEASURES, ())
+KIT_SECOND = Deck("kit_clock_to_q", KIT_SECOND_DECK, SECOND_MEASURES, SECOND_EDGES, KIT_CELL)
+
+
+@dataclass(frozen=True)
+class PowerRun:
+    """A transient that leaves the cell in one state, settled afterwards in .op.
+
+    outputs pairs each output port with whether it holds the complement of the state.
+    """
+
+    name: str
+    path: Path
+    cell: str
+    outputs: tuple
+    params: tuple = ()
+
+
+ASLEEP = PowerRun("asleep", POWER_DECK, CELL, (("q", False),), (("asleep", 1),))
+ACTIVE = PowerRun("active", POWER_DECK, CELL, (("q", False),), (("asleep", 0),))
+KIT = PowerRun("kit", KIT_POWER_DECK, KIT_CELL, (("q", False), ("q_n", True)))
+POWER_RUNS = (ASLEEP, ACTIVE, KIT)
 
 
 @dataclass
@@ -178,15 +259,56 @@ class Outcome:
     deck: Deck = TESTBENCH
 
 
+@dataclass
+class Static:
+    corner: object
+    run: PowerRun
+    state: int
+    folder: Path
+    kind: str = "schematic"
+    cpu: float = 0.0
+    wall: float = 0.0
+    delivered: dict = None
+    levels: dict = None
+    error: str = ""
+
+    @property
+    def label(self):
+        return f"{self.kind} {self.corner.name} {self.run.name} holding {self.state}"
+
+    @property
+    def power(self):
+        """pW that every source delivers to the cell, supplies and inputs alike."""
+        return None if self.delivered is None else sum(self.delivered.values())
+
+
 # reading ngspice output
 
-def measures_of(stdout, stderr="", status=0, expected=MEASURES):
-    """Every expected measure as a number; anything else in the measure block, or any error, raises."""
+def screen(stdout, stderr, status):
     if status != 0:
         raise BenchError(f"ngspice exited with status {status}")
     for line in (stdout + "\n" + stderr).splitlines():
         if TROUBLE.search(line):
             raise BenchError(f"ngspice reported: {line.strip()}")
+
+
+def number_of(name, text, found, expected):
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"measure {name} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise BenchError(f"measure {name} is {text}")
+    if name in found:
+        raise BenchError(f"measure {name} is given twice")
+    if name not in expected:
+        raise BenchError(f"unexpected measure {name}")
+    return value
+
+
+def measures_of(stdout, stderr="", status=0, expected=MEASURES):
+    """Every expected measure as a number; anything else in the measure block, or any error, raises."""
+    screen(stdout, stderr, status)
 
     lines = stdout.splitlines()
     starts = [index for index, line in enumerate(lines) if line.strip() == HEADER]
@@ -203,18 +325,35 @@ def measures_of(stdout, stderr="", status=0, expected=MEASURES):
         if not match:
             raise BenchError(f"unparsed line in the measures: {line!r}")
         name, text = match.group(1), match.group(2)
-        try:
-            value = float(text)
-        except ValueError:
-            raise BenchError(f"measure {name} is not a number: {text!r}") from None
-        if not math.isfinite(value):
-            raise BenchError(f"measure {name} is {text}")
-        if name in found:
-            raise BenchError(f"measure {name} is given twice")
-        if name not in expected:
-            raise BenchError(f"unexpected measure {name}")
-        found[name] = value
+        found[name] = number_of(name, text, found, expected)
         index += 1
+
+    missing = [name for name in expected if name not in found]
+    if missing:
+        raise BenchError(f"{len(missing)} measures missing, first {missing[0]}")
+    return found
+
+
+def statics_of(stdout, stderr="", status=0, expected=()):
+    """The echoed currents and levels of an .op deck, each expected name once as a number.
+
+    gmin stepping, source stepping and the transient op start from no stored state, so an .op that
+    needed any of them is refused.
+    """
+    screen(stdout, stderr, status)
+    for line in (stdout + "\n" + stderr).splitlines():
+        if FALLBACK.search(line):
+            raise BenchError(f"Newton from the node levels did not converge: {line.strip()}")
+    found = {}
+    for line in stdout.splitlines():
+        stripped = line.strip()
+        if not stripped.lower().startswith("static"):
+            continue
+        match = STATIC.match(stripped)
+        if not match:
+            raise BenchError(f"unparsed line in the operating point: {stripped!r}")
+        name, text = match.groups()
+        found[name] = number_of(name, text, found, expected)
 
     missing = [name for name in expected if name not in found]
     if missing:
@@ -437,28 +576,31 @@ def probes_of(deck):
 
 def check_netlist(netlist, ports, decks=(TESTBENCH, STOPPED)):
     """The decks connect by position and probe internal nodes by name, so both must hold."""
-    found, nodes = subckt_of(netlist.text)
+    try:
+        found, nodes = subckt_of(netlist.text, netlist.cell)
+    except BenchError as error:
+        raise BenchError(f"{netlist.source}: {error}") from None
     if found != ports:
-        raise BenchError(f"{netlist.source}: ports of {CELL} are {' '.join(found)}, "
+        raise BenchError(f"{netlist.source}: ports of {netlist.cell} are {' '.join(found)}, "
                          f"the testbench expects {' '.join(ports)}")
     for deck in decks:
         for node in probes_of(deck.path.read_text()):
             if node not in nodes:
                 raise BenchError(f"{netlist.source}: {deck.path.name} probes v(xdut.{node}), "
-                                 f"but {CELL} has no node {node}")
+                                 f"but {netlist.cell} has no node {node}")
 
 
 def schematic_netlist():
     return Netlist("schematic", "device table of cells/ssk_dffr_x1.py", spice(ssk_dffr_x1.CIRCUIT, "ssvbb.circuit"))
 
 
-def extracted_netlist(path):
+def extracted_netlist(path, cell=CELL):
     # read once, so every corner simulates the same text even if the file is rewritten meanwhile
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise BenchError(f"{path}: {error.strerror}") from None
-    return Netlist("extracted", str(path), text)
+    return Netlist("extracted", str(path), text, cell)
 
 
 # comparison
@@ -496,6 +638,138 @@ def shown(value):
     return "missing" if value is None else picoseconds(value)
 
 
+# against the kit flip-flop
+
+def slower_of(pair):
+    if pair.get("rise") is None or pair.get("fall") is None:
+        return None
+    return max(pair["rise"], pair["fall"])
+
+
+def kit_ratios(ours, kit, corners):
+    """Each edge, then the slower edge of each cell, which need not be the same edge."""
+    rows = []
+    for corner in corners:
+        mine, theirs = ours.get(corner, {}), kit.get(corner, {})
+        rows += [KitRatio(corner, edge, mine.get(edge), theirs.get(edge)) for edge, _ in EDGES]
+        rows.append(KitRatio(corner, "slower", slower_of(mine), slower_of(theirs)))
+    return rows
+
+
+def kit_ratio_line(row):
+    value = "-" if row.value is None else f"{row.value:.3f}"
+    return f"{row.corner:<18} {row.edge:<6} {shown(row.ours):>10} {shown(row.kit):>10} {value:>6}"
+
+
+def aim_met(value, aim):
+    return value is not None and value <= aim
+
+
+def kit_aim_line(row, kind):
+    if row.value is None:
+        return f"FAIL {row.corner}: a clock to Q figure is missing, so the aim against the kit is undecided"
+    met = aim_met(row.value, KIT_AIM)
+    line = (f"AIM {'met' if met else 'not met'} {row.corner}: slower clock to Q {picoseconds(row.ours)} "
+            f"over the kit's {picoseconds(row.kit)} is {row.value:.3f}, "
+            f"aim at most {KIT_AIM:g} on the extracted netlist")
+    if kind != "extracted":
+        line += f", figure from the {kind}"
+    return line
+
+
+# static power
+
+def probe(node, ports):
+    return node if node in ports else f"xdut.{node}"
+
+
+def end_measures(nodes):
+    return tuple(f"end_{node}" for node in sorted(nodes))
+
+
+def static_expected(run, ports):
+    outputs = [port for port, _ in run.outputs]
+    return tuple(f"i_{port}" for port in ports if port not in outputs) + tuple(f"v_{port}" for port in outputs)
+
+
+def delivered_of(values, ends, ports, run):
+    """pW that each source delivers at its DC level, -V * I."""
+    outputs = [port for port, _ in run.outputs]
+    return {port: -ends[f"end_{port}"] * values[f"i_{port}"] * 1e12 for port in ports if port not in outputs}
+
+
+def static_checks(static, vdd):
+    checks = [level(port.upper(), static.levels[port], vdd, 1 - static.state if inverted else static.state)
+              for port, inverted in static.run.outputs]
+    power = static.power
+    checks.append(Check("power", f"{power:.1f} pW", math.isfinite(power) and power > 0))
+    return tuple(checks)
+
+
+def mean_of(values):
+    if not values or any(value is None for value in values):
+        return None
+    return sum(values) / len(values)
+
+
+def picowatts(text):
+    """pW in one leakage_power_unit such as 1pW or 10nW."""
+    match = re.fullmatch(r"(\d+(?:\.\d*)?)?([fpnum]?W)", text.strip())
+    if not match:
+        raise BenchError(f"leakage_power_unit {text!r} is not a unit of power")
+    scale = {"f": 1e-3, "p": 1.0, "n": 1e3, "u": 1e6, "m": 1e9, "": 1e12}[match.group(2)[:-1]]
+    return float(match.group(1) or 1) * scale
+
+
+def positive(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"{what} {text!r} is not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise BenchError(f"{what} is {text}, not a positive number")
+    return value
+
+
+def kit_leakage(library, cell=KIT_CELL, states=STATES):
+    """cell_leakage_power and the leakage_power of each stored state with CLK low and D = Q, in pW."""
+    try:
+        scale = picowatts(library.attribute("leakage_power_unit"))
+        group = library.one("cell", cell)
+        total = positive(group.attribute("cell_leakage_power"), f"{cell} cell_leakage_power") * scale
+        by_state = {}
+        for state in states:
+            values = {"CLK": 0, "D": state, "RESET_B": 1, "Q": state, "Q_N": 1 - state}
+            found = [entry for entry in group.all("leakage_power")
+                     if logic.evaluate(entry.attribute("when"), values)]
+            if len(found) != 1:
+                raise BenchError(f"{cell}: {len(found)} leakage_power groups hold for {logic.condition(values)}")
+            by_state[state] = positive(found[0].attribute("value"), f"{cell} leakage_power of Q = {state}") * scale
+    except (liberty.LibertyError, logic.LogicError) as error:
+        raise BenchError(str(error)) from None
+    return total, by_state
+
+
+def kit_liberty(corner):
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
+    return root / f"sg13g2_stdcell_{corner.name}.lib"
+
+
+def read_kit_leakage(path):
+    try:
+        library = liberty.read(path)
+    except liberty.LibertyError as error:
+        raise BenchError(str(error)) from None
+    try:
+        return kit_leakage(library)
+    except BenchError as error:
+        raise BenchError(f"{path}: {error}") from None
+
+
+def watts(value):
+    return "missing" if value is None else f"{value:.1f}"
+
+
 def ratio_line(ratio):
     value = "-" if ratio.value is None else f"{ratio.value:.3f}"
     return (f"{ratio.corner:<18} {ratio.edge:<5} {shown(ratio.schematic):>10} {shown(ratio.extracted):>10} "
@@ -515,10 +789,7 @@ def model_library():
     return root / ".spiceinit", root / "models" / "cornerMOSlv.lib"
 
 
-def deck_text(corner, library, kind="schematic", path=DECK):
-    title, _, body = path.read_text().partition("\n")
-    if kind != "schematic":
-        title += f" ({kind} netlist)"
+def model_section(corner, library):
     section = f"mos_{corner.process}"
     try:
         text = library.read_text()
@@ -526,16 +797,59 @@ def deck_text(corner, library, kind="schematic", path=DECK):
         raise BenchError(f"{library}: the kit's model library is missing") from None
     if not re.search(rf"^\.lib\s+{section}\s*$", text, re.IGNORECASE | re.MULTILINE):
         raise BenchError(f"{library} has no section {section}")
+    return section
+
+
+def deck_text(corner, library, kind="schematic", path=DECK, include=NETLIST, params=()):
+    title, _, body = path.read_text().partition("\n")
+    if kind != "schematic":
+        title += f" ({kind} netlist)"
     return "\n".join([title,
-                      f".lib {library} {section}",
-                      f".include {NETLIST}",
+                      f".lib {library} {model_section(corner, library)}",
+                      f".include {include}",
                       f".param vdd={corner.vdd:g}",
+                      *(f".param {name}={value:g}" for name, value in params),
                       f".temp {corner.temp:g}",
                       body])
 
 
-def prepare(corner, netlist, folder, deck=TESTBENCH):
+def power_text(corner, library, netlist, run, state, ports, nodes):
+    """The run's transient with a find of every node of the cell at SETTLED, placed ahead of .control."""
+    params = (("state", state),) + run.params
+    lines = deck_text(corner, library, netlist.kind, run.path, netlist.file, params).splitlines()
+    controls = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
+    if len(controls) != 1:
+        raise BenchError(f"{run.path.name}: expected one .control line, found {len(controls)}")
+    finds = [f".meas tran end_{node} find v({probe(node, ports)}) at={SETTLED:.6g}" for node in sorted(nodes)]
+    at = controls[0]
+    return "\n".join(lines[:at] + ["* every node of the cell at the end of the run", *finds, ""] + lines[at:])
+
+
+def op_text(corner, library, netlist, run, state, ports, nodes, ends):
+    """Sources at their levels at the end of the transient, and every other node set to its level there."""
+    outputs = [port for port, _ in run.outputs]
+    driven = [port for port in ports if port not in outputs]
+    title = f"{run.cell} static power: {run.name} holding {state}, settled from the end of its transient"
+    if netlist.kind != "schematic":
+        title += f" ({netlist.kind} netlist)"
+    levels = [f"v({probe(node, ports)})={ends[f'end_{node}']:.9g}" for node in sorted(nodes) if node not in driven]
+
+    lines = [title, f".lib {library} {model_section(corner, library)}", f".include {netlist.file}",
+             f".temp {corner.temp:g}", "", "* sources"]
+    lines += [f"v_{port} {port} 0 {ends[f'end_{port}']:.9g}" for port in driven]
+    lines += [f"xdut {' '.join(ports)} {run.cell}", "", "* node levels"]
+    lines += [".nodeset " + " ".join(levels[index:index + 6]) for index in range(0, len(levels), 6)]
+    lines += ["", ".control", "set num_threads=1", "op"]
+    lines += [f'echo "static i_{port} $&i(v_{port})"' for port in driven]
+    lines += [f'echo "static v_{port} $&v({port})"' for port in outputs]
+    lines += ["quit", ".endc", "", ".end", ""]
+    return "\n".join(lines)
+
+
+def prepare(corner, netlist, folder, deck=TESTBENCH, text=None):
     spiceinit, library = model_library()
+    if text is None:
+        text = deck_text(corner, library, netlist.kind, deck.path, netlist.file)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -543,12 +857,12 @@ def prepare(corner, netlist, folder, deck=TESTBENCH):
         shutil.copyfile(spiceinit, folder / ".spiceinit")
     except FileNotFoundError:
         raise BenchError(f"{spiceinit}: the kit's .spiceinit is missing") from None
-    (folder / NETLIST).write_text(netlist.text)
-    (folder / "bench.sp").write_text(deck_text(corner, library, netlist.kind, deck.path))
+    (folder / netlist.file).write_text(netlist.text)
+    (folder / "bench.sp").write_text(text)
     return folder
 
 
-def simulate(corner, folder, kind="schematic", timeout=TIMEOUT, deck=TESTBENCH):
+def simulate(corner, folder, kind="schematic", timeout=TIMEOUT, deck=TESTBENCH, expected=None, reader=measures_of):
     """ngspice on the corner's deck in its own folder; its own CPU time comes from wait4."""
     outcome = Outcome(corner, folder, kind, deck=deck)
     env = dict(os.environ, PDK="ihp-sg13g2")
@@ -576,8 +890,8 @@ def simulate(corner, folder, kind="schematic", timeout=TIMEOUT, deck=TESTBENCH):
     outcome.wall = time.monotonic() - start
     if not outcome.error:
         try:
-            outcome.measures = measures_of((folder / "bench.log").read_text(), (folder / "bench.err").read_text(),
-                                           process.returncode, deck.measures)
+            outcome.measures = reader((folder / "bench.log").read_text(), (folder / "bench.err").read_text(),
+                                      process.returncode, deck.measures if expected is None else expected)
         except BenchError as error:
             outcome.error = str(error)
     return outcome
@@ -589,6 +903,43 @@ def run_corner(corner, netlist, folder, deck=TESTBENCH):
     except BenchError as error:
         return Outcome(corner, folder, netlist.kind, error=str(error), deck=deck)
     return simulate(corner, folder, netlist.kind, deck=deck)
+
+
+def run_static(corner, run, state, netlist, folder):
+    """The run's transient, then .op from its end in a second ngspice process."""
+    static = Static(corner, run, state, folder, netlist.kind)
+
+    # transient
+    try:
+        ports, nodes = subckt_of(netlist.text, run.cell)
+        _, library = model_library()
+        text = power_text(corner, library, netlist, run, state, ports, nodes)
+        prepare(corner, netlist, folder / "transient", text=text)
+    except BenchError as error:
+        static.error = str(error)
+        return static
+    transient = simulate(corner, folder / "transient", netlist.kind, expected=end_measures(nodes))
+    static.cpu, static.wall = transient.cpu, transient.wall
+    if transient.error:
+        static.error = f"transient: {transient.error}"
+        return static
+
+    # operating point
+    try:
+        text = op_text(corner, library, netlist, run, state, ports, nodes, transient.measures)
+        prepare(corner, netlist, folder / "op", text=text)
+    except BenchError as error:
+        static.error = str(error)
+        return static
+    settled = simulate(corner, folder / "op", netlist.kind, expected=static_expected(run, ports), reader=statics_of)
+    static.cpu += settled.cpu
+    static.wall += settled.wall
+    if settled.error:
+        static.error = f".op: {settled.error}"
+        return static
+    static.delivered = delivered_of(settled.measures, transient.measures, ports, run)
+    static.levels = {port: settled.measures[f"v_{port}"] for port, _ in run.outputs}
+    return static
 
 
 def chosen(corners, names):
@@ -674,6 +1025,88 @@ def report_second(outcomes, corners):
     return not all(row.passed for row in rows) or not all(check.passed for check in orders)
 
 
+def report_kit(outcomes, corners, kind):
+    """Missing figures fail the run. The aim against the kit is printed and never judged."""
+    figures = {deck.name: figures_of([outcome for outcome in outcomes if outcome.deck == deck])
+               for deck in (SECOND, KIT_SECOND)}
+    rows = kit_ratios(figures[SECOND.name], figures[KIT_SECOND.name], [corner.name for corner in corners])
+
+    print(f"against the kit: clock to Q of {CELL} ({kind} netlist) and of {KIT_CELL} under the stimulus "
+          f"of {SECOND_DECK.name}")
+    print(f"{'corner':<18} {'edge':<6} {'ours':>10} {'kit':>10} {'ratio':>6}")
+    for row in rows:
+        print(kit_ratio_line(row))
+    for row in rows:
+        if row.edge == "slower":
+            print(kit_aim_line(row, kind))
+    return any(row.value is None for row in rows)
+
+
+def report_power(statics, corners, kind):
+    failed = False
+    for static in statics:
+        folder = where(static.folder)
+        print(f"{static.label}: ngspice {static.cpu:.1f} s CPU, {static.wall:.1f} s wall, in {folder}")
+        if static.error:
+            print(f"FAIL {static.label}: {static.error}, see {folder}")
+            failed = True
+            continue
+        verdict = Verdict(f"{static.run.name} holding {static.state}", static_checks(static, static.corner.vdd))
+        print(line_of(f"{static.kind} {static.corner.name}", verdict))
+        failed |= not verdict.passed
+        print(f"INFO {static.label}: VDD delivers {static.delivered['vdd']:.1f} pW of {static.power:.1f} pW "
+              f"(printed, not judged)")
+
+    for corner in corners:
+        failed |= report_power_corner(corner, [static for static in statics if static.corner == corner], kind)
+    return failed
+
+
+def report_power_corner(corner, statics, kind):
+    powers = {run.name: {state: None for state in STATES} for run in POWER_RUNS}
+    for static in statics:
+        powers[static.run.name][static.state] = static.power
+    means = {name: mean_of(list(by_state.values())) for name, by_state in powers.items()}
+    failed = False
+    try:
+        total, listed = read_kit_leakage(kit_liberty(corner))
+    except BenchError as error:
+        print(f"FAIL {corner.name} kit Liberty: {error}")
+        total, listed, failed = None, {}, True
+
+    # table
+    print(f"static power at {corner.name} in pW, each from .op with every node set to its level "
+          f"{SETTLED * 1e3:g} ms into its transient ({CELL} {kind}, {KIT_CELL} extracted)")
+    print(f"{'state':<6} {'asleep':>9} {'active':>9} {'kit':>9} {'Liberty':>9}")
+    for state in STATES:
+        print(f"{'Q = ' + str(state):<6} {watts(powers['asleep'][state]):>9} {watts(powers['active'][state]):>9} "
+              f"{watts(powers['kit'][state]):>9} {watts(listed.get(state)):>9}")
+    print(f"{'mean':<6} {watts(means['asleep']):>9} {watts(means['active']):>9} {watts(means['kit']):>9} "
+          f"{watts(mean_of([listed.get(state) for state in STATES])):>9}")
+    asleep, active = quotient(means["asleep"], means["kit"]), quotient(means["active"], means["kit"])
+    if asleep is None or active is None:
+        print(f"FAIL {corner.name}: a mean is missing or the kit mean is not positive")
+        return True
+    print(f"INFO {corner.name}: asleep mean over the kit mean {asleep:.3f}, active mean over the kit mean "
+          f"{active:.3f} (printed, not judged)")
+
+    # second source
+    agreement = LibertyAgreement(corner.name, means["kit"], total)
+    if total is not None:
+        print(f"{'PASS' if agreement.passed else 'FAIL'} {corner.name} kit against its Liberty: mean "
+              f"{means['kit']:.1f} pW, cell_leakage_power {total:.1f} pW, {agreement.difference * 100:+.1f} %, "
+              f"limit {LIBERTY_AGREEMENT * 100:g} %")
+    failed |= not agreement.passed
+
+    # aim
+    if corner.process == "ss":
+        met = aim_met(asleep, SLEEP_AIM)
+        line = (f"AIM {'met' if met else 'not met'} {corner.name}: asleep mean {means['asleep']:.1f} pW is "
+                f"{asleep:.3f} of the kit mean, aim at most {SLEEP_AIM:g}")
+        print(line if kind == "extracted" else f"{line}, figure from the {kind}")
+    return failed
+
+
 def arguments(argv):
     parser = argparse.ArgumentParser(prog="python3 -m ssvbb.schematic_bench",
                                      description="SSK_DFFR_X1 testbench in ngspice")
@@ -686,16 +1119,33 @@ def arguments(argv):
                       help="run the schematic and the extracted netlist and report the layout's cost in clock to Q")
     mode.add_argument("--second", action="store_true",
                       help=f"run {SECOND_DECK.relative_to(ROOT)} beside the testbench on the same netlist "
-                           f"and require clock to Q to agree within {AGREEMENT * 100:g} %%")
+                           f"and require clock to Q to agree within {AGREEMENT * 100:g} %%, and run "
+                           f"{KIT_SECOND_DECK.relative_to(ROOT)} to compare clock to Q with {KIT_CELL}")
+    mode.add_argument("--power", action="store_true",
+                      help=f"static power of each stored state asleep and awake, and of {KIT_CELL}, each from .op "
+                           f"at the end of a transient; the kit's mean must lie within "
+                           f"{LIBERTY_AGREEMENT * 100:g} %% of its Liberty")
+    parser.add_argument("--kit-netlist", metavar="PATH",
+                        help=f"extracted netlist of {KIT_CELL} for --second and --power, "
+                             f"{KIT_EXTRACTED.relative_to(ROOT)} by default")
     parser.add_argument("--work", metavar="FOLDER",
                         help=f"folder for the runs, {WORK.relative_to(ROOT)} by default")
-    return parser.parse_args(argv)
+    options = parser.parse_args(argv)
+    if options.kit_netlist is not None and not (options.second or options.power):
+        parser.error("--kit-netlist needs --second or --power")
+    return options
 
 
 def main(argv=None):
     options = arguments(argv)
     work = Path(options.work).resolve() if options.work else WORK
-    decks = (TESTBENCH, STOPPED, SECOND) if options.second else (TESTBENCH, STOPPED)
+    if options.power:
+        decks = ()
+    elif options.second:
+        decks = (TESTBENCH, STOPPED, SECOND)
+    else:
+        decks = (TESTBENCH, STOPPED)
+    kit = None
     try:
         corners = chosen(load_corners(), options.corners)
         schematic = schematic_netlist()
@@ -707,18 +1157,28 @@ def main(argv=None):
             netlists.append(extracted_netlist(options.netlist or EXTRACTED))
         for netlist in netlists:
             check_netlist(netlist, ports, decks)
+        if options.second or options.power:
+            kit = extracted_netlist(options.kit_netlist or KIT_EXTRACTED, KIT_CELL)
+            check_netlist(kit, KIT_PORTS, (KIT_SECOND,) if options.second else ())
     except (CharacteriseError, BenchError) as error:
         print(f"schematic bench: FAIL {error}", file=sys.stderr)
         return 1
 
     for netlist in netlists:
         print(f"{netlist.kind} netlist: {netlist.source}, sha256 {netlist.digest}")
+    if kit is not None:
+        print(f"kit netlist: {kit.source}, sha256 {kit.digest}")
+
+    if options.power:
+        return power(netlists[0], kit, corners, work)
 
     # every ngspice process on one thread, one per corner, or the decks of one corner side by side
     if options.second:
         jobs = [(corner, netlist, work / "second" / netlist.kind / corner.name / deck.name, deck)
                 for netlist in netlists for corner in corners for deck in decks]
-        workers = len(decks)
+        jobs += [(corner, kit, work / "second" / kit.kind / corner.name / KIT_SECOND.name, KIT_SECOND)
+                 for corner in corners]
+        workers = PROCESSES
     else:
         jobs = [(corner, netlist, work / netlist.kind / corner.name / deck.name, deck)
                 for netlist in netlists for corner in corners for deck in decks]
@@ -731,10 +1191,29 @@ def main(argv=None):
         for deck in decks:
             cpu = sum(outcome.cpu for outcome in outcomes if outcome.kind == netlist.kind and outcome.deck == deck)
             print(f"{netlist.kind} {deck.path.name}: {cpu:.1f} s ngspice CPU in all")
+    if options.second:
+        cpu = sum(outcome.cpu for outcome in outcomes if outcome.deck == KIT_SECOND)
+        print(f"kit {KIT_SECOND.path.name}: {cpu:.1f} s ngspice CPU in all")
     if options.compare:
         failed |= report_comparison(outcomes, corners)
     if options.second:
         failed |= report_second(outcomes, corners)
+        failed |= report_kit(outcomes, corners, netlists[0].kind)
+    return 1 if failed else 0
+
+
+def power(netlist, kit, corners, work):
+    jobs = []
+    for corner in corners:
+        for run in POWER_RUNS:
+            for state in STATES:
+                chosen_netlist = kit if run == KIT else netlist
+                folder = work / "power" / chosen_netlist.kind / corner.name / f"{run.name}_{state}"
+                jobs.append((corner, run, state, chosen_netlist, folder))
+    with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        statics = list(pool.map(lambda job: run_static(*job), jobs))
+    failed = report_power(statics, corners, netlist.kind)
+    print(f"static power: {sum(static.cpu for static in statics):.1f} s ngspice CPU in all")
     return 1 if failed else 0
 
 

@@ -60,12 +60,10 @@ def nand2(stage, a, b, y, wn, wp):
         Mos(f"{stage}_MN1A", "nmos", d=xn, g=a, s=n1, b="VSS", w=wn),
         Mos(f"{stage}_MN1B", "nmos", d=n1, g=b, s="VSS", b="VSS", w=wn),
     )
-    # Every unbroken PMOS order puts y between two xp columns, whose join would then close y's way
-    # down, so MP2B stands apart and y leaves the PMOS row at both ends. The NMOS row gets the same
-    # number of slots.
+    # MP2B stands apart because every unbroken PMOS order traps y between xp columns
     return Stage(stage, y, devices,
                  _names(stage, ("MP2A", "MP1B", "MP1A", "MPS")) + (BREAK, f"{stage}_MP2B"),
-                 _names(stage, ("MN1A", "MN1B", "MNS", "MN2B", "MN2A")) + (BREAK,))
+                 _names(stage, ("MN1A", "MN1B", "MNS", "MN2B", "MN2A")))
 
 
 def clocked_inverter(stage, a, y, clock_n, clock_p, wn, wp):
@@ -141,18 +139,25 @@ def power_gate(stage, stages, header_gate, footer_gate, wn, wp, pmos, nmos):
     return Stage(stage, stages[-1].output, devices, tuple(pmos), tuple(nmos))
 
 
+FLIPS = (None, "reversed", "pmos reversed", "nmos reversed")
+
+
 def row(groups, kind):
     """Device names of one row: stages within a group share their end diffusion, groups are split by breaks.
 
-    A group lists stages, each given as it is or as (stage, "reversed")."""
+    A group lists stages, each given as it is or as (stage, FLIP), where FLIP is "reversed" for both
+    rows, or "pmos reversed" or "nmos reversed" for one."""
     names = []
     for group in groups:
         if names:
             names.append(BREAK)
         for part in group:
-            stage, flip = (part[0], part[1] == "reversed") if isinstance(part, tuple) else (part, False)
+            stage, flip = part if isinstance(part, tuple) else (part, None)
+            if flip not in FLIPS:
+                raise ValueError(f"{stage.name}: {flip!r} is no way to reverse a stage, "
+                                 f"use one of {', '.join(FLIPS[1:])}")
             chain = getattr(stage, kind)
-            names += list(reversed(chain)) if flip else list(chain)
+            names += list(reversed(chain)) if flip in ("reversed", f"{kind} reversed") else list(chain)
     return tuple(names)
 
 

@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from cells import ssk_dffr_x1, tap
-from ssvbb import access, draw, stacks, viacheck
+from ssvbb import access, draw, stacks, stick, viacheck
 from ssvbb.stick import BREAK
 from ssvbb.template import KIT, nm
 
@@ -29,6 +29,42 @@ def test_stage_outputs_leave_the_rows_at_opposite_ends():
 
         assert stage.output in (first_pmos.d, first_pmos.s), stage.name
         assert stage.output in (last_nmos.d, last_nmos.s), stage.name
+
+
+@pytest.mark.parametrize("first, second, net", [("eni", "enf", "ENB"), ("si", "sf", "SA")])
+def test_stages_of_one_output_share_its_diffusion_in_both_rows(first, second, net):
+    rows = stick.rows(ssk_dffr_x1.CIRCUIT, ssk_dffr_x1.STICK)
+
+    for slots in rows.values():
+        names = [slot.device.name if slot.device else BREAK for slot in slots]
+        meeting = [index for index in range(1, len(slots))
+                   if {names[index - 1].split("_")[0], names[index].split("_")[0]} == {first, second}]
+
+        assert len(meeting) == 1
+        assert slots[meeting[0] - 1].right == slots[meeting[0]].left == net
+
+
+def test_rows_hold_61_slots():
+    rows = stick.rows(ssk_dffr_x1.CIRCUIT, ssk_dffr_x1.STICK)
+
+    assert {row: len(slots) for row, slots in rows.items()} == {"pmos": 61, "nmos": 61}
+
+
+def test_one_row_reversed_keeps_the_other():
+    inverter = stacks.clocked_inverter("ci", "A", "Y", "CK", "CKB", 0.3, 0.3)
+
+    assert stacks.row((((inverter, "pmos reversed"),),), "pmos") == tuple(reversed(inverter.pmos))
+    assert stacks.row((((inverter, "pmos reversed"),),), "nmos") == inverter.nmos
+    assert stacks.row((((inverter, "nmos reversed"),),), "nmos") == tuple(reversed(inverter.nmos))
+    assert stacks.row((((inverter, "reversed"),),), "nmos") == tuple(reversed(inverter.nmos))
+
+
+@pytest.mark.parametrize("flip", ["backwards", "pmos", ""])
+def test_unknown_reversal_fails(flip):
+    inverter = stacks.inverter("iv", "A", "Y", 0.3, 0.3)
+
+    with pytest.raises(ValueError, match="no way to reverse"):
+        stacks.row((((inverter, flip),),), "pmos")
 
 
 def test_every_sleepy_network_has_a_sleep_device():
@@ -137,8 +173,8 @@ def test_every_pin_offers_a_via_site(drawn, rules):
 def test_area_against_the_kit(drawn):
     area = drawn.width * drawn.height / 1e6
 
-    assert drawn.width == 34080
-    assert area / KIT_DFFRBP_AREA == pytest.approx(4.90, abs=0.01)
+    assert drawn.width == 31680
+    assert area / KIT_DFFRBP_AREA == pytest.approx(4.55, abs=0.01)
 
 
 def tap_gap(rules):

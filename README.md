@@ -23,7 +23,7 @@ Other targets are used while working on the cells.
 | `make platform` | Writes the OpenROAD-flow-scripts platform into `build/platform/ssvbb` from the kit's one, our views and the rule file |
 | `make block` | Places and routes the first block in `build/block`, checks its TAP distances and draws it; `FLOW_CORES` sets the flow's cores (default `nproc`) |
 | `make views` | Copies every generated view, and the picture of the first block, from `build/` to its committed place |
-| `make schematic-bench` | Runs the SSK_DFFR_X1 testbench and its stopped-clock deck on the schematic at both corners; `BENCH_OPTIONS` selects the extracted netlist (`--netlist`), the comparison of both (`--compare`) or the second deck (`--second`). About three and a half CPU minutes a corner, so `make test` leaves it out |
+| `make schematic-bench` | Runs the SSK_DFFR_X1 testbench and its stopped-clock deck on the schematic at both corners; `BENCH_OPTIONS` selects the extracted netlist (`--netlist`), the comparison of both (`--compare`), the second deck with the kit's `sg13g2_dfrbp_1` beside it (`--second`) or the static power of each stored state beside the kit cell's (`--power`). `make bench-netlists` extracts both cells first. About three and a half CPU minutes a corner, so `make test` leaves it out |
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/ssvbb.toml` means the library is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list `signoff/pending`, and no release is made while that list holds a row. The make targets print the pending list before sign-off. They fail on `SIGNOFF FAIL` and pass on `SIGNOFF OPEN`.
 
