@@ -78,7 +78,7 @@ The timing and power groups of a sleep cell carry the mode in their ``when``. To
 Flip-flops
 ----------
 
-A cell whose module gives ``FLIP_FLOP`` (its Liberty ``ff`` group) is characterised by ``ssvbb.sequential``. It reads the roles of the pins from the group: the clock, the clear (one active-low pin), the enable (the pin with which ``next_state`` keeps ``IQ`` when low) and the data. The module also gives the levels of its storage nodes in a stored state (``STORED``), the master's levels while it is powered (``MASTER_LEVELS``) and the inner latch that follows a pin (``LATCHED``, the enable latch EN of SSK_DFFR_X1, which follows SB). Every transient starts from ``.ic`` on those nodes, so a run starts in a known state without a capture first. All runs are active mode (S low, SB high) except where a table names another mode. Each ngspice process reshapes its sources with ``alter`` between runs, because ``reset`` reads the model library again, which took 0.33 s of the 0.58 s of a search run.
+A cell whose module gives ``FLIP_FLOP`` (its Liberty ``ff`` group) is characterised by ``ssvbb.sequential``. It reads the roles of the pins from the group: the clock, the clear (one active-low pin), the enable (the pin with which ``next_state`` keeps ``IQ`` when low) and the data. The module also gives the levels of its storage nodes in a stored state (``STORED``), the master's levels while it is powered (``MASTER_LEVELS``) and the inner latch that follows a pin (``LATCHED``, the enable latch EN of SSK_DFFR_X1, which follows SB). Every transient starts from ``.ic`` on those nodes, so a run starts in a known state without a capture first. All runs are active mode (S low, SB high) except where a table names another mode. Each ngspice process reshapes its sources with ``alter`` between runs, because ``reset`` reads the model library again, which took 0.33 s each time (L1).
 
 .. list-table::
    :header-rows: 1
@@ -91,7 +91,7 @@ A cell whose module gives ``FLIP_FLOP`` (its Liberty ``ff`` group) is characteri
    * - Clear
      - ``clear``, 7 x 7 over RB slew and load, Q falling from 1, one timing group per mode with its ``when``. The clock level is a side state where the enable is high, and the slower level is taken. In sleep EN holds the internal clock low, so the clock is no side state there (the two levels gave the same delay to 0.01 %).
    * - Setup, hold
-     - D and SB against the rising clock, rise and fall, 3 x 3 over the constrained pin's slew and the clock's (0.0186, 0.3294 and 1.263 ns). A setup passes when the new level is captured, a hold when the old one is, judged by where Q ends 2.5 ns after the clock edge. An enable that falls passes its setup when IQ is kept and its hold when D is captured. The SB tables start with S at 0 and, for a rising SB, from the operating point with SB low, in which the master is powered down (architecture, section Flip-flop).
+     - D and SB against the rising clock, rise and fall, 3 x 3 over the constrained pin's slew and the clock's (0.0186, 0.3294 and 1.263 ns). A setup passes when the new level is captured, a hold when the old one is, judged by where Q ends 2.5 ns after the clock edge. An enable that falls passes its setup when IQ is kept and its hold when D is captured. Each D hold is the later of two searches at every point. In the first IQ already holds the level that D has across the edge. In the second IQ holds the other level and D takes the level of the edge 3 ns before it (``settled_before``), as in a path that changes every cycle, so the slave must switch. The SB tables start with S at 0 and, for a rising SB, from the operating point with SB low, in which the master is powered down (architecture, section Flip-flop). The SB tables capture D = 1 from IQ = 0 only, and a capture of 0 can need a longer rising SB setup (L13).
    * - Recovery, removal
      - RB rising against the rising clock, with D high: recovery passes when the edge captures, removal when it does not.
    * - Minimum pulse width
@@ -101,9 +101,15 @@ A cell whose module gives ``FLIP_FLOP`` (its Liberty ``ff`` group) is characteri
    * - Leakage
      - Every legal state of CLK, D, RB, S and SB, with Q = 0 and Q = 1 where RB is high: 36 states. S and SB both high is left out. Each state is held for 10 ms under gear, with a powered-down master starting from its last powered levels as after a sleep entry, and every source's mean power over the last 200 us is the figure. The storage nodes must keep their levels within 10 % of the supply, and the power halfway through the hold must agree within 1 %.
 
-The searches are the costly part. Each table runs in one ngspice process. A point's search starts from the plane through its three searched neighbours (the first row and column from their line), tries the seed, then moves the other end of a 10 ps bracket outward, doubling, until it holds a pass and a fail, and halves it to 2.5 ps. A seed within the bracket takes four runs. A search that finds no pass and fail within eight doublings, or loses a measure, fails the characterisation.
+The searches are the costly part. Each searched table runs in one ngspice process. A point's search starts from the plane through its three searched neighbours (the first row and column from their line), tries the seed, then moves the other end of a 10 ps bracket outward, doubling, until it holds a pass and a fail, and halves it to 1.25 ps, below the 2 ps within which a table must re-simulate. A seed within the bracket takes five runs. The table takes the passing end. A search that finds no pass and fail within eight doublings, or loses a measure, fails the characterisation.
+
+A setup and the hold from the same starting state watch the same move with the pass turned round, and so do the recovery and the removal. The second of each pair is therefore read from the first's runs: its least passing offset lies between the two ends of the first's last bracket turned round, and the failing end, turned round, is taken. In a setup or recovery run the time before the first moving edge is cut to the lead of 0.3 ns, because nothing moves in it.
+
+Searches take steps of at most 10 ps (``search_step``), because a boundary is decided by how far the master and the slave have moved at the clock edge, which coarse steps misjudge. In one-off runs of the flip-flop's search processes at both corners with ``search_step`` set to 0.1, 0.01, 0.005 and 0.0025 ns, the entries at 0.1 ns lay up to 16.25 ps from those at 2.5 ps, and at 10 ps none lay more than one resolution step (1.25 ps) away, 29 of the 162 entries by one step. At 5 ps 6 entries did.
 
 The leakage is read from a held transient, not ``.op``. From the node levels after a 1 ms hold ``.op`` did not converge directly in 9 of 72 states, and the stepping that ngspice then falls back on lost the stored state. Where ``.op`` did converge, it agreed with a 10 ms hold to four digits in a one-off comparison (typical corner, state ``!CLK & !D & RB & !S & !SB & !Q``, 281.087 pA from VDD both ways). In one-off holds a free start of the master settled at another level in one state (320 pW against 226 pW, typical corner, asleep with Q = 0), so the hold starts the master from its powered levels.
+
+The D hold tables are also checked against a deck with a stimulus of its own, ``benches/ssk_dffr_x1_hold.sp``, which ``test_hold_from_the_other_stored_level_within_the_limit`` runs on the extracted cell at both corners. A rising edge stores one level in Q, D moves to the other level 3 ns before the measured edge and moves back at the hold offset after it, with straight CLK and D ramps at a slew of 0.3294 ns and 1 fF on Q. The level that D had across the edge must be kept, so Q must end within 10 % of the supply of that level 2.5 ns after the edge. Each sense runs at the middle entry of the committed Liberty less and plus the limit of the specification (5 % or 2 ps, whichever is larger). The first run must lose the level and the second must keep it, which places the cell's own boundary within that limit of the table.
 
 Second source
 -------------
@@ -284,4 +290,4 @@ In sleep VBB_INV_X1 leaks between 19 % less and 1 % more than SSK_INV_X1, and in
 Run cost
 --------
 
-The characterisation of the whole library at both corners is 184 ngspice processes, of which the flip-flop's are 168. In the ``make characterise`` run that wrote the committed views (8 workers), they took 23.3 CPU minutes and 187 s of wall time, against a budget of 30 CPU minutes. The flip-flop's searches took 5.8 runs a point at the typical corner and 5.9 at the slow corner, the first table of each pair more and its mirrored second table fewer. The characteriser prints its use against the budget and the time that it implies on 2 cores, and fails above the budget. The CI log gives the figures of its own run.
+The characterisation of the whole library at both corners is 188 ngspice processes, of which the flip-flop's are 172. In the ``make characterise`` run that wrote the committed views (8 workers), they took 45.5 CPU minutes and 351 s of wall time, past the budget of 30 CPU minutes, most of it in the searches at steps of 10 ps. The overrun stands in ``signoff/pending`` as ``plan:budget:characterisation``. The flip-flop's constraint searches took 8.2 runs a searched point at the typical corner and 8.6 at the slow corner, and its pulse-width searches 4.1 and 8.1. The characteriser prints its use against the budget and the time that it implies on 2 cores, and fails above the budget unless the overrun is listed in ``signoff/pending``. The CI log gives the figures of its own run.

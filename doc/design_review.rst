@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table records the findings of the design review of the architecture (R1 to R11), two of the template and its checks (T1 and T2), two from a second review of the SSVBB architecture (C1 and C2), ten of the characterisation (K1 to K10), nine of VBB_INV_X1 (P1 to P9), six of pin access (V1 and A1 to A5), two of the first block's flow (V2 and V5), one of the build (W1), one of fill (W8), six of the routing channel (G1 to G6), eight found while SSK_DFFR_X1 was drawn and simulated (D1 to D8), two from the review of the retention flip-flop (F1 and F2) nine found while the retention flip-flop was drawn and simulated (E1 to E9) three found while it was measured beside the kit's flip-flop (H1 to H3), seven of the second and third rounds of the architecture's review that the flip-flop's characterisation answers (V3, V4 and X1 to X5), and eleven found while it was characterised, signed off and placed (L1 to L11). A1 to A5 come from a review of the pin-access change by a reviewer who had no part in it, with runs of the kit's DRC deck on synthetic cells and a sweep of device widths. P1 to P5 were found while it was drawn, and P6 to P9 come from a review of the change by a reviewer who had no part in it, in runs of the generator and the kit's DRC deck on altered copies. K4 to K10 come from a review of the characteriser and its views by a reviewer who had no part in them. G1 to G6 come from a review of the routing channel by a reviewer who had no part in it, made while the router was written, with runs of the kit's DRC deck on small layouts. Each row gives the failing case, the fix in the design or the reason there is none, and the check that will catch a regression. Checks named in the last column belong to ``signoff run signoff/ssvbb.toml`` unless stated otherwise. Parts that are not built yet are given by their row key in ``signoff/pending``.
+This table records the findings of the design review of the architecture (R1 to R11), two of the template and its checks (T1 and T2), two from a second review of the SSVBB architecture (C1 and C2), ten of the characterisation (K1 to K10), nine of VBB_INV_X1 (P1 to P9), six of pin access (V1 and A1 to A5), two of the first block's flow (V2 and V5), one of the build (W1), one of fill (W8), six of the routing channel (G1 to G6), eight found while SSK_DFFR_X1 was drawn and simulated (D1 to D8), two from the review of the retention flip-flop (F1 and F2) nine found while the retention flip-flop was drawn and simulated (E1 to E9) three found while it was measured beside the kit's flip-flop (H1 to H3), seven of the second and third rounds of the architecture's review that the flip-flop's characterisation answers (V3, V4 and X1 to X5), and thirteen found while it was characterised, signed off and placed (L1 to L13). A1 to A5 come from a review of the pin-access change by a reviewer who had no part in it, with runs of the kit's DRC deck on synthetic cells and a sweep of device widths. P1 to P5 were found while it was drawn, and P6 to P9 come from a review of the change by a reviewer who had no part in it, in runs of the generator and the kit's DRC deck on altered copies. K4 to K10 come from a review of the characteriser and its views by a reviewer who had no part in them. G1 to G6 come from a review of the routing channel by a reviewer who had no part in it, made while the router was written, with runs of the kit's DRC deck on small layouts. Each row gives the failing case, the fix in the design or the reason there is none, and the check that will catch a regression. Checks named in the last column belong to ``signoff run signoff/ssvbb.toml`` unless stated otherwise. Parts that are not built yet are given by their row key in ``signoff/pending``.
 
 Figures in the failing cases of R4 to R8 come from one-off schematic-level ngspice runs with the kit's PSP models, made for the design review of the architecture. None of them is from an extracted cell.
 
@@ -389,8 +389,8 @@ Findings
    * - V4
      - medium
      - One transient of a 100-device flip-flop takes about 1 s of CPU after a 0.6 s start, so the constraint tables alone could take the whole characterisation budget of 30 CPU minutes, and past 60 minutes of CI on 2 cores.
-     - Each pair of tables (a setup and its hold, the recovery and the removal) runs in one ngspice process, which reshapes its sources with ``alter`` rather than re-reading the models with ``reset`` (L1). On the extracted cell a search run took 0.37 s. The characterisation of the whole library at both corners is printed against the budget, and ``make test`` prints each step's CPU minutes and the total that it implies on 2 cores.
-     - budget lines of ``make characterise`` and ``make test`` in the CI log
+     - Each searched table runs in one ngspice process, which reshapes its sources with ``alter`` rather than re-reading the models with ``reset`` (L1), and a hold or removal is read from the runs of its setup or recovery. At the 10 ps steps that the searches need (L12) the whole characterisation took 45.5 CPU minutes, past the budget. The characterisation is printed against the budget, and ``make test`` prints each step's CPU minutes and the total that it implies on 2 cores.
+     - budget lines of ``make characterise`` and ``make test`` in the CI log, pending ``plan:budget:characterisation``
    * - X1
      - high
      - A disabled clocked inverter holds its output at its own off network's rail, so no voltage lies across that network and its stack node stays at the rail. The sleep row "the node of every off network rises above 5 mV" fails a correct flip-flop, so a fault caught by it would prove nothing.
@@ -414,12 +414,12 @@ Findings
    * - X5
      - medium
      - At 1.2 to 1.5 s a 4 ns transient and 7 runs a point, 14 tables of 9 points are about 40 CPU minutes a corner.
-     - The S tables go (X2), the searches run in one process a pair of tables, and each point starts from its neighbours, or from the mirror of the paired table's point. A seed within 10 ps takes four runs (``test_search_from_a_near_seed_takes_four_runs``). On the extracted cell the first table of a pair still took 7.6 runs a point on average, because its first row and column start from one coarse seed.
+     - The S tables go (X2), each searched table runs in one process, each point starts from its neighbours, and the second table of a pair is read from the first's runs. A seed within 10 ps takes five runs (``test_search_from_a_near_seed_takes_five_runs``). On the extracted cell a searched point still took 8.2 to 8.6 runs on average, because the first row and column of each table start from one coarse seed.
      - budget line of ``make characterise``, ``search_runs`` in the figure files of ``build/char``
    * - L1
      - medium
      - Each search run of the first characteriser took 0.58 s on the extracted flip-flop, of which ``reset`` took 0.33 s, because it reads the model library again. The flip-flop alone took 24 CPU minutes at two corners.
-     - The sources are pwl sources that ``alter`` reshapes between runs, with no ``reset``. A search run then took 0.37 s.
+     - The sources are pwl sources that ``alter`` reshapes between runs, with no ``reset``, which saves 0.33 s a run.
      - budget line of ``make characterise``
    * - L2
      - medium
@@ -444,7 +444,7 @@ Findings
    * - L6
      - low
      - The minimum pulse widths at clock slews of 0.3294 and 1.263 ns are the ramp time (0.549 and 2.105 ns), not a measured limit, because a narrower pulse never reaches the other rail.
-     - None. The kit's tables do the same. The widths at a slew of 0.0186 ns are searched (typical corner: CLK high 395 ps, CLK low 280 ps, RB low 267.5 ps).
+     - None. The kit's tables do the same. The widths at a slew of 0.0186 ns are searched (typical corner: CLK high 395 ps, CLK low 278.75 ps, RB low 267.5 ps).
      - arcs check (pulse widths at one grid point)
    * - L7
      - low
@@ -471,5 +471,15 @@ Findings
      - With SSK_DFFR_X1 at the end of each lane of the first block, the flow passed the routed check (DRC clean, LVS 2048 devices) and every SB setup and hold slack was positive, but it took 44 CPU minutes (1394 s wall on 3 cores) against a budget of 10. Pin access of the flip-flop alone took 575 s in a one-off ``pin_access`` run with one thread, 12 s with its Metal1 obstructions removed, and 84 s with Via1 kept inside the pins, which left VBB_INV_X1/A without an access point. Both TAP faults rebuild the block, so CI would hold three such flows.
      - Not fixed. The first block leaves the flip-flop out, and its place in the block stands in ``signoff/pending``. The flip-flop's pin and obstruction view must first be made quick to access, for example pins drawn where the kit's Via1 fits inside them.
      - pending ``ssvbb:routed:uses/SSK_DFFR_X1``
+   * - L12
+     - high
+     - D holds were searched from Q at the kept level, at 0.1 ns steps. From the other level, three middle entries lost D within their limit.
+     - Each D hold is the later of both levels, searched at 10 ps steps.
+     - ``test_hold_from_the_other_stored_level_within_the_limit``
+   * - L13
+     - high
+     - The SB tables capture D = 1 from IQ = 0 only. With D = 0 from IQ = 1, a one-off probe of the same searches gave a rising SB setup of 631.25 ps at the slow corner's middle entry, against 275 ps in the Liberty.
+     - Not fixed yet. Each SB table must take the worse of both data levels.
+     - pending ``plan:models:sb_tables_data_level``
 
 The design review of the architecture also estimated the template height at about 6.06 um. T1 replaces that estimate.

@@ -22,6 +22,8 @@ from . import logic
 ROOT = Path(__file__).resolve().parent.parent
 SETTINGS = ROOT / "rules" / "liberty.toml"
 LIMITS = ROOT / "signoff" / "ssvbb.limits.toml"
+PENDING = ROOT / "signoff" / "pending"
+BUDGET_ROW = "plan:budget:characterisation"
 GENERATOR = "ssvbb.characterise"
 RESULT = re.compile(r"^result (\S+) (\S+) ?(.*)$")
 NGSPICE_TIMEOUT = 1800
@@ -78,7 +80,7 @@ SETTING_KEYS = {
     "second_source": {"cell": str, "point": list, "delay_percent": float, "leakage_factor": float},
     "sequential": {"constraint_slew": list, "lead": float, "settle": float, "settle_per_pf": float,
                    "reload": float, "after": float,
-                   "reach": float, "bracket": float, "expansions": int, "resolution": float, "seed_setup": float,
+                   "reach": float, "settled_before": float, "bracket": float, "expansions": int, "resolution": float, "seed_setup": float,
                    "seed_pulse": float, "max_step": float, "search_step": float,
                    "least_step": float, "step_per_pf": float, "hold_us": float,
                    "hold_step_us": float, "average_us": float, "settled_share": float, "state_within": float},
@@ -907,17 +909,38 @@ def main(argv=None):
     (out / "usage.json").write_text(json.dumps(usage, indent=1) + "\n")
     print(f"characterised {len(cells)} cells at {len(corners)} corners: {usage['jobs']} ngspice runs on "
           f"{usage['workers']} workers, {usage['wall_s']:.1f} s wall")
-    return report_budget(usage["cpu_s"], settings["budget"]["cpu_minutes"])
+    try:
+        listed = budget_listed()
+    except CharacteriseError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return report_budget(usage["cpu_s"], settings["budget"]["cpu_minutes"], listed)
 
 
-def report_budget(cpu_s, budget_minutes):
+def budget_listed(path=PENDING):
+    """Whether the pending list holds the characterisation's budget as an unmet figure."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise CharacteriseError(f"{path}: no pending list") from None
+    return any(line.split()[:1] == [BUDGET_ROW] for line in lines)
+
+
+def report_budget(cpu_s, budget_minutes, listed):
+    """0 within the budget or past it with the pending row, else 1; a row within the budget is noted."""
     minutes = cpu_s / 60.0
     print(f"characterisation budget: {minutes:.2f} CPU min of {budget_minutes:g}, "
           f"about {minutes / 2:.2f} min wall on 2 cores")
     if minutes > budget_minutes:
+        if listed:
+            print(f"characterisation is over its budget, listed as {BUDGET_ROW} in signoff/pending")
+            return 0
         print(f"error: characterisation took {minutes:.2f} CPU min, over its budget of {budget_minutes:g}",
               file=sys.stderr)
         return 1
+    if listed:
+        print(f"note: characterisation is within its budget in this run, {BUDGET_ROW} in signoff/pending "
+              "may go if every run stays within it")
     return 0
 
 

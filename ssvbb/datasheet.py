@@ -608,9 +608,14 @@ def constraint_section(flop, cells, corners, settings):
               f"same slew. Setup and recovery are taken before the rising edge of {flop.clock}, hold and removal "
               "after it, so a negative hold lets the pin change before the edge. The edge column gives the edge of "
               "the pin, or the level of the pulse.", ""]
+    lines += [f"A {flop.data} hold is the later of two searches. In one {flop.output} already holds the level that "
+              f"{flop.data} has across the edge, and in the other {flop.output} holds the other level and "
+              f"{flop.data} takes its level {settings['sequential']['settled_before']:g} ns before the edge.", ""]
     lines += [f"The {flop.enable} tables are taken with {settings['library']['sleep_order'][1]} held at 0, which "
               "the sleep order guarantees, and from a powered-down master, because the footer is off while "
-              f"{flop.enable} is low. A rising {flop.enable} setup therefore includes the power-up of the master.", ""]
+              f"{flop.enable} is low. A rising {flop.enable} setup therefore includes the power-up of the master. "
+              f"The {flop.enable} tables are searched for a capture of {flop.data} = 1 from IQ = 0 only, and a capture "
+              "of 0 can need a longer setup (``plan:models:sb_tables_data_level`` in ``signoff/pending``).", ""]
     header = ["Pin", "Check", "Edge"] + [f"{corner.name} (ps)" for corner in corners]
     rows = []
     for pin, kind, check, tables in constraint_checks(flop):

@@ -30,7 +30,12 @@ class FlipFlop:
 
 @dataclass(frozen=True)
 class Search:
-    """One constraint table: a pin moves before (setup, recovery) or after (hold, removal) the clock edge."""
+    """One constraint table: a pin moves before (setup, recovery) or after (hold, removal) the clock edge.
+
+    A mirror watches the same move as the other table of its job with the pass turned round, so it is
+    read from that table's runs and has no seed. With settled_before, the pin starts at the stored level
+    and takes the level of the edge that many ns ahead of it.
+    """
 
     pin: str
     kind: str
@@ -39,7 +44,9 @@ class Search:
     start: dict
     iq: int
     passed: int
-    seed: float
+    seed: float = None
+    mirror: bool = False
+    settled_before: float = None
 
 
 def flip_flop_of(module_name, cell):
@@ -174,13 +181,13 @@ def loaded(flop, load):
     return f"alter @c_{flop.output}[capacitance] = {load * 1e-12:.6g}"
 
 
-# the two tables of a constraint job
-TAGS = ("first", "second")
+# the searched table of a constraint job
+TAG = "table"
 
 # vectors made by let while a transient's plot is current die with destroy, so the search's live in const
 SEARCH_VECTORS = ("ok", "t", "lo", "hi", "width", "found", "tries", "runs", "start", "move", "finish", "a2",
                   "a2end", "stopat", "last", "seed", "qend", "broken") + tuple(
-    f"{tag}_{i}_{j}" for tag in TAGS for i in range(3) for j in range(3))
+    f"{TAG}_{i}_{j}" for i in range(3) for j in range(3))
 
 
 def instance(flop, corner, netlist, title, sources, load=True):
@@ -341,27 +348,33 @@ def clear_job(flop, corner, netlist, settings, mode, clock, row):
 # constraints: a bisection in one ngspice process per table, each point seeded from its neighbours
 
 def searches(flop, settings):
-    """Pairs of tables that share a starting state: a setup and its hold, the recovery and the removal.
+    """Groups of tables that share their runs: a setup and its hold, the recovery and the removal, and
+    each data hold from the other stored level alone.
 
-    Both members of a pair watch whether the pin's move is captured, the first with the move before
-    the clock edge and the second after it, so the second starts from the first's boundary mirrored.
+    A data hold from the other stored level must also switch the slave, so its boundary can lie later,
+    and each data hold table takes the worse of the two.
     """
-    seed = settings["sequential"]["seed_setup"]
-    pairs = []
+    sequential = settings["sequential"]
+    seed = sequential["seed_setup"]
+    groups = []
     for sense in SENSES:
         rising = sense == "rise"
         # data: a captured move shows because IQ starts at the level the data leaves
         start, iq = {flop.data: int(not rising)}, int(not rising)
-        pairs.append((Search(flop.data, "setup_rising", sense, True, start, iq, int(rising), seed),
-                      Search(flop.data, "hold_rising", sense, False, start, iq, iq, -seed)))
+        groups.append((Search(flop.data, "setup_rising", sense, True, start, iq, int(rising), seed),
+                       Search(flop.data, "hold_rising", sense, False, start, iq, iq, mirror=True)))
+        # data at the level of the edge after a change, as in a path that switches every cycle
+        other = {flop.data: 1 - iq}
+        groups.append((Search(flop.data, "hold_rising", sense, False, other, 1 - iq, iq, -seed,
+                              settled_before=sequential["settled_before"]),))
         # enable: data differs from IQ, so a capture shows; a falling enable passes its setup when IQ is kept
         start = {flop.enable: int(not rising), flop.data: 1}
-        pairs.append((Search(flop.enable, "setup_rising", sense, True, start, 0, int(rising), seed),
-                      Search(flop.enable, "hold_rising", sense, False, start, 0, int(not rising), -seed)))
+        groups.append((Search(flop.enable, "setup_rising", sense, True, start, 0, int(rising), seed),
+                       Search(flop.enable, "hold_rising", sense, False, start, 0, int(not rising), mirror=True)))
     start = {flop.clear: 0, flop.data: 1}
-    pairs.append((Search(flop.clear, "recovery_rising", "rise", True, start, 0, 1, seed),
-                  Search(flop.clear, "removal_rising", "rise", False, start, 0, 0, -seed)))
-    return pairs
+    groups.append((Search(flop.clear, "recovery_rising", "rise", True, start, 0, 1, seed),
+                   Search(flop.clear, "removal_rising", "rise", False, start, 0, 0, mirror=True)))
+    return groups
 
 
 def passes(node, passed, vdd):
@@ -369,7 +382,8 @@ def passes(node, passed, vdd):
 
 
 def bisection(sample, settings, seed_vector, run_lines, floor=None):
-    """Control lines that find the least offset that passes, from seed_vector, and echo it.
+    """Control lines that find the least offset that passes, from seed_vector, and echo it with the
+    greatest that fails.
 
     Passing is taken to be monotonic in the offset. The first trial is the seed, then the bracket
     grows by doubling away from it until it holds a pass and a fail, then it halves down to the
@@ -421,6 +435,7 @@ def bisection(sample, settings, seed_vector, run_lines, floor=None):
     lines += ["  " + line for line in run_lines("t")] + ["  let runs = runs + 1"]
     lines += ["  if ok = 1", "    let hi = t", "  else", "    let lo = t", "  end", "end",
               f'echo "result {sample} value $&hi"',
+              f'echo "result {sample} low $&lo"',
               f'echo "result {sample} runs $&runs"',
               f'echo "result {sample} found $&found"',
               f'echo "result {sample} broken $&broken"',
@@ -428,60 +443,70 @@ def bisection(sample, settings, seed_vector, run_lines, floor=None):
     return lines
 
 
-def seed_of(tag, i, j, mirrored=None):
-    """The start of a table point's search: the mirror of the paired table's point, or else the plane
-    through its own searched neighbours."""
-    if mirrored is not None:
-        return f"-{mirrored}_{i}_{j}"
+def seed_of(i, j):
+    """The start of a table point's search: the plane through its searched neighbours."""
     if i == 0 and j == 0:
         return "seed"
     if i == 0:
-        return f"{tag}_0_{j - 1}" if j == 1 else f"2 * {tag}_0_{j - 1} - {tag}_0_{j - 2}"
+        return f"{TAG}_0_{j - 1}" if j == 1 else f"2 * {TAG}_0_{j - 1} - {TAG}_0_{j - 2}"
     if j == 0:
-        return f"{tag}_{i - 1}_0" if i == 1 else f"2 * {tag}_{i - 1}_0 - {tag}_{i - 2}_0"
-    return f"{tag}_{i - 1}_{j} + {tag}_{i}_{j - 1} - {tag}_{i - 1}_{j - 1}"
+        return f"{TAG}_{i - 1}_0" if i == 1 else f"2 * {TAG}_{i - 1}_0 - {TAG}_{i - 2}_0"
+    return f"{TAG}_{i - 1}_{j} + {TAG}_{i}_{j - 1} - {TAG}_{i - 1}_{j - 1}"
 
 
-def constraint_job(flop, corner, netlist, settings, pair):
-    """Two 3 x 3 tables (constrained slew by clock slew) that share a starting state, in one process."""
+def constraint_job(flop, corner, netlist, settings, group):
+    """The searched 3 x 3 table (constrained slew by clock slew) of a group, in one process."""
     vdd = corner.vdd
     sequential = settings["sequential"]
     index = sequential["constraint_slew"]
-    first = pair[0]
-    pins = pins_of(flop, settings, **first.start)
-    level = first.start[first.pin]
-    lead = sequential["lead"] + sequential["reach"]
-    control = [f"let seed = {first.seed:g}"]
+    search = group[0]
+    pins = pins_of(flop, settings, **search.start)
+    level = search.start[search.pin]
+    settled = search.settled_before
+    lead = sequential["lead"] + (sequential["reach"] if settled is None else settled)
+    control = [f"let seed = {search.seed:g}"]
     expected = []
-    for tag, search in zip(TAGS, pair):
-        for i, pin_slew in enumerate(index):
-            for j, clock_slew in enumerate(index):
-                pin_ramp, clock_ramp = ramp(settings, pin_slew), ramp(settings, clock_slew)
-                edge = lead + pin_ramp / 2 + clock_ramp / 2
-                stop = edge + clock_ramp / 2 + sequential["after"]
-                sample = f"{tag}_{i}_{j}"
-                clock_line = reshape(flop.clock, 0, [(edge - clock_ramp / 2, edge + clock_ramp / 2)], vdd)
+    for i, pin_slew in enumerate(index):
+        for j, clock_slew in enumerate(index):
+            pin_ramp, clock_ramp = ramp(settings, pin_slew), ramp(settings, clock_slew)
+            edge = lead + pin_ramp / 2 + clock_ramp / 2
+            stop = edge + clock_ramp / 2 + sequential["after"]
+            sample = f"{TAG}_{i}_{j}"
+            settling = [] if settled is None else [(edge - settled - pin_ramp / 2, edge - settled + pin_ramp / 2)]
+            # the searched move starts once the pin has settled
+            earliest = settling[-1][1] if settling else 0.0
 
-                def run_lines(offset, edge=edge, pin_ramp=pin_ramp, stop=stop, clock_line=clock_line,
-                              search=search):
-                    sign = "-" if search.before else "+"
-                    return ([f"let move = {edge:.6g} {sign} {offset} - {pin_ramp / 2:.6g}",
-                             "if move < 0", "  let move = 0", "end",
-                             f"let finish = move + {pin_ramp:.6g}",
-                             "let move = move * 1e-9", "let finish = finish * 1e-9",
-                             clock_line, reshape(search.pin, level, [("move", "finish")], vdd),
-                             tran(settings, stop, "search_step")]
-                            + judged(flop, search.passed, vdd, f"{stop:.6g}n"))
+            def run_lines(offset, edge=edge, pin_ramp=pin_ramp, clock_ramp=clock_ramp, stop=stop,
+                          settling=settling, earliest=earliest):
+                sign = "-" if search.before else "+"
+                lines = [f"let move = {edge:.6g} {sign} {offset} - {pin_ramp / 2:.6g}",
+                         f"if move < {earliest:.6g}", f"  let move = {earliest:.6g}", "end"]
+                # nothing moves before the first ramp, so that time is cut down to the lead
+                if settling:
+                    lines.append("let start = 0")
+                else:
+                    lines += ["let start = move", f"if start > {edge - clock_ramp / 2:.6g}",
+                              f"  let start = {edge - clock_ramp / 2:.6g}", "end",
+                              f"let start = start - {sequential['lead']:.6g}", "if start < 0", "  let start = 0", "end"]
+                lines += [f"let finish = (move - start + {pin_ramp:.6g}) * 1e-9",
+                          "let move = (move - start) * 1e-9",
+                          f"let a2 = ({edge - clock_ramp / 2:.6g} - start) * 1e-9",
+                          f"let a2end = ({edge + clock_ramp / 2:.6g} - start) * 1e-9",
+                          f"let stopat = ({stop:.6g} - start) * 1e-9",
+                          f"let last = ({stop + 0.05:.6g} - start) * 1e-9",
+                          reshape(flop.clock, 0, [("a2", "a2end")], vdd),
+                          reshape(search.pin, level, settling + [("move", "finish")], vdd),
+                          f"tran {settings['bench']['time_step']:g}n $&last 0 {sequential['search_step']:g}n"]
+                return lines + judged(flop, search.passed, vdd, "$&stopat")
 
-                mirrored = TAGS[0] if tag != TAGS[0] else None
-                control.append(f"let seed = {seed_of(tag, i, j, mirrored)}")
-                control += bisection(sample, settings, "seed", run_lines)
-                control.append(f"let {sample} = hi")
-                expected += [(sample, "value"), (sample, "runs"), (sample, "found"), (sample, "broken")]
-    waves = {flop.clock: wave(0, 1), first.pin: wave(level, 1)}
-    title = " and ".join(f"{search.kind} of {search.pin} {search.sense}" for search in pair)
-    text = deck(flop, corner, netlist, title, pins, first.iq, waves, control)
-    name = characterise.job_name(flop.cell, corner, f"{first.kind}.{first.pin}.{first.sense}")
+            control.append(f"let seed = {seed_of(i, j)}")
+            control += bisection(sample, settings, "seed", run_lines)
+            control.append(f"let {sample} = hi")
+            expected += [(sample, name) for name in ("value", "low", "runs", "found", "broken")]
+    waves = {flop.clock: wave(0, 1), search.pin: wave(level, 1 if settled is None else 2)}
+    title = " and ".join(f"{member.kind} of {member.pin} {member.sense}" for member in group)
+    text = deck(flop, corner, netlist, title, pins, search.iq, waves, control)
+    name = characterise.job_name(flop.cell, corner, f"{search.kind}.{search.pin}.{search.sense}.q{search.iq}")
     return Job(name, text, expected)
 
 
@@ -539,7 +564,7 @@ def pulse_job(flop, corner, netlist, settings, pin, sense, start, iq, passed):
             return lines + judged(flop, passed, vdd, "$&stopat")
 
         control += bisection(sample, settings, "seed", run_lines, floor=length)
-        expected += [(sample, "value"), (sample, "runs"), (sample, "found"), (sample, "broken")]
+        expected += [(sample, name) for name in ("value", "low", "runs", "found", "broken")]
     text = deck(flop, corner, netlist, f"{sense} pulse of {pin}", pins, iq, waves, control)
     name = characterise.job_name(flop.cell, corner, f"pulse.{pin}.{sense}.d{start[flop.data]}")
     return Job(name, text, expected)
@@ -665,10 +690,10 @@ def plan(flop, corner, netlist, settings):
     holds = [hold_job(flop, corner, netlist, settings, index, pins, iq) for index, (_, pins, iq) in enumerate(states)]
     jobs = list(holds)
     constraints = []
-    for pair in searches(flop, settings):
-        job = constraint_job(flop, corner, netlist, settings, pair)
+    for group in searches(flop, settings):
+        job = constraint_job(flop, corner, netlist, settings, group)
         jobs.append(job)
-        constraints += [(tag, search, job.name) for tag, search in zip(TAGS, pair)]
+        constraints += [(search, job.name) for search in group]
     widths = []
     for pin, sense, start, iq, passed in pulses(flop):
         job = pulse_job(flop, corner, netlist, settings, pin, sense, start, iq, passed)
@@ -770,21 +795,36 @@ def search_value(values, sample, what):
 
 
 def constraint_tables(flop, corner, settings, results, constraints):
+    """Per pin and kind, the rise and fall tables; where two searches fill one table, the later boundary
+    at each point.
+
+    A mirror passes where its searched table fails, so its least passing offset lies between the
+    mirrored ends of that table's bracket, and the failing end, turned round, is taken.
+    """
     size = len(settings["sequential"]["constraint_slew"])
     tables = {}
     runs = 0
-    for tag, search, job_name in constraints:
+    for search, job_name in constraints:
         values = results[job_name]
         table = [[0.0] * size for _ in range(size)]
         for i in range(size):
             for j in range(size):
-                sample = f"{tag}_{i}_{j}"
-                what = f"{flop.cell.name} {search.kind} of {search.pin} {search.sense} at {corner.name}, {sample}"
-                table[i][j] = search_value(values, sample, what)
-                runs += values[(sample, "runs")]
+                sample = f"{TAG}_{i}_{j}"
+                what = (f"{flop.cell.name} {search.kind} of {search.pin} {search.sense} from IQ = {search.iq} "
+                        f"at {corner.name}, {sample}")
+                value = search_value(values, sample, what)
+                if search.mirror:
+                    table[i][j] = -values[(sample, "low")]
+                else:
+                    table[i][j] = value
+                    runs += values[(sample, "runs")]
         entry = tables.setdefault((search.pin, search.kind), {"pin": search.pin, "related": flop.clock,
                                                               "type": search.kind})
-        entry[f"{search.sense}_constraint"] = table
+        key = f"{search.sense}_constraint"
+        if key in entry:
+            table = [[max(old, new) for old, new in zip(old_row, new_row)]
+                     for old_row, new_row in zip(entry[key], table)]
+        entry[key] = table
     return list(tables.values()), runs
 
 

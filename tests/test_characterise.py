@@ -511,9 +511,36 @@ def test_figures_exist_for_every_cell_with_inputs():
 
 
 def test_budget_just_past_fails(capsys):
-    assert characterise.report_budget(30 * 60, 30.0) == 0
-    assert characterise.report_budget(30 * 60 + 1, 30.0) == 1
+    assert characterise.report_budget(30 * 60, 30.0, False) == 0
+    assert characterise.report_budget(30 * 60 + 1, 30.0, False) == 1
     assert "over its budget" in capsys.readouterr().err
+
+
+def test_budget_past_with_its_pending_row_passes(capsys):
+    assert characterise.report_budget(30 * 60 + 1, 30.0, True) == 0
+    assert "listed as plan:budget:characterisation" in capsys.readouterr().out
+
+
+def test_pending_row_within_the_budget_is_noted(capsys):
+    assert characterise.report_budget(30 * 60, 30.0, True) == 0
+    assert "may go" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize(("text", "listed"), [
+    ("plan:budget:characterisation   over\nplan:cell:X  y\n", True),
+    ("plan:cell:X  names plan:budget:characterisation\n", False),
+    ("plan:budget:characterisation_extra  z\n", False),
+    ("", False)])
+def test_budget_row_is_read_from_the_pending_list(tmp_path, text, listed):
+    path = tmp_path / "pending"
+    path.write_text(text)
+
+    assert characterise.budget_listed(path) is listed
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(characterise.CharacteriseError, match="no pending list"):
+        characterise.budget_listed(tmp_path / "pending")
 
 
 def test_sleep_pin_levels_by_mode(settings):

@@ -98,11 +98,6 @@ def test_missing_measure_fails():
 
 # the extracted cell against the committed Liberty at each corner
 
-OTHER_LEVEL = pytest.mark.xfail(strict=True, reason="listed miss test:hold_bench:other_stored_level: the D hold "
-                                "tables were searched with Q already at the level that D keeps")
-
-
-@OTHER_LEVEL
 @pytest.mark.parametrize("corner", characterise.load_corners(), ids=lambda corner: corner.name)
 def test_hold_from_the_other_stored_level_within_the_limit(tmp_path, corner):
     if shutil.which("ngspice") is None:

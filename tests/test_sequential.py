@@ -153,27 +153,65 @@ def test_reshape_takes_ns_or_vectors_of_seconds():
 
 
 @pytest.mark.parametrize(("i", "j", "seed"), [
-    (0, 0, "seed"), (0, 1, "first_0_0"), (0, 2, "2 * first_0_1 - first_0_0"), (1, 0, "first_0_0"),
-    (2, 0, "2 * first_1_0 - first_0_0"), (1, 1, "first_0_1 + first_1_0 - first_0_0")])
+    (0, 0, "seed"), (0, 1, "table_0_0"), (0, 2, "2 * table_0_1 - table_0_0"), (1, 0, "table_0_0"),
+    (2, 0, "2 * table_1_0 - table_0_0"), (1, 1, "table_0_1 + table_1_0 - table_0_0")])
 def test_seed_from_the_neighbouring_points(i, j, seed):
-    assert sequential.seed_of("first", i, j) == seed
-
-
-def test_second_table_starts_from_the_first_mirrored():
-    assert sequential.seed_of("second", 2, 1, "first") == "-first_2_1"
+    assert sequential.seed_of(i, j) == seed
 
 
 def test_pairs_share_their_start_and_watch_the_same_move(flop, settings):
-    pairs = sequential.searches(flop, settings)
+    groups = sequential.searches(flop, settings)
+    pairs = [group for group in groups if len(group) == 2]
 
     assert [(first.kind, second.kind) for first, second in pairs] == (
         [("setup_rising", "hold_rising")] * 4 + [("recovery_rising", "removal_rising")])
     for first, second in pairs:
         assert (first.pin, first.sense, first.start, first.iq) == (second.pin, second.sense, second.start, second.iq)
         assert first.before and not second.before
+        assert not first.mirror and second.mirror
     # a rising D is captured past its setup and not captured past its hold
     data_rise = pairs[0]
     assert data_rise[0].iq == 0 and data_rise[0].passed == 1 and data_rise[1].passed == 0
+
+
+@pytest.mark.parametrize(("sense", "edge_level"), [("rise", 0), ("fall", 1)])
+def test_data_hold_from_the_other_stored_level_starts_with_d_equal_to_q(flop, settings, sense, edge_level):
+    alone = [group[0] for group in sequential.searches(flop, settings)
+             if len(group) == 1 and group[0].sense == sense]
+
+    assert len(alone) == 1
+    search = alone[0]
+    assert (search.pin, search.kind, search.before) == ("D", "hold_rising", False)
+    assert search.start == {"D": 1 - edge_level} and search.iq == 1 - edge_level
+    assert search.passed == edge_level and search.settled_before == settings["sequential"]["settled_before"]
+
+
+def test_data_hold_from_the_other_stored_level_moves_d_twice(flop, settings):
+    group = [group for group in sequential.searches(flop, settings) if len(group) == 1][0]
+
+    job = sequential.constraint_job(flop, TYPICAL, "cell.spice", settings, group)
+
+    assert "v(Q)=1.2" in job.text and "v(xdut.ma)=1.2" in job.text
+    assert "v_D D 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 2n 0 2.1n {vdd})" in job.text
+    # D reaches 0 settled_before ahead of the middle entry's clock edge, then the searched move follows
+    ramp = characterise.ramp_time(0.3294, settings)
+    edge = settings["sequential"]["lead"] + settings["sequential"]["settled_before"] + ramp
+    settled = edge - settings["sequential"]["settled_before"]
+    line = f"alter @v_D[pwl] = [ 0 1.2 {(settled - ramp / 2) * 1e-9:.6g} 1.2 {(settled + ramp / 2) * 1e-9:.6g} 0 "
+    assert line + "$&move 0 $&finish 1.2 ]" in job.text
+    assert job.name.endswith("hold_rising.D.rise.q1")
+
+
+def test_setup_run_starts_its_first_ramp_after_the_lead(flop, settings):
+    pair = sequential.searches(flop, settings)[0]
+
+    job = sequential.constraint_job(flop, TYPICAL, "cell.spice", settings, pair)
+
+    lead = settings["sequential"]["lead"]
+    assert f"let start = start - {lead:g}" in job.text
+    assert "alter @v_CLK[pwl] = [ 0 0 $&a2 0 $&a2end 1.2 ]" in job.text
+    assert {name for _, name in job.expected} == {"value", "low", "runs", "found", "broken"}
+    assert len(job.expected) == 45
 
 
 # searches in ngspice's control language, on a made-up pass threshold
@@ -188,10 +226,10 @@ def run_search(settings, threshold, seed, floor=None, monotonic=True):
 
     lines = ["* search test", "v1 a 0 0", "r1 a 0 1k", ".control"]
     lines += [f"let {name} = 0" for name in sequential.SEARCH_VECTORS]
-    lines += [f"let seed = {seed:g}"] + sequential.bisection("first_0_0", settings, "seed", run_lines, floor)
+    lines += [f"let seed = {seed:g}"] + sequential.bisection("table_0_0", settings, "seed", run_lines, floor)
     lines += ["quit", ".endc", ".end", ""]
     done = subprocess.run(["ngspice", "-b"], input="\n".join(lines), capture_output=True, text=True, timeout=60)
-    expected = [("first_0_0", name) for name in ("value", "runs", "found", "broken")]
+    expected = [("table_0_0", name) for name in ("value", "low", "runs", "found", "broken")]
     return characterise.parse_results(done.stdout, expected)
 
 
@@ -199,35 +237,38 @@ def run_search(settings, threshold, seed, floor=None, monotonic=True):
 def test_search_ends_within_the_resolution_above_the_threshold(settings, seed):
     values = run_search(settings, 0.0375, seed)
 
-    assert values[("first_0_0", "found")] == 1
-    assert 0.0375 <= values[("first_0_0", "value")] <= 0.0375 + settings["sequential"]["resolution"]
+    assert values[("table_0_0", "found")] == 1
+    assert 0.0375 <= values[("table_0_0", "value")] <= 0.0375 + settings["sequential"]["resolution"]
+    # the failing end lies below the threshold, to the six digits that are echoed, and within the resolution
+    assert values[("table_0_0", "low")] <= 0.0375
+    assert values[("table_0_0", "value")] - values[("table_0_0", "low")] <= settings["sequential"]["resolution"] * 1.001
 
 
-def test_search_from_a_near_seed_takes_four_runs(settings):
+def test_search_from_a_near_seed_takes_five_runs(settings):
     values = run_search(settings, 0.0375, 0.04)
 
-    assert values[("first_0_0", "runs")] <= 4
+    assert values[("table_0_0", "runs")] <= 5
 
 
 def test_search_past_its_expansions_is_not_found(settings):
     values = run_search(settings, 0.0, 0.0, monotonic=False)
 
-    assert values[("first_0_0", "found")] == 0
+    assert values[("table_0_0", "found")] == 0
     with pytest.raises(characterise.CharacteriseError, match="no pass and fail"):
-        sequential.search_value(values, "first_0_0", "test")
+        sequential.search_value(values, "table_0_0", "test")
 
 
 def test_search_that_passes_at_its_floor_ends_there(settings):
     values = run_search(settings, 0.1, 0.5, floor=0.3)
 
-    assert values[("first_0_0", "found")] == 1
-    assert values[("first_0_0", "value")] == pytest.approx(0.3)
+    assert values[("table_0_0", "found")] == 1
+    assert values[("table_0_0", "value")] == pytest.approx(0.3)
 
 
 def test_search_above_its_floor_still_halves(settings):
     values = run_search(settings, 0.45, 0.5, floor=0.3)
 
-    assert 0.45 <= values[("first_0_0", "value")] <= 0.45 + settings["sequential"]["resolution"]
+    assert 0.45 <= values[("table_0_0", "value")] <= 0.45 + settings["sequential"]["resolution"]
 
 
 def test_search_with_a_lost_measure_fails():
@@ -238,6 +279,59 @@ def test_search_with_a_lost_measure_fails():
 
 
 # tables
+
+def constraint_results(job, setup, low, hold=None):
+    """Made-up search results: every point of the setup table at (setup, low), and of a searched hold at hold."""
+    values = {}
+    for i in range(3):
+        for j in range(3):
+            for name, value in (("value", setup), ("low", low), ("runs", 5.0), ("found", 1.0), ("broken", 0.0)):
+                values[(f"table_{i}_{j}", name)] = value
+    results = {job: values}
+    if hold is not None:
+        results["alone"] = {key: (hold if key[1] == "value" else value) for key, value in values.items()}
+    return results
+
+
+def data_rise_layout(flop, settings):
+    groups = sequential.searches(flop, settings)
+    pair, alone = groups[0], groups[1]
+    return [(pair[0], "pair"), (pair[1], "pair")], [(alone[0], "alone")]
+
+
+def test_mirrored_hold_is_the_setup_failing_end_turned_round(flop, settings):
+    pair, _ = data_rise_layout(flop, settings)
+
+    tables, runs = sequential.constraint_tables(flop, TYPICAL, settings, constraint_results("pair", 0.0075, 0.00625),
+                                                pair)
+
+    by_type = {table["type"]: table for table in tables}
+    assert by_type["setup_rising"]["rise_constraint"][1][1] == 0.0075
+    assert by_type["hold_rising"]["rise_constraint"][1][1] == -0.00625
+    # the mirror shares the setup's runs, which are counted once
+    assert runs == 45
+
+
+@pytest.mark.parametrize(("mirrored_low", "alone"), [(0.00625, 0.0073), (-0.0073, -0.00625)])
+def test_data_hold_takes_the_later_of_the_two_stored_levels(flop, settings, mirrored_low, alone):
+    pair, other = data_rise_layout(flop, settings)
+    results = constraint_results("pair", mirrored_low + 0.00125, mirrored_low, hold=alone)
+
+    for order in (pair + other, other + pair):
+        tables, _ = sequential.constraint_tables(flop, TYPICAL, settings, results, order)
+
+        hold = [table for table in tables if table["type"] == "hold_rising"][0]
+        assert hold["rise_constraint"][1][1] == max(-mirrored_low, alone)
+
+
+def test_mirror_of_a_search_that_found_no_bracket_fails(flop, settings):
+    pair, _ = data_rise_layout(flop, settings)
+    results = constraint_results("pair", 0.0075, 0.00625)
+    results["pair"][("table_2_2", "found")] = 0.0
+
+    with pytest.raises(characterise.CharacteriseError, match="no pass and fail"):
+        sequential.constraint_tables(flop, TYPICAL, settings, results, pair[1:])
+
 
 def clock_results(settings, delay_rise=0.7e-9, final_fall=0.0, loads=None):
     results, clock = {}, {}

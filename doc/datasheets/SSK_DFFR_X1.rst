@@ -267,7 +267,9 @@ Constraints
 
 Each figure is the middle entry of its 3 x 3 table, with the pin and CLK both at a slew of 329.4 ps, and a pulse width is the middle entry of its list at the same slew. Setup and recovery are taken before the rising edge of CLK, hold and removal after it, so a negative hold lets the pin change before the edge. The edge column gives the edge of the pin, or the level of the pulse.
 
-The SB tables are taken with S held at 0, which the sleep order guarantees, and from a powered-down master, because the footer is off while SB is low. A rising SB setup therefore includes the power-up of the master.
+A D hold is the later of two searches. In one Q already holds the level that D has across the edge, and in the other Q holds the other level and D takes its level 3 ns before the edge.
+
+The SB tables are taken with S held at 0, which the sleep order guarantees, and from a powered-down master, because the footer is off while SB is low. A rising SB setup therefore includes the power-up of the master. The SB tables are searched for a capture of D = 1 from IQ = 0 only, and a capture of 0 can need a longer setup (``plan:models:sb_tables_data_level`` in ``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -281,28 +283,28 @@ The SB tables are taken with S held at 0, which the sleep order guarantees, and 
    * - ``D``
      - setup
      - rise
-     - 7.5
-     - 47.5
+     - -5.0
+     - 35.0
    * - ``D``
      - setup
      - fall
-     - 140.0
+     - 127.5
      - 210.0
    * - ``D``
      - hold
      - rise
-     - -5.0
-     - -45.0
+     - 7.5
+     - -31.2
    * - ``D``
      - hold
      - fall
-     - -137.5
-     - -207.5
+     - -121.2
+     - -202.5
    * - ``SB``
      - setup
      - rise
-     - 197.5
-     - 280.0
+     - 188.8
+     - 275.0
    * - ``SB``
      - setup
      - fall
@@ -311,28 +313,28 @@ The SB tables are taken with S held at 0, which the sleep order guarantees, and 
    * - ``SB``
      - hold
      - rise
-     - -195.0
-     - -277.5
+     - -187.5
+     - -273.8
    * - ``SB``
      - hold
      - fall
-     - -482.5
-     - -670.0
+     - -483.8
+     - -671.2
    * - ``RB``
      - recovery
      - rise
-     - -302.5
-     - -460.0
+     - -298.8
+     - -462.5
    * - ``RB``
      - removal
      - rise
-     - 305.0
-     - 462.5
+     - 300.0
+     - 463.8
    * - ``CLK``
      - pulse width
      - high
      - 549.0
-     - 725.0
+     - 722.5
    * - ``CLK``
      - pulse width
      - low
@@ -342,7 +344,7 @@ The SB tables are taken with S held at 0, which the sleep order guarantees, and 
      - pulse width
      - low
      - 549.0
-     - 644.0
+     - 650.2
 
 Leakage
 -------
