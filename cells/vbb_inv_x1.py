@@ -21,6 +21,10 @@ CIRCUIT = Circuit(
 
 FUNCTIONS = {"Y": "!A"}
 
+# the Liberty has no step arcs yet (plan:models:step_arcs), so the datasheet says what the sleep arcs miss
+STEP_TIMING = ("The falling output of VBB_INV_X1 is slower in the step than in sleep, so its sleep arcs do not cover "
+               "the step.")
+
 # XN has three device ends, so it takes two columns; Y stands at both row ends to let XN join over VSS
 STICK = Stick(
     pmos=("MP1", "MPS"),

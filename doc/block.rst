@@ -18,7 +18,7 @@ The first block (``sleep_chain``) is the library's first placed and routed desig
      - lane inputs
    * - ``lane_out[7:0]``
      - output
-     - lane outputs, each the inverse of its input (26 stages)
+     - lane outputs, each equal to its input (26 inverting stages)
    * - ``S``
      - input
      - sleep control of every cell, high in sleep mode

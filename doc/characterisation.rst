@@ -101,7 +101,7 @@ A cell whose module gives ``FLIP_FLOP`` (its Liberty ``ff`` group) is characteri
    * - Leakage
      - Every legal state of CLK, D, RB, S and SB, with Q = 0 and Q = 1 where RB is high: 36 states. S and SB both high is left out. Each state is held for 10 ms under gear, with a powered-down master starting from its last powered levels as after a sleep entry, and every source's mean power over the last 200 us is the figure. The storage nodes must keep their levels within 10 % of the supply, and the power halfway through the hold must agree within 1 %.
 
-The searches are the costly part. Each searched table runs in one ngspice process. A point's search starts from the plane through its three searched neighbours (the first row and column from their line), tries the seed, then moves the other end of a 10 ps bracket outward, doubling, until it holds a pass and a fail, and halves it to 1.25 ps, below the 2 ps within which a table must re-simulate. A seed within the bracket takes five runs. The table takes the passing end. A search that finds no pass and fail within eight doublings, or loses a measure, fails the characterisation.
+The searches are the costly part. Each searched table runs in one ngspice process. A point's search starts from the plane through its three searched neighbours (the first row and column from their line), tries the seed, then moves the other end of a 10 ps bracket outward, doubling, until it holds a pass and a fail, and halves it to 1.25 ps, below the 2 ps within which a table must re-simulate. These are capture boundaries. Near them clock to Q is longer than its table, so a path that starts at a flip-flop whose input only just meets one of them needs that margin. A seed within the bracket takes five runs. The table takes the passing end. A search that finds no pass and fail within eight doublings, or loses a measure, fails the characterisation.
 
 A setup and the hold from the same starting state watch the same move with the pass turned round, and so do the recovery and the removal. The second of each pair is therefore read from the first's runs: its least passing offset lies between the two ends of the first's last bracket turned round, and the failing end, turned round, is taken. In a setup or recovery run the time before the first moving edge is cut to the lead of 0.3 ns, because nothing moves in it.
 

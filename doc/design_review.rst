@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table records the findings of the design review of the architecture (R1 to R11), two of the template and its checks (T1 and T2), two from a second review of the SSVBB architecture (C1 and C2), ten of the characterisation (K1 to K10), nine of VBB_INV_X1 (P1 to P9), six of pin access (V1 and A1 to A5), two of the first block's flow (V2 and V5), one of the build (W1), one of fill (W8), six of the routing channel (G1 to G6), eight found while SSK_DFFR_X1 was drawn and simulated (D1 to D8), two from the review of the retention flip-flop (F1 and F2) nine found while the retention flip-flop was drawn and simulated (E1 to E9) three found while it was measured beside the kit's flip-flop (H1 to H3), seven of the second and third rounds of the architecture's review that the flip-flop's characterisation answers (V3, V4 and X1 to X5), and thirteen found while it was characterised, signed off and placed (L1 to L13). A1 to A5 come from a review of the pin-access change by a reviewer who had no part in it, with runs of the kit's DRC deck on synthetic cells and a sweep of device widths. P1 to P5 were found while it was drawn, and P6 to P9 come from a review of the change by a reviewer who had no part in it, in runs of the generator and the kit's DRC deck on altered copies. K4 to K10 come from a review of the characteriser and its views by a reviewer who had no part in them. G1 to G6 come from a review of the routing channel by a reviewer who had no part in it, made while the router was written, with runs of the kit's DRC deck on small layouts. Each row gives the failing case, the fix in the design or the reason there is none, and the check that will catch a regression. Checks named in the last column belong to ``signoff run signoff/ssvbb.toml`` unless stated otherwise. Parts that are not built yet are given by their row key in ``signoff/pending``.
+This table records the findings of the design review of the architecture (R1 to R11), two of the template and its checks (T1 and T2), two from a second review of the SSVBB architecture (C1 and C2), ten of the characterisation (K1 to K10), nine of VBB_INV_X1 (P1 to P9), six of pin access (V1 and A1 to A5), two of the first block's flow (V2 and V5), one of the build (W1), one of fill (W8), six of the routing channel (G1 to G6), eight found while SSK_DFFR_X1 was drawn and simulated (D1 to D8), two from the review of the retention flip-flop (F1 and F2) nine found while the retention flip-flop was drawn and simulated (E1 to E9) three found while it was measured beside the kit's flip-flop (H1 to H3), seven of the second and third rounds of the architecture's review that the flip-flop's characterisation answers (V3, V4 and X1 to X5), thirteen found while it was characterised, signed off and placed (L1 to L13), and one of the documents (N1). A1 to A5 come from a review of the pin-access change by a reviewer who had no part in it, with runs of the kit's DRC deck on synthetic cells and a sweep of device widths. P1 to P5 were found while it was drawn, and P6 to P9 come from a review of the change by a reviewer who had no part in it, in runs of the generator and the kit's DRC deck on altered copies. K4 to K10 come from a review of the characteriser and its views by a reviewer who had no part in them. G1 to G6 come from a review of the routing channel by a reviewer who had no part in it, made while the router was written, with runs of the kit's DRC deck on small layouts. Each row gives the failing case, the fix in the design or the reason there is none, and the check that will catch a regression. Checks named in the last column belong to ``signoff run signoff/ssvbb.toml`` unless stated otherwise. Parts that are not built yet are given by their row key in ``signoff/pending``.
 
 Figures in the failing cases of R4 to R8 come from one-off schematic-level ngspice runs with the kit's PSP models, made for the design review of the architecture. None of them is from an extracted cell.
 
@@ -449,7 +449,7 @@ Findings
    * - L7
      - low
      - Under the sleep order S = SB = 0 is a legal step of one clock period in which the cells compute, but the inverters' Liberty has arcs only for active and sleep.
-     - Not built yet. Without case analysis a timer takes the slower of the two modes.
+     - Not built yet. Without case analysis a timer takes the slower of the two modes. The falling output of VBB_INV_X1 is slower in the step than in sleep, so its sleep arcs do not cover the step.
      - pending ``plan:models:step_arcs``
    * - L8
      - medium
@@ -481,5 +481,10 @@ Findings
      - The SB tables capture D = 1 from IQ = 0 only. With D = 0 from IQ = 1, a one-off probe of the same searches gave a rising SB setup of 631.25 ps at the slow corner's middle entry, against 275 ps in the Liberty.
      - Not fixed yet. Each SB table must take the worse of both data levels.
      - pending ``plan:models:sb_tables_data_level``
+   * - N1
+     - low
+     - Documents read constraint figures as push-out bounded, VBB_INV_X1's sleep arcs as covering the step, and the block's lanes as inverting.
+     - Each statement now says what the runs and netlist show.
+     - ``tests/test_datasheet.py`` for datasheets, none for pages
 
 The design review of the architecture also estimated the template height at about 6.06 um. T1 replaces that estimate.

@@ -90,7 +90,8 @@ def body_statement(circuit, settings):
     return " ".join(sentences)
 
 
-def sleep_statement(circuit, settings):
+def sleep_statement(circuit, settings, step_timing=None):
+    """The modes of a sleep cell; step_timing, a cell's own sentence on its timing in the step, follows the step."""
     pins = settings["library"]["sleep_pins"]
     outputs = {port for port in circuit.ports if circuit.directions.get(port) == "output"}
     devices = [device for device in circuit.devices if device.g in pins]
@@ -101,8 +102,9 @@ def sleep_statement(circuit, settings):
             f"sleep devices ({names}) are on and bypass the {side} halves of the split stacks. "
             "In sleep mode they are off, and the cell keeps computing through its stacked halves at reduced "
             "speed, so its output stays driven. With S and SB both low, the step between the modes, the cell "
-            "computes as well. S and SB both high is illegal, and the Verilog model gives X on the output there, "
-            "so that a simulation shows where the sleep nets break the sleep order.")
+            f"computes as well. {step_timing + ' ' if step_timing else ''}S and SB both high is illegal, and the "
+            "Verilog model gives X on the output there, so that a simulation shows where the sleep nets break the "
+            "sleep order.")
 
 
 def page(module_name, libraries, corners, settings, sites, kit_libraries=None):
@@ -148,7 +150,7 @@ def page(module_name, libraries, corners, settings, sites, kit_libraries=None):
     sleep = set(settings["library"]["sleep_pins"]) <= set(circuit.ports)
     lines += heading("Sleep behaviour and body bias", "-")
     if sleep:
-        lines += [sleep_statement(circuit, settings), ""]
+        lines += [sleep_statement(circuit, settings, getattr(module, "STEP_TIMING", None)), ""]
     else:
         lines += ["The cell has no sleep pins and behaves the same in both modes of the row.", ""]
     if filler:
@@ -330,7 +332,9 @@ def flip_flop_page(module, libraries, corners, settings, sites, kit_libraries):
               "written by the characterisation run ``make characterise``, in which ``ssvbb.characterise`` simulates "
               "the netlist of ``signoff extract`` in ngspice. Delays are taken at 50 % of the supply and slews "
               "between 20 % and 80 %, with straight input ramps. Setup, hold, recovery, removal and pulse widths "
-              "are found by bisection on the level at which Q settles. The Via1 sites of each pin are the track "
+              "are found by bisection on the level at which Q settles. These are capture boundaries. Near them "
+              "clock to Q is longer than its table, so a path that starts at a flip-flop whose input only just "
+              "meets one of them needs that margin. The Via1 sites of each pin are the track "
               "crossings on the pin where the layout generator (``ssvbb.access``) fits the kit's Via1 pad clear of "
               "all other Metal1. The rails are reached by the power grid and have no count.", ""]
 

@@ -5,7 +5,7 @@ SSK_DFFR_X1
 
 Positive-edge retention flip-flop with active-low reset RB and SB as clock enable.
 
-Every figure on this page is read from the Liberty files of the library, except those of the kit's ``sg13g2_dfrbp_1``, which come from the kit's Liberty of the same corner. The library's files were written by the characterisation run ``make characterise``, in which ``ssvbb.characterise`` simulates the netlist of ``signoff extract`` in ngspice. Delays are taken at 50 % of the supply and slews between 20 % and 80 %, with straight input ramps. Setup, hold, recovery, removal and pulse widths are found by bisection on the level at which Q settles. The Via1 sites of each pin are the track crossings on the pin where the layout generator (``ssvbb.access``) fits the kit's Via1 pad clear of all other Metal1. The rails are reached by the power grid and have no count.
+Every figure on this page is read from the Liberty files of the library, except those of the kit's ``sg13g2_dfrbp_1``, which come from the kit's Liberty of the same corner. The library's files were written by the characterisation run ``make characterise``, in which ``ssvbb.characterise`` simulates the netlist of ``signoff extract`` in ngspice. Delays are taken at 50 % of the supply and slews between 20 % and 80 %, with straight input ramps. Setup, hold, recovery, removal and pulse widths are found by bisection on the level at which Q settles. These are capture boundaries. Near them clock to Q is longer than its table, so a path that starts at a flip-flop whose input only just meets one of them needs that margin. The Via1 sites of each pin are the track crossings on the pin where the layout generator (``ssvbb.access``) fits the kit's Via1 pad clear of all other Metal1. The rails are reached by the power grid and have no count.
 
 Ports
 -----

@@ -65,7 +65,7 @@ Function
 Sleep behaviour and body bias
 -----------------------------
 
-Active mode is ``!S & SB`` and sleep mode is ``S & !SB``. In active mode the sleep devices (MPS, MNS) are on and bypass the output-side halves of the split stacks. In sleep mode they are off, and the cell keeps computing through its stacked halves at reduced speed, so its output stays driven. With S and SB both low, the step between the modes, the cell computes as well. S and SB both high is illegal, and the Verilog model gives X on the output there, so that a simulation shows where the sleep nets break the sleep order.
+Active mode is ``!S & SB`` and sleep mode is ``S & !SB``. In active mode the sleep devices (MPS, MNS) are on and bypass the output-side halves of the split stacks. In sleep mode they are off, and the cell keeps computing through its stacked halves at reduced speed, so its output stays driven. With S and SB both low, the step between the modes, the cell computes as well. The falling output of VBB_INV_X1 is slower in the step than in sleep, so its sleep arcs do not cover the step. S and SB both high is illegal, and the Verilog model gives X on the output there, so that a simulation shows where the sleep nets break the sleep order.
 
 MP2 stands in an NWell pocket tied to XP, its own source, so it works without body effect. The sleep device MPS keeps its body on VDD while its source is the stack node XP, which moves away from the rail when the stack turns off in sleep, so its reverse source-body bias rises and its leakage falls. Only the PMOS side is biased. Every NMOS body is tied to ground (VSS) through the substrate, because an isolated p-well needs nBuLay, whose spacing rules (NBL.c 3.20 um to other nBuLay, NBL.d 2.20 um to the row NWell) do not fit a row cell.
 
