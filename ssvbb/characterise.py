@@ -80,8 +80,8 @@ SETTING_KEYS = {
     "second_source": {"cell": str, "point": list, "delay_percent": float, "leakage_factor": float},
     "sequential": {"constraint_slew": list, "lead": float, "settle": float, "settle_per_pf": float,
                    "reload": float, "after": float,
-                   "reach": float, "settled_before": float, "bracket": float, "expansions": int, "resolution": float, "seed_setup": float,
-                   "seed_pulse": float, "max_step": float, "search_step": float,
+                   "reach": float, "settled_before": float, "bracket": float, "expansions": int, "resolution": float,
+                   "seed_setup": float, "seed_pulse": float, "max_step": float, "search_step": float,
                    "least_step": float, "step_per_pf": float, "hold_us": float,
                    "hold_step_us": float, "average_us": float, "settled_share": float, "state_within": float},
     "budget": {"cpu_minutes": float},
@@ -887,6 +887,7 @@ def main(argv=None):
     try:
         settings = load_settings()
         corners = load_corners()
+        listed = budget_listed()
         cells = [cell_of(name) for name in (args.cells or characterised_modules())]
         netlists = {}
         for cell in cells:
@@ -909,11 +910,6 @@ def main(argv=None):
     (out / "usage.json").write_text(json.dumps(usage, indent=1) + "\n")
     print(f"characterised {len(cells)} cells at {len(corners)} corners: {usage['jobs']} ngspice runs on "
           f"{usage['workers']} workers, {usage['wall_s']:.1f} s wall")
-    try:
-        listed = budget_listed()
-    except CharacteriseError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
     return report_budget(usage["cpu_s"], settings["budget"]["cpu_minutes"], listed)
 
 

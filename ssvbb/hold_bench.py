@@ -14,7 +14,7 @@ SLEW = 0.3294
 # the specification's agreement of a re-simulated Liberty figure
 SHARE = 0.05
 LEAST_NS = 0.002
-# the characteriser's own judgement of a kept level
+# Q must end within this share of the supply of the kept level
 WITHIN = 0.1
 # a hold rise leaves D at 0 across the edge, so Q starts from 1
 STORED = {"rise": 1, "fall": 0}
