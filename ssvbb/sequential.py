@@ -228,6 +228,11 @@ def tran(settings, stop, step="max_step", load=None):
     return f"tran {settings['bench']['time_step']:g}n {stop + 0.05:.6g}n 0 {largest:.6g}n"
 
 
+def search_tran(settings):
+    """A search run's transient, to the vector last in seconds."""
+    return f"tran {settings['bench']['time_step']:g}n $&last 0 {settings['sequential']['search_step']:g}n"
+
+
 def measure(run, name, text):
     return [f"meas tran {name} {text}", f'echo "result {run} {name} $&{name}"']
 
@@ -496,7 +501,7 @@ def constraint_job(flop, corner, netlist, settings, group):
                           f"let last = ({stop + 0.05:.6g} - start) * 1e-9",
                           reshape(flop.clock, 0, [("a2", "a2end")], vdd),
                           reshape(search.pin, level, settling + [("move", "finish")], vdd),
-                          f"tran {settings['bench']['time_step']:g}n $&last 0 {sequential['search_step']:g}n"]
+                          search_tran(settings)]
                 return lines + judged(flop, search.passed, vdd, "$&stopat")
 
             control.append(f"let seed = {seed_of(i, j)}")
@@ -560,7 +565,7 @@ def pulse_job(flop, corner, netlist, settings, pin, sense, start, iq, passed):
                           reshape(flop.data, 1 - passed, [(data, data + 0.05)], vdd)]
             else:
                 lines.append(reshape(pin, pins[pin], [(opened, opened + length), ("a2", "a2end")], vdd))
-            lines.append(f"tran {settings['bench']['time_step']:g}n $&last 0 {sequential['search_step']:g}n")
+            lines.append(search_tran(settings))
             return lines + judged(flop, passed, vdd, "$&stopat")
 
         control += bisection(sample, settings, "seed", run_lines, floor=length)

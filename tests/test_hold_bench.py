@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from ssvbb import characterise, hold_bench, schematic_bench
+from ssvbb import characterise, hold_bench, liberty, schematic_bench
 from ssvbb.schematic_bench import BenchError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -103,7 +103,7 @@ def test_hold_from_the_other_stored_level_within_the_limit(tmp_path, corner):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on the PATH")
     netlist = schematic_bench.extracted_netlist(ROOT / "build" / "extracted" / "SSK_DFFR_X1.spice")
-    text = (ROOT / "lib" / f"ssvbb_sg13g2_{corner.name}.lib").read_text()
+    text = (ROOT / "lib" / f"{liberty.library_name(characterise.load_settings(), corner)}.lib").read_text()
     found = hold_bench.cases(corner, text)
 
     results = hold_bench.run_all(found, netlist, tmp_path)
