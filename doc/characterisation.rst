@@ -109,7 +109,7 @@ Searches take steps of at most 10 ps (``search_step``), because a boundary is de
 
 The leakage is read from a held transient, not ``.op``. From the node levels after a 1 ms hold ``.op`` did not converge directly in 9 of 72 states, and the stepping that ngspice then falls back on lost the stored state. Where ``.op`` did converge, it agreed with a 10 ms hold to four digits in a one-off comparison (typical corner, state ``!CLK & !D & RB & !S & !SB & !Q``, 281.087 pA from VDD both ways). In one-off holds a free start of the master settled at another level in one state (320 pW against 226 pW, typical corner, asleep with Q = 0), so the hold starts the master from its powered levels.
 
-The D hold tables are also checked against a deck with a stimulus of its own, ``benches/ssk_dffr_x1_hold.sp``, which ``test_hold_from_the_other_stored_level_within_the_limit`` runs on the extracted cell at both corners. A rising edge stores one level in Q, D moves to the other level 3 ns before the measured edge and moves back at the hold offset after it, with straight CLK and D ramps at a slew of 0.3294 ns and 1 fF on Q. The level that D had across the edge must be kept, so Q must end within 10 % of the supply of that level 2.5 ns after the edge. Each sense runs at the middle entry of the committed Liberty less and plus the limit of the specification (5 % or 2 ps, whichever is larger). The first run must lose the level and the second must keep it, which places the cell's own boundary within that limit of the table.
+The D setup and hold tables are also checked against a deck with a stimulus of its own, ``benches/ssk_dffr_x1_data.sp``, which ``test_setup_after_an_earlier_edge_within_the_limit`` and ``test_hold_from_the_other_stored_level_within_the_limit`` run on the extracted cell at both corners. A rising edge 6 ns before the measured one stores one level in Q, and the clock falls 4 ns before it. For a setup, D leaves that level at the setup offset before the measured edge. For a hold, D leaves it 3 ns before the edge and comes back at the hold offset after it. CLK and D have straight ramps at a slew of 0.3294 ns, and Q has 1 fF. The edge captures when Q ends within 10 % of the supply of the level that D had across it, 2.5 ns after the edge. Each sense runs at the middle entry of the committed Liberty less and plus the limit of the specification (5 % or 2 ps, whichever is larger). The first run must miss the capture and the second must make it, which places the cell's own boundary within that limit of the table.
 
 Second source
 -------------

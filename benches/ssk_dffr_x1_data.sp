@@ -1,7 +1,8 @@
-SSK_DFFR_X1 D hold from the other stored level: a capture of stored, then D at the other level across the measured edge
-* ssvbb.hold_bench puts the models, .temp, vdd, stored, hold, ramp and the cell netlist after the
-* title line. hold is the time from the 50 % point of the measured CLK edge to that of D moving back,
-* ramp the full length of the straight CLK and D ramps, both in seconds.
+SSK_DFFR_X1 D setup and hold after an earlier capture: D moves away from the stored level and back around the measured edge
+* ssvbb.data_bench puts the models, .temp, vdd, stored, away, back, ramp and the cell netlist after the
+* title line. away and back are the times from the 50 % point of the measured CLK edge to those of D
+* leaving stored and coming back to it, ramp the full length of the straight CLK and D ramps, all in
+* seconds.
 
 * supplies, awake throughout, 1 fF on Q
 v_vdd vdd 0 {vdd}
@@ -18,9 +19,9 @@ v_rb rb 0 pwl(0 0 0.15n 0 0.25n {vdd})
 v_clk clk 0 pwl(0 0 {0.8n - ramp / 2} 0 {0.8n + ramp / 2} {vdd} {2.8n - ramp / 2} {vdd} {2.8n + ramp / 2} 0
 + {6.8n - ramp / 2} 0 {6.8n + ramp / 2} {vdd})
 
-* D moves to the other level 3 ns before the measured edge and back to stored hold after it
-v_d d 0 pwl(0 {stored * vdd} {3.8n - ramp / 2} {stored * vdd} {3.8n + ramp / 2} {(1 - stored) * vdd}
-+ {6.8n + hold - ramp / 2} {(1 - stored) * vdd} {6.8n + hold + ramp / 2} {stored * vdd})
+* D at stored, at the other level from away to back
+v_d d 0 pwl(0 {stored * vdd} {6.8n + away - ramp / 2} {stored * vdd} {6.8n + away + ramp / 2} {(1 - stored) * vdd}
++ {6.8n + back - ramp / 2} {(1 - stored) * vdd} {6.8n + back + ramp / 2} {stored * vdd})
 
 * Q 2.5 ns after the measured edge, and after the first capture
 .meas tran q_end find v(q) at=9.3n

@@ -53,7 +53,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/ssvbb.toml` means t
 | `cells/` | One Python file per cell, holding its device table and stick diagram |
 | `ssvbb/` | Generators, among them the sleepy-stack stages (`stacks.py`) and the router of the in-cell channel (`channel.py`) |
 | `netlists/`, `lef/`, `lib/`, `verilog/` | Committed generated views |
-| `benches/` | The project's own ngspice testbenches, run by sign-off, the schematic testbenches of SSK_DFFR_X1 and its D hold bench, run by the tests |
+| `benches/` | The project's own ngspice testbenches, run by sign-off, the schematic testbenches of SSK_DFFR_X1 and its D setup and hold bench, run by the tests |
 | `signoff/` | Sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest tests, with `cases/`, `fixtures/` and `faults/` |
 | `block/` | Netlist generator, flow configuration and constraints of the first block, and its picture script |
