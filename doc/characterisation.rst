@@ -78,7 +78,7 @@ The timing and power groups of a sleep cell carry the mode in their ``when``. To
 Flip-flops
 ----------
 
-A cell whose module gives ``FLIP_FLOP`` (its Liberty ``ff`` group) is characterised by ``ssvbb.sequential``. It reads the roles of the pins from the group: the clock, the clear (one active-low pin), the enable (the pin with which ``next_state`` keeps ``IQ`` when low) and the data. The module also gives the levels of its storage nodes in a stored state (``STORED``), the master's levels while it is powered (``MASTER_LEVELS``) and the inner latch that follows a pin (``LATCHED``, the enable latch EN of SSK_DFFR_X1, which follows SB). Every transient starts from ``.ic`` on those nodes, so a run starts in a known state without a capture first. All runs are active mode (S low, SB high) except where a table names another mode. Each ngspice process reshapes its sources with ``alter`` between runs, because ``reset`` reads the model library again, which took 0.33 s each time (L1).
+A cell whose module gives ``FLIP_FLOP`` (its Liberty ``ff`` group) is characterised by ``ssvbb.sequential``. It reads the roles of the pins from the group: the clock, the clear (one active-low pin), the enable (the pin with which ``next_state`` keeps ``IQ`` when low) and the data. The module also gives the levels of its storage nodes in a stored state (``STORED``), the master's levels while it is powered (``MASTER_LEVELS``) and the inner latch that follows a pin (``LATCHED``, the enable latch EN of SSK_DFFR_X1, which follows SB). Every transient starts from ``.ic`` on those nodes, so a run starts in a known state without a capture first. The searches start from a clocked state instead, as described below. All runs are active mode (S low, SB high) except where a table names another mode. Each ngspice process reshapes its sources with ``alter`` between runs, because ``reset`` reads the model library again, which took 0.33 s each time (L1).
 
 .. list-table::
    :header-rows: 1
@@ -91,7 +91,7 @@ A cell whose module gives ``FLIP_FLOP`` (its Liberty ``ff`` group) is characteri
    * - Clear
      - ``clear``, 7 x 7 over RB slew and load, Q falling from 1, one timing group per mode with its ``when``. The clock level is a side state where the enable is high, and the slower level is taken. In sleep EN holds the internal clock low, so the clock is no side state there (the two levels gave the same delay to 0.01 %).
    * - Setup, hold
-     - D and SB against the rising clock, rise and fall, 3 x 3 over the constrained pin's slew and the clock's (0.0186, 0.3294 and 1.263 ns). A setup passes when the new level is captured, a hold when the old one is, judged by where Q ends 2.5 ns after the clock edge. An enable that falls passes its setup when IQ is kept and its hold when D is captured. Each D hold is the later of two searches at every point. In the first IQ already holds the level that D has across the edge. In the second IQ holds the other level and D takes the level of the edge 3 ns before it (``settled_before``), as in a path that changes every cycle, so the slave must switch. The SB tables start with S at 0 and, for a rising SB, from the operating point with SB low, in which the master is powered down (architecture, section Flip-flop). The SB tables capture D = 1 from IQ = 0 only, and a capture of 0 can need a longer rising SB setup (L13).
+     - D and SB against the rising clock, rise and fall, 3 x 3 over the constrained pin's slew and the clock's (0.0186, 0.3294 and 1.263 ns). A setup passes when the new level is captured, a hold when the old one is, judged by where Q ends 2.5 ns after the clock edge. An enable that falls passes its setup when IQ is kept and its hold when D is captured. Each D hold is the later of two searches at every point. In the first IQ already holds the level that D has across the edge. In the second IQ holds the other level and D takes the level of the edge 3 ns before it (``settled_before``), as in a path that changes every cycle, so the slave must switch. The SB tables start with S at 0 and, for a rising SB, with SB low across the earlier edge, so the master is powered down (architecture, section Flip-flop). The SB tables capture D = 1 from IQ = 0 only, and a capture of 0 can need a longer rising SB setup (L13).
    * - Recovery, removal
      - RB rising against the rising clock, with D high: recovery passes when the edge captures, removal when it does not.
    * - Minimum pulse width
@@ -105,7 +105,9 @@ The searches are the costly part. Each searched table runs in one ngspice proces
 
 A setup and the hold from the same starting state watch the same move with the pass turned round, and so do the recovery and the removal. The second of each pair is therefore read from the first's runs: its least passing offset lies between the two ends of the first's last bracket turned round, and the failing end, turned round, is taken. In a setup or recovery run the time before the first moving edge is cut to the lead of 0.3 ns, because nothing moves in it.
 
-Searches take steps of at most 10 ps (``search_step``), because a boundary is decided by how far the master and the slave have moved at the clock edge, which coarse steps misjudge. In one-off runs of the flip-flop's search processes at both corners with ``search_step`` set to 0.1, 0.01, 0.005 and 0.0025 ns, the entries at 0.1 ns lay up to 16.25 ps from those at 2.5 ps, and at 10 ps none lay more than one resolution step (1.25 ps) away, 29 of the 162 entries by one step. At 5 ps 6 entries did.
+Every constraint and pulse-width search starts from the levels that a clock edge one cycle earlier leaves on every node of the cell. After any clock edge the series nodes of the clocked inverters hold other levels than at the operating point for tens of ns, and the capture boundaries depend on them. A start process therefore runs before each searched table. For each clock slew of a constraint table, and each slew of a pulse-width table, it starts from ``.ic`` on the stored state and holds the clock high for 3 ns (``settle``) with ramps of that slew, with D at IQ so that the edge keeps IQ. D moves to where the search starts 1.5 ns after the clock has fallen, and every node is read 1.5 ns after D has settled. The other pins keep the levels of the search, so a rising SB and a recovery see the earlier edge with SB or RB low, as after a sleep or a reset. The storage nodes must be within 10 % of the supply of their levels, or the characterisation fails. The search process sets every node through ``.ic`` from a parameter of its own, and it moves to the next slew's levels with ``alterparam`` and ``reset``.
+
+Searches take steps of at most 10 ps (``search_step``), because a boundary is decided by how far the master and the slave have moved at the clock edge, which coarse steps misjudge. In one-off runs of the flip-flop's search and start processes at both corners with ``search_step`` set to 0.0025 ns, no entry at 10 ps lay more than one resolution step (1.25 ps) from its value at 2.5 ps, and 32 of the 162 entries lay one step away. The failing ends that the mirrored tables read did the same. In earlier one-off runs from the operating point, entries at 0.1 ns steps lay up to 16.25 ps from those at 2.5 ps.
 
 The leakage is read from a held transient, not ``.op``. From the node levels after a 1 ms hold ``.op`` did not converge directly in 9 of 72 states, and the stepping that ngspice then falls back on lost the stored state. Where ``.op`` did converge, it agreed with a 10 ms hold to four digits in a one-off comparison (typical corner, state ``!CLK & !D & RB & !S & !SB & !Q``, 281.087 pA from VDD both ways). In one-off holds a free start of the master settled at another level in one state (320 pW against 226 pW, typical corner, asleep with Q = 0), so the hold starts the master from its powered levels.
 
@@ -290,4 +292,4 @@ In sleep VBB_INV_X1 leaks between 19 % less and 1 % more than SSK_INV_X1, and in
 Run cost
 --------
 
-The characterisation of the whole library at both corners is 188 ngspice processes, of which the flip-flop's are 172. In the ``make characterise`` run that wrote the committed views (8 workers), they took 45.5 CPU minutes and 351 s of wall time, past the budget of 30 CPU minutes, most of it in the searches at steps of 10 ps. The overrun stands in ``signoff/pending`` as ``plan:budget:characterisation``. The flip-flop's constraint searches took 8.2 runs a searched point at the typical corner and 8.6 at the slow corner, and its pulse-width searches 4.1 and 8.1. The characteriser prints its use against the budget and the time that it implies on 2 cores, and fails above the budget unless the overrun is listed in ``signoff/pending``. The CI log gives the figures of its own run.
+The characterisation of the whole library at both corners is 214 ngspice processes, of which the flip-flop's are 198, 26 of them start processes. In the characterisation run that wrote the committed views (8 workers), they took 58.4 CPU minutes and 460 s of wall time, past the budget of 30 CPU minutes, most of it in the searches at steps of 10 ps. The start process of the typical D setup rise table took 5.3 CPU seconds in a run of its own. The overrun stands in ``signoff/pending`` as ``plan:budget:characterisation``. The flip-flop's constraint searches took 8.2 runs a searched point at the typical corner and 8.6 at the slow corner, and its pulse-width searches 4.1 and 8.1. The characteriser prints its use against the budget and the time that it implies on 2 cores, and fails above the budget unless the overrun is listed in ``signoff/pending``. The CI log gives the figures of its own run.

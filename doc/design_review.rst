@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table records the findings of the design review of the architecture (R1 to R11), two of the template and its checks (T1 and T2), two from a second review of the SSVBB architecture (C1 and C2), ten of the characterisation (K1 to K10), nine of VBB_INV_X1 (P1 to P9), six of pin access (V1 and A1 to A5), two of the first block's flow (V2 and V5), one of the build (W1), one of fill (W8), six of the routing channel (G1 to G6), eight found while SSK_DFFR_X1 was drawn and simulated (D1 to D8), two from the review of the retention flip-flop (F1 and F2) nine found while the retention flip-flop was drawn and simulated (E1 to E9) three found while it was measured beside the kit's flip-flop (H1 to H3), seven of the second and third rounds of the architecture's review that the flip-flop's characterisation answers (V3, V4 and X1 to X5), thirteen found while it was characterised, signed off and placed (L1 to L13), and one of the documents (N1). A1 to A5 come from a review of the pin-access change by a reviewer who had no part in it, with runs of the kit's DRC deck on synthetic cells and a sweep of device widths. P1 to P5 were found while it was drawn, and P6 to P9 come from a review of the change by a reviewer who had no part in it, in runs of the generator and the kit's DRC deck on altered copies. K4 to K10 come from a review of the characteriser and its views by a reviewer who had no part in them. G1 to G6 come from a review of the routing channel by a reviewer who had no part in it, made while the router was written, with runs of the kit's DRC deck on small layouts. Each row gives the failing case, the fix in the design or the reason there is none, and the check that will catch a regression. Checks named in the last column belong to ``signoff run signoff/ssvbb.toml`` unless stated otherwise. Parts that are not built yet are given by their row key in ``signoff/pending``.
+This table records the findings of the design review of the architecture (R1 to R11), two of the template and its checks (T1 and T2), two from a second review of the SSVBB architecture (C1 and C2), ten of the characterisation (K1 to K10), nine of VBB_INV_X1 (P1 to P9), six of pin access (V1 and A1 to A5), two of the first block's flow (V2 and V5), one of the build (W1), one of fill (W8), six of the routing channel (G1 to G6), eight found while SSK_DFFR_X1 was drawn and simulated (D1 to D8), two from the review of the retention flip-flop (F1 and F2) nine found while the retention flip-flop was drawn and simulated (E1 to E9) three found while it was measured beside the kit's flip-flop (H1 to H3), seven of the second and third rounds of the architecture's review that the flip-flop's characterisation answers (V3, V4 and X1 to X5), fourteen found while it was characterised, signed off and placed (L1 to L14), and one of the documents (N1). A1 to A5 come from a review of the pin-access change by a reviewer who had no part in it, with runs of the kit's DRC deck on synthetic cells and a sweep of device widths. P1 to P5 were found while it was drawn, and P6 to P9 come from a review of the change by a reviewer who had no part in it, in runs of the generator and the kit's DRC deck on altered copies. K4 to K10 come from a review of the characteriser and its views by a reviewer who had no part in them. G1 to G6 come from a review of the routing channel by a reviewer who had no part in it, made while the router was written, with runs of the kit's DRC deck on small layouts. Each row gives the failing case, the fix in the design or the reason there is none, and the check that will catch a regression. Checks named in the last column belong to ``signoff run signoff/ssvbb.toml`` unless stated otherwise. Parts that are not built yet are given by their row key in ``signoff/pending``.
 
 Figures in the failing cases of R4 to R8 come from one-off schematic-level ngspice runs with the kit's PSP models, made for the design review of the architecture. None of them is from an extracted cell.
 
@@ -389,7 +389,7 @@ Findings
    * - V4
      - medium
      - One transient of a 100-device flip-flop takes about 1 s of CPU after a 0.6 s start, so the constraint tables alone could take the whole characterisation budget of 30 CPU minutes, and past 60 minutes of CI on 2 cores.
-     - Each searched table runs in one ngspice process, which reshapes its sources with ``alter`` rather than re-reading the models with ``reset`` (L1), and a hold or removal is read from the runs of its setup or recovery. At the 10 ps steps that the searches need (L12) the whole characterisation took 45.5 CPU minutes, past the budget. The characterisation is printed against the budget, and ``make test`` prints each step's CPU minutes and the total that it implies on 2 cores.
+     - Each searched table runs in one ngspice process, which reshapes its sources with ``alter`` rather than re-reading the models with ``reset`` (L1), and a hold or removal is read from the runs of its setup or recovery. At the 10 ps steps that the searches need (L12), and with a start process before each searched table (L14), the whole characterisation took 58.4 CPU minutes, past the budget. The characterisation is printed against the budget, and ``make test`` prints each step's CPU minutes and the total that it implies on 2 cores.
      - budget lines of ``make characterise`` and ``make test`` in the CI log, pending ``plan:budget:characterisation``
    * - X1
      - high
@@ -444,7 +444,7 @@ Findings
    * - L6
      - low
      - The minimum pulse widths at clock slews of 0.3294 and 1.263 ns are the ramp time (0.549 and 2.105 ns), not a measured limit, because a narrower pulse never reaches the other rail.
-     - None. The kit's tables do the same. The widths at a slew of 0.0186 ns are searched (typical corner: CLK high 395 ps, CLK low 278.75 ps, RB low 267.5 ps).
+     - None. The kit's tables do the same. The widths at a slew of 0.0186 ns are searched (typical corner: CLK high 398.75 ps, CLK low 278.75 ps, RB low 267.5 ps).
      - arcs check (pulse widths at one grid point)
    * - L7
      - low
@@ -478,9 +478,14 @@ Findings
      - ``test_hold_from_the_other_stored_level_within_the_limit``
    * - L13
      - high
-     - The SB tables capture D = 1 from IQ = 0 only. With D = 0 from IQ = 1, a one-off probe of the same searches gave a rising SB setup of 631.25 ps at the slow corner's middle entry, against 275 ps in the Liberty.
+     - The SB tables capture D = 1 from IQ = 0 only. With D = 0 from IQ = 1, a one-off probe of the same searches gave a rising SB setup of 668.75 ps at the slow corner's middle entry, against 282.5 ps in the Liberty.
      - Not fixed yet. Each SB table must take the worse of both data levels.
      - pending ``plan:models:sb_tables_data_level``
+   * - L14
+     - high
+     - Searches started from the operating point. After an earlier clock edge, D setup rise missed its limit at both middle entries (typical -3.0 ps, slow +37.0 ps).
+     - Every search starts from the levels that an edge one cycle earlier leaves.
+     - ``test_setup_after_an_earlier_edge_within_the_limit``
    * - N1
      - low
      - Documents read constraint figures as push-out bounded, VBB_INV_X1's sleep arcs as covering the step, and the block's lanes as inverting.

@@ -478,15 +478,19 @@ def parse_results(text, expected):
 
 @dataclass
 class Job:
+    """One ngspice process. With before, that job runs first in the same folder and text is a function
+    that writes this deck from its results."""
+
     name: str
-    text: str
+    text: object
     expected: list
-    folder_name: str = ""
+    before: "Job" = None
 
 
 def ngspice(job, folder):
+    text = job.text if job.before is None else job.text(ngspice(job.before, folder))
     path = folder / f"{job.name}.sp"
-    path.write_text(job.text)
+    path.write_text(text)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     env.setdefault("PDK_ROOT", "/opt/pdk")
     try:
@@ -870,7 +874,8 @@ def characterise(cells, corners, netlists, settings, work, workers=None):
             limits = max_capacitance(figures[slow.name][cell.name], settings)
             for corner in corners:
                 figures[corner.name][cell.name]["max_capacitance"] = limits
-    return figures, {"jobs": len(jobs), "cpu_s": cpu, "wall_s": time.monotonic() - start,
+    processes = len(jobs) + sum(1 for job in jobs if job.before is not None)
+    return figures, {"processes": processes, "cpu_s": cpu, "wall_s": time.monotonic() - start,
                      "workers": workers or worker_count()}
 
 
@@ -908,7 +913,7 @@ def main(argv=None):
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(json.dumps(values, indent=1) + "\n")
     (out / "usage.json").write_text(json.dumps(usage, indent=1) + "\n")
-    print(f"characterised {len(cells)} cells at {len(corners)} corners: {usage['jobs']} ngspice runs on "
+    print(f"characterised {len(cells)} cells at {len(corners)} corners: {usage['processes']} ngspice processes on "
           f"{usage['workers']} workers, {usage['wall_s']:.1f} s wall")
     return report_budget(usage["cpu_s"], settings["budget"]["cpu_minutes"], listed)
 

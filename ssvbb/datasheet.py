@@ -611,7 +611,8 @@ def constraint_section(flop, cells, corners, settings):
               f"both at a slew of {middle * 1000:.1f} ps, and a pulse width is the middle entry of its list at the "
               f"same slew. Setup and recovery are taken before the rising edge of {flop.clock}, hold and removal "
               "after it, so a negative hold lets the pin change before the edge. The edge column gives the edge of "
-              "the pin, or the level of the pulse.", ""]
+              f"the pin, or the level of the pulse. Every search starts from the state that a {flop.clock} edge one "
+              "cycle earlier leaves, as in a clocked block.", ""]
     lines += [f"A {flop.data} hold is the later of two searches. In one {flop.output} already holds the level that "
               f"{flop.data} has across the edge, and in the other {flop.output} holds the other level and "
               f"{flop.data} takes its level {settings['sequential']['settled_before']:g} ns before the edge.", ""]

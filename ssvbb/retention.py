@@ -12,6 +12,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from cells import ssk_dffr_x1
+from ssvbb import subckt
 
 CELLS = ("SSK_INV_X1", "VBB_INV_X1", "SSK_DFFR_X1")
 OUTPUT_SIDE = ("VBB_INV_X1",)
@@ -224,30 +225,10 @@ def operating_point_of(stdout, levels, currents, refuse_fallback=False):
 
 
 def nodes_of(text, cell):
-    """Ports and every node of one subcircuit of a flat netlist, in lower case."""
-    logical = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if stripped.startswith("+") and logical:
-            logical[-1] += " " + stripped[1:]
-        elif stripped and not stripped.startswith("*"):
-            logical.append(stripped)
-    ports, nodes, inside = None, set(), False
-    for line in logical:
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
-            ports = tuple(word.lower() for word in words[2:] if "=" not in word)
-            inside = True
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword[0] in "xm":
-            nodes.update(word.lower() for word in words[1:5])
-        elif inside and keyword[0] in "cr":
-            nodes.update(word.lower() for word in words[1:3])
-    if ports is None:
-        raise RetentionError(f"the netlist has no .subckt {cell}")
-    return ports, nodes | set(ports)
+    try:
+        return subckt.ports_and_nodes(text, cell)
+    except subckt.SubcktError as error:
+        raise RetentionError(f"the netlist has {error}") from None
 
 
 # figures

@@ -14,7 +14,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from cells import ssk_dffr_x1
-from ssvbb import liberty, logic
+from ssvbb import liberty, logic, subckt
 from ssvbb.characterise import CharacteriseError, load_corners
 from ssvbb.circuit import spice
 
@@ -533,41 +533,11 @@ def reading_line(corner_name, reading):
 
 # netlists
 
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:]
-        elif stripped and not stripped.startswith("*"):
-            lines.append(stripped)
-    return lines
-
-
 def subckt_of(text, name=CELL):
-    """Ports and every node of one subcircuit, lower case as ngspice sees them."""
-    ports, nodes, inside = None, set(), False
-    for line in logical_lines(text):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
-            ports = tuple(word.lower() for word in words[2:] if "=" not in word)
-            inside = True
-        elif keyword == ".ends":
-            inside = False
-        elif inside and not keyword.startswith("."):
-            if keyword[0] == "x":
-                # subcircuit name is the last word before the parameters
-                positional = [word for word in words if "=" not in word]
-                terminals = positional[1:-1]
-            elif keyword[0] == "m":
-                terminals = words[1:5]
-            else:
-                terminals = words[1:3]
-            nodes.update(word.lower() for word in terminals)
-    if ports is None:
-        raise BenchError(f"no .subckt {name}")
-    return ports, nodes | set(ports)
+    try:
+        return subckt.ports_and_nodes(text, name)
+    except subckt.SubcktError as error:
+        raise BenchError(str(error)) from None
 
 
 def probes_of(deck):

@@ -2,8 +2,9 @@
 
 import importlib
 from dataclasses import dataclass, field
+from pathlib import Path
 
-from . import characterise, logic
+from . import characterise, logic, subckt
 from .characterise import CharacteriseError, Job
 
 # constraint kinds: the pin that moves, its level before the move, the initial IQ, where the move lies
@@ -206,10 +207,11 @@ def instance(flop, corner, netlist, title, sources, load=True):
     return lines
 
 
-def deck(flop, corner, netlist, title, pins, iq, waves, control):
+def deck(flop, corner, netlist, title, pins, iq, waves, control, start=None):
+    """A deck from the settled stored state, or from the lines of start."""
     sources = {pin: waves.get(pin, "{vdd}" if pins[pin] else "0") for pin in flop.cell.inputs}
     lines = instance(flop, corner, netlist, title, sources)
-    lines.append(initial(flop, pins, iq, corner.vdd))
+    lines += start or [initial(flop, pins, iq, corner.vdd)]
     lines += [".control", "set noaskquit"] + [f"let {name} = 0" for name in SEARCH_VECTORS]
     lines += control + ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -350,6 +352,99 @@ def clear_job(flop, corner, netlist, settings, mode, clock, row):
     return Job(name, text, expected), runs
 
 
+# clocked start: after any clock edge the series nodes of the clocked inverters hold other levels than
+# at the operating point for tens of ns, and a capture boundary hangs on them, so every search starts
+# from the levels that a capture one cycle earlier leaves
+
+def start_nodes(flop, netlist):
+    """The nodes a search starts from: the outputs, then every node inside the cell."""
+    cell = flop.cell
+    try:
+        ports, nodes = subckt.ports_and_nodes(Path(netlist).read_text(), cell.name)
+    except OSError as error:
+        raise CharacteriseError(f"{netlist}: {error.strerror}") from None
+    except subckt.SubcktError as error:
+        raise CharacteriseError(f"{netlist}: {error}") from None
+    if ports != tuple(port.lower() for port in cell.ports):
+        raise CharacteriseError(f"{netlist}: ports of {cell.name} are {' '.join(ports)}")
+    return list(cell.outputs) + sorted(nodes - set(ports))
+
+
+def clocked_pins(flop, pins, iq):
+    """The pins at the earlier edge: where the search starts, with the data at IQ so that the edge keeps IQ.
+
+    The enable keeps its level, because the sleep order holds SB low across at least two edges before
+    it rises.
+    """
+    return {**pins, flop.data: iq}
+
+
+def start_job(flop, corner, netlist, settings, name, pins, iq, slews, nodes):
+    """At each slew, an edge that keeps IQ, the pins moving to where the search starts, and every node read."""
+    if pins[flop.clock]:
+        raise CharacteriseError(f"{name}: a search from a high clock has no clocked start")
+    vdd = corner.vdd
+    sequential = settings["sequential"]
+    before = clocked_pins(flop, pins, iq)
+    moving = [pin for pin in flop.cell.inputs if before[pin] != pins[pin]]
+    waves = {flop.clock: wave(0, 2), **{pin: wave(before[pin], 1) for pin in moving}}
+    control, expected = [], []
+    for index, slew in enumerate(slews):
+        length = ramp(settings, slew)
+        rise = sequential["lead"]
+        fall = rise + length + sequential["settle"]
+        move = fall + length + sequential["settle"] / 2
+        at = move + length + sequential["settle"] / 2
+        control.append(reshape(flop.clock, 0, [(rise, rise + length), (fall, fall + length)], vdd))
+        control += [reshape(pin, before[pin], [(move, move + length)], vdd) for pin in moving]
+        control.append(tran(settings, at, step="search_step"))
+        lines, names = measured(f"start{index}", [(f"n{number}", f"find {probe(flop, node)} at={at:.6g}n")
+                                                  for number, node in enumerate(nodes)])
+        control += lines
+        expected += names
+    title = f"clocked start of {name}"
+    return Job(f"{name}.start", deck(flop, corner, netlist, title, before, iq, waves, control), expected)
+
+
+def start_levels(flop, settings, values, index, nodes, pins, iq, vdd, what):
+    """Every node's level after the earlier edge at one slew; the stored state must be the search's."""
+    levels = [values[(f"start{index}", f"n{number}")] for number in range(len(nodes))]
+    found = dict(zip(nodes, levels))
+    for node, level in sorted(node_levels(flop, pins, iq, vdd).items()):
+        if abs(found[node] - level) > settings["sequential"]["state_within"] * vdd:
+            raise CharacteriseError(f"{what}: the earlier edge left {node} at {found[node]:g} V, not {level:g} V")
+    return levels
+
+
+def start_lines(flop, nodes, levels):
+    """Every node set to its level through one parameter each, which alterparam can change."""
+    lines = [f".param node{number}={level:.9g}" for number, level in enumerate(levels)]
+    probes = [f"{probe(flop, node)}={{node{number}}}" for number, node in enumerate(nodes)]
+    return lines + [".ic " + " ".join(probes[index:index + 6]) for index in range(0, len(probes), 6)]
+
+
+def restart_lines(levels):
+    """Control lines that move the start to other levels; reset reads the deck again with them."""
+    return [f"alterparam node{number}={level:.9g}" for number, level in enumerate(levels)] + ["reset"]
+
+
+def deck_writer(flop, corner, netlist, settings, title, pins, iq, waves, parts, nodes, first):
+    """The writer of a search deck from its start job's results: each part of the control lines from
+    the clocked start at its own slew."""
+
+    def write(values):
+        levels = [start_levels(flop, settings, values, index, nodes, pins, iq, corner.vdd, f"{title} at {corner.name}")
+                  for index in range(len(parts))]
+        control = list(first)
+        for index, part in enumerate(parts):
+            if index:
+                control += restart_lines(levels[index])
+            control += part
+        return deck(flop, corner, netlist, title, pins, iq, waves, control, start_lines(flop, nodes, levels[0]))
+
+    return write
+
+
 # constraints: a bisection in one ngspice process per table, each point seeded from its neighbours
 
 def searches(flop, settings):
@@ -459,8 +554,9 @@ def seed_of(i, j):
     return f"{TAG}_{i - 1}_{j} + {TAG}_{i}_{j - 1} - {TAG}_{i - 1}_{j - 1}"
 
 
-def constraint_job(flop, corner, netlist, settings, group):
-    """The searched 3 x 3 table (constrained slew by clock slew) of a group, in one process."""
+def constraint_job(flop, corner, netlist, settings, group, nodes):
+    """The searched 3 x 3 table (constrained slew by clock slew) of a group, in one process, each clock
+    slew's column from the clocked start at that slew."""
     vdd = corner.vdd
     sequential = settings["sequential"]
     index = sequential["constraint_slew"]
@@ -469,10 +565,10 @@ def constraint_job(flop, corner, netlist, settings, group):
     level = search.start[search.pin]
     settled = search.settled_before
     lead = sequential["lead"] + (sequential["reach"] if settled is None else settled)
-    control = [f"let seed = {search.seed:g}"]
-    expected = []
-    for i, pin_slew in enumerate(index):
-        for j, clock_slew in enumerate(index):
+    columns, expected = [], []
+    for j, clock_slew in enumerate(index):
+        column = []
+        for i, pin_slew in enumerate(index):
             pin_ramp, clock_ramp = ramp(settings, pin_slew), ramp(settings, clock_slew)
             edge = lead + pin_ramp / 2 + clock_ramp / 2
             stop = edge + clock_ramp / 2 + sequential["after"]
@@ -504,15 +600,18 @@ def constraint_job(flop, corner, netlist, settings, group):
                           search_tran(settings)]
                 return lines + judged(flop, search.passed, vdd, "$&stopat")
 
-            control.append(f"let seed = {seed_of(i, j)}")
-            control += bisection(sample, settings, "seed", run_lines)
-            control.append(f"let {sample} = hi")
+            column.append(f"let seed = {seed_of(i, j)}")
+            column += bisection(sample, settings, "seed", run_lines)
+            column.append(f"let {sample} = hi")
             expected += [(sample, name) for name in ("value", "low", "runs", "found", "broken")]
+        columns.append(column)
     waves = {flop.clock: wave(0, 1), search.pin: wave(level, 1 if settled is None else 2)}
     title = " and ".join(f"{member.kind} of {member.pin} {member.sense}" for member in group)
-    text = deck(flop, corner, netlist, title, pins, search.iq, waves, control)
     name = characterise.job_name(flop.cell, corner, f"{search.kind}.{search.pin}.{search.sense}.q{search.iq}")
-    return Job(name, text, expected)
+    before = start_job(flop, corner, netlist, settings, name, pins, search.iq, index, nodes)
+    written = deck_writer(flop, corner, netlist, settings, title, pins, search.iq, waves, columns, nodes,
+                          [f"let seed = {search.seed:g}"])
+    return Job(name, written, expected, before=before)
 
 
 # pulse widths: the least high or low pulse that still does its work
@@ -527,7 +626,7 @@ def pulses(flop):
     return found
 
 
-def pulse_job(flop, corner, netlist, settings, pin, sense, start, iq, passed):
+def pulse_job(flop, corner, netlist, settings, pin, sense, start, iq, passed, nodes):
     """A clock high pulse must capture, a clock low pulse must reload the master, a clear pulse must clear.
 
     A pulse narrower than its own ramps never reaches the other rail, so the least width tried is
@@ -546,8 +645,9 @@ def pulse_job(flop, corner, netlist, settings, pin, sense, start, iq, passed):
     else:
         pins[pin] = 0 if sense == "rise" else 1
         waves = {pin: wave(pins[pin], 2)}
-    control, expected = [f"let seed = {sequential['seed_pulse']:g}"], []
-    for i, slew in enumerate(sequential["constraint_slew"]):
+    parts, expected = [], []
+    slews = sequential["constraint_slew"]
+    for i, slew in enumerate(slews):
         length = ramp(settings, slew)
         opened = lead + length + sequential["settle"] if low_clock else lead
         sample = f"point_{i}"
@@ -568,11 +668,13 @@ def pulse_job(flop, corner, netlist, settings, pin, sense, start, iq, passed):
             lines.append(search_tran(settings))
             return lines + judged(flop, passed, vdd, "$&stopat")
 
-        control += bisection(sample, settings, "seed", run_lines, floor=length)
+        parts.append(bisection(sample, settings, "seed", run_lines, floor=length))
         expected += [(sample, name) for name in ("value", "low", "runs", "found", "broken")]
-    text = deck(flop, corner, netlist, f"{sense} pulse of {pin}", pins, iq, waves, control)
     name = characterise.job_name(flop.cell, corner, f"pulse.{pin}.{sense}.d{start[flop.data]}")
-    return Job(name, text, expected)
+    before = start_job(flop, corner, netlist, settings, name, pins, iq, slews, nodes)
+    written = deck_writer(flop, corner, netlist, settings, f"{sense} pulse of {pin}", pins, iq, waves, parts,
+                          nodes, [f"let seed = {sequential['seed_pulse']:g}"])
+    return Job(name, written, expected, before=before)
 
 
 # passive edges: a pin rises and falls and the output keeps its level
@@ -694,14 +796,15 @@ def plan(flop, corner, netlist, settings):
     states = leakage_states(flop, settings)
     holds = [hold_job(flop, corner, netlist, settings, index, pins, iq) for index, (_, pins, iq) in enumerate(states)]
     jobs = list(holds)
+    nodes = start_nodes(flop, netlist)
     constraints = []
     for group in searches(flop, settings):
-        job = constraint_job(flop, corner, netlist, settings, group)
+        job = constraint_job(flop, corner, netlist, settings, group, nodes)
         jobs.append(job)
         constraints += [(search, job.name) for search in group]
     widths = []
     for pin, sense, start, iq, passed in pulses(flop):
-        job = pulse_job(flop, corner, netlist, settings, pin, sense, start, iq, passed)
+        job = pulse_job(flop, corner, netlist, settings, pin, sense, start, iq, passed, nodes)
         jobs.append(job)
         widths.append((pin, sense, job.name))
     clock, clear, passive = {}, {}, []

@@ -447,6 +447,28 @@ def test_each_worker_keeps_its_folder(tmp_path, monkeypatch):
         assert "num_threads=1" in (folder / ".spiceinit").read_text()
 
 
+def test_job_after_its_before_job_is_written_from_its_results(tmp_path, monkeypatch):
+    script = "if grep -q first \"$2\"; then echo result s1 level 0.5; else echo result r1 delay 1e-11; fi"
+    monkeypatch.setenv("PATH", f"{fake_ngspice(tmp_path, script)}:{os.environ['PATH']}")
+    first = characterise.Job("cell.corner.arc.start", "* first\n.end\n", [("s1", "level")])
+    later = characterise.Job("cell.corner.arc", lambda values: f"* level {values[('s1', 'level')]:g}\n.end\n",
+                             [("r1", "delay")], before=first)
+
+    results = characterise.run_jobs([later], tmp_path / "work", workers=1)
+
+    assert results == {"cell.corner.arc": {("r1", "delay"): 1e-11}}
+    assert (tmp_path / "work" / "worker0" / "cell.corner.arc.sp").read_text() == "* level 0.5\n.end\n"
+
+
+def test_failed_before_job_fails_its_job(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", f"{fake_ngspice(tmp_path, 'echo result r1 delay 1e-11')}:{os.environ['PATH']}")
+    first = characterise.Job("cell.corner.arc.start", "* first\n.end\n", [("s1", "level")])
+    later = characterise.Job("cell.corner.arc", lambda values: "* later\n.end\n", [("r1", "delay")], before=first)
+
+    with pytest.raises(CharacteriseError, match="arc.start: 1 measurements missing"):
+        characterise.run_jobs([later], tmp_path / "work", workers=1)
+
+
 # figures against a second simulation
 
 def slow_transition(netlist, mode, input_edge, slew, load, folder):

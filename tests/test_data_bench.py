@@ -170,11 +170,6 @@ def test_hold_from_the_other_stored_level_within_the_limit(tmp_path, corner):
     assert not wrong, "wrong side of the boundary: " + "; ".join(wrong)
 
 
-EARLIER_EDGE = pytest.mark.xfail(strict=True, reason="listed miss test:data_bench:setup_after_an_earlier_edge: the "
-                                  "characteriser starts its searches from the operating point")
-
-
-@EARLIER_EDGE
 @pytest.mark.parametrize("corner", characterise.load_corners(), ids=lambda corner: corner.name)
 def test_setup_after_an_earlier_edge_within_the_limit(tmp_path, corner):
     wrong = run_corner(tmp_path, corner, "setup")

@@ -5,6 +5,7 @@ import re
 import pytest
 
 from ssvbb import schematic_bench as bench
+from ssvbb import subckt
 from ssvbb.characterise import Corner
 from ssvbb.schematic_bench import BenchError
 
@@ -803,7 +804,7 @@ def test_missing_or_garbled_kit_measure_fails():
 
 
 def sources(text):
-    return {words[0]: " ".join(words[1:]) for words in (line.split() for line in bench.logical_lines(text))
+    return {words[0]: " ".join(words[1:]) for words in (line.split() for line in subckt.logical_lines(text))
             if words[0].lower().startswith(("v_", "c_"))}
 
 
@@ -1313,7 +1314,7 @@ def test_power_decks_drive_each_input_port_by_name(deck, cell, ports):
     assert text.splitlines()[0].startswith(f"{cell} static power")
     assert re.search(rf"^xdut {' '.join(ports)} {cell}$", text, re.MULTILINE)
     outputs = {"q"} if cell == bench.CELL else {"q", "q_n"}
-    driven = {words[0]: words[1] for words in (line.split() for line in bench.logical_lines(text))
+    driven = {words[0]: words[1] for words in (line.split() for line in subckt.logical_lines(text))
               if words[0].startswith("v_")}
     assert driven == {f"v_{port}": port for port in ports if port not in outputs}
     assert not re.search(r"^\.(lib|temp|include|param|meas)", text, re.IGNORECASE | re.MULTILINE)

@@ -14,6 +14,7 @@ DIRECTIONS = {"CLK": "input", "D": "input", "RB": "input", "S": "input", "SB": "
 STATE = {"clocked_on": "CLK", "next_state": "(D & SB) | (IQ & !SB)", "clear": "!RB"}
 STORED = {"Q": "IQ", "sa": "IQ", "sx": "!IQ", "en": "EN", "enb": "!EN"}
 MASTER = {"ma": "(CLK & IQ) | (!CLK & D)", "mb": "!(((CLK & IQ) | (!CLK & D)) & RB)", "vvdd": "1", "vvss": "0"}
+NODES = ["Q", "en", "enb", "ma", "mb", "mf_p1", "sa", "sx", "vvdd", "vvss"]
 
 
 @pytest.fixture(scope="module")
@@ -186,32 +187,155 @@ def test_data_hold_from_the_other_stored_level_starts_with_d_equal_to_q(flop, se
     assert search.passed == edge_level and search.settled_before == settings["sequential"]["settled_before"]
 
 
+def start_results(job, flop, levels=None):
+    """Made-up results of a start job: the stored state of the search at every node, 0.6 V elsewhere."""
+    values = {}
+    for index in range(3):
+        for number, node in enumerate(NODES):
+            values[(f"start{index}", f"n{number}")] = (levels or {}).get((index, node), 0.6)
+    return values
+
+
+def settled_levels(flop, pins, iq):
+    found = sequential.node_levels(flop, pins, iq, 1.2)
+    return {(index, node): level for index in range(3) for node, level in found.items()}
+
+
 def test_data_hold_from_the_other_stored_level_moves_d_twice(flop, settings):
     group = [group for group in sequential.searches(flop, settings) if len(group) == 1][0]
 
-    job = sequential.constraint_job(flop, TYPICAL, "cell.spice", settings, group)
+    job = sequential.constraint_job(flop, TYPICAL, "cell.spice", settings, group, NODES)
+    pins = sequential.pins_of(flop, settings, **group[0].start)
+    text = job.text(start_results(job.before, flop, settled_levels(flop, pins, 1)))
 
-    assert "v(Q)=1.2" in job.text and "v(xdut.ma)=1.2" in job.text
-    assert "v_D D 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 2n 0 2.1n {vdd})" in job.text
+    assert "v(Q)=1.2" in job.before.text and "v(xdut.ma)=1.2" in job.before.text
+    assert "v_D D 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 2n 0 2.1n {vdd})" in text
     # D reaches 0 settled_before ahead of the middle entry's clock edge, then the searched move follows
     ramp = characterise.ramp_time(0.3294, settings)
     edge = settings["sequential"]["lead"] + settings["sequential"]["settled_before"] + ramp
     settled = edge - settings["sequential"]["settled_before"]
     line = f"alter @v_D[pwl] = [ 0 1.2 {(settled - ramp / 2) * 1e-9:.6g} 1.2 {(settled + ramp / 2) * 1e-9:.6g} 0 "
-    assert line + "$&move 0 $&finish 1.2 ]" in job.text
+    assert line + "$&move 0 $&finish 1.2 ]" in text
     assert job.name.endswith("hold_rising.D.rise.q1")
 
 
 def test_setup_run_starts_its_first_ramp_after_the_lead(flop, settings):
     pair = sequential.searches(flop, settings)[0]
 
-    job = sequential.constraint_job(flop, TYPICAL, "cell.spice", settings, pair)
+    job = sequential.constraint_job(flop, TYPICAL, "cell.spice", settings, pair, NODES)
+    text = job.text(start_results(job.before, flop, settled_levels(flop, sequential.pins_of(flop, settings), 0)))
 
     lead = settings["sequential"]["lead"]
-    assert f"let start = start - {lead:g}" in job.text
-    assert "alter @v_CLK[pwl] = [ 0 0 $&a2 0 $&a2end 1.2 ]" in job.text
+    assert f"let start = start - {lead:g}" in text
+    assert "alter @v_CLK[pwl] = [ 0 0 $&a2 0 $&a2end 1.2 ]" in text
     assert {name for _, name in job.expected} == {"value", "low", "runs", "found", "broken"}
     assert len(job.expected) == 45
+
+
+# clocked start
+
+@pytest.mark.parametrize(("index", "pin", "moving"), [(0, "D", []), (1, "D", []), (2, "SB", ["D"]), (3, "D", []),
+                                                      (5, "SB", ["D"]), (6, "RB", ["D"])])
+def test_earlier_edge_keeps_iq_with_the_other_pins_where_the_search_starts(flop, settings, index, pin, moving):
+    search = sequential.searches(flop, settings)[index][0]
+    pins = sequential.pins_of(flop, settings, **search.start)
+
+    before = sequential.clocked_pins(flop, pins, search.iq)
+
+    assert search.pin == pin
+    assert before["D"] == search.iq
+    assert [name for name in flop.cell.inputs if before[name] != pins[name]] == moving
+    # a rising SB search sees the earlier edge with SB low, and a recovery search with RB low
+    assert (before["SB"], before["RB"]) == (pins["SB"], pins["RB"])
+
+
+def test_start_job_clocks_once_per_slew_and_reads_every_node(flop, settings):
+    pins = sequential.pins_of(flop, settings, **{"SB": 0, "D": 1})
+
+    job = sequential.start_job(flop, TYPICAL, "cell.spice", settings, "job", pins, 0, [0.0186, 0.3294], NODES)
+
+    assert job.name == "job.start" and len(job.expected) == 2 * len(NODES)
+    # the enable latch holds SB low and the master is off, so only the storage nodes are set
+    assert "v(xdut.en)=0" in job.text and "v(xdut.ma)=" not in job.text
+    assert job.text.count("alter @v_CLK[pwl]") == 2 and job.text.count("alter @v_D[pwl]") == 2
+    assert "alter @v_SB[pwl]" not in job.text
+    ramp = characterise.ramp_time(0.3294, settings)
+    lead, settle = settings["sequential"]["lead"], settings["sequential"]["settle"]
+    at = lead + 3 * ramp + 2 * settle
+    assert f"find v(xdut.mf_p1) at={at:.6g}n" in job.text
+    assert f"tran 0.01n {at + 0.05:.6g}n 0 0.01n" in job.text
+
+
+def test_start_from_a_high_clock_fails(flop, settings):
+    pins = sequential.pins_of(flop, settings, CLK=1)
+
+    with pytest.raises(characterise.CharacteriseError, match="high clock"):
+        sequential.start_job(flop, TYPICAL, "cell.spice", settings, "job", pins, 0, [0.0186], NODES)
+
+
+@pytest.mark.parametrize(("sa", "lost"), [(1.081, False), (1.079, True)])
+def test_start_that_lost_the_stored_state_fails(flop, settings, sa, lost):
+    pins = sequential.pins_of(flop, settings, D=1)
+    levels = settled_levels(flop, pins, 1)
+    levels[(1, "sa")] = sa
+    values = start_results(None, flop, levels)
+
+    if lost:
+        with pytest.raises(characterise.CharacteriseError, match="earlier edge left sa at 1.079 V"):
+            sequential.start_levels(flop, settings, values, 1, NODES, pins, 1, 1.2, "test")
+    else:
+        found = sequential.start_levels(flop, settings, values, 1, NODES, pins, 1, 1.2, "test")
+        assert found[NODES.index("sa")] == sa and found[NODES.index("mf_p1")] == 0.6
+
+
+def test_missing_start_level_fails(flop, settings):
+    pins = sequential.pins_of(flop, settings)
+    values = start_results(None, flop, settled_levels(flop, pins, 0))
+    del values[("start0", "n3")]
+
+    with pytest.raises(KeyError):
+        sequential.start_levels(flop, settings, values, 0, NODES, pins, 0, 1.2, "test")
+
+
+def test_search_deck_starts_each_column_from_its_own_slew(flop, settings):
+    pair = sequential.searches(flop, settings)[0]
+    job = sequential.constraint_job(flop, TYPICAL, "cell.spice", settings, pair, NODES)
+    levels = settled_levels(flop, sequential.pins_of(flop, settings), 0)
+    for index in range(3):
+        levels[(index, "mf_p1")] = 0.7 + index / 10
+
+    text = job.text(start_results(job.before, flop, levels))
+
+    number = NODES.index("mf_p1")
+    assert f".param node{number}=0.7\n" in text and f"v(xdut.mf_p1)={{node{number}}}" in text
+    # each later column moves every node before its reset, and its first point follows the reset
+    for index in (1, 2):
+        restart = text.index(f"alterparam node{number}={0.7 + index / 10:g}\n")
+        assert text.index("reset", restart) < text.index(f"result table_0_{index} value")
+        assert text.index(f"result table_2_{index - 1} value") < restart
+    assert text.count("reset\n") == 2
+
+
+def test_start_nodes_are_the_outputs_and_the_inner_nodes(flop, tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt SSK_DFFR_X1 CLK D RB S SB Q VDD VSS\nX0 sa CLK mf_p1 VDD sg13_lv_pmos w=1u\n"
+                    "C0 Q sa 1f\n.ends\n")
+
+    assert sequential.start_nodes(flop, path) == ["Q", "mf_p1", "sa"]
+
+
+@pytest.mark.parametrize(("text", "message"), [
+    (".subckt SSK_DFF CLK D RB S SB Q VDD VSS\n.ends\n", "no .subckt SSK_DFFR_X1"),
+    (".subckt SSK_DFFR_X1 D CLK RB S SB Q VDD VSS\n.ends\n", "ports of SSK_DFFR_X1 are d clk"),
+    (None, "No such file"),
+])
+def test_start_nodes_of_a_wrong_or_missing_netlist_fail(flop, tmp_path, text, message):
+    path = tmp_path / "cell.spice"
+    if text is not None:
+        path.write_text(text)
+
+    with pytest.raises(characterise.CharacteriseError, match=message):
+        sequential.start_nodes(flop, path)
 
 
 # searches in ngspice's control language, on a made-up pass threshold

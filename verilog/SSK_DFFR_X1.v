@@ -27,7 +27,7 @@ module SSK_DFFR_X1 (CLK, D, RB, S, SB, Q);
     if (S & ~SB) (negedge RB => (Q : 1'b0)) = (0.6607);
     // the larger of the rise and fall constraints, each at the middle of its table
     $setuphold(posedge CLK, D, 0.1275, 0.0075, notifier);
-    $setuphold(posedge CLK, SB, 0.4850, -0.1875, notifier);
+    $setuphold(posedge CLK, SB, 0.4863, -0.1925, notifier);
     $recrem(posedge RB, posedge CLK, -0.2988, 0.3000, notifier);
     $width(posedge CLK, 0.5490, 0, notifier);
     $width(negedge CLK, 0.5490, 0, notifier);

@@ -265,7 +265,7 @@ At an input slew of 96.6 ps on CLK and RB. The second load is the grid point of 
 Constraints
 -----------
 
-Each figure is the middle entry of its 3 x 3 table, with the pin and CLK both at a slew of 329.4 ps, and a pulse width is the middle entry of its list at the same slew. Setup and recovery are taken before the rising edge of CLK, hold and removal after it, so a negative hold lets the pin change before the edge. The edge column gives the edge of the pin, or the level of the pulse.
+Each figure is the middle entry of its 3 x 3 table, with the pin and CLK both at a slew of 329.4 ps, and a pulse width is the middle entry of its list at the same slew. Setup and recovery are taken before the rising edge of CLK, hold and removal after it, so a negative hold lets the pin change before the edge. The edge column gives the edge of the pin, or the level of the pulse. Every search starts from the state that a CLK edge one cycle earlier leaves, as in a clocked block.
 
 A D hold is the later of two searches. In one Q already holds the level that D has across the edge, and in the other Q holds the other level and D takes its level 3 ns before the edge.
 
@@ -283,13 +283,13 @@ The SB tables are taken with S held at 0, which the sleep order guarantees, and 
    * - ``D``
      - setup
      - rise
-     - -5.0
-     - 35.0
+     - 1.2
+     - 45.0
    * - ``D``
      - setup
      - fall
      - 127.5
-     - 210.0
+     - 211.2
    * - ``D``
      - hold
      - rise
@@ -303,23 +303,23 @@ The SB tables are taken with S held at 0, which the sleep order guarantees, and 
    * - ``SB``
      - setup
      - rise
-     - 188.8
-     - 275.0
+     - 193.8
+     - 282.5
    * - ``SB``
      - setup
      - fall
-     - 485.0
-     - 672.5
+     - 486.2
+     - 673.8
    * - ``SB``
      - hold
      - rise
-     - -187.5
-     - -273.8
+     - -192.5
+     - -281.2
    * - ``SB``
      - hold
      - fall
-     - -483.8
-     - -671.2
+     - -485.0
+     - -672.5
    * - ``RB``
      - recovery
      - rise
@@ -334,7 +334,7 @@ The SB tables are taken with S held at 0, which the sleep order guarantees, and 
      - pulse width
      - high
      - 549.0
-     - 722.5
+     - 726.2
    * - ``CLK``
      - pulse width
      - low
