@@ -428,13 +428,13 @@ def restart_lines(levels):
     return [f"alterparam node{number}={level:.9g}" for number, level in enumerate(levels)] + ["reset"]
 
 
-def deck_writer(flop, corner, netlist, settings, title, pins, iq, waves, parts, nodes, first):
-    """The writer of a search deck from its start job's results: each part of the control lines from
-    the clocked start at its own slew."""
+def clocked_job(flop, corner, netlist, settings, name, title, pins, iq, waves, slews, parts, first, expected, nodes):
+    """A search job after its start job: part i of the control lines runs from the clocked start at slews[i]."""
+    before = start_job(flop, corner, netlist, settings, name, pins, iq, slews, nodes)
 
     def write(values):
         levels = [start_levels(flop, settings, values, index, nodes, pins, iq, corner.vdd, f"{title} at {corner.name}")
-                  for index in range(len(parts))]
+                  for index in range(len(slews))]
         control = list(first)
         for index, part in enumerate(parts):
             if index:
@@ -442,7 +442,7 @@ def deck_writer(flop, corner, netlist, settings, title, pins, iq, waves, parts, 
             control += part
         return deck(flop, corner, netlist, title, pins, iq, waves, control, start_lines(flop, nodes, levels[0]))
 
-    return write
+    return Job(name, write, expected, before=before)
 
 
 # constraints: a bisection in one ngspice process per table, each point seeded from its neighbours
@@ -608,10 +608,8 @@ def constraint_job(flop, corner, netlist, settings, group, nodes):
     waves = {flop.clock: wave(0, 1), search.pin: wave(level, 1 if settled is None else 2)}
     title = " and ".join(f"{member.kind} of {member.pin} {member.sense}" for member in group)
     name = characterise.job_name(flop.cell, corner, f"{search.kind}.{search.pin}.{search.sense}.q{search.iq}")
-    before = start_job(flop, corner, netlist, settings, name, pins, search.iq, index, nodes)
-    written = deck_writer(flop, corner, netlist, settings, title, pins, search.iq, waves, columns, nodes,
-                          [f"let seed = {search.seed:g}"])
-    return Job(name, written, expected, before=before)
+    return clocked_job(flop, corner, netlist, settings, name, title, pins, search.iq, waves, index, columns,
+                       [f"let seed = {search.seed:g}"], expected, nodes)
 
 
 # pulse widths: the least high or low pulse that still does its work
@@ -671,10 +669,8 @@ def pulse_job(flop, corner, netlist, settings, pin, sense, start, iq, passed, no
         parts.append(bisection(sample, settings, "seed", run_lines, floor=length))
         expected += [(sample, name) for name in ("value", "low", "runs", "found", "broken")]
     name = characterise.job_name(flop.cell, corner, f"pulse.{pin}.{sense}.d{start[flop.data]}")
-    before = start_job(flop, corner, netlist, settings, name, pins, iq, slews, nodes)
-    written = deck_writer(flop, corner, netlist, settings, f"{sense} pulse of {pin}", pins, iq, waves, parts,
-                          nodes, [f"let seed = {sequential['seed_pulse']:g}"])
-    return Job(name, written, expected, before=before)
+    return clocked_job(flop, corner, netlist, settings, name, f"{sense} pulse of {pin}", pins, iq, waves, slews, parts,
+                       [f"let seed = {sequential['seed_pulse']:g}"], expected, nodes)
 
 
 # passive edges: a pin rises and falls and the output keeps its level
